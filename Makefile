@@ -4,7 +4,7 @@ PYTHON := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOOP_TT := build/signoff/caiq.sim.loop/spec/loop/tt
 
-.PHONY: all loop test unit signoff tuning qstart clean
+.PHONY: all loop test unit signoff tuning qstart crossings clean
 
 all: loop
 
@@ -13,8 +13,12 @@ $(VENV)/ready: requirements.txt
 	$(VENV)/bin/pip install --quiet -r requirements.txt
 	touch $@
 
+# signoff sim exits 1 on a missed or unmeasured row as well as on a failed run, so the
+# run's own last figure decides whether the simulations finished
 loop: $(VENV)/ready
-	signoff sim signoff/caiq.toml loop --corner tt
+	-signoff sim signoff/caiq.toml loop --corner tt
+	cat build/signoff/caiq.sim.loop/spec/table.md
+	grep -q '^settled_error_ps = ' $(LOOP_TT)/command.log || { echo "the loop bench did not finish"; exit 1; }
 	$(PYTHON) benches/plot_lock.py $(LOOP_TT) doc/lock_transient.png
 
 tuning: $(VENV)/ready
@@ -25,6 +29,19 @@ tuning: $(VENV)/ready
 # results are recorded in doc/datasheet.rst
 qstart:
 	for corner in tt slow fast; do signoff sim signoff/caiq.toml qstart --corner $$corner --out build/signoff/qstart_$$corner || exit 1; done
+
+# each block's shortest bench at the crossings of benches/crossings.toml, once, outside
+# CI; neither a missed row nor a failed run stops the sweep, every log is printed, and
+# the figures are recorded in doc/datasheet.rst
+CROSSINGS := slow_cold fast_hot_low fast_passives_high slow_passives_low
+CROSSING_BENCHES := pfd pump offset divider qbuf vco
+crossings:
+	mkdir -p build
+	for corner in $(CROSSINGS); do \
+	    signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $$corner -j 4 \
+	        --out build/signoff/crossings_$$corner > build/crossings_$$corner.log 2>&1; \
+	    cat build/crossings_$$corner.log; \
+	done
 
 unit: $(VENV)/ready
 	$(PYTHON) -m unittest discover -s tests

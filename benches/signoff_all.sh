@@ -19,7 +19,7 @@ done
 mkdir -p build
 pids=()
 for corner in tt slow fast; do
-    signoff sim signoff/caiq.toml pfd divider qbuf --corner "$corner" -j 2 \
+    signoff sim signoff/caiq.toml pfd pump divider qbuf --corner "$corner" -j 2 \
         --out "build/signoff/blocks_$corner" > "build/blocks_$corner.log" 2>&1 &
     pids+=($!)
 done

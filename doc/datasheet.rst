@@ -29,8 +29,9 @@ Blocks
      - ip/pump.spice
      - current steering into vctrl or a dummy node held at vctrl by a rail-to-rail
        unity-gain buffer; reference of vdd/2 across res_high_po_1p41, mirrored ten
-       times; ``hold`` opens a gate at the output, ``search`` ties vctrl to a
-       res_high_po divider
+       times; an always-on replica at an eighth of the sources and a rail-to-rail
+       amplifier set the dn sources so that up and dn match at vctrl; ``hold``
+       opens a gate at the output, ``search`` ties vctrl to a res_high_po divider
    * - loop filter
      - ip/filter.spice
      - R of res_high_po_1p41, C1 and the MIM part of C2 of cap_mim_m3_1
@@ -228,8 +229,22 @@ the divided clock is late. Its transistor runs start with a 40 ns open-loop warm
 whose last cycles give the running averages of the oscillator's tail and bias nodes.
 Open-loop passes, with the pump joined to vctrl and the phase detector cleared, then
 set the filter so that the oscillator runs within 0.2 MHz of 4 GHz with both filter
-nodes equal, and find the first divided edge after the divider's release. The
-closed-loop runs place the first reference edge from that edge.
+nodes equal, and find the first divided edge after the divider's release. The first
+pass runs 40 ns and measures how far the oscillator still drifts as its slow nodes
+settle, and the later passes aim that much low. The closed-loop runs place the first
+reference edge from the first divided edge.
+
+The typical run starts about 50 ps late and lasts 68 reference cycles. A linear model
+of the loop with the measured figures leaves under 3 ps after about 65 cycles at
+130 MHz/V, so the run is long enough for the loop's slow mode (the tail through R and
+C1) to decay, and no preset of C1 against C2 is needed. It costs about an hour of CPU.
+
+The behavioural oscillator of the settling runs is fitted on the VCO bench's deck,
+which is the body of caiq_pll without the phase detector, pump and filter, run with
+the loop deck's step settings (trapezoidal, 5 ps largest step) after the same warm-up.
+A parabola through four tuning points gives the gain, and a 40 ns run at its 4 GHz
+point places the curve. The settling run uses the curve moved along vctrl to the
+transistor deck's open-loop 4 GHz point, and the bench prints both points.
 
 .. list-table::
    :header-rows: 1
@@ -237,8 +252,11 @@ closed-loop runs place the first reference edge from that edge.
    * - figure
      - definition
    * - settled_error_ps
-     - largest error over the last four cycles of the typical run, which starts
-       about 50 ps late and runs 31 cycles
+     - largest error over the last eight cycles of the typical run
+   * - settled_cycle
+     - the cycle of the typical run after which every error stays within 10 ps
+   * - full_cpu_s
+     - CPU time of the typical run's transient, from the ngspice log
    * - hold_error_ps
      - largest error over the first eleven edges of a run started 8 ps late
    * - hold_vco_cycles
@@ -248,11 +266,29 @@ closed-loop runs place the first reference edge from that edge.
      - 1 when vctrl, sampled 0.5 ns before the first and the eleventh reference
        edges, has moved in the sense that lowers the starting error for the
        oscillator's measured Kvco
+   * - fit_vlock_v, transistor_vlock_v
+     - the 4 GHz point of the fitted oscillator, and that of the whole transistor
+       deck open loop with the filter at rest
+   * - lock_point_difference_mv
+     - magnitude of their difference, held within 5 mV by the project's own row
+       lock_point
    * - settle_error_ps
-     - largest error over the last four of 120 cycles, with the oscillator and
-       divider behavioural (benches/models/osc_div.spice), fitted at the corner to a
-       parabola of the transistor oscillator's tuning and loaded with its measured
-       vctrl capacitance
+     - largest error over the last eight of 120 cycles, with the oscillator and
+       divider behavioural (benches/models/osc_div.spice), fitted at the corner and
+       loaded with the varactors' measured vctrl capacitance
+
+Static phase offset
+-------------------
+
+Bench offset drives the phase detector as the top drives it: the reference through
+50 ohm with 100 ps edges and 24 fF of wire, and the divided clock from a div2_tspc
+stage into 14 fF. The pump's output goes into vctrl held by the bench. At each of
+seven control voltages from 0.4 to 1.3 V a secant search over the divided edge's
+delay finds the phase error at which the pump's net charge over whole reference
+cycles is zero, and a final run must leave less than 0.1 fC a cycle. The bench prints
+each offset and the worst. The project holds the worst within 3 ps at every corner
+with a row of its own (static_offset). That row is the plan's design target for the
+lock rows, not a limit of the specification.
 
 Logic that is not built yet
 ---------------------------
@@ -269,3 +305,10 @@ belong to that logic and are recorded here so that it is built with them.
   sequences run only when cal_done is set, which reset and recal clear; otherwise the
   search starts again. The logic bench parks and drops the reference at every search
   step.
+* Lock never stays high with the loop open. Lock and both of its counters clear
+  whenever the loop opens (park, disable, recal, search or loss of reference), so lock
+  rises only after 64 good cycles following each closing.
+* ``clr`` is released on a falling reference edge, far from both compared edges, and
+  the pump is enabled while both phase detector outputs are low, so a divided edge
+  that lands just after the reference edge cannot start the loop a cycle off. The
+  logic bench sweeps the divided edge over its whole landing range at release.

@@ -99,6 +99,72 @@ Static phase offset
    now rides on the weak edge, so the offset still moves with corner, and at slow and
    -40 C it is +21 ps. That crossing is listed in signoff/pending.
 
+Replica switch drop
+   The pump's replica branch, an eighth of the sources with w=1 nfet switch fingers,
+   dropped 31 mV more across its switch than the main 4 um fingers did, so up and dn
+   mismatched by -0.3% at 1.1 V (bench pump, tt). The main nfet switches are now
+   1 um low-Vt fingers in their own p-well on ns, which repeat the replica's, and
+   the mismatch is within -0.15% at tt.
+
+Replica amplifier stuck at the top of the range
+   Regular-Vt diode loads sat about 1.13 V below the supply at 1 uA, which left the
+   amplifier's n-pair drains at 0.67 V. With vctrl at 1.3 V the amplifier then drove
+   the dn gate with 0.5 uA and took over 6 us to settle. Low-Vt loads fixed it.
+
+Amplifier tails a tenth of their label
+   The pump's resistor-string tail bias gives about 1 uA, not the 10 uA that its
+   comment said, so the reference loop slews its gate at about 0.3 V/us and the pump
+   takes 2.7 to 3.9 us to match after its supply rises (bench pump). The comment is
+   corrected. The start-up time is set by the reference, not by the replica
+   amplifier, whose loop has 71 to 74 degrees of phase margin at the three corners.
+
+Dummy node off vctrl at the bottom of the range
+   With the first-cut pump, bench offset (edges shaped as in the top) put the static
+   phase offset at tt between -223 ps at vctrl 0.4 V and +61 ps at 1.3 V, although
+   the DC up/dn mismatch was within 2.8%. The dummy node sat at 0.546 V with vctrl at
+   0.4 V, so every steering edge shared charge between the source nodes and vctrl.
+   The replica-amplifier pump, with long-channel low-Vt loads in the dummy buffer,
+   brought the tt offset to between -40 and -15 ps.
+
+Offset set by switching charge, not by mismatch
+   With the replica pump and the kit-inverter output stages of the first phase
+   detector, the offset was still -58.6 ps at slow and 0.55 V while the DC mismatch
+   was within 0.21% (bench offset, slow). The steering edges, not the currents, set it.
+
+Mid-rail steering crossing
+   The phase detector's skewed output inverters crossed near 0.7 V, where both pfet
+   switches are off with vctrl at 0.4 V, so ps jumped by about 0.1 V at each edge.
+   Cross-coupled nor gates (up side) and nand gates (dn side) now let each switch gate
+   turn off only once the other switch is on, and the pfet gates cross near 0.1 V.
+
+Dummy node wander
+   The dummy buffer cannot follow the steering edges, and with 0.8 pF on it the dummy
+   node moved by 23 mV each cycle, which halved the charge-per-phase-error slope at
+   0.4 V. A 5 pF dummy capacitor restored the slope to about 0.30 fC/ps and cut the
+   offset's spread at tt from 21 to 9 ps.
+
+Static phase offset, three attempts
+   The project's own row holds the offset within 3 ps at each of seven control
+   voltages from 0.4 to 1.3 V (bench offset, schematic). The replica-amplifier pump
+   with the first phase detector gave -15 to -40 ps at tt and -22 to -59 ps at slow.
+   The attempts below were each run at tt, slow and fast on 2026-12-20.
+
+   1. Cross-coupled output stages, up pass gate at l=0.2 to centre the tt offset:
+      worst 8.6 ps at tt, 17.2 ps at slow, 12.4 ps at fast.
+   2. Attempt 1 with the 5 pF dummy capacitor: worst 9.3 ps at tt (0.7, -9.3, -6.0,
+      -1.5, -4.6, -4.2, 3.0 ps from 0.4 to 1.3 V), 16.7 ps at slow (-9.7 to 8.7 ps),
+      15.4 ps at fast (-15.4 to -4.0 ps). This is the design now.
+   3. Attempt 2 with the dn pass gate at l=0.18 to move every point by about 4 ps:
+      it moved tt by about 7 ps and slow by about 12 ps, worst 8.8 ps at tt, 20.2 ps
+      at slow and 12.5 ps at fast, so it was not kept.
+
+   A delay trim moves slow about twice as far as tt, so no pass-gate length centres
+   all three corners, and the offset still bows by 12 ps over the range at tt and by
+   25 ps at slow, steeply above 1.15 V at slow, where the low-Vt nfet switches have
+   only the 1.71 V supply as gate drive with ns near 0.87 V. Not tried yet: half-size
+   dummy switches on the output, low-Vt pfet switches with a matching replica, and
+   more gate drive for the dn pair at the top of the range. The row stays listed.
+
 Oscillator
 ----------
 
@@ -174,3 +240,34 @@ Slow tail nodes
    0.30 V running), which moved the frequency by 4 MHz during a hold run that started
    at 6 ns. A 40 ns warm-up pass gives the running averages of those nodes as
    initial conditions of every later run.
+
+Lock point of the fitted oscillator
+   The VCO bench put 4 GHz at 0.935 V in band 8 at tt while the whole transistor loop
+   sat at 0.897 V. The bench lacked the spines, the divider behind the pre-amplifiers
+   and the real bias, used other step settings, and measured before the tail nodes
+   had settled. Its deck is now the body of caiq_pll without the phase detector, pump
+   and filter, with the loop's step settings, and a 40 ns run at the lock point places
+   the fitted curve. The two 4 GHz points then agreed within 0.1 mV at tt and 1.5 mV
+   at slow (bench loop, runs of 2026-12-20 on an intermediate pump).
+
+Preset short of the settled frequency
+   Slow nodes preset from a warm-up still settle: the start-up kick pulls the I tank's
+   tail 50 mV low, and the oscillator then gains about 0.35 MHz at tt with a time
+   constant of about 9 ns, which a 5 ns preset window missed and the loop had to remove
+   through C1. The first preset pass now runs 40 ns to measure that gain, and the later
+   passes aim that much low.
+
+Flat tuning at slow
+   At slow the loop bench's band search picks band 5, which reaches 4 GHz at 1.04 V,
+   where the varactor flattens to 52.6 MHz/V against the plan's 100 to 150 MHz/V. The
+   loop is then too slow for its rows there (settling run at slow, 46.6 ps, on an
+   intermediate pump). Not fixed yet: the band placement or the varactor range needs
+   another pass.
+
+Typical run and CPU time
+   The whole top costs 6.2 to 6.4 s of CPU for each simulated ns on a loaded machine.
+   A linear model of the loop with the measured figures leaves less than 3 ps over
+   the last 8 cycles of a 50 ps start after 65 cycles at 130 MHz/V (77 at 100 MHz/V),
+   so the typical run lasts 68 cycles, about an hour. Starting on the loop's fast
+   mode would take about 40 cycles but rests on the linear model's accuracy, so it
+   was not chosen.

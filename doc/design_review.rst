@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before any circuit was drawn, by reviewers who had only the
 specification, the plan and the limits file. Each finding below was worked as a
 concrete case, and the plan was fixed before design. A second reading of the plan
-added cases S1 to S3. The last column names the bench or run that covers each
+added cases S1 to S5. The last column names the bench or run that covers each
 finding. Where that test is not built yet, the column says so, and the item stands
 in signoff/pending.
 
@@ -120,3 +120,97 @@ in signoff/pending.
        section).
      - Not built yet: logic-bench cases with park and loss of reference at every
        search step. Listed in signoff/pending.
+   * - S4
+     - Lock stayed high through a park and the relock after it, because the lock
+       counters stop when the loop opens and the divider restarts aligned.
+     - high
+     - Lock and both counters clear whenever the loop opens, and lock rises only after
+       64 good cycles following each closing (rule in the datasheet's logic section).
+     - Not built yet: logic-bench cases with lock low while parked and until 64 cycles
+       after each closing. Listed in signoff/pending.
+   * - S5
+     - Releasing ``clr`` just after a reference edge lets the phase detector take the
+       divided edge alone and start the loop a whole cycle off.
+     - high
+     - ``clr`` is released on a falling reference edge and the pump is enabled with
+       both outputs low (rule in the datasheet's logic section).
+     - Not built yet: the logic-bench sweep of the divided edge over its landing range
+       at release. Listed in signoff/pending.
+
+A review of the first loop, read as netlists and as the waveforms of the typical
+transistor run, added R12 to R14 and R17, and a reading of the revised plan added R15,
+R16, R18 and R19.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R12
+     - The static phase offset, not the loop dynamics, set the lock rows. The pump's
+       up/dn mismatch ran from -2.8% to +3.2% over the control range and its switching
+       charge moved with vctrl, so the loop settled 8 to 49 ps off with corner and band.
+     - high
+     - Up and dn matched at the output voltage by an always-on replica and an
+       amplifier, switch charge balanced, phase detector inputs loaded alike. Offset
+       within 3 ps over 0.4 to 1.3 V at every corner.
+     - Bench offset finds the offset at seven vctrl points at every corner with the
+       reference and divided edges shaped as in the top, and the project's own row
+       static_offset holds the worst within 3 ps. Bench pump prints the DC mismatch
+       range and the switch charge. Then lock_hold and settle at every corner.
+   * - R13
+     - The behavioural oscillator put 4 GHz at 0.935 V at tt where the transistor loop
+       sat at 0.895 V, because the VCO bench lacked the top's loads and step settings.
+     - high
+     - The VCO bench carries the top's exact loads and the loop deck's step settings,
+       and the settling run takes its 4 GHz point from the transistor deck.
+     - The loop bench prints both 4 GHz points and their difference at every corner,
+       held within 5 mV by the project's own row lock_point.
+   * - R14
+     - A 31-cycle typical run stops at the undershoot of a 50 ps start, and its tail
+       decays with R C1, so the figure missed 10 ps however good the loop.
+     - high
+     - The typical run lasts until the linear residual is below 3 ps, and the settled
+       figure is the largest error over the last 8 cycles.
+     - lock_typical (bench loop at tt). The model's trajectory from the same start
+       (model_agreement) waits for the real-number model.
+   * - R15
+     - A store taken at loss of reference captures a vctrl already drained by dn.
+     - high
+     - The logic tracks vctrl with the store's comparator while locked, and the first
+       missed edge holds the pump and clears the phase detector.
+     - Not built yet: the vstore block, the logic and the model's dropout cases.
+       Listed in signoff/pending.
+   * - R16
+     - The divider's release latency spreads by 0.93 ns with the oscillator phase and
+       moves over corners, so realignment within 0.2 ns cannot hold.
+     - high
+     - The release is timed at 2 GHz or finer with one fixed offset, landing within
+       0.25 ns at every corner and release phase.
+     - Not built yet. Bench divider prints the present latency and its spread at every
+       corner. Listed in signoff/pending.
+   * - R17
+     - At slow the phase detector pulses for 0.9 ns in lock, so 0.5% of mismatch is
+       4.5 ps of offset.
+     - medium
+     - The pump's matching is budgeted at 0.3%.
+     - Bench pump prints the mismatch range, and the static_offset row holds the
+       offset at slow.
+   * - R18
+     - The relock budget was checked at typical only, while slow is the limiting
+       corner.
+     - medium
+     - Relock is budgeted and run at every corner with the worst release phase and the
+       store's half-step error.
+     - Not built yet: model.relock_wake_us and model.relock_dropout_us at every
+       corner wait for the model. Listed in signoff/pending.
+   * - R19
+     - The store's comparator on vctrl kicks charge into the loop at each decision.
+     - medium
+     - The comparator reads vctrl through a small pre-amplifier and decides on the
+       falling reference edge, with kickback under 0.1 fC.
+     - Not built yet: the vstore bench. Listed in signoff/pending.

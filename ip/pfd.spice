@@ -10,26 +10,36 @@ xrdly both vss vss vdd vdd bothd sky130_fd_sc_hd__dlygate4sd2_1
 xrst bothd clr vss vss vdd vdd rstn sky130_fd_sc_hd__nor2_1
 
 * up drivers, a pass gate in place of the first inverter for upb
-* The output stages are skewed so that each steering pair makes before it breaks,
-* which keeps the pump's source nodes still and their charge off vctrl. up and upb
-* pull down hard for the pfet switches.
+* Cross-coupled nor gates let either pfet switch's gate rise only once the other
+* is low, so the pair makes before it breaks and crosses low enough for both
+* switches to conduct at the crossing, even with vctrl at 0.4 V.
 xiu1 qu vss vss vdd vdd qub sky130_fd_sc_hd__inv_2
-xiu2n up qub vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=2 ad=0.435 as=0.87 pd=4.16 ps=8.32
-xiu2p up qub vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-* l=0.25 delays upb to match dn, so both output switches conduct for the same time
-xpu1 qu vdd qud vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xpu2 qu vss qud vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.25 ad=0.37 as=0.37 pd=3.1 ps=3.1
-xiu3n upb qud vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=2 ad=0.435 as=0.87 pd=4.16 ps=8.32
-xiu3p upb qud vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* qud starts up and qdd ends dn, so their lengths (0.2 and 0.15) centre the
+* static phase offset
+xpu1 qu vdd qud vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpu2 qu vss qud vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.2 ad=0.37 as=0.37 pd=3.1 ps=3.1
+xun1 upb qud vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=2 ad=0.435 as=0.87 pd=4.16 ps=8.32
+xun2 upb up vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=2 ad=0.435 as=0.87 pd=4.16 ps=8.32
+xup1 um1 qud vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=2 ad=0.435 as=0.87 pd=4.16 ps=8.32
+xup2 upb up um1 vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=2 ad=0.435 as=0.87 pd=4.16 ps=8.32
+xun3 up qub vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=2 ad=0.435 as=0.87 pd=4.16 ps=8.32
+xun4 up upb vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=2 ad=0.435 as=0.87 pd=4.16 ps=8.32
+xup3 um2 qub vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=2 ad=0.435 as=0.87 pd=4.16 ps=8.32
+xup4 up upb um2 vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=2 ad=0.435 as=0.87 pd=4.16 ps=8.32
 
-* dn drivers, pulling up hard for the nfet switches
+* dn drivers, cross-coupled nand gates, so either nfet switch's gate falls only
+* once the other is high
 xid1 qd vss vss vdd vdd qdb sky130_fd_sc_hd__inv_2
-xid2n dn qdb vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
-xid2p dn qdb vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=7.16 ps=14.3
 xpd1 qd vdd qdd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xpd2 qd vss qdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
-xid3n dnb qdd vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
-xid3p dnb qdd vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=7.16 ps=14.3
+xdp1 dn qdb vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=7.16 ps=14.3
+xdp2 dn dnb vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=7.16 ps=14.3
+xdn1 dm1 qdb vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xdn2 dn dnb dm1 vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xdp3 dnb qdd vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=7.16 ps=14.3
+xdp4 dnb dn vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=7.16 ps=14.3
+xdn3 dm2 qdd vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xdn4 dnb dn dm2 vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
 
 * net error pulse filter
 xerr qub qdb vss vss vdd vdd err sky130_fd_sc_hd__xor2_1

@@ -4,7 +4,7 @@
 xhb hold vss vss vdd vdd holdb sky130_fd_sc_hd__inv_1
 xsb search vss vss vdd vdd searchb sky130_fd_sc_hd__inv_1
 
-* amplifier tails from a resistor string, about 10 uA
+* amplifier tails from a resistor string, about 1 uA
 xmbp pbt pbt vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrb pbt nbt vss sky130_fd_pr__res_high_po_0p35 l=40
 xmbn nbt nbt vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -22,22 +22,45 @@ xcgp vdd gp sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xmref nr gp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=4 ad=5.8 as=8.7 pd=42.32 ps=63.48
 xrref nr vss vss sky130_fd_pr__res_high_po_1p41 l=118
 
-* dn mirror reference
-xmref2 nd gp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=4 ad=5.8 as=8.7 pd=42.32 ps=63.48
-xmnd nd nd vss vss sky130_fd_pr__nfet_01v8 w=32.4 l=2 nf=4 ad=4.7 as=7.05 pd=37.05 ps=55.6
-
-* sources, ten times the references
-* Long channels keep the up/dn mismatch within 5% over 0.4 to 1.3 V. The dn
-* diode is 1.2% wider than a tenth to centre the mismatch at mid control.
+* sources, ten times the reference
 xmup ps gp vdd vdd sky130_fd_pr__pfet_01v8 w=400 l=1 nf=40 ad=58 as=61 pd=419 ps=440
 xmdn ns nd vss vss sky130_fd_pr__nfet_01v8 w=320 l=2 nf=32 ad=46.4 as=49.3 pd=338 ps=359
+
+* replica, an eighth of the sources and switches, its middle held at vctrl
+* Whole 10 um fingers on both sides keep the two ratios exactly equal.
+xrup rp gp vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=1 nf=5 ad=7.25 as=8.7 pd=52.9 ps=63.48
+xrsu rm vss rp rp sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xrsd rm vdd rn rn sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrdn rn nd vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=4 ad=5.8 as=8.7 pd=42.32 ps=63.48
+
+* replica amplifier, n and p pairs for a rail-to-rail input
+* Each pair's two drain currents are summed across into the other pair's diodes, so
+* nd gets the sum of both pairs' outputs and neither pair's drain sits at nd.
+xan1 ana rm ant vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xan2 anb vctrl ant vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xan5 ant nbt vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xaa ana ana vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xab anb anb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xap1 apc rm apt vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xap2 apd vctrl apt vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xap5 apt pbt vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xac apc apc vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xad apd apd vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xabc apc anb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xada ana apd vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xaop nd ana vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xaon nd apc vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Miller capacitor across the replica's dn source, splitting the nd and rm poles
+xcc nd rm sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
 * steering switches
 * The pfet switches sit in their own well on ps, to keep their drop low at the top of the range.
 xsu1 out upb ps ps sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=22.32 ps=33.48
 xsu2 dummy up ps ps sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=22.32 ps=33.48
-xsd1 out dn ns vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
-xsd2 dummy dnb ns vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
+* The nfet switches are low-Vt in their own p-well on ns, so they still conduct well
+* with the output at 1.3 V, and their 1 um fingers repeat the replica's switch.
+xsd1 out dn ns ns sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=8 ad=1.16 as=1.45 pd=12.64 ps=15.8
+xsd2 dummy dnb ns ns sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=8 ad=1.16 as=1.45 pd=12.64 ps=15.8
 
 * gate loads so dn and dnb see the same load as up and upb
 xld1 vss dn vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=13.16 ps=26.32
@@ -49,17 +72,22 @@ xho1 out holdb vctrl vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9
 xho2 out hold vctrl vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=22.32 ps=33.48
 
 * dummy buffer, n and p pairs in parallel for a rail-to-rail input
-xbn1 bna vctrl bnt vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xbn2 dummy dummy bnt vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xbn3 bna bna vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xbn4 dummy bna vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Low-Vt long-channel loads keep the pairs saturated up to 1.3 V and the offset
+* within about 6 mV, because any offset moves the source nodes at each steering edge.
+xbn1 bna vctrl bnt vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbn2 dummy dummy bnt vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbn3 bna bna vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbn4 dummy bna vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xbn5 bnt nbt vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xbp1 bpa vctrl bpt vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xbp2 dummy dummy bpt vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xbp3 bpa bpa vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbp4 dummy bpa vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbp1 bpa vctrl bpt vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xbp2 dummy dummy bpt vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xbp3 bpa bpa vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbp4 dummy bpa vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xbp5 bpt pbt vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xcdum dummy vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+* The buffer cannot follow the steering edges, so 5 pF holds the dummy within a
+* few mV while up and dn switch a few ps apart. With 0.8 pF it moved by 23 mV and
+* the switches' split, and so the offset, moved with vctrl.
+xcdum dummy vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * search reference, powered only while searching
 xss1 sa searchb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=18.32 ps=36.64

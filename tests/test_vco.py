@@ -114,5 +114,65 @@ class Tuning(unittest.TestCase):
         self.assertIsNone(vco.lock_band([4.1e9], [4.2e9]))
 
 
+class TopLoads(unittest.TestCase):
+    def test_loop_blocks_dropped_and_ground_named(self):
+        lines, called = vco.top_loads()
+        names = {line.split()[0] for line in lines}
+        self.assertFalse(names & set(vco.LOOP_ONLY))
+        self.assertTrue({"xqvco", "xpre_i", "xpre_q", "xdummy", "xdiv_a", "xtspc_c", "xbias",
+                         "xspine_w_q", "xlane_w_q_4", "cw_vctrl", "cw_ip"} <= names)
+        self.assertTrue({"qvco", "preamp", "div2_cml", "cml2cmos", "div2_tspc", "qbuf", "spine",
+                         "pi_load", "bias", "coil"} <= called)
+        self.assertFalse({"pfd", "pump", "filter"} & called)
+        self.assertFalse(any(" vss" in line for line in lines))
+        self.assertIn("xbias en nb_vco nb_pre nb_div nb_buf vdd_bias 0 bias", lines)
+
+    def test_cells_outside_the_netlist(self):
+        self.assertEqual(vco.outside_netlist({"qbuf", "pi_load", "preamp", "coil", "varactor", "bank"}),
+                         ["bias", "cml2cmos", "div2_cml", "div2_tspc", "spine"])
+
+    def test_oscillator_supply_named_for_its_current(self):
+        lines = vco.supplies(1.8).splitlines()
+        self.assertIn("vdd vdd_vco 0 1.8", lines)
+        self.assertFalse(any(line.startswith("vvdd_vco") for line in lines))
+        self.assertIn("vvdd_buf vdd_buf 0 1.8", lines)
+
+    def test_changed_top_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            vco.top_loads("* nothing here\n")
+        text = ".subckt caiq_pll a vss\nxqvco a b vss qvco\nxpfd a vss pfd\n.ends\n"
+        with self.assertRaises(measure.MeasureError):
+            vco.top_loads(text)
+
+    def test_continuation_lines_joined(self):
+        text = (".subckt caiq_pll a b vss\n" + "".join(f"{name} a vss {name[1:]}\n" for name in vco.LOOP_ONLY)
+                + "xqvco a\n+ b vss qvco\n.ends\n")
+        lines, called = vco.top_loads(text)
+        self.assertEqual(lines, ["xqvco a b 0 qvco"])
+        self.assertEqual(called, {"qvco"})
+
+
+class WarmUp(unittest.TestCase):
+    def run_of(self, stop=40e-9):
+        t = np.arange(0.0, stop, 10e-12)
+        vectors = {"time": t}
+        for k, node in enumerate(vco.SLOW_NODES):
+            vectors[f"v({node})"] = 0.2 + 0.1 * k + 0.05 * np.exp(-t / 9e-9)
+        return vectors
+
+    def test_running_values_of_the_last_window(self):
+        values = vco.running_values(self.run_of(), 40e-9)
+        for k, node in enumerate(vco.SLOW_NODES):
+            self.assertAlmostEqual(values[node], 0.2 + 0.1 * k + 0.05 * np.exp(-38e-9 / 9e-9), delta=2e-4)
+
+    def test_short_or_missing_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            vco.running_values(self.run_of(stop=20e-9), 40e-9)
+        vectors = self.run_of()
+        del vectors[f"v({vco.SLOW_NODES[0]})"]
+        with self.assertRaises(measure.MeasureError):
+            vco.running_values(vectors, 40e-9)
+
+
 if __name__ == "__main__":
     unittest.main()

@@ -1,4 +1,6 @@
 """The whole caiq_pll on transistors: supplies, controls, presets and the open-loop passes."""
+import re
+
 import numpy as np
 
 from benchlib import measure, sim
@@ -7,22 +9,26 @@ F_TARGET = 4.0e9
 T_REF = 8e-9
 EDGE = 100e-12
 
-# preset band and vctrl of the typical transistor loop: the loop bench's fit at tt puts
-# 4 GHz at 0.94 V in band 8, near where the pump's static phase offset is smallest
-PRESET = {"tt": {"band": 8, "vctrl": 0.93, "kvco": 1.3e8}}
+# preset band and first vctrl of the typical transistor loop: the oscillator deck and the
+# open-loop passes at tt both put 4 GHz at 0.898 V in band 8, near mid control
+PRESET = {"tt": {"band": 8, "vctrl": 0.90, "kvco": 1.35e8}}
 
 # transistor runs: oscillator start-up, divider release, first paired edges
 RELEASE = 10e-9
 SETTLE_START_ERROR = 50e-12
 HOLD_START_ERROR = 8e-12
-FULL_CYCLES = 31
+# the linear loop's residual from 50 ps stays below 3 ps over the last 8 of 68 cycles
+# at 130 MHz/V; the tail decays with R C1
+FULL_CYCLES = 68
 HOLD_CYCLES = 10
 FREQUENCY_TOLERANCE = 2e5
 
 # nodes that settle over tens of ns once the oscillator runs; the warm-up pass gives
 # their running averages to every later run as initial conditions
-SLOW_NODES = ["xpll.xqvco.taili", "xpll.xqvco.tailq", "xpll.xqvco.gate", "xpll.nb_vco"]
+SLOW_NODES_IN_TOP = ("xqvco.taili", "xqvco.tailq", "xqvco.gate", "nb_vco")
+SLOW_NODES = [f"xpll.{node}" for node in SLOW_NODES_IN_TOP]
 WARM_UP = 40e-9
+DRIFT_WINDOW = 10e-9
 # the kick's own transient has died out by then
 SETTLED = 7.5e-9
 # the pump joins vctrl before the open-loop passes measure, so the charge that its
@@ -86,6 +92,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran 2p {stop:.6e} 0 5p
+rusage time
 wrdata waves.txt v(ref_clk) v(div_clk) v(vctrl) v(xpll.xfilter.n1) v(xpll.ip) v(xpll.in) v(xpll.up) v(xpll.dn) {" ".join(extra)}
 .endc
 .end
@@ -98,6 +105,20 @@ def phase_errors(waves, vdd, start):
     div = measure.crossings(waves["time"], waves["v(div_clk)"], vdd / 2)
     ref = ref[ref >= start - 1e-12]
     return ref, measure.edge_offsets(ref, div, T_REF / 2)
+
+
+def analysis_seconds(log_text):
+    """CPU time of the transient from ngspice's rusage report."""
+    found = re.findall(r"^\s*Total analysis time \(seconds\)\s*=\s*(\S+)", log_text, re.MULTILINE)
+    if not found:
+        raise measure.MeasureError("no analysis time in the ngspice log")
+    try:
+        seconds = float(found[-1])
+    except ValueError as error:
+        raise measure.MeasureError(f"unreadable analysis time {found[-1]!r}") from error
+    if not np.isfinite(seconds) or seconds <= 0:
+        raise measure.MeasureError(f"analysis time {seconds} is not positive")
+    return seconds
 
 
 def oscillator(waves, start, stop):
@@ -129,28 +150,50 @@ def warm_up(directory, vdd, band, vctrl, tag):
     return start, jump
 
 
+def settling_drift(waves, kvco, early, late):
+    """Frequency gained between two windows (start, stop) while the slow nodes settle,
+    with the part that vctrl's own movement explains taken out."""
+    t = waves["time"]
+    spans = [(t >= first) & (t <= last) for first, last in (early, late)]
+    if not all(span.sum() > 10 for span in spans):
+        raise measure.MeasureError("the run does not cover both windows")
+    frequencies = [oscillator(waves, *window) for window in (early, late)]
+    volts = [float(np.mean(waves["v(vctrl)"][span])) for span in spans]
+    return frequencies[1] - frequencies[0] - kvco * (volts[1] - volts[0])
+
+
 def preset_passes(directory, vdd, band, vctrl, kvco, tag):
     """Open-loop passes that bring the oscillator to 4 GHz with the filter at rest, and find
-    the first divided edge after the divider's release."""
+    the first divided edge after the divider's release.
+
+    The slow nodes still settle after the short window that each pass measures, so the
+    first pass runs as long as the warm-up and gives the frequency still to come; the
+    passes aim that much low, and the oscillator reaches 4 GHz as the nodes settle."""
     start, jump = warm_up(directory, vdd, band, vctrl, tag)
-    stop = RELEASE + 2.5e-9
+    window = (SETTLED, RELEASE + 2.5e-9)
+    drift = None
     points = []
     steps = []
     for attempt in range(7):
         name = f"{tag}_preset{attempt}"
+        stop = WARM_UP if drift is None else window[1]
         sim.run(transistor_deck(vdd, band, vctrl, jump, stop, start=start), name, directory / name)
         waves = sim.read_vectors(directory / name / "waves.txt")
-        frequency = oscillator(waves, SETTLED, stop)
+        if drift is None:
+            drift = settling_drift(waves, kvco, window, (WARM_UP - DRIFT_WINDOW, WARM_UP))
+        frequency = oscillator(waves, *window)
         edge = first_divided_edge(waves, vdd)
-        late = waves["time"] >= SETTLED
-        offset = np.mean(waves["v(vctrl)"][late] - waves["v(xpll.xfilter.n1)"][late])
+        inside = (waves["time"] >= window[0]) & (waves["time"] <= window[1])
+        offset = np.mean(waves["v(vctrl)"][inside] - waves["v(xpll.xfilter.n1)"][inside])
         points.append((vctrl + offset, frequency))
         steps.append((jump, offset))
         print(f"# preset pass {name}: vctrl {vctrl:.5f} V, jump {jump * 1e3:.2f} mV, "
-              f"{frequency / 1e9:.6f} GHz, vctrl over filter {offset * 1e3:.2f} mV, "
-              f"first divided edge {edge * 1e9:.4f} ns")
-        if abs(frequency - F_TARGET) < FREQUENCY_TOLERANCE and abs(offset) < 1e-3:
-            return {"vctrl": vctrl, "jump": jump, "edge": edge, "start": start}
+              f"{frequency / 1e9:.6f} GHz, settling drift {drift / 1e6:.3f} MHz, "
+              f"vctrl over filter {offset * 1e3:.2f} mV, first divided edge {edge * 1e9:.4f} ns")
+        if abs(frequency + drift - F_TARGET) < FREQUENCY_TOLERANCE and abs(offset) < 1e-3:
+            vlock = float(np.mean(waves["v(vctrl)"][inside])) + (F_TARGET - frequency - drift) / kvco
+            return {"vctrl": vctrl, "jump": jump, "edge": edge, "start": start, "vlock": vlock,
+                    "drift": drift}
         if len(points) >= 2 and abs(points[-1][0] - points[-2][0]) > 1e-4:
             kvco = (points[-1][1] - points[-2][1]) / (points[-1][0] - points[-2][0])
         # part of the step relaxes into C1 within the window, so the offset falls by
@@ -160,7 +203,7 @@ def preset_passes(directory, vdd, band, vctrl, kvco, tag):
             gain = -(steps[-1][1] - steps[-2][1]) / (steps[-1][0] - steps[-2][0])
             gain = min(max(gain, 0.2), 1.0)
         jump += offset / gain
-        vctrl += offset + (F_TARGET - frequency) / kvco
+        vctrl += offset + (F_TARGET - drift - frequency) / kvco
     raise sim.SimError(f"{tag}: the oscillator did not settle at 4 GHz with the filter at rest: {points}")
 
 

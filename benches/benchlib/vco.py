@@ -1,4 +1,4 @@
-"""Quadrature oscillator runs: the qvco with its coils and loads at one band code and vctrl."""
+"""Quadrature oscillator runs: the qvco with its coils and the top's loads at one band code and vctrl."""
 import concurrent.futures
 import os
 import pathlib
@@ -6,33 +6,29 @@ import re
 
 import numpy as np
 
-from . import measure, sim
+from . import measure, sim, top
 
 TARGET_HZ = 4.0e9
 CONTROL_LOW = 0.4
 CONTROL_HIGH = 1.3
 CONTROL_MID = 0.85
 STOP = 20e-9
-SETTLED = 12e-9
+SETTLED = 10e-9
 PROCESSES = 2
 MIN_AMPLITUDE = 0.1
-VECTORS = ("time", "v(ip)", "v(in)", "v(qp)", "v(qn)", "i(vdd)", "i(vctrl)")
+SUPPLY_CURRENT = "i(vdd)"
+VECTORS = ("time", "v(ip)", "v(in)", "v(qp)", "v(qn)", SUPPLY_CURRENT, "i(vctrl)")
 
-# wire load on each tank node: 60 um of met2 to the buffers and pre-amplifier
-# at 0.12 fF/um, the same estimate as the top level
-WIRE_FARAD = 7e-15
+# blocks of the top that hang on vctrl or the phase detector and do not load the tanks
+LOOP_ONLY = ("xpfd", "xpump", "xfilter", "cw_ref", "cw_up", "cw_dn")
 
-# stand-ins while the real cells are not in the netlist: kit nfet pairs of the
-# pre-amplifier's and buffers' input sizes, each with a 1 mA tail
-STAND_IN = """
-.subckt vco_load_pair inp inn nbias vdd vss wl=10 ll=0.15
-xm1 outn inp tail vss sky130_fd_pr__nfet_01v8 w={wl} l={ll} nf=2 ad={0.145*wl} as={0.29*wl} pd={wl+1.16} ps={wl+2.32}
-xm2 outp inn tail vss sky130_fd_pr__nfet_01v8 w={wl} l={ll} nf=2 ad={0.145*wl} as={0.29*wl} pd={wl+1.16} ps={wl+2.32}
-xr1 vdd outn vss sky130_fd_pr__res_high_po_5p73 l=1.2
-xr2 vdd outp vss sky130_fd_pr__res_high_po_5p73 l=1.2
-xt tail nbias vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=20 ad=11.6 as=12.18 pd=84.4 ps=88.6
-.ends vco_load_pair
-"""
+# divider release; the chain runs during every oscillator run, as in the loop
+DIVIDER_RELEASE = 1e-9
+
+# nodes that settle over tens of ns once the oscillator runs, with the top flattened
+SLOW_NODES = top.SLOW_NODES_IN_TOP
+WARM_UP = top.WARM_UP
+WARM_WINDOW = 4e-9
 
 
 def netlist_cells():
@@ -40,75 +36,88 @@ def netlist_cells():
     return set(re.findall(r"^\s*\.subckt\s+(\S+)", text, re.IGNORECASE | re.MULTILINE))
 
 
-def loads(cells):
-    """Pre-amplifier and two buffers on each tank; real cells when the netlist has them."""
+def top_loads(text=None):
+    """Body of caiq_pll without its loop blocks, flattened: its ports and nets become the
+    deck's nets and vss is ground. Returns the lines and the subcircuits they call."""
+    if text is None:
+        text = (sim.ROOT / "ip" / "caiq_pll.spice").read_text()
+    joined = re.sub(r"\n\+", " ", text)
+    match = re.search(r"^\.subckt\s+caiq_pll\b.*?$(.*?)^\.ends", joined, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if match is None:
+        raise measure.MeasureError("no caiq_pll subcircuit in the top netlist")
     lines = []
-    if "preamp" not in cells or "qbuf" not in cells:
-        lines.append(STAND_IN)
-    for tank, (plus, minus) in (("i", ("ip", "in")), ("q", ("qp", "qn"))):
-        if "preamp" in cells:
-            lines.append(f"xpre_{tank} {plus} {minus} pre_{tank}_p pre_{tank}_n en nload vdd_load 0 preamp")
-        else:
-            lines.append(f"xpre_{tank} {plus} {minus} nload vdd_load 0 vco_load_pair wl=10 ll=0.15")
-        for side in ("e", "w"):
-            name = f"{side}_{tank}"
-            if "qbuf" in cells:
-                lines.append(f"xbuf_{name} {plus} {minus} ck_{name}_p ck_{name}_n en nload vdd_load 0 qbuf")
-                if "pi_load" in cells:
-                    lines += [f"xlane_{name}_{k} ck_{name}_p ck_{name}_n vdd_load 0 pi_load" for k in range(4)]
-            else:
-                lines.append(f"xbuf_{name} {plus} {minus} nload vdd_load 0 vco_load_pair wl=20 ll=0.4")
-        lines += [f"cw_{node} {node} 0 {WIRE_FARAD:g}" for node in (plus, minus)]
-    return "\n".join(lines)
+    called = set()
+    dropped = set()
+    for line in match.group(1).splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() in LOOP_ONLY:
+            dropped.add(words[0].lower())
+            continue
+        if words[0].lower().startswith("x"):
+            called.add(next(word for word in reversed(words) if "=" not in word))
+        lines.append(" ".join("0" if word == "vss" else word for word in words))
+    missing = set(LOOP_ONLY) - dropped
+    if missing or "qvco" not in called:
+        raise measure.MeasureError(f"caiq_pll has changed: {sorted(missing)} not found or no qvco")
+    return lines, called
 
 
-def deck(code, vctrl, name, cells, ramp=None, kick=None, stop=STOP):
-    """One transient; ramp=(v_end, t_start, t_end) moves vctrl slowly during the run.
+def outside_netlist(cells):
+    """Leaf blocks that the oscillator's loads call and the bench's netlist lacks."""
+    _, called = top_loads()
+    return sorted(called - set(cells) - {"qvco"})
 
-    kick replaces the default start-up initial conditions with the given lines."""
+
+def deck(code, vctrl, name, cells, ramp=None, kick=None, stop=STOP, start=None, probes=()):
+    """One transient of the oscillator with the top's loads, bias and step settings.
+
+    ramp=(v_end, t_start, t_end) moves vctrl slowly during the run, kick replaces the
+    default start-up initial conditions, and start gives slow nodes their running values."""
     vdd = float(sim.env("SIGNOFF_VDD"))
-    bits = "\n".join(f"vband{k} band{k} 0 {vdd if code >> k & 1 else 0}" for k in range(4))
     if ramp:
         end, ramp_start, ramp_stop = ramp
         source = f"vctrl vctrl 0 pwl(0 {vctrl} {ramp_start:g} {vctrl} {ramp_stop:g} {end} 1 {end})"
     else:
         source = f"vctrl vctrl 0 {vctrl}"
+    lines, _ = top_loads()
+    parents = ("qvco",) + tuple(outside_netlist(cells))
+    initial = "".join(f" v({node})={value:.5f}" for node, value in (start or {}).items())
     return f"""vco code {code} vctrl {vctrl}
-{sim.preamble(parents=("qvco",))}
+{sim.preamble(parents=parents)}
 
-vdd vdd 0 {vdd}
-vload vdd_load 0 {vdd}
+{supplies(vdd)}
+{top.band_sources(code, vdd)}
+{top.control("div_rst", DIVIDER_RELEASE, vdd)}
 ven en 0 {vdd}
 {source}
-{bits}
 
-* nb_vco and load bias, 50 uA diodes
-ibias vdd_load nbias 50u
-xdiode nbias nbias 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-iload vdd_load nload 50u
-xdiode_load nload nload 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-xqvco ip in qp qn vctrl band0 band1 band2 band3 en nbias vdd 0 qvco
-xcoil_i ip in ct_i 0 coil side=1
-xcoil_q qp qn ct_q 0 coil side=-1
-{loads(cells)}
+{chr(10).join(lines)}
 
 {default_kick(vdd) if kick is None else kick}
-.options method=trap
+.ic v(div_rst)={vdd}{initial}
+.options method=trap reltol=1e-4
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 5p {stop:g} 0 5p
-wrdata {name}.txt v(ip) v(in) v(qp) v(qn) i(vdd) i(vctrl)
+tran 2p {stop:g} 0 5p
+wrdata {name}.txt {" ".join(VECTORS[1:])} {" ".join(probes)}
 .endc
 .end
 """
 
 
+def supplies(vdd):
+    """The top's supplies, the oscillator's own through source vdd for its current."""
+    lines = top.supplies(vdd).splitlines()
+    return "\n".join(f"vdd vdd_vco 0 {vdd}" if line.startswith("vvdd_vco ") else line for line in lines)
+
+
 def default_kick(vdd):
-    return f"""* kick toward the i-leads-q sequence
-.ic v(ip)={0.55 * vdd:.4f} v(in)={0.45 * vdd:.4f} v(qp)={0.5 * vdd:.4f} v(qn)={0.5 * vdd:.4f}"""
+    return f"""* kick toward the i-leads-q sequence, as in the loop's decks
+.ic v(ip)={vdd / 2 + 0.15:.4f} v(in)={vdd / 2 - 0.15:.4f}"""
 
 
 def figures(vectors, start=SETTLED):
@@ -128,7 +137,7 @@ def figures(vectors, start=SETTLED):
     amplitude = (vi[window].max() - vi[window].min()) / 2
     if amplitude < MIN_AMPLITUDE:
         raise measure.MeasureError(f"not oscillating: {amplitude:.3g} V differential")
-    current = -cycle_mean(t, vectors["i(vdd)"], edges[0], edges[-1])
+    current = -cycle_mean(t, vectors[SUPPLY_CURRENT], edges[0], edges[-1])
     return {
         "f_hz": 1 / period,
         "amplitude_v": amplitude,
@@ -191,28 +200,51 @@ def vctrl_capacitance(vectors, v_start, v_end, settle, stop):
     return charge / (v_end - v_start)
 
 
-def run_point(code, vctrl, workdir, cells=None, ramp=None, tag="", kick=None, stop=STOP):
+def run_point(code, vctrl, workdir, cells=None, ramp=None, tag="", kick=None, stop=STOP, start=None,
+              probes=()):
     cells = netlist_cells() if cells is None else cells
     name = f"vco_c{code:02d}_v{int(round(vctrl * 1000)):04d}{tag}"
-    sim.run(deck(code, vctrl, name, cells, ramp, kick, stop), name, workdir)
+    sim.run(deck(code, vctrl, name, cells, ramp, kick, stop, start, probes), name, workdir)
     return sim.read_vectors(pathlib.Path(workdir) / f"{name}.txt")
 
 
-def measure_points(points, workdir, processes=PROCESSES):
-    """figures() for each (code, vctrl), at most processes ngspice runs at once."""
+def warm_up(code, vctrl, workdir, cells=None):
+    """Running averages of the slow nodes over the last cycles of a long run."""
+    probes = [f"v({node})" for node in SLOW_NODES]
+    vectors = run_point(code, vctrl, workdir, cells, tag="_warm", stop=WARM_UP, probes=probes)
+    return running_values(vectors, WARM_UP)
+
+
+def running_values(vectors, stop, window=WARM_WINDOW):
+    t = vectors["time"]
+    if t[-1] < stop - 1e-12:
+        raise measure.MeasureError(f"warm-up ends at {t[-1]:g} s, before {stop:g} s")
+    late = t >= stop - window
+    values = {}
+    for node in SLOW_NODES:
+        samples = vectors.get(f"v({node})")
+        if samples is None or not np.all(np.isfinite(samples[late])):
+            raise measure.MeasureError(f"warm-up has no finite v({node})")
+        values[node] = float(np.mean(samples[late]))
+    return values
+
+
+def measure_points(points, workdir, processes=PROCESSES, start=None, stop=STOP, settled=SETTLED):
+    """figures() for each (code, vctrl), at most processes ngspice runs at once; start
+    gives the slow nodes their running values."""
     cells = netlist_cells()
 
     def one(point):
         code, vctrl = point
-        return figures(run_point(code, vctrl, workdir, cells))
+        return figures(run_point(code, vctrl, workdir, cells, start=start, stop=stop), settled)
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=processes) as pool:
         return list(pool.map(one, points))
 
 
-def tuning(code, vctrls, workdir, processes=PROCESSES):
+def tuning(code, vctrls, workdir, processes=PROCESSES, start=None):
     """[(vctrl, f_hz)] for one band code."""
-    results = measure_points([(code, v) for v in vctrls], workdir, processes)
+    results = measure_points([(code, v) for v in vctrls], workdir, processes, start)
     return [(v, r["f_hz"]) for v, r in zip(vctrls, results)]
 
 

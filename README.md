@@ -26,40 +26,40 @@ Each figure names the run that made it. "schematic" is the hand-written netlist 
 kit's transistors with estimated wire loads; "model" is a run with behavioural parts.
 No figure here comes from an extraction, because no block is drawn yet.
 
-Run A is the first whole `signoff run signoff/caiq.toml` (tuning, spur and power).
-Run B is `signoff sim signoff/caiq.toml loop` at each corner with the typical loop preset
-in band 8, and run C is `signoff sim signoff/caiq.toml pfd divider qbuf` at each corner.
-All three were made on the design machine on 2026-12-20. The limit column is the
-specification's.
+Run A is the first whole `signoff run signoff/caiq.toml` (tuning, spur and power) and
+run C is `signoff sim signoff/caiq.toml pfd divider qbuf` at each corner, both on the
+first-cut pump and phase detector. Run D is `signoff sim` of benches pump, offset, vco
+and loop on the reworked pump and phase detector (the pump bench and the offset bench
+at every corner, vco at tt, loop at slow on an intermediate pump). All were made on the
+design machine on 2026-12-20. The limit column is the specification's, except the two
+rows marked as the project's own design targets.
 
 | figure | tt | slow | fast | limit | run, source |
 |---|---|---|---|---|---|
-| lowest frequency, every band (GHz) | 3.717 | 3.576 | 3.838 | at most 3.9 | A, schematic |
-| highest frequency, every band (GHz) | 4.347 | 4.205 | 4.438 | at least 4.1 | A, schematic |
-| smallest band overlap (% of 4 GHz) | 1.565 | 0.961 | 1.563 | at least 0.8 | A, schematic |
-| Kvco at the lock band (MHz/V) | 139.9 | 141.2 | 130.1 | | A, schematic |
-| varactor load on vctrl, oscillating (pF) | 0.598 | 0.469 | 0.627 | | A, schematic |
-| reference spur (dBc) | -69.7 | -69.5 | -71.7 | at most -45 | A, schematic pfd, pump and filter with the measured Kvco |
-| pump current (uA) and worst up/dn mismatch, 0.4 to 1.3 V (%) | 324, -2.8 | 256, -3.3 | 407, +3.2 | | A, schematic |
-| power of the IP in lock (mW) | 32.6 | | | at most 45 | A, schematic, logic not simulated |
-| typical loop, phase error after 250 ns (ps) | 18.2, unmet | | | at most 10 | B, schematic whole loop |
-| largest phase error over ten cycles started in lock (ps) | 8.8 | 38.1 | 12.3 | at most 10 | B, schematic whole loop |
-| oscillator cycles in those ten cycles | 320 | 320 | 320 | 320 | B, schematic whole loop |
-| correction of the right sign | 1 | 1 | -1 | 1 | B, schematic whole loop |
-| settling run, final phase error (ps) | 8.1 | 26.6 | 15.6 | at most 10 | B, model oscillator and divider, schematic pfd, pump and filter |
-| phase detector in lock, up and dn at vdd/2 (ns) | 0.42, 0.54 | 0.61, 0.79 | 0.31, 0.41 | | C, schematic |
-| `win` with aligned inputs, with 1 ns error | 0, 1 | 0, 1 | 0, 1 | | C, schematic |
+| lowest frequency, every band (GHz) | 3.720 | 3.576 | 3.838 | at most 3.9 | D (tt), A, schematic |
+| highest frequency, every band (GHz) | 4.353 | 4.205 | 4.438 | at least 4.1 | D (tt), A, schematic |
+| smallest band overlap (% of 4 GHz) | 1.597 | 0.961 | 1.563 | at least 0.8 | D (tt), A, schematic |
+| Kvco at the lock band (MHz/V) | 139.1 | 52.6 | 130.1 | | D (tt, slow), A, schematic |
+| varactor load on vctrl, oscillating (pF) | 0.518 | 0.354 | 0.627 | | D (tt, slow), A, schematic |
+| reference spur (dBc) | -69.7 | -69.5 | -71.7 | at most -45 | A, first-cut pump |
+| pump current (uA) | 323.6 | 256.3 | 407.3 | | D, schematic |
+| up/dn mismatch, 0.4 to 1.3 V (%) | -0.15 to 0.00 | -0.21 to -0.12 | -0.09 to 0.18 | | D, schematic |
+| worst static phase offset, 0.4 to 1.3 V (ps) | 9.3, unmet | 16.7, unmet | 15.4, unmet | at most 3 (own) | D, schematic pfd and pump |
+| fitted and transistor 4 GHz points apart (mV) | 0.1 | 1.5 | | at most 5 (own) | D, schematic |
+| power of the IP in lock (mW) | 32.6 | | | at most 45 | A, first-cut pump, logic not simulated |
+| phase detector in lock, up and dn at vdd/2 (ns) | 0.29, 0.57 | | | | D, schematic |
 | divide ratio, highest input that divides (GHz) | 32, 6.5 | 32, 5.5 | 32, 6.5 | | C, schematic |
 | divider release latency and its spread (ns) | 0.94, 0.94 | 1.08, 0.93 | 0.85, 0.94 | | C, schematic |
 | buffer swing at the far tap (mV peak differential) | 444 | 417 | 432 | | C, schematic |
 
-The typical loop undershoots to -18.2 ps and is still recovering at the end of its
-250 ns run (doc/lock_transient.png). The hold and settling rows miss at slow and fast
-because the pump's static phase
-offset moves with vctrl (doc/design_notes.rst). The model rows, jitter, quadrature
-and the logic rows have no bench yet and stand in `signoff/pending`. The power row
-counts the IP's supplies, not the lane loads (5.5 mW) or the logic, which is not
-built.
+The lock rows (typical loop, hold, count, sign and settling) are measured by bench
+loop in every `make test` run and printed there; they are not yet recorded here for
+the reworked pump. The settling row misses at slow, where the band search lands on a
+flat part of the tuning curve (doc/design_notes.rst). The static phase offset is the
+plan's design target for the lock rows, not a limit of the specification, and it
+misses after three recorded attempts. The model rows, jitter, quadrature and the
+logic rows have no bench yet and stand in `signoff/pending`. The power row counts
+the IP's supplies, not the lane loads (5.5 mW) or the logic, which is not built.
 
 ## Sign-off
 
@@ -76,10 +76,11 @@ matplotlib, which `make` installs into `.venv` from `requirements.txt`.
 
 | command | what it does |
 |---|---|
-| `make` | runs the typical loop on transistors and writes `doc/lock_transient.png` |
-| `make test` | unit tests of the bench measurements, then `signoff run` on each configuration in `signoff/`, with the pending list and the wall time of each bench run; then the block benches that no limit row uses (pfd, divider, qbuf) run at every corner through `signoff sim` and print their figures |
+| `make` | runs the loop bench at tt (the typical loop on transistors, about an hour), prints the state of each row and writes `doc/lock_transient.png`; a missed row does not stop it, a failed simulation does |
+| `make test` | unit tests of the bench measurements, then `signoff run` on each configuration in `signoff/`, with the pending list and the wall time of each bench run; then the block benches that no limit row uses (pfd, pump, divider, qbuf) run at every corner through `signoff sim` and print their figures |
 | `make qstart` | the oscillator's start-up sequence sweep at every corner, recorded in the datasheet |
 | `make tuning` | the VCO bench at tt and `doc/tuning.png` |
+| `make crossings` | each block's shortest bench at the crossings of `benches/crossings.toml` (slow and cold, fast and hot at low supply, passives against transistors), recorded in the datasheet |
 
 `bash .ci/run` installs what is missing and runs `make test`.
 
