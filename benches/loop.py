@@ -211,6 +211,7 @@ def main():
     directory = sim.workdir()
     preset = PRESET.get(corner["name"])
     typical = corner["name"] == "tt"
+    sim.critical = typical
     # at most three ngspice runs at once: the long typical run starts as soon as the
     # preset is found, so the fit then runs one deck at a time
     with concurrent.futures.ThreadPoolExecutor(3) as pool:

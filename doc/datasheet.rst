@@ -170,8 +170,9 @@ The table of results, with the run behind each figure, is in README.md.
 Power
 -----
 
-Supply currents of the whole IP in lock at tt, from the power bench of the first
-whole sign-off run (schematic, band 7, logic not simulated).
+Supply currents of the whole IP in lock at tt, from the power bench of run E, the
+first whole sign-off run of the reworked pump (schematic, band 8, logic not
+simulated; README.md names the runs).
 
 .. list-table::
    :header-rows: 1
@@ -193,13 +194,13 @@ whole sign-off run (schematic, band 7, logic not simulated).
      - 8.56
    * - vdd_cp
      - pump
-     - 0.42
+     - 0.44
    * - vdd_bias
      - bias
      - 0.30
    * - vccd
      - phase detector, converter and TSPC dividers
-     - 0.14
+     - 0.15
    * - total
      - 
      - 18.1 (32.6 mW)
@@ -289,6 +290,76 @@ cycles is zero, and a final run must leave less than 0.1 fC a cycle. The bench p
 each offset and the worst. The project holds the worst within 3 ps at every corner
 with a row of its own (static_offset). That row is the plan's design target for the
 lock rows, not a limit of the specification.
+
+Crossings
+---------
+
+Each block's shortest bench was run once, outside CI, at the crossings of
+benches/crossings.toml with ``make crossings`` on 2026-12-20 (schematic): slow and
+cold (ss, 1.71 V, -40 C, passives high), fast and hot at low supply (ff, 1.71 V,
+125 C, passives low), and passives against transistors (ff, 1.89 V, -40 C with
+resistors and capacitors high; ss, 1.71 V, 125 C with them low). The rows that the
+benches print are the specification's tuning rows and the project's offset row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - slow, cold
+     - fast, hot, 1.71 V
+     - ff, passives high
+     - ss, passives low
+   * - lowest and highest frequency (GHz)
+     - 3.684, 4.490
+     - 3.752, 4.284
+     - 3.641, 4.379
+     - 3.818, 4.383
+   * - smallest band overlap (%)
+     - 2.011
+     - 1.153
+     - 1.360
+     - 1.266
+   * - oscillator current (mA) and I-to-Q phase (deg) at the lock band
+     - 2.90, 87.0
+     - 5.21, 90.0
+     - 2.88, 82.2
+     - 4.20, 90.0
+   * - worst static phase offset (ps)
+     - +33.3
+     - -29.5
+     - -16.1
+     - -15.5
+   * - pump current (uA) and up/dn mismatch (%)
+     - failed to start
+     - 337, -0.04 to 0.13
+     - 306, -0.10 to 0.19
+     - 341, -0.21 to -0.12
+   * - phase detector in lock, up and dn at vdd/2 (ns); ``win`` aligned, at 1 ns
+     - 0.38, 0.75; 0, 1
+     - 0.27, 0.54; 0, 1
+     - 0.21, 0.42; 0, 1
+     - 0.46, 0.83; 0, 1
+   * - divide ratio, release latency and its spread (ns)
+     - 32, 1.09, 0.88
+     - 32, 0.89, 0.92
+     - 32, 0.83, 0.94
+     - 32, 1.07, 0.88
+   * - buffer swing at the far tap (mV peak differential)
+     - 484
+     - 390
+     - 475
+     - 383
+
+The tuning rows hold at every crossing. The static phase offset misses its 3 ps
+target at each of them, as at the corners, and worst at slow and cold (+33.3 ps at
+0.4 V) and at fast and hot with low supply (-29.5 ps at 0.4 V). At slow and cold the
+pump bench failed: its replica amplifier had not brought up and dn within 0.3% by the
+end of its 6 us start-up run (197% left), so the amplifier's start-up at -40 C must be
+mended. Each of these cases is listed in signoff/pending. With resistors high the
+beta multiplier's current falls, so the oscillator draws 2.9 mA instead of about
+4.6 mA, its swing drops to 0.81 to 0.85 V and its I-to-Q phase to 82 degrees (ff) and
+87 degrees (slow and cold) with matched tanks. That case is listed in signoff/pending too, because the bias does
+not yet track its resistor corner.
 
 Logic that is not built yet
 ---------------------------

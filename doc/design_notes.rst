@@ -271,3 +271,32 @@ Typical run and CPU time
    so the typical run lasts 68 cycles, about an hour. Starting on the loop's fast
    mode would take about 40 cycles but rests on the linear model's accuracy, so it
    was not chosen.
+
+Hold runs that move too far
+   Started 8 ps late and in lock, the whole transistor loop moved vctrl by 16 mV over
+   ten cycles at fast and 7 mV at slow, where the 8 ps error alone accounts for about
+   2 mV. At fast the error fell from 6.5 ps to -11.9 ps and was still falling, so the
+   hold row missed there (first sign-off run of this revision, 2026-12-20,
+   schematic). The offset bench's
+   charge still drifts after its two warm-up cycles (from -7.9 to -6.7 fC over eight
+   cycles in a check at slow on an earlier phase detector), so the pump holds some slower state, most likely the
+   5 pF dummy node behind its slow buffer, that gives charge to vctrl in the first
+   cycles after the phase detector is released. The typical run shows the same: from
+   a 48.5 ps start it undershoots to -40 ps at cycle 20, where the linear model of the
+   loop gives about -8.5 ps, and only then settles to -6.7 ps (README.md, run F).
+   Not fixed yet.
+
+Band of the loop bench at slow
+   At slow the VCO bench's lock band (the 4 GHz point nearest mid control) is band 4
+   at 0.68 V and 174 MHz/V, while the loop bench's halving search over the codes at
+   mid control lands on band 5 at 1.04 V and 52.6 MHz/V. Both are legal lock points,
+   but the second is far slower. The loop bench keeps the search that the logic will
+   make, so the band search's placement against the varactor's flat top is still to
+   be reviewed.
+
+Typical run cut off by the run time-out
+   The first sign-off run of the 68-cycle typical loop ended when ngspice reached the
+   benches' one-hour time-out for a single run, at 3600 s, with the transient nearly
+   done, and the loop bench failed at tt. The typical run now has 90 minutes, and every
+   other run of the sign-off yields the processor to it (nice 10), because with
+   eight cores shared by twenty runs the hour of CPU it needs stretched past its limit.

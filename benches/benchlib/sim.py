@@ -12,6 +12,12 @@ FATAL = ("error", "fatal", "aborted", "singular matrix", "timestep too small",
          "could not find", "unknown subckt", "no such vector")
 
 
+# every run but the typical loop's yields the processor, because that hour-long
+# transient sets the wall time of a whole sign-off; the loop bench sets critical
+YIELDING_NICE = 10
+critical = False
+
+
 class SimError(RuntimeError):
     pass
 
@@ -53,9 +59,15 @@ def run(deck, name, directory=None, timeout=3600):
     log_path = directory / f"{name}.log"
     deck_path.write_text(deck)
     with open(log_path, "w") as log:
-        result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=directory,
-                                stdout=log, stderr=subprocess.STDOUT, timeout=timeout,
-                                env={**os.environ, "OMP_NUM_THREADS": "1"})
+        command = ["ngspice", "-b", deck_path.name]
+        if not critical:
+            command = ["nice", "-n", str(YIELDING_NICE)] + command
+        try:
+            result = subprocess.run(command, cwd=directory,
+                                    stdout=log, stderr=subprocess.STDOUT, timeout=timeout,
+                                    env={**os.environ, "OMP_NUM_THREADS": "1"})
+        except subprocess.TimeoutExpired as error:
+            raise SimError(f"{name}: ngspice ran past {timeout} s") from error
     text = log_path.read_text(errors="replace")
     lowered = text.lower()
     bad = [word for word in FATAL if word in lowered

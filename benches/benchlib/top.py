@@ -37,6 +37,9 @@ SETTLED = 7.5e-9
 HOLD_RELEASE = 1e-9
 
 
+# longest transient the loop bench allows, inside its sign-off time limit
+RUN_SECONDS = 5400
+
 SUPPLIES = ["vdd_vco", "vdd_pre", "vdd_cml", "vdd_buf", "vdd_cp", "vdd_bias", "vccd", "vdd_lane"]
 
 
@@ -213,5 +216,6 @@ def transistor_run(directory, vdd, band, preset, start_error, cycles, tag, extra
     first_ref = preset["edge"] - start_error
     stop = first_ref + cycles * T_REF + 1e-9
     deck = transistor_deck(vdd, band, preset["vctrl"], preset["jump"], stop, first_ref, extra, preset["start"])
-    sim.run(deck, tag, directory / tag)
+    # the 68-cycle typical run alone takes about an hour of CPU
+    sim.run(deck, tag, directory / tag, timeout=RUN_SECONDS)
     return first_ref, sim.read_vectors(directory / tag / "waves.txt")

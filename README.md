@@ -26,40 +26,51 @@ Each figure names the run that made it. "schematic" is the hand-written netlist 
 kit's transistors with estimated wire loads; "model" is a run with behavioural parts.
 No figure here comes from an extraction, because no block is drawn yet.
 
-Run A is the first whole `signoff run signoff/caiq.toml` (tuning, spur and power) and
-run C is `signoff sim signoff/caiq.toml pfd divider qbuf` at each corner, both on the
-first-cut pump and phase detector. Run D is `signoff sim` of benches pump, offset, vco
-and loop on the reworked pump and phase detector (the pump bench and the offset bench
-at every corner, vco at tt, loop at slow on an intermediate pump). All were made on the
-design machine on 2026-12-20. The limit column is the specification's, except the two
-rows marked as the project's own design targets.
+Run C is `signoff sim signoff/caiq.toml pfd divider qbuf` at each corner on the
+first-cut pump and phase detector. Run D is `signoff sim` of the pump and pfd benches
+on the reworked pump and phase detector. Run E is the first whole `signoff run
+signoff/caiq.toml` of the reworked pump, phase detector and VCO bench, in which the
+typical loop's transient hit the one-hour limit of a single run and gave no figure at
+tt. Run F is `signoff sim signoff/caiq.toml loop --corner tt` of the same circuits
+with that limit raised. All were made on the design machine on 2026-12-20. The limit
+column is the specification's, except the two rows marked as the project's own
+design targets.
 
 | figure | tt | slow | fast | limit | run, source |
 |---|---|---|---|---|---|
-| lowest frequency, every band (GHz) | 3.720 | 3.576 | 3.838 | at most 3.9 | D (tt), A, schematic |
-| highest frequency, every band (GHz) | 4.353 | 4.205 | 4.438 | at least 4.1 | D (tt), A, schematic |
-| smallest band overlap (% of 4 GHz) | 1.597 | 0.961 | 1.563 | at least 0.8 | D (tt), A, schematic |
-| Kvco at the lock band (MHz/V) | 139.1 | 52.6 | 130.1 | | D (tt, slow), A, schematic |
-| varactor load on vctrl, oscillating (pF) | 0.518 | 0.354 | 0.627 | | D (tt, slow), A, schematic |
-| reference spur (dBc) | -69.7 | -69.5 | -71.7 | at most -45 | A, first-cut pump |
-| pump current (uA) | 323.6 | 256.3 | 407.3 | | D, schematic |
-| up/dn mismatch, 0.4 to 1.3 V (%) | -0.15 to 0.00 | -0.21 to -0.12 | -0.09 to 0.18 | | D, schematic |
-| worst static phase offset, 0.4 to 1.3 V (ps) | 9.3, unmet | 16.7, unmet | 15.4, unmet | at most 3 (own) | D, schematic pfd and pump |
-| fitted and transistor 4 GHz points apart (mV) | 0.1 | 1.5 | | at most 5 (own) | D, schematic |
-| power of the IP in lock (mW) | 32.6 | | | at most 45 | A, first-cut pump, logic not simulated |
+| lowest frequency, every band (GHz) | 3.720 | 3.576 | 3.835 | at most 3.9 | E, schematic |
+| highest frequency, every band (GHz) | 4.353 | 4.218 | 4.432 | at least 4.1 | E, schematic |
+| smallest band overlap (% of 4 GHz) | 1.600 | 1.048 | 1.541 | at least 0.8 | E, schematic |
+| Kvco at the VCO bench's lock band (MHz/V) | 139.0 | 174.1 | 128.5 | | E, schematic |
+| varactor load on vctrl, oscillating (pF) | 0.518 | 0.523 | 0.629 | | E, schematic |
+| reference spur (dBc) | -82.8 | -80.6 | -82.3 | at most -45 | E, schematic pfd, pump and filter with the measured Kvco |
+| pump current (uA) | 323.6 | 256.3 | 407.3 | | E, schematic |
+| up/dn mismatch, 0.4 to 1.3 V (%) | -0.15 to 0.00 | -0.21 to -0.12 | -0.09 to 0.18 | | E, schematic |
+| worst static phase offset, 0.4 to 1.3 V (ps) | 9.3, unmet | 16.7, unmet | 15.4, unmet | at most 3 (own) | E, schematic pfd and pump |
+| power of the IP in lock (mW) | 32.6 | | | at most 45 | E, schematic, logic not simulated |
+| loop bench band, and its 4 GHz point (V) | 8, 0.898 | 5, 1.040 | 11, 0.950 | | E, F, schematic whole loop open |
+| fitted and transistor 4 GHz points apart (mV) | 0.01 | 1.53 | 0.29 | at most 5 (own) | E, F, schematic |
+| typical loop, largest error over its last 8 of 68 cycles (ps) | 6.70 (within 10 ps from cycle 35) | | | at most 10 | F, schematic whole loop |
+| largest phase error over ten cycles started in lock (ps) | 14.03, unmet | 8.56 | 11.89, unmet | at most 10 | E, F, schematic whole loop |
+| oscillator cycles in those ten cycles | 320 | 320 | 320 | 320 | E, F, schematic whole loop |
+| correction of the right sign | 1 | 1 | 1 | 1 | E, F, schematic whole loop |
+| settling run, largest error over its last 8 of 120 cycles (ps) | 14.58, unmet | 9.77 | 4.55 | at most 10 | E, F, model oscillator and divider, schematic pfd, pump and filter |
 | phase detector in lock, up and dn at vdd/2 (ns) | 0.29, 0.57 | | | | D, schematic |
 | divide ratio, highest input that divides (GHz) | 32, 6.5 | 32, 5.5 | 32, 6.5 | | C, schematic |
 | divider release latency and its spread (ns) | 0.94, 0.94 | 1.08, 0.93 | 0.85, 0.94 | | C, schematic |
 | buffer swing at the far tap (mV peak differential) | 444 | 417 | 432 | | C, schematic |
 
-The lock rows (typical loop, hold, count, sign and settling) are measured by bench
-loop in every `make test` run and printed there; they are not yet recorded here for
-the reworked pump. The settling row misses at slow, where the band search lands on a
-flat part of the tuning curve (doc/design_notes.rst). The static phase offset is the
-plan's design target for the lock rows, not a limit of the specification, and it
-misses after three recorded attempts. The model rows, jitter, quadrature and the
-logic rows have no bench yet and stand in `signoff/pending`. The power row counts
-the IP's supplies, not the lane loads (5.5 mW) or the logic, which is not built.
+The whole transistor loop at tt settles from a 48.5 ps start to within 6.7 ps
+(doc/lock_transient.png is drawn from the same bench by `make`). The hold row misses
+at tt and fast, where the loop corrects an 8 ps start by far more charge than that
+error gives (doc/design_notes.rst, "Hold runs that move too far"). The settling row
+misses at tt, where the behavioural divider's edge gives another static phase offset
+than the TSPC stage does. The crossings are in doc/datasheet.rst. The
+static phase offset is the plan's design target for the lock rows, not a limit of the
+specification, and it misses after three recorded attempts. The model rows, jitter,
+quadrature and the logic rows have no bench yet and stand in `signoff/pending`. The
+power row counts the IP's supplies, not the lane loads (5.5 mW) or the logic, which
+is not built.
 
 ## Sign-off
 
