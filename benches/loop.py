@@ -9,7 +9,9 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 from benchlib import measure, sim, vco  # noqa: E402
-from benchlib.top import (DRIFT_WINDOW, F_TARGET, HOLD_CYCLES, HOLD_START_ERROR, FULL_CYCLES, PRESET,  # noqa: E402
+import loop_design  # noqa: E402
+from benchlib.top import (DRIFT_WINDOW, F_TARGET, FILTER_TT, HOLD_CYCLES, HOLD_START_ERROR, FULL_CYCLES,  # noqa: E402
+                          PRESET,
                           SETTLE_START_ERROR, T_REF, analysis_seconds, control, phase_errors,
                           preset_passes, reference, transistor_run)
 
@@ -25,24 +27,41 @@ SETTLED_CYCLES = 8
 SETTLED_LIMIT = 10e-12
 # the settling run's linear residual is far below 0.1 ps after 120 cycles
 SETTLE_CYCLES = 120
+# the settling run's 250 MHz clock into the last divide-by-2, and its first reference edge,
+# late enough for a whole clock period and the reset before it
+CLOCK_PERIOD = T_REF / 2
+SETTLE_FIRST_REF = 8e-9
 
 
-def settle_deck(vdd, fit, stop, first_ref, start_error):
+def settle_deck(vdd, fit, stop, first_ref, clk_delay):
+    """PFD, pump and filter on transistors, the oscillator and the divider's first 16
+    behavioural, and the last divide-by-2 on transistors with the top's wire loads.
+
+    The 250 MHz clock first rises at clk_delay, the tspc reset falls in its high phase,
+    and the divided clock first rises one clock period later plus the stage's latency."""
     close = first_ref - 2e-9
-    skew = first_ref + start_error
+    rst_fall = clk_delay + CLOCK_PERIOD / 4
     return f"""caiq settling run, oscillator and divider behavioural
 {sim.preamble()}
 .include {sim.ROOT / "benches" / "models" / "osc_div.spice"}
 vvdd vdd 0 {vdd}
 {reference(first_ref, vdd)}
+cw_ref ref_clk 0 24f
 {control("clr", close, vdd)}
 {control("hold", close, vdd)}
+{control("div_rst", rst_fall, vdd)}
 vsearch search 0 0
 xpfd ref_clk div_clk clr up upb dn dnb win vdd 0 pfd
+cw_up up 0 4f
+cw_dn dn 0 4f
 xpump up upb dn dnb hold search vctrl vdd 0 pump
 xfilter vctrl 0 filter
-xosc vctrl div_clk 0 osc_div vdd={vdd} f0={fit["f0"]:.6e} v0={fit["v0"]:.6f} k1={fit["k1"]:.6e}
-+ k2={fit["k2"]:.6e} cvar={fit["cvar"]:.4e} skew={skew:.6e}
+cw_vctrl vctrl 0 18f
+xosc vctrl clk_src 0 osc_div16 vdd={vdd} f0={fit["f0"]:.6e} v0={fit["v0"]:.6f} k1={fit["k1"]:.6e}
++ k2={fit["k2"]:.6e} cvar={fit["cvar"]:.4e} edge={clk_delay:.6e}
+xiclk clk_src 0 0 vdd vdd clk sky130_fd_sc_hd__inv_2
+xtspc clk div_rst div_clk vdd 0 div2_tspc
+cw_div div_clk 0 14f
 .ic v(vctrl)={fit["vlock"]:.6f} v(xosc.dev)=0
 .options method=trap reltol=1e-4
 .control
@@ -184,7 +203,8 @@ def fit_oscillator(directory, band=None, guess=vco.CONTROL_MID, processes=vco.PR
 
     def load():
         low, high = round(vlock - step, 4), round(vlock + step, 4)
-        vectors = vco.run_point(band, low, work, cells, ramp=(high, *CVAR_RAMP), tag="_cvar", start=start)
+        vectors = vco.run_point(band, low, work, cells, ramp=(high, *CVAR_RAMP), tag="_cvar",
+                                stop=vco.RAMP_STOP, start=start)
         return vco.vctrl_capacitance(vectors, low, high, (vco.SETTLED - 3e-9, CVAR_RAMP[0]),
                                      CVAR_RAMP[1] + 1.5e-9)
 
@@ -197,12 +217,32 @@ def fit_oscillator(directory, band=None, guess=vco.CONTROL_MID, processes=vco.PR
     return fit
 
 
-def settle_run(directory, vdd, fit):
-    first_ref = 4e-9
-    stop = first_ref + SETTLE_CYCLES * T_REF
-    sim.run(settle_deck(vdd, fit, stop, first_ref, SETTLE_START_ERROR), "settle", directory / "settle")
+def settle_run(directory, vdd, fit, start_error=SETTLE_START_ERROR):
+    """The settling run, placed by a short first run that measures the last stage's
+    latency from its clock's source edge, so that the first divided edge falls
+    start_error after the first reference edge at every corner."""
+    first_ref = SETTLE_FIRST_REF
+    guess = first_ref - CLOCK_PERIOD
+    sim.run(settle_deck(vdd, fit, guess + CLOCK_PERIOD + 1.5e-9, first_ref, guess), "latency",
+            directory / "settle")
     waves = sim.read_vectors(directory / "settle" / "waves.txt")
-    return settled_error(waves, vdd, first_ref)
+    latency = first_divided(waves, vdd, guess + CLOCK_PERIOD / 4) - (guess + CLOCK_PERIOD)
+    clk_delay = first_ref + start_error - CLOCK_PERIOD - latency
+    stop = first_ref + SETTLE_CYCLES * T_REF
+    sim.run(settle_deck(vdd, fit, stop, first_ref, clk_delay), "settle", directory / "settle")
+    waves = sim.read_vectors(directory / "settle" / "waves.txt")
+    error, errors = settled_error(waves, vdd, first_ref)
+    return error, errors, latency
+
+
+def first_divided(waves, vdd, after):
+    """First rising edge of the divided clock after a time; the stage's output must have
+    been low until then."""
+    edges = measure.crossings(waves["time"], waves["v(div_clk)"], vdd / 2)
+    edges = edges[edges > after]
+    if edges.size == 0:
+        raise measure.MeasureError("the divided clock never rises after the tspc reset")
+    return float(edges[0])
 
 
 def main():
@@ -224,8 +264,10 @@ def main():
         start = preset_passes(directory, vdd, preset["band"], preset["vctrl"], preset["kvco"], "pre")
         full = None
         if typical:
+            filter_offset = loop_design.fast_mode_preset(start["kvco"], FILTER_TT["icp"], FILTER_TT["r"],
+                                                         FILTER_TT["c1"], FILTER_TT["c2"], SETTLE_START_ERROR)
             full = pool.submit(transistor_run, directory, vdd, preset["band"], start,
-                               SETTLE_START_ERROR, FULL_CYCLES, "full")
+                               SETTLE_START_ERROR, FULL_CYCLES, "full", filter_offset=filter_offset)
         hold = pool.submit(transistor_run, directory, vdd, preset["band"], start,
                            HOLD_START_ERROR, HOLD_CYCLES, "hold")
         if fitted is not None:
@@ -233,7 +275,7 @@ def main():
         if fit["band"] != preset["band"]:
             raise measure.MeasureError(f"fit in band {fit['band']}, transistor loop in band {preset['band']}")
         offset = fit["vlock"] - start["vlock"]
-        settle_error, settle_errors = settle_run(directory, vdd, shifted(fit, start["vlock"]))
+        settle_error, settle_errors, settle_latency = settle_run(directory, vdd, shifted(fit, start["vlock"]))
         hold_first, hold_waves = hold.result()
         figures = hold_figures(hold_waves, vdd, hold_first, fit["kvco"])
         if full is not None:
@@ -254,10 +296,12 @@ def main():
     print(f"lock_point_offset_mv = {offset * 1e3:.2f}")
     print(f"lock_point_difference_mv = {abs(offset) * 1e3:.2f}")
     print(f"source of the figures below: model (oscillator and divider behavioural, fitted at "
-          f"{corner['name']} and placed at the transistor lock point; pfd, pump and filter on transistors)")
+          f"{corner['name']} and placed at the transistor lock point; pfd, pump, filter and the last "
+          f"divide-by-2 on transistors)")
     print(f"settle_error_ps = {settle_error:.3f}")
     print(f"settle_start_error_ps = {settle_errors[0] * 1e12:.2f}")
     print(f"settle_cycles = {settle_errors.size - 1}")
+    print(f"settle_tspc_latency_ps = {settle_latency * 1e12:.1f}")
     print(f"source of the figures below: schematic (whole loop on transistors, band {preset['band']}, "
           f"corner {corner['name']})")
     print(f"hold_error_ps = {figures['hold_error_ps']:.3f}")
@@ -270,6 +314,7 @@ def main():
         print(f"settled_cycle = {settled_cycle(full_errors)}")
         print(f"start_error_ps = {full_errors[0] * 1e12:.2f}")
         print(f"full_cycles = {full_errors.size - 1}")
+        print(f"full_filter_offset_mv = {filter_offset * 1e3:.3f}")
         print(f"full_cpu_s = {full_cpu:.1f}")
 
 

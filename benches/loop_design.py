@@ -87,6 +87,36 @@ def design(kvco, cvar, r, target_bandwidth, ratio=RATIO, n=N):
     return {"icp": icp, "r": r, "c1": c1, "c2": c2, "c2_mim": c2 - cvar}
 
 
+def state_matrix(kvco, icp, r, c1, c2, n=N, t_ref=8e-9, f_out=4e9):
+    """Averaged loop as x' = A x with x = (phase error in s, C1 volts, vctrl volts), each
+    from lock. A divided edge late by e gives icp e / t_ref into the filter, and vctrl
+    above lock makes the divided edges come earlier by kvco vctrl / f_out each second."""
+    for name, value in (("kvco", kvco), ("icp", icp), ("r", r), ("c1", c1), ("c2", c2),
+                        ("t_ref", t_ref), ("f_out", f_out)):
+        if not value > 0 or not math.isfinite(value):
+            raise DesignError(f"{name} must be positive, not {value}")
+    return np.array([[0.0, 0.0, -kvco / f_out],
+                     [0.0, -1 / (r * c1), 1 / (r * c1)],
+                     [icp / (t_ref * c2), 1 / (r * c2), -1 / (r * c2)]])
+
+
+def fast_mode_preset(kvco, icp, r, c1, c2, start_error, t_ref=8e-9, f_out=4e9):
+    """Volts to move both filter nodes from lock, so that a start start_error late (s)
+    leaves the loop's slowest mode unexcited.
+
+    The slowest mode's left eigenvector w gives its amplitude w . x0; with both filter
+    nodes moved by d, w0 e + (w1 + w2) d = 0."""
+    matrix = state_matrix(kvco, icp, r, c1, c2, t_ref=t_ref, f_out=f_out)
+    values, left = np.linalg.eig(matrix.T)
+    slowest = int(np.argmin(np.abs(values.real)))
+    if abs(values[slowest].imag) > 1e-9 * abs(values[slowest].real) or not values[slowest].real < 0:
+        raise DesignError(f"the slowest mode {values[slowest]:.4g} /s is not a real decay")
+    w = left[:, slowest].real
+    if abs(w[1] + w[2]) < 1e-12 * np.abs(w).max():
+        raise DesignError("the filter nodes do not reach the slowest mode")
+    return float(-w[0] * start_error / (w[1] + w[2]))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--kvco-mhz", type=float, required=True, help="oscillator gain at lock, MHz/V")

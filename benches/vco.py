@@ -1,4 +1,3 @@
-import concurrent.futures
 import sys
 
 from benchlib import measure, sim
@@ -6,12 +5,8 @@ from benchlib import vco
 
 CODES = range(16)
 LOCK_STEPS = (0.55, 0.7, 0.85, 1.0, 1.15)
-CVAR_STEP = 0.1
-CVAR_RAMP = (13e-9, 17e-9)
 WARM_CODE = 8
 LATE_WINDOW = 10e-9
-END_STOP = 16e-9
-END_SETTLED = 8e-9
 
 
 def main():
@@ -20,50 +15,37 @@ def main():
     cells = vco.netlist_cells()
     outside = vco.outside_netlist(cells)
 
-    # slow nodes at their running values, from a long run in the middle of the bands
-    start = vco.warm_up(WARM_CODE, vco.CONTROL_MID, workdir, cells)
+    # slow nodes at their running values, from a long run in the middle of the bands, whose
+    # last cycles give the running amplitude, current and I-to-Q phase
+    probes = [f"v({node})" for node in vco.SLOW_NODES]
+    warm = vco.run_point(WARM_CODE, vco.CONTROL_MID, workdir, cells, tag="_warm", stop=vco.WARM_UP,
+                         probes=probes)
+    start = vco.running_values(warm, vco.WARM_UP)
+    running = vco.figures(warm, start=vco.WARM_UP - LATE_WINDOW)
 
-    # band ends, 16 codes at both ends of the control range; the slow nodes leave these
-    # short runs about 0.02% low, far inside the overlap's margin
+    # band ends, 16 codes at both ends of the control range, in short runs from the
+    # warm-up's slow nodes
     points = [(code, vctrl) for code in CODES for vctrl in (vco.CONTROL_LOW, vco.CONTROL_HIGH)]
-    ends = vco.measure_points(points, workdir, start=start, stop=END_STOP, settled=END_SETTLED)
+    ends = vco.measure_points(points, workdir, start=start)
     bottoms = [ends[2 * code]["f_hz"] for code in CODES]
     tops = [ends[2 * code + 1]["f_hz"] for code in CODES]
     overlaps = vco.overlaps_pct(bottoms, tops)
 
-    # lock band, its tuning curve and the lock point, warmed up again far from the middle
+    # lock band and its tuning curve; the loop bench fits the lock point, gain and
+    # varactor load with a warm-up at the lock point itself, so these short runs give the
+    # curve's shape
     band = vco.lock_band(bottoms, tops)
     if band is None:
         raise measure.MeasureError("no band reaches 4.0 GHz within the control range")
-    if abs(band - WARM_CODE) > 2:
-        guess = round(vco.CONTROL_LOW + (vco.TARGET_HZ - bottoms[band]) / (tops[band] - bottoms[band])
-                      * (vco.CONTROL_HIGH - vco.CONTROL_LOW), 3)
-        start = vco.warm_up(band, guess, workdir, cells)
     curve = vco.tuning(band, LOCK_STEPS, workdir, start=start)
     curve += [(vco.CONTROL_LOW, bottoms[band]), (vco.CONTROL_HIGH, tops[band])]
     lock_vctrl, kvco = vco.fit(curve)
 
-    # running figures at the lock point, and the vctrl-side capacitance from the charge
-    # over a slow ramp across it
-    v_start = round(lock_vctrl - CVAR_STEP / 2, 3)
-    v_end = round(lock_vctrl + CVAR_STEP / 2, 3)
-    with concurrent.futures.ThreadPoolExecutor(vco.PROCESSES) as pool:
-        locked = pool.submit(vco.run_point, band, round(lock_vctrl, 3), workdir, cells, tag="_lock",
-                             stop=vco.WARM_UP, start=start)
-        vectors = pool.submit(vco.run_point, band, v_start, workdir, cells, ramp=(v_end, *CVAR_RAMP),
-                              tag="_cvar", start=start).result()
-        locked = vco.figures(locked.result(), start=vco.WARM_UP - LATE_WINDOW)
-    cvar = vco.vctrl_capacitance(vectors, v_start, v_end, (vco.SETTLED - 3e-9, CVAR_RAMP[0]),
-                                 CVAR_RAMP[1] + 1.5e-9)
-
-    # the shorter tuning runs end before the slow nodes settle, so the long lock run
-    # places the curve
-    lock_vctrl = round(lock_vctrl, 3) + (vco.TARGET_HZ - locked["f_hz"]) / kvco
-
     if outside:
         print(f"note: {', '.join(outside)} taken from their ip/ schematics, outside this bench's netlist")
     print(f"source of the figures below: schematic (transistors, oscillator with the top's loads and bias, "
-          f"slow nodes from a {vco.WARM_UP * 1e9:.0f} ns warm-up), corner {corner['name']}")
+          f"slow nodes from a {vco.WARM_UP * 1e9:.0f} ns warm-up in band {WARM_CODE}, "
+          f"{vco.STOP * 1e9:.0f} ns runs measured from {vco.SETTLED * 1e9:.0f} ns), corner {corner['name']}")
     print("overlap is f_top(code k+1) minus f_bottom(code k) as % of 4.0 GHz; "
           "current is both tanks from the oscillator supply")
     for code in CODES:
@@ -74,11 +56,12 @@ def main():
     print(f"lock_band = {band}")
     print(f"lock_vctrl = {lock_vctrl:.4f}")
     print(f"kvco_mhz_per_v = {kvco / 1e6:.2f}")
-    print(f"cvar_pf = {cvar * 1e12:.4f}")
-    print(f"amplitude_v = {locked['amplitude_v']:.4f}")
-    print(f"current_ma = {locked['current_a'] * 1e3:.4f}")
-    print(f"quad_phase_deg = {locked['quad_phase_deg']:.3f}")
-    print(f"lock_f_ghz = {locked['f_hz'] / 1e9:.4f}")
+    print(f"source of the figures below: the warm-up's last {LATE_WINDOW * 1e9:.0f} ns, band {WARM_CODE}, "
+          f"vctrl {vco.CONTROL_MID} V")
+    print(f"amplitude_v = {running['amplitude_v']:.4f}")
+    print(f"current_ma = {running['current_a'] * 1e3:.4f}")
+    print(f"quad_phase_deg = {running['quad_phase_deg']:.3f}")
+    print(f"warm_f_ghz = {running['f_hz'] / 1e9:.4f}")
 
 
 if __name__ == "__main__":

@@ -27,8 +27,9 @@ Blocks
        edge
    * - charge pump
      - ip/pump.spice
-     - current steering into vctrl or a dummy node held at vctrl by a rail-to-rail
-       unity-gain buffer; reference of vdd/2 across res_high_po_1p41, mirrored ten
+     - current steering into vctrl or a 5 pF dummy node held at vctrl by a
+       rail-to-rail unity-gain buffer of about 100 uA, which returns each cycle's
+       charge within the cycle; reference of vdd/2 across res_high_po_1p41, mirrored ten
        times; an always-on replica at an eighth of the sources and a rail-to-rail
        amplifier set the dn sources so that up and dn match at vctrl; ``hold``
        opens a gate at the output, ``search`` ties vctrl to a res_high_po divider
@@ -163,16 +164,18 @@ Loop
 ----
 
 The loop filter and pump current are derived in doc/loop_filter.rst from the
-oscillator gain and varactor load that the VCO bench measures.
+oscillator gain and varactor load that the oscillator's deck with the top's loads
+gives. The VCO bench prints the gain of its lock band from short runs; the loop bench
+fits the gain and the varactor load at its lock point at every corner
+(fit_kvco_mhz_per_v, fit_cvar_pf).
 
 The table of results, with the run behind each figure, is in README.md.
 
 Power
 -----
 
-Supply currents of the whole IP in lock at tt, from the power bench of run E, the
-first whole sign-off run of the reworked pump (schematic, band 8, logic not
-simulated; README.md names the runs).
+Supply currents of the whole IP in lock at tt, from the power bench of run G
+(schematic, band 8, logic not simulated; README.md names the runs).
 
 .. list-table::
    :header-rows: 1
@@ -194,7 +197,7 @@ simulated; README.md names the runs).
      - 8.56
    * - vdd_cp
      - pump
-     - 0.44
+     - 0.50
    * - vdd_bias
      - bias
      - 0.30
@@ -203,7 +206,7 @@ simulated; README.md names the runs).
      - 0.15
    * - total
      - 
-     - 18.1 (32.6 mW)
+     - 18.2 (32.75 mW)
    * - vdd_lane
      - sixteen pi_load copies, not counted
      - 3.06 (5.5 mW)
@@ -232,20 +235,35 @@ Open-loop passes, with the pump joined to vctrl and the phase detector cleared, 
 set the filter so that the oscillator runs within 0.2 MHz of 4 GHz with both filter
 nodes equal, and find the first divided edge after the divider's release. The first
 pass runs 40 ns and measures how far the oscillator still drifts as its slow nodes
-settle, and the later passes aim that much low. The closed-loop runs place the first
-reference edge from the first divided edge.
+settle, and the later passes aim that much low. Each pass, and each closed-loop run,
+starts the pump's own nets (replica amplifier, dummy buffer, sources) at their
+operating point with vctrl at the preset, from an ngspice .op of the pump held as
+.ic, because the deck starts vctrl below its running value by the varactors' step.
+The closed-loop runs place the first reference edge from the first divided edge.
 
-The typical run starts about 50 ps late and lasts 68 reference cycles. A linear model
-of the loop with the measured figures leaves under 3 ps after about 65 cycles at
-130 MHz/V, so the run is long enough for the loop's slow mode (the tail through R and
-C1) to decay, and no preset of C1 against C2 is needed. It costs about an hour of CPU.
+The typical run starts about 50 ps late and lasts 40 reference cycles, started on
+the loop's fast mode: both filter nodes are moved from the preset by the amount that
+leaves the averaged linear loop's slowest mode unexcited (-9.3 mV at tt, from
+benches/loop_design.py with the tt filter, Icp and the preset's Kvco). From rest the
+slowest mode, at 0.05 of a reference cycle, leaves 2.9 ps over the last 8 of 64
+cycles; on the fast mode the linear loop is within 1.5 ps over the last 8 of 40.
+This was chosen over the 64-cycle run because it costs about 45 minutes of CPU instead
+of 70, on the critical path of CI, and the loop now follows the linear model
+(doc/design_notes.rst, 'Dummy node that gave its charge late'). Any error in the
+linear model's figures leaves a part of the slow mode, which the settled figure
+includes.
 
 The behavioural oscillator of the settling runs is fitted on the VCO bench's deck,
 which is the body of caiq_pll without the phase detector, pump and filter, run with
 the loop deck's step settings (trapezoidal, 5 ps largest step) after the same warm-up.
 A parabola through four tuning points gives the gain, and a 40 ns run at its 4 GHz
 point places the curve. The settling run uses the curve moved along vctrl to the
-transistor deck's open-loop 4 GHz point, and the bench prints both points.
+transistor deck's open-loop 4 GHz point, and the bench prints both points. Its
+behavioural part ends at a 250 MHz clock: the last divide-by-2 is the div2_tspc
+stage on transistors behind a kit inverter, with the top's wire loads, so that the
+phase detector gets the top's divided edge. A short first run measures that stage's
+latency, so that the first divided edge falls 50 ps after the first reference edge at
+every corner.
 
 .. list-table::
    :header-rows: 1
@@ -274,9 +292,11 @@ transistor deck's open-loop 4 GHz point, and the bench prints both points.
      - magnitude of their difference, held within 5 mV by the project's own row
        lock_point
    * - settle_error_ps
-     - largest error over the last eight of 120 cycles, with the oscillator and
-       divider behavioural (benches/models/osc_div.spice), fitted at the corner and
-       loaded with the varactors' measured vctrl capacitance
+     - largest error over the last eight of 120 cycles, with the oscillator and the
+       divider's first divide-by-16 behavioural (benches/models/osc_div.spice),
+       fitted at the corner and loaded with the varactors' measured vctrl capacitance
+   * - full_filter_offset_mv
+     - the fast-mode move of both filter nodes at the start of the typical run
 
 Static phase offset
 -------------------
@@ -295,7 +315,8 @@ Crossings
 ---------
 
 Each block's shortest bench was run once, outside CI, at the crossings of
-benches/crossings.toml with ``make crossings`` on 2026-12-20 (schematic): slow and
+benches/crossings.toml with ``make crossings`` on 2026-12-20 (schematic), with the pump's
+dummy buffer at its first 4 and 8 uA, and not rerun since: slow and
 cold (ss, 1.71 V, -40 C, passives high), fast and hot at low supply (ff, 1.71 V,
 125 C, passives low), and passives against transistors (ff, 1.89 V, -40 C with
 resistors and capacitors high; ss, 1.71 V, 125 C with them low). The rows that the

@@ -3,6 +3,9 @@ Design notes
 
 Each design failure met while the first-cut blocks were brought up, with its cause and
 its fix. Figures are from schematic runs of the named bench unless stated otherwise.
+Run E is the first whole ``signoff run signoff/caiq.toml`` of 2026-12-20, with the
+dummy buffer at 4 and 8 uA, and run F is ``signoff sim signoff/caiq.toml loop --corner
+tt`` of the same circuits with its 68-cycle typical run. Run G is named in README.md.
 
 Buffers
 -------
@@ -153,7 +156,9 @@ Static phase offset, three attempts
       worst 8.6 ps at tt, 17.2 ps at slow, 12.4 ps at fast.
    2. Attempt 1 with the 5 pF dummy capacitor: worst 9.3 ps at tt (0.7, -9.3, -6.0,
       -1.5, -4.6, -4.2, 3.0 ps from 0.4 to 1.3 V), 16.7 ps at slow (-9.7 to 8.7 ps),
-      15.4 ps at fast (-15.4 to -4.0 ps). This is the design now.
+      15.4 ps at fast (-15.4 to -4.0 ps). This was the design until the dummy buffer
+      was made eight times stronger (see 'Dummy buffer's offset and the static phase
+      offset').
    3. Attempt 2 with the dn pass gate at l=0.18 to move every point by about 4 ps:
       it moved tt by about 7 ps and slow by about 12 ps, worst 8.8 ps at tt, 20.2 ps
       at slow and 12.5 ps at fast, so it was not kept.
@@ -221,12 +226,11 @@ Static phase offset against vctrl
 
 Undershoot of the typical loop
    Started 48.5 ps late in band 8, the whole transistor loop at tt crossed zero after
-   12 cycles, undershot to -18.2 ps and was still recovering by 0.1 ps a cycle when
-   the 250 ns run ended, where the settling run with the behavioural oscillator
-   came down without undershoot to +8.1 ps. The open-loop passes leave up to 0.2 MHz
-   of frequency error, which the integral path must remove through C1, and the loop
-   closes with a 13 mV proportional step. Neither accounts for the whole difference,
-   and the cause is still open, so the typical loop row is listed unmet.
+   9 cycles and undershot to -40 ps at cycle 20 (run F), where the averaged
+   linear loop with the measured figures gives about -8.5 ps. Reading its waveforms,
+   the charge that reached C1 and C2 each cycle lagged Icp times the phase error by
+   about five cycles (10 fC a cycle still went up at zero error). The cause was the
+   pump's dummy node; see 'Dummy node that gave its charge late'.
 
 Time step and frequency
    The same oscillator ran at 3.99340 GHz with a 10 ps largest step and at
@@ -268,23 +272,76 @@ Typical run and CPU time
    The whole top costs 6.2 to 6.4 s of CPU for each simulated ns on a loaded machine.
    A linear model of the loop with the measured figures leaves less than 3 ps over
    the last 8 cycles of a 50 ps start after 65 cycles at 130 MHz/V (77 at 100 MHz/V),
-   so the typical run lasts 68 cycles, about an hour. Starting on the loop's fast
-   mode would take about 40 cycles but rests on the linear model's accuracy, so it
-   was not chosen.
+   so the typical run lasted 68 cycles, about an hour (7.4 s of CPU a simulated ns
+   alone, run F). Starting on the loop's fast mode takes 40 cycles but rests on the
+   linear model's accuracy, which the dummy node spoiled until it was mended; the
+   typical run now starts so (see 'Typical run on the loop's fast mode').
 
 Hold runs that move too far
    Started 8 ps late and in lock, the whole transistor loop moved vctrl by 16 mV over
    ten cycles at fast and 7 mV at slow, where the 8 ps error alone accounts for about
-   2 mV. At fast the error fell from 6.5 ps to -11.9 ps and was still falling, so the
-   hold row missed there (first sign-off run of this revision, 2026-12-20,
-   schematic). The offset bench's
-   charge still drifts after its two warm-up cycles (from -7.9 to -6.7 fC over eight
-   cycles in a check at slow on an earlier phase detector), so the pump holds some slower state, most likely the
-   5 pF dummy node behind its slow buffer, that gives charge to vctrl in the first
-   cycles after the phase detector is released. The typical run shows the same: from
-   a 48.5 ps start it undershoots to -40 ps at cycle 20, where the linear model of the
-   loop gives about -8.5 ps, and only then settles to -6.7 ps (README.md, run F).
-   Not fixed yet.
+   2 mV, and the hold row missed at tt (14.0 ps) and fast (11.9 ps) (runs E
+   and F). The cause was the same as the typical run's undershoot: the pump's dummy
+   node and its replica amplifier started at the operating point of vctrl before the
+   varactors' step, and their charge reached vctrl over the first ten cycles.
+
+Dummy node that gave its charge late
+   While up or dn steers one source to vctrl, the other still runs into the dummy
+   node, so the dummy takes Icp times the phase error each cycle (16 fC at 50 ps) and
+   any up/dn mismatch the whole time. Its buffer had 4 and 8 uA tails, a 30 ns time
+   constant on 5 pF, and could not return that charge within a cycle, so the dummy
+   wandered by tens of mV over cycles, and at every steering edge the large source
+   nodes carried the difference to vctrl, cycles after the error that caused it. A
+   settling deck with the behavioural oscillator, started as the transistor runs
+   start (vctrl 39.5 mV below C1 and stepped up within 1 ns), reproduced it: 51 ps
+   down to -15 ps against an equilibrium of +13 ps, with the dummy 40 mV above vctrl.
+   Fixes: the buffer has eight times the current (32 and 64 uA, a 4 ns time constant),
+   which left an undershoot of 10 ps in the same deck, and the transistor runs start
+   the pump's own nets at their operating point at the preset vctrl (an ngspice .op
+   of the pump, held as .ic), as they start the oscillator's slow nodes. A replica
+   amplifier four times faster as well rang for 15 cycles and was not kept.
+
+Dummy buffer's offset and the static phase offset
+   The eight-fold buffer moved its DC offset against vctrl from -4.6 to +3.0 mV at
+   0.4 V and from -13.7 to -7.4 mV at 1.3 V (tt, .op of the pump), and bench offset's
+   worst at tt went from 9.3 to 13.7 ps (-13.7 ps at 0.4 V, +3.9 ps at 1.3 V). The
+   offset at 0.4 V moves by about 3 ps a mV of buffer offset, at 1.3 V by 0.7 ps.
+   Read between the two pumps at each of the seven points, a buffer with no offset
+   would leave -1.0 to -6.6 ps at tt, a spread that a fixed shift could centre within
+   3 ps. The bench offset with the eight-fold buffer gave 28.8 ps at slow (-28.8 ps at
+   0.4 V, -16.3 ps at 1.0 V) against 16.7 ps before, and the settling run at slow, near
+   1.04 V in band 5, ended at -23 ps, so the settling row now misses there (25.1 ps,
+   run G of README.md) where it was met (9.8 ps) with the weaker buffer. The buffer's
+   offset falls by about 10 mV from 0.4 to 1.3 V at every corner, and loads of l=4 to
+   8 um, input pairs of l=2 um or tails of l=2 um moved it by at most 1.7 mV (.op of
+   the pump at tt, slow and fast), so the slope comes from the two pairs sharing the
+   output, not from the loads' output resistance. Narrowing the n pair's output
+   mirror to 30 um and widening the p pair's to 17 um moves the whole curve by about
+   -3.5 mV, and 28 and 18 um by about -7 mV; read through the sensitivities above that
+   would leave about 6.5 and 8.6 ps at tt. Neither was run on the offset bench. A
+   buffer whose offset stays near zero over 0.4 to 1.3 V is not built yet.
+
+Settling run's divided edge
+   The settling run's behavioural divider gave the phase detector a tanh edge through
+   200 ohm, and at tt it settled at +12 to +15 ps where the whole transistor loop
+   settled at -6.7 ps, because the pump's switching charge depends on the edges'
+   shapes (settle row 14.6 ps, unmet, run F). The behavioural part now stops at a
+   250 MHz clock, and the last divide-by-2 is the div2_tspc stage on transistors behind
+   a kit inverter, with the top's wire loads on ref_clk, div_clk, up, dn and vctrl. A
+   short first run measures the stage's latency, so that the first divided edge falls
+   50 ps after the first reference edge at every corner. On run F's fit at tt, with the
+   reworked dummy buffer, the settling run came down from 50.2 ps to within 2.0 ps
+   (trial run outside the bench).
+
+Typical run on the loop's fast mode
+   The averaged linear loop at tt has three real modes, at 0.37, 0.12 and 0.05 of a
+   reference cycle. From rest a 50 ps start excites the slowest, whose tail leaves
+   2.9 ps over the last 8 of 64 cycles. Moving both filter nodes by -9.3 mV from the
+   preset (benches/loop_design.py, fast_mode_preset) leaves that mode unexcited, and
+   the same loop then falls within 1.5 ps over the last 8 of 40 cycles. The typical run
+   starts so, and lasts 40 cycles. In run G the whole transistor loop at tt, started
+   47.8 ps late with both filter nodes 7.67 mV low, stayed within 10 ps from cycle 12
+   and ended at -1.5 ps, the largest of its last 8 errors (1.53 ps).
 
 Band of the loop bench at slow
    At slow the VCO bench's lock band (the 4 GHz point nearest mid control) is band 4
@@ -300,3 +357,19 @@ Typical run cut off by the run time-out
    done, and the loop bench failed at tt. The typical run now has 90 minutes, and every
    other run of the sign-off yields the processor to it (nice 10), because with
    eight cores shared by twenty runs the hour of CPU it needs stretched past its limit.
+
+Sign-off past CI's two hours
+   The whole sign-off did not finish within CI's 120 minutes: it was still running the
+   band-order fault when it was stopped. The runs are bound by CPU, not by order, and
+   the VCO bench ran six times (three corners, and again at each corner under the
+   fault), each with 32 band-end runs of 16 ns, a second warm-up away from band 8, a
+   40 ns lock run and a vctrl ramp, beside a 68-cycle typical loop on the critical path.
+   The band-end runs now last 12 ns and are measured from 7 ns, which moves each
+   frequency by at most 0.02% against the 16 ns runs (all 32 runs of 2026-12-20 at tt,
+   read both ways); the VCO bench's lock-band runs last 12 ns too, and its lock run and
+   vctrl ramp are gone, because the loop bench fits the lock point, gain and varactor
+   load at every corner with a warm-up at the lock point itself. The typical run starts
+   on the loop's fast mode and lasts 40 cycles instead of 68. The VCO bench at tt then
+   took 16 minutes and 38 minutes of CPU beside two others, and the typical run's
+   transient 39 minutes of CPU (run G).
+

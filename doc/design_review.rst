@@ -29,8 +29,9 @@ in signoff/pending.
        margin to 41.5 degrees.
      - high
      - C2 is the MIM plus the measured varactor load, with C1 about 13 times C2.
-     - Bench vco prints vco.cvar_pf at every corner, and the loop bench's
-       behavioural oscillator carries it. model.phase_margin_deg waits for the model.
+     - The loop bench prints fit_cvar_pf, the varactor load at its lock point on the
+       oscillator's deck with the top's loads, at every corner, and its behavioural
+       oscillator carries it. model.phase_margin_deg waits for the model.
    * - R3
      - A lock window on up or dn width never closes at slow, where both pulse for
        0.8 to 0.9 ns in lock.
@@ -174,8 +175,10 @@ R16, R18 and R19.
      - A 31-cycle typical run stops at the undershoot of a 50 ps start, and its tail
        decays with R C1, so the figure missed 10 ps however good the loop.
      - high
-     - The typical run lasts until the linear residual is below 3 ps, and the settled
-       figure is the largest error over the last 8 cycles.
+     - The typical run starts on the loop's fast mode (both filter nodes moved so that
+       the slowest mode is not excited), where the linear residual is below 1.5 ps
+       after 40 cycles, and the settled figure is the largest error over the last 8
+       cycles.
      - lock_typical (bench loop at tt). The model's trajectory from the same start
        (model_agreement) waits for the real-number model.
    * - R15

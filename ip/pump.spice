@@ -73,17 +73,23 @@ xho2 out hold vctrl vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 
 
 * dummy buffer, n and p pairs in parallel for a rail-to-rail input
 * Low-Vt long-channel loads keep the pairs saturated up to 1.3 V and the offset
-* within about 6 mV, because any offset moves the source nodes at each steering edge.
-xbn1 bna vctrl bnt vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xbn2 dummy dummy bnt vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xbn3 bna bna vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xbn4 dummy bna vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xbn5 bnt nbt vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xbp1 bpa vctrl bpt vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xbp2 dummy dummy bpt vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xbp3 bpa bpa vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbp4 dummy bpa vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbp5 bpt pbt vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* within about 8 mV, because any offset moves the source nodes at each steering edge.
+* About 32 uA (n pair) and 64 uA (p pair), eight times the first cut: the dummy takes
+* Icp times the phase error each cycle, 16 fC at 50 ps, and with 4 and 8 uA its 30 ns
+* time constant let that charge pile up over cycles into tens of mV, which the source
+* nodes carried to vctrl at each steering edge cycles late. Its DC offset against
+* vctrl (+3.0 mV at 0.4 V to -7.4 mV at 1.3 V at tt) still moves the static phase
+* offset, by up to 3 ps a mV at 0.4 V.
+xbn1 bna vctrl bnt vss sky130_fd_pr__nfet_01v8_lvt w=32 l=1 nf=4 ad=4.64 as=6.96 pd=34.32 ps=51.48
+xbn2 dummy dummy bnt vss sky130_fd_pr__nfet_01v8_lvt w=32 l=1 nf=4 ad=4.64 as=6.96 pd=34.32 ps=51.48
+xbn3 bna bna vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=4 ad=4.64 as=6.96 pd=34.32 ps=51.48
+xbn4 dummy bna vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=4 ad=4.64 as=6.96 pd=34.32 ps=51.48
+xbn5 bnt nbt vss vss sky130_fd_pr__nfet_01v8 w=32 l=1 nf=4 ad=4.64 as=6.96 pd=34.32 ps=51.48
+xbp1 bpa vctrl bpt vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=1 nf=8 ad=9.28 as=11.6 pd=68.64 ps=85.8
+xbp2 dummy dummy bpt vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=1 nf=8 ad=9.28 as=11.6 pd=68.64 ps=85.8
+xbp3 bpa bpa vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 nf=2 ad=2.32 as=4.64 pd=17.16 ps=34.32
+xbp4 dummy bpa vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 nf=2 ad=2.32 as=4.64 pd=17.16 ps=34.32
+xbp5 bpt pbt vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=1 nf=8 ad=9.28 as=11.6 pd=68.64 ps=85.8
 * The buffer cannot follow the steering edges, so 5 pF holds the dummy within a
 * few mV while up and dn switch a few ps apart. With 0.8 pF it moved by 23 mV and
 * the switches' split, and so the offset, moved with vctrl.

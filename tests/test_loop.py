@@ -194,3 +194,57 @@ class Divider(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class PumpNodes(unittest.TestCase):
+    LOG = """Circuit: caiq pump operating point
+xpump.dummy = 8.976714e-01
+xpump.holdb = 1.800000e+00
+xpump.nd = 6.729915e-01
+xpump.out = 8.988000e-01
+xpump.rm = 8.961017e-01
+xpump.xhb.a_27_47# = 1.2e+00
+vctrl = 8.988000e-01
+"""
+
+    def test_known_nodes_in_the_top(self):
+        nodes = top.pump_nodes(self.LOG)
+        self.assertAlmostEqual(nodes["xpll.xpump.rm"], 0.8961017)
+        self.assertAlmostEqual(nodes["xpll.xpump.nd"], 0.6729915)
+        self.assertEqual(set(nodes), {"xpll.xpump.dummy", "xpll.xpump.nd", "xpll.xpump.out", "xpll.xpump.rm"})
+
+    def test_control_nets_left_free(self):
+        self.assertNotIn("xpll.xpump.holdb", top.pump_nodes(self.LOG))
+
+    def test_missing_node_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            top.pump_nodes(self.LOG.replace("xpump.nd = 6.729915e-01\n", ""))
+
+    def test_garbled_value_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            top.pump_nodes(self.LOG.replace("6.729915e-01", "6.72x9e-01"))
+
+    def test_empty_log_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            top.pump_nodes("")
+
+
+class FirstDivided(unittest.TestCase):
+    def waves(self, edges):
+        t = np.linspace(0, 10e-9, 10001)
+        v = np.zeros_like(t)
+        for rise in edges:
+            v = np.where((t >= rise) & (t < rise + 2e-9), 1.8, v)
+        return {"time": t, "v(div_clk)": v}
+
+    def test_known_edge_after_the_reset(self):
+        edge = loop.first_divided(self.waves([2.0e-9, 5.2e-9]), 1.8, 4e-9)
+        self.assertAlmostEqual(edge, 5.2e-9, delta=2e-12)
+
+    def test_earlier_edge_is_not_taken(self):
+        edge = loop.first_divided(self.waves([5.2e-9, 7.5e-9]), 1.8, 6e-9)
+        self.assertAlmostEqual(edge, 7.5e-9, delta=2e-12)
+
+    def test_no_edge_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            loop.first_divided(self.waves([2.0e-9]), 1.8, 4e-9)

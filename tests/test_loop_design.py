@@ -3,6 +3,8 @@ import pathlib
 import sys
 import unittest
 
+import numpy as np
+
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "benches"))
 import loop_design  # noqa: E402
 
@@ -61,3 +63,44 @@ class Design(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class FastModePreset(unittest.TestCase):
+    # tt: 133.4 MHz/V, 323.6 uA, 12.7 kohm, 19.48 pF, 0.70 pF MIM with 0.517 pF of
+    # varactors and 18 fF of wire
+    LOOP = (133.4e6, 323.6e-6, 12.7e3, 19.48e-12, 1.235e-12)
+
+    def response(self, x0, cycles):
+        matrix = loop_design.state_matrix(*self.LOOP)
+        values, vectors = np.linalg.eig(matrix)
+        step = (vectors @ np.diag(np.exp(values * 8e-9)) @ np.linalg.inv(vectors)).real
+        errors, x = [], np.array(x0, float)
+        for _ in range(cycles + 1):
+            errors.append(x[0])
+            x = step @ x
+        return np.array(errors)
+
+    def test_known_preset(self):
+        # a late start wants both filter nodes low, by 9.34 mV for 50 ps here
+        delta = loop_design.fast_mode_preset(*self.LOOP, 50e-12)
+        self.assertAlmostEqual(delta, -9.34e-3, delta=0.05e-3)
+
+    def test_scales_with_the_start_and_its_sign(self):
+        delta = loop_design.fast_mode_preset(*self.LOOP, 50e-12)
+        self.assertAlmostEqual(loop_design.fast_mode_preset(*self.LOOP, -25e-12), -delta / 2, places=9)
+
+    def test_preset_removes_the_tail(self):
+        delta = loop_design.fast_mode_preset(*self.LOOP, 50e-12)
+        rest = self.response([50e-12, 0, 0], 40)
+        fast = self.response([50e-12, delta, delta], 40)
+        self.assertGreater(np.abs(rest[-8:]).max(), 7e-12)
+        self.assertLess(np.abs(fast[-8:]).max(), 2e-12)
+        # half the preset leaves about half the tail
+        half = self.response([50e-12, delta / 2, delta / 2], 40)
+        self.assertGreater(np.abs(half[-8:]).max(), 3e-12)
+
+    def test_bad_values_fail(self):
+        with self.assertRaises(loop_design.DesignError):
+            loop_design.fast_mode_preset(0.0, 323.6e-6, 12.7e3, 19.48e-12, 1.235e-12, 50e-12)
+        with self.assertRaises(loop_design.DesignError):
+            loop_design.fast_mode_preset(133.4e6, 323.6e-6, float("nan"), 19.48e-12, 1.235e-12, 50e-12)

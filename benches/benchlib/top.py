@@ -17,9 +17,15 @@ PRESET = {"tt": {"band": 8, "vctrl": 0.90, "kvco": 1.35e8}}
 RELEASE = 10e-9
 SETTLE_START_ERROR = 50e-12
 HOLD_START_ERROR = 8e-12
-# the linear loop's residual from 50 ps stays below 3 ps over the last 8 of 68 cycles
-# at 130 MHz/V; the tail decays with R C1
-FULL_CYCLES = 68
+# the typical run starts on the loop's fast mode: both filter nodes are moved from the
+# preset so that the slowest mode (about 20 cycles) is not excited, and the averaged
+# linear loop then leaves under 1.5 ps over the last 8 of 40 cycles (2.9 ps after 64
+# cycles from rest)
+FULL_CYCLES = 40
+# filter and pump at tt for that preset: R, C1 and the MIM part of C2 from their devices
+# (doc/loop_filter.rst), the varactors' 0.517 pF and the 18 fF wire on vctrl from bench
+# loop's fit, and Icp from bench offset
+FILTER_TT = {"icp": 323.6e-6, "r": 12.70e3, "c1": 19.48e-12, "c2": 0.70e-12 + 0.517e-12 + 18e-15}
 HOLD_CYCLES = 10
 FREQUENCY_TOLERANCE = 2e5
 
@@ -165,6 +171,59 @@ def settling_drift(waves, kvco, early, late):
     return frequencies[1] - frequencies[0] - kvco * (volts[1] - volts[0])
 
 
+# pump nets whose operating point follows vctrl and the supply; the controls' own
+# inverters and the search divider are left to the deck's operating point
+PUMP_UNPINNED = ("holdb", "searchb", "sa", "sb", "vsearch")
+
+
+def pump_running(directory, vdd, vctrl, name):
+    """The pump's own nets at its operating point with vctrl held at vctrl, the phase
+    detector cleared and the output joined: {node in the top: volts}.
+
+    The transistor runs start vctrl below its running value by the varactors' step, so
+    without these the replica amplifier and the dummy buffer would first settle to that
+    lower voltage and then follow the step for tens of ns."""
+    deck = f"""caiq pump operating point
+{sim.preamble()}
+vvdd vdd 0 {vdd}
+vup up 0 0
+vupb upb 0 {vdd}
+vdn dn 0 0
+vdnb dnb 0 {vdd}
+vhold hold 0 0
+vsearch search 0 0
+vctrl vctrl 0 {vctrl:.6f}
+xpump up upb dn dnb hold search vctrl vdd 0 pump
+.control
+op
+print all
+.endc
+.end
+"""
+    text = sim.run(deck, name, directory / name)
+    return pump_nodes(text)
+
+
+def pump_nodes(text):
+    """Pump nets and their volts from ngspice's 'print all' after an operating point."""
+    nodes = {}
+    for line in text.splitlines():
+        match = re.match(r"^xpump\.([a-z0-9_]+)\s+=\s+(\S+)\s*$", line.strip(), re.IGNORECASE)
+        if not match or match.group(1).lower() in PUMP_UNPINNED:
+            continue
+        try:
+            value = float(match.group(2))
+        except ValueError as error:
+            raise measure.MeasureError(f"unreadable pump node {line.strip()!r}") from error
+        if not np.isfinite(value):
+            raise measure.MeasureError(f"pump node {match.group(1)} is not finite")
+        nodes[f"xpll.xpump.{match.group(1).lower()}"] = value
+    for needed in ("rm", "nd", "dummy", "out"):
+        if f"xpll.xpump.{needed}" not in nodes:
+            raise measure.MeasureError(f"no pump node {needed} in the operating point")
+    return nodes
+
+
 def preset_passes(directory, vdd, band, vctrl, kvco, tag):
     """Open-loop passes that bring the oscillator to 4 GHz with the filter at rest, and find
     the first divided edge after the divider's release.
@@ -180,7 +239,8 @@ def preset_passes(directory, vdd, band, vctrl, kvco, tag):
     for attempt in range(7):
         name = f"{tag}_preset{attempt}"
         stop = WARM_UP if drift is None else window[1]
-        sim.run(transistor_deck(vdd, band, vctrl, jump, stop, start=start), name, directory / name)
+        pinned = {**start, **pump_running(directory, vdd, vctrl, f"{name}_pump")}
+        sim.run(transistor_deck(vdd, band, vctrl, jump, stop, start=pinned), name, directory / name)
         waves = sim.read_vectors(directory / name / "waves.txt")
         if drift is None:
             drift = settling_drift(waves, kvco, window, (WARM_UP - DRIFT_WINDOW, WARM_UP))
@@ -195,8 +255,8 @@ def preset_passes(directory, vdd, band, vctrl, kvco, tag):
               f"vctrl over filter {offset * 1e3:.2f} mV, first divided edge {edge * 1e9:.4f} ns")
         if abs(frequency + drift - F_TARGET) < FREQUENCY_TOLERANCE and abs(offset) < 1e-3:
             vlock = float(np.mean(waves["v(vctrl)"][inside])) + (F_TARGET - frequency - drift) / kvco
-            return {"vctrl": vctrl, "jump": jump, "edge": edge, "start": start, "vlock": vlock,
-                    "drift": drift}
+            return {"vctrl": vctrl, "jump": jump, "edge": edge, "start": pinned, "vlock": vlock,
+                    "drift": drift, "kvco": kvco}
         if len(points) >= 2 and abs(points[-1][0] - points[-2][0]) > 1e-4:
             kvco = (points[-1][1] - points[-2][1]) / (points[-1][0] - points[-2][0])
         # part of the step relaxes into C1 within the window, so the offset falls by
@@ -210,12 +270,19 @@ def preset_passes(directory, vdd, band, vctrl, kvco, tag):
     raise sim.SimError(f"{tag}: the oscillator did not settle at 4 GHz with the filter at rest: {points}")
 
 
-def transistor_run(directory, vdd, band, preset, start_error, cycles, tag, extra=()):
+def transistor_run(directory, vdd, band, preset, start_error, cycles, tag, extra=(), filter_offset=0.0):
     """A closed-loop run from a preset, with the first reference edge start_error before
-    the first divided edge."""
-    first_ref = preset["edge"] - start_error
+    the first divided edge; filter_offset moves both filter nodes from the preset, and
+    the first divided edge then comes later by the phase that the lower frequency loses."""
+    vctrl = preset["vctrl"] + filter_offset
+    start = preset["start"]
+    edge = preset["edge"]
+    if filter_offset:
+        start = {**start, **pump_running(directory, vdd, vctrl, f"{tag}_pump")}
+        edge -= edge * preset["kvco"] * filter_offset / F_TARGET
+    first_ref = edge - start_error
     stop = first_ref + cycles * T_REF + 1e-9
-    deck = transistor_deck(vdd, band, preset["vctrl"], preset["jump"], stop, first_ref, extra, preset["start"])
-    # the 68-cycle typical run alone takes about an hour of CPU
+    deck = transistor_deck(vdd, band, vctrl, preset["jump"], stop, first_ref, extra, start)
+    # the 40-cycle typical run alone takes about 45 minutes of CPU
     sim.run(deck, tag, directory / tag, timeout=RUN_SECONDS)
     return first_ref, sim.read_vectors(directory / tag / "waves.txt")

@@ -12,8 +12,12 @@ TARGET_HZ = 4.0e9
 CONTROL_LOW = 0.4
 CONTROL_HIGH = 1.3
 CONTROL_MID = 0.85
-STOP = 20e-9
-SETTLED = 10e-9
+# a point's run: the slow nodes start at their running values, and from 7 ns on the
+# frequency lies within 0.02% of a 16 ns run's last 8 ns at every code at tt
+STOP = 12e-9
+SETTLED = 7e-9
+# the slow vctrl ramp that gives the varactors' load needs a longer run
+RAMP_STOP = 20e-9
 PROCESSES = 4
 MIN_AMPLITUDE = 0.1
 SUPPLY_CURRENT = "i(vdd)"

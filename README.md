@@ -27,50 +27,53 @@ kit's transistors with estimated wire loads; "model" is a run with behavioural p
 No figure here comes from an extraction, because no block is drawn yet.
 
 Run C is `signoff sim signoff/caiq.toml pfd divider qbuf` at each corner on the
-first-cut pump and phase detector. Run D is `signoff sim` of the pump and pfd benches
-on the reworked pump and phase detector. Run E is the first whole `signoff run
-signoff/caiq.toml` of the reworked pump, phase detector and VCO bench, in which the
-typical loop's transient hit the one-hour limit of a single run and gave no figure at
-tt. Run F is `signoff sim signoff/caiq.toml loop --corner tt` of the same circuits
-with that limit raised. All were made on the design machine on 2026-12-20. The limit
-column is the specification's, except the two rows marked as the project's own
-design targets.
+first-cut pump and phase detector, and run D is `signoff sim` of the pfd bench on the
+reworked phase detector, both on 2026-12-20. Run G is `signoff sim signoff/caiq.toml`
+of the vco, spur, offset, pump and loop benches at tt, slow and fast and of the power
+bench at tt, on this revision (the pump's dummy buffer at eight times its first
+current, the loop bench's pump preset, settling run and fast-mode typical run) on
+2026-12-21. All were made on the design machine. The limit column is the
+specification's, except the two rows marked as the project's own design targets.
 
 | figure | tt | slow | fast | limit | run, source |
 |---|---|---|---|---|---|
-| lowest frequency, every band (GHz) | 3.720 | 3.576 | 3.835 | at most 3.9 | E, schematic |
-| highest frequency, every band (GHz) | 4.353 | 4.218 | 4.432 | at least 4.1 | E, schematic |
-| smallest band overlap (% of 4 GHz) | 1.600 | 1.048 | 1.541 | at least 0.8 | E, schematic |
-| Kvco at the VCO bench's lock band (MHz/V) | 139.0 | 174.1 | 128.5 | | E, schematic |
-| varactor load on vctrl, oscillating (pF) | 0.518 | 0.523 | 0.629 | | E, schematic |
-| reference spur (dBc) | -82.8 | -80.6 | -82.3 | at most -45 | E, schematic pfd, pump and filter with the measured Kvco |
-| pump current (uA) | 323.6 | 256.3 | 407.3 | | E, schematic |
-| up/dn mismatch, 0.4 to 1.3 V (%) | -0.15 to 0.00 | -0.21 to -0.12 | -0.09 to 0.18 | | E, schematic |
-| worst static phase offset, 0.4 to 1.3 V (ps) | 9.3, unmet | 16.7, unmet | 15.4, unmet | at most 3 (own) | E, schematic pfd and pump |
-| power of the IP in lock (mW) | 32.6 | | | at most 45 | E, schematic, logic not simulated |
-| loop bench band, and its 4 GHz point (V) | 8, 0.898 | 5, 1.040 | 11, 0.950 | | E, F, schematic whole loop open |
-| fitted and transistor 4 GHz points apart (mV) | 0.01 | 1.53 | 0.29 | at most 5 (own) | E, F, schematic |
-| typical loop, largest error over its last 8 of 68 cycles (ps) | 6.70 (within 10 ps from cycle 35) | | | at most 10 | F, schematic whole loop |
-| largest phase error over ten cycles started in lock (ps) | 14.03, unmet | 8.56 | 11.89, unmet | at most 10 | E, F, schematic whole loop |
-| oscillator cycles in those ten cycles | 320 | 320 | 320 | 320 | E, F, schematic whole loop |
-| correction of the right sign | 1 | 1 | 1 | 1 | E, F, schematic whole loop |
-| settling run, largest error over its last 8 of 120 cycles (ps) | 14.58, unmet | 9.77 | 4.55 | at most 10 | E, F, model oscillator and divider, schematic pfd, pump and filter |
+| lowest frequency, every band (GHz) | 3.7202 | 3.5764 | 3.8361 | at most 3.9 | G, schematic |
+| highest frequency, every band (GHz) | 4.3525 | 4.2182 | 4.4304 | at least 4.1 | G, schematic |
+| smallest band overlap (% of 4 GHz) | 1.603 | 1.050 | 1.512 | at least 0.8 | G, schematic |
+| Kvco of the VCO bench's lock band, short runs (MHz/V) | 139.5 (band 8) | 173.3 (band 4) | 127.4 (band 11) | | G, schematic |
+| loop bench band, its Kvco (MHz/V) and varactor load (pF) at the lock point | 8, 133.8, 0.518 | 5, 52.6, 0.354 | 11, 124.6, 0.621 | | G, schematic oscillator with the top's loads |
+| reference spur (dBc) | -83.61 | -83.06 | -82.87 | at most -45 | G, schematic pfd, pump and filter with the measured Kvco |
+| pump current (uA) | 323.6 | 256.3 | 407.3 | | G, schematic |
+| up/dn mismatch, 0.4 to 1.3 V (%) | -0.15 to 0.00 | -0.21 to -0.12 | -0.09 to 0.18 | | G, schematic |
+| worst static phase offset, 0.4 to 1.3 V (ps) | 13.72, unmet | 28.81, unmet | 15.36, unmet | at most 3 (own) | G, schematic pfd and pump |
+| power of the IP in lock (mW) | 32.75 | | | at most 45 | G, schematic, logic not simulated |
+| transistor deck's 4 GHz point (V) | 0.898 | 1.040 | 0.949 | | G, schematic whole loop open |
+| fitted and transistor 4 GHz points apart (mV) | 0.09 | 1.56 | 0.40 | at most 5 (own) | G, schematic |
+| typical loop, largest error over its last 8 of 40 cycles (ps) | 1.53 (within 10 ps from cycle 12) | | | at most 10 | G, schematic whole loop |
+| largest phase error over ten cycles started in lock (ps) | 9.32 | 8.33 | 7.40 | at most 10 | G, schematic whole loop |
+| oscillator cycles in those ten cycles | 320 | 320 | 320 | 320 | G, schematic whole loop |
+| correction of the right sign | 1 | 1 | 1 | 1 | G, schematic whole loop |
+| settling run, largest error over its last 8 of 120 cycles (ps) | 2.44 | 25.14, unmet | 4.03 | at most 10 | G, model oscillator and first divide-by-16, schematic pfd, pump, filter and last divide-by-2 |
 | phase detector in lock, up and dn at vdd/2 (ns) | 0.29, 0.57 | | | | D, schematic |
 | divide ratio, highest input that divides (GHz) | 32, 6.5 | 32, 5.5 | 32, 6.5 | | C, schematic |
 | divider release latency and its spread (ns) | 0.94, 0.94 | 1.08, 0.93 | 0.85, 0.94 | | C, schematic |
 | buffer swing at the far tap (mV peak differential) | 444 | 417 | 432 | | C, schematic |
 
-The whole transistor loop at tt settles from a 48.5 ps start to within 6.7 ps
-(doc/lock_transient.png is drawn from the same bench by `make`). The hold row misses
-at tt and fast, where the loop corrects an 8 ps start by far more charge than that
-error gives (doc/design_notes.rst, "Hold runs that move too far"). The settling row
-misses at tt, where the behavioural divider's edge gives another static phase offset
-than the TSPC stage does. The crossings are in doc/datasheet.rst. The
-static phase offset is the plan's design target for the lock rows, not a limit of the
-specification, and it misses after three recorded attempts. The model rows, jitter,
-quadrature and the logic rows have no bench yet and stand in `signoff/pending`. The
-power row counts the IP's supplies, not the lane loads (5.5 mW) or the logic, which
-is not built.
+The whole transistor loop at tt, started 47.8 ps late on the loop's fast mode,
+settles within 10 ps from cycle 12 and ends 1.5 ps off after 40 cycles, with 39
+minutes of CPU for its transient (doc/lock_transient.png is drawn from the same
+bench by `make`). The hold, count and sign rows hold at every corner, now that the pump's
+dummy node returns each cycle's charge within the cycle (doc/design_notes.rst, 'Dummy
+node that gave its charge late'). The settling row misses at slow, where the loop sits
+in band 5 on the varactor's flat top (52.6 MHz/V) and the static phase offset near
+1.04 V is about -16 to -23 ps. The static phase offset is the plan's design target for
+the lock rows, not a limit of the specification; it misses after three recorded
+attempts, and the stronger dummy buffer moved it further from its target (best
+figures 9.3, 16.7 and 15.4 ps in the first whole sign-off run of 2026-12-20), because the buffer's
+DC offset against vctrl sets most of it. The crossings are in doc/datasheet.rst. The
+model rows, jitter, quadrature and the logic rows have no bench yet and stand in
+`signoff/pending`. The power row counts the IP's supplies, not the lane loads
+(5.5 mW) or the logic, which is not built.
 
 ## Sign-off
 
@@ -87,7 +90,7 @@ matplotlib, which `make` installs into `.venv` from `requirements.txt`.
 
 | command | what it does |
 |---|---|
-| `make` | runs the loop bench at tt (the typical loop on transistors, about an hour), prints the state of each row and writes `doc/lock_transient.png`; a missed row does not stop it, a failed simulation does |
+| `make` | runs the loop bench at tt (the typical loop on transistors, about an hour on a loaded machine), prints the state of each row and writes `doc/lock_transient.png`; a missed row does not stop it, a failed simulation does |
 | `make test` | unit tests of the bench measurements, then `signoff run` on each configuration in `signoff/`, with the pending list and the wall time of each bench run; then the block benches that no limit row uses (pfd, pump, divider, qbuf) run at every corner through `signoff sim` and print their figures |
 | `make qstart` | the oscillator's start-up sequence sweep at every corner, recorded in the datasheet |
 | `make tuning` | the VCO bench at tt and `doc/tuning.png` |
