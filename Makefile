@@ -4,7 +4,7 @@ PYTHON := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOOP_TT := build/signoff/caiq.sim.loop/spec/loop/tt
 
-.PHONY: all loop test unit signoff tuning qstart crossings clean
+.PHONY: all loop test unit signoff tuning qstart blocks crossings clean
 
 all: loop
 
@@ -29,6 +29,18 @@ tuning: $(VENV)/ready
 # results are recorded in doc/datasheet.rst
 qstart:
 	for corner in tt slow fast; do signoff sim signoff/caiq.toml qstart --corner $$corner --out build/signoff/qstart_$$corner || exit 1; done
+
+# the block benches that no row of the limits uses, at every corner, outside CI; every
+# log is printed, a failed run stops the target, and the figures are recorded in
+# doc/datasheet.rst
+BLOCK_BENCHES := pfd pump divider qbuf
+blocks:
+	mkdir -p build
+	for corner in tt slow fast; do \
+	    signoff sim signoff/caiq.toml $(BLOCK_BENCHES) --corner $$corner -j 4 \
+	        --out build/signoff/blocks_$$corner > build/blocks_$$corner.log 2>&1; \
+	    status=$$?; cat build/blocks_$$corner.log; [ $$status -eq 0 ] || exit 1; \
+	done
 
 # each block's shortest bench at the crossings of benches/crossings.toml, once, outside
 # CI; neither a missed row nor a failed run stops the sweep, every log is printed, and

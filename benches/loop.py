@@ -251,7 +251,9 @@ def main():
     directory = sim.workdir()
     preset = PRESET.get(corner["name"])
     typical = corner["name"] == "tt"
-    sim.critical = typical
+    # every run of this bench is on sign-off's critical path: the typical run the longest,
+    # and the serial chains of fit, presets and hold at slow and fast the next
+    sim.critical = True
     # at most three ngspice runs at once: the long typical run starts as soon as the
     # preset is found, so the fit then runs one deck at a time
     with concurrent.futures.ThreadPoolExecutor(3) as pool:

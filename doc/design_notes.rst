@@ -371,5 +371,10 @@ Sign-off past CI's two hours
    load at every corner with a warm-up at the lock point itself. The typical run starts
    on the loop's fast mode and lasts 40 cycles instead of 68. The VCO bench at tt then
    took 16 minutes and 38 minutes of CPU beside two others, and the typical run's
-   transient 39 minutes of CPU (run G).
+   transient 39 minutes of CPU (run G). A clean-clone CI run of that revision then
+   left the loop bench's slow and fast chains (band search, fit, presets, hold) for
+   last: yielding to every other run, they were still searching bands 50 minutes in,
+   and ran alone on two or three cores for the last half hour. Every run of the loop
+   bench now has the processor first, and the block benches that no row uses (pfd,
+   pump, divider, qbuf) moved out of CI to ``make blocks``.
 

@@ -12,8 +12,9 @@ FATAL = ("error", "fatal", "aborted", "singular matrix", "timestep too small",
          "could not find", "unknown subckt", "no such vector")
 
 
-# every run but the typical loop's yields the processor, because that hour-long
-# transient sets the wall time of a whole sign-off; the loop bench sets critical
+# every run but the loop bench's yields the processor, because the typical transient
+# and the serial chains of the other corners' loop runs set the wall time of a whole
+# sign-off; the loop bench sets critical
 YIELDING_NICE = 10
 critical = False
 

@@ -26,13 +26,14 @@ Each figure names the run that made it. "schematic" is the hand-written netlist 
 kit's transistors with estimated wire loads; "model" is a run with behavioural parts.
 No figure here comes from an extraction, because no block is drawn yet.
 
-Run C is `signoff sim signoff/caiq.toml pfd divider qbuf` at each corner on the
-first-cut pump and phase detector, and run D is `signoff sim` of the pfd bench on the
-reworked phase detector, both on 2026-12-20. Run G is `signoff sim signoff/caiq.toml`
+Run G is `signoff sim signoff/caiq.toml`
 of the vco, spur, offset, pump and loop benches at tt, slow and fast and of the power
 bench at tt, on this revision (the pump's dummy buffer at eight times its first
 current, the loop bench's pump preset, settling run and fast-mode typical run) on
-2026-12-21. All were made on the design machine. The limit column is the
+2026-12-21. Run H is the pfd, pump, divider and qbuf benches at each corner, run
+through `signoff sim` beside sign-off in a clean-clone CI run of the same revision on
+2026-12-21; `make blocks` now runs them outside CI. All were made on the design
+machine. The limit column is the
 specification's, except the two rows marked as the project's own design targets.
 
 | figure | tt | slow | fast | limit | run, source |
@@ -54,10 +55,11 @@ specification's, except the two rows marked as the project's own design targets.
 | oscillator cycles in those ten cycles | 320 | 320 | 320 | 320 | G, schematic whole loop |
 | correction of the right sign | 1 | 1 | 1 | 1 | G, schematic whole loop |
 | settling run, largest error over its last 8 of 120 cycles (ps) | 2.44 | 25.14, unmet | 4.03 | at most 10 | G, model oscillator and first divide-by-16, schematic pfd, pump, filter and last divide-by-2 |
-| phase detector in lock, up and dn at vdd/2 (ns) | 0.29, 0.57 | | | | D, schematic |
-| divide ratio, highest input that divides (GHz) | 32, 6.5 | 32, 5.5 | 32, 6.5 | | C, schematic |
-| divider release latency and its spread (ns) | 0.94, 0.94 | 1.08, 0.93 | 0.85, 0.94 | | C, schematic |
-| buffer swing at the far tap (mV peak differential) | 444 | 417 | 432 | | C, schematic |
+| replica amplifier: start from 0.4 and 1.3 V (us), phase margin (deg) | 3.90, 3.40, 77.4 | 3.12, 2.70, 74.2 | 3.83, 3.34, 77.8 | | H, schematic |
+| phase detector in lock, up and dn at vdd/2 (ns) | 0.29, 0.57 | 0.46, 0.83 | 0.20, 0.42 | | H, schematic |
+| divide ratio, highest input that divides (GHz) | 32, 6.5 | 32, 5.5 | 32, 6.5 | | H, schematic |
+| divider release latency and its spread (ns) | 0.94, 0.94 | 1.08, 0.93 | 0.85, 0.94 | | H, schematic |
+| buffer swing at the far tap (mV peak differential) | 444 | 417 | 432 | | H, schematic |
 
 The whole transistor loop at tt, started 47.8 ps late on the loop's fast mode,
 settles within 10 ps from cycle 12 and ends 1.5 ps off after 40 cycles, with 39
@@ -91,7 +93,8 @@ matplotlib, which `make` installs into `.venv` from `requirements.txt`.
 | command | what it does |
 |---|---|
 | `make` | runs the loop bench at tt (the typical loop on transistors, about an hour on a loaded machine), prints the state of each row and writes `doc/lock_transient.png`; a missed row does not stop it, a failed simulation does |
-| `make test` | unit tests of the bench measurements, then `signoff run` on each configuration in `signoff/`, with the pending list and the wall time of each bench run; then the block benches that no limit row uses (pfd, pump, divider, qbuf) run at every corner through `signoff sim` and print their figures |
+| `make test` | unit tests of the bench measurements, then `signoff run` on each configuration in `signoff/`, with the pending list and the wall time of each bench run and of the whole sign-off |
+| `make blocks` | the block benches that no limit row uses (pfd, pump, divider, qbuf) at every corner through `signoff sim`, outside CI, recorded in this table |
 | `make qstart` | the oscillator's start-up sequence sweep at every corner, recorded in the datasheet |
 | `make tuning` | the VCO bench at tt and `doc/tuning.png` |
 | `make crossings` | each block's shortest bench at the crossings of `benches/crossings.toml` (slow and cold, fast and hot at low supply, passives against transistors), recorded in the datasheet |
