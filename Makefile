@@ -32,7 +32,7 @@ qstart:
 
 # the block benches that no row of the limits uses, at every corner, outside CI; every
 # log is printed, a failed run stops the target, and the figures are recorded in
-# doc/datasheet.rst
+# README.md's table of results
 BLOCK_BENCHES := pfd pump divider qbuf
 blocks:
 	mkdir -p build

@@ -87,7 +87,7 @@ def design(kvco, cvar, r, target_bandwidth, ratio=RATIO, n=N):
     return {"icp": icp, "r": r, "c1": c1, "c2": c2, "c2_mim": c2 - cvar}
 
 
-def state_matrix(kvco, icp, r, c1, c2, n=N, t_ref=8e-9, f_out=4e9):
+def state_matrix(kvco, icp, r, c1, c2, t_ref=8e-9, f_out=4e9):
     """Averaged loop as x' = A x with x = (phase error in s, C1 volts, vctrl volts), each
     from lock. A divided edge late by e gives icp e / t_ref into the filter, and vctrl
     above lock makes the divided edges come earlier by kvco vctrl / f_out each second."""

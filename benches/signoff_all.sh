@@ -1,7 +1,7 @@
 #!/usr/bin/env bash
 # signoff run on each configuration, with the pending list and wall times; the block
 # benches that no row of the limits uses (pfd, pump, divider, qbuf) run outside CI with
-# `make blocks`, and their figures are recorded in doc/datasheet.rst
+# `make blocks`, and their figures are recorded in README.md's table of results
 set -u
 status=0
 start=$(date +%s)

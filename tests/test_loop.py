@@ -192,9 +192,6 @@ class Divider(unittest.TestCase):
             top.first_divided_edge(w, VDD)
 
 
-if __name__ == "__main__":
-    unittest.main()
-
 
 class PumpNodes(unittest.TestCase):
     LOG = """Circuit: caiq pump operating point
@@ -248,3 +245,7 @@ class FirstDivided(unittest.TestCase):
     def test_no_edge_fails(self):
         with self.assertRaises(measure.MeasureError):
             loop.first_divided(self.waves([2.0e-9]), 1.8, 4e-9)
+
+
+if __name__ == "__main__":
+    unittest.main()

@@ -61,9 +61,6 @@ class Design(unittest.TestCase):
             loop_design.main(["--kvco-mhz", "125", "--cvar-pf", "0.8", "--icp-ua", "330"])
 
 
-if __name__ == "__main__":
-    unittest.main()
-
 
 class FastModePreset(unittest.TestCase):
     # tt: 133.4 MHz/V, 323.6 uA, 12.7 kohm, 19.48 pF, 0.70 pF MIM with 0.517 pF of
@@ -104,3 +101,7 @@ class FastModePreset(unittest.TestCase):
             loop_design.fast_mode_preset(0.0, 323.6e-6, 12.7e3, 19.48e-12, 1.235e-12, 50e-12)
         with self.assertRaises(loop_design.DesignError):
             loop_design.fast_mode_preset(133.4e6, 323.6e-6, float("nan"), 19.48e-12, 1.235e-12, 50e-12)
+
+
+if __name__ == "__main__":
+    unittest.main()
