@@ -174,7 +174,7 @@ The table of results, with the run behind each figure, is in README.md.
 Power
 -----
 
-Supply currents of the whole IP in lock at tt, from the power bench of run G
+Supply currents of the whole IP in lock at tt, from the power bench of run I
 (schematic, band 8, logic not simulated; README.md names the runs).
 
 .. list-table::
@@ -197,7 +197,7 @@ Supply currents of the whole IP in lock at tt, from the power bench of run G
      - 8.56
    * - vdd_cp
      - pump
-     - 0.50
+     - 0.53
    * - vdd_bias
      - bias
      - 0.30
@@ -206,7 +206,7 @@ Supply currents of the whole IP in lock at tt, from the power bench of run G
      - 0.15
    * - total
      - 
-     - 18.2 (32.75 mW)
+     - 18.2 (32.82 mW)
    * - vdd_lane
      - sixteen pi_load copies, not counted
      - 3.06 (5.5 mW)
@@ -315,12 +315,15 @@ Crossings
 ---------
 
 Each block's shortest bench was run once, outside CI, at the crossings of
-benches/crossings.toml with ``make crossings`` on 2026-12-20 (schematic), with the pump's
-dummy buffer at its first 4 and 8 uA, and not rerun since: slow and
+benches/crossings.toml with ``make crossings`` on 2026-12-20 (schematic): slow and
 cold (ss, 1.71 V, -40 C, passives high), fast and hot at low supply (ff, 1.71 V,
 125 C, passives low), and passives against transistors (ff, 1.89 V, -40 C with
-resistors and capacitors high; ss, 1.71 V, 125 C with them low). The rows that the
-benches print are the specification's tuning rows and the project's offset row.
+resistors and capacitors high; ss, 1.71 V, 125 C with them low). The pump and offset
+benches were run again at each crossing on 2026-12-21 with the folded dummy buffer
+(``signoff sim benches/crossings.toml pump offset --corner`` each crossing, the two
+benches of ``make crossings`` that the buffer touches); the other rows are from
+2026-12-20, and their benches hold no block that has changed since. The rows that
+the benches print are the specification's tuning rows and the project's offset row.
 
 .. list-table::
    :header-rows: 1
@@ -345,16 +348,21 @@ benches print are the specification's tuning rows and the project's offset row.
      - 5.21, 90.0
      - 2.88, 82.2
      - 4.20, 90.0
-   * - worst static phase offset (ps)
-     - +33.3
-     - -29.5
-     - -16.1
-     - -15.5
+   * - worst static phase offset (ps), and its range over 0.4 to 1.3 V
+     - +19.4 (-5.5 to +19.4)
+     - -28.1 (-28.1 to -10.1)
+     - -9.2 (-9.2 to -0.7)
+     - -17.6 (-17.6 to -2.5)
    * - pump current (uA) and up/dn mismatch (%)
-     - failed to start
+     - 276, -0.26 to -0.14 (bench offset's sweep)
      - 337, -0.04 to 0.13
      - 306, -0.10 to 0.19
      - 341, -0.21 to -0.12
+   * - replica amplifier: start from 0.4 and 1.3 V (us), phase margin (deg)
+     - no current by the end of the 6 us start-up run; bench pump failed
+     - 1.30, 1.14, 69.4
+     - 2.82, 2.24, 78.7
+     - 1.78, 1.49, 73.3
    * - phase detector in lock, up and dn at vdd/2 (ns); ``win`` aligned, at 1 ns
      - 0.38, 0.75; 0, 1
      - 0.27, 0.54; 0, 1
@@ -372,11 +380,16 @@ benches print are the specification's tuning rows and the project's offset row.
      - 383
 
 The tuning rows hold at every crossing. The static phase offset misses its 3 ps
-target at each of them, as at the corners, and worst at slow and cold (+33.3 ps at
-0.4 V) and at fast and hot with low supply (-29.5 ps at 0.4 V). At slow and cold the
-pump bench failed: its replica amplifier had not brought up and dn within 0.3% by the
-end of its 6 us start-up run (197% left), so the amplifier's start-up at -40 C must be
-mended. Each of these cases is listed in signoff/pending. With resistors high the
+target at each of them, as at the corners, and worst at fast and hot with low supply
+(-28.1 ps at 0.4 V) and at slow and cold (+19.4 ps at 0.4 V; +33.3 ps with the
+mirror-loaded buffer of 2026-12-20). At slow and cold the pump bench failed: neither
+the up nor the dn source carried current by the end of its 6 us start-up run (with
+the previous buffer 197% of mismatch was left then). A longer start-up deck of the
+pump alone at that crossing (vctrl 0.4 V, 20 us, outside the benches) found the pump
+running at 233 uA by 19.9 us with the folded buffer and still off with the previous
+one. The sources' gate gp, held by its 5 pF capacitor and pulled down by the
+reference amplifier, was still at 1.24 V after 1 us, so the start-up must be mended. Each of these cases is listed in
+signoff/pending. With resistors high the
 beta multiplier's current falls, so the oscillator draws 2.9 mA instead of about
 4.6 mA, its swing drops to 0.81 to 0.85 V and its I-to-Q phase to 82 degrees (ff) and
 87 degrees (slow and cold) with matched tanks. That case is listed in signoff/pending too, because the bias does

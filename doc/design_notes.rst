@@ -146,7 +146,7 @@ Dummy node wander
    0.4 V. A 5 pF dummy capacitor restored the slope to about 0.30 fC/ps and cut the
    offset's spread at tt from 21 to 9 ps.
 
-Static phase offset, three attempts
+Static phase offset, four attempts
    The project's own row holds the offset within 3 ps at each of seven control
    voltages from 0.4 to 1.3 V (bench offset, schematic). The replica-amplifier pump
    with the first phase detector gave -15 to -40 ps at tt and -22 to -59 ps at slow.
@@ -163,12 +163,42 @@ Static phase offset, three attempts
       it moved tt by about 7 ps and slow by about 12 ps, worst 8.8 ps at tt, 20.2 ps
       at slow and 12.5 ps at fast, so it was not kept.
 
+   4. The dummy buffer folded (2026-12-21): both pairs' drains and both mirror branches
+      on cascoded nodes, so the buffer's DC offset against vctrl stays within -2.0 to
+      +0.4 mV over 0.4 to 1.3 V at tt, slow and fast (.op of the pump), where the
+      mirror-loaded buffer ran from +3.0 to -7.4 mV at tt. Bench offset: worst 7.6 ps
+      at tt (-6.1, -7.6, -5.4, -1.8, -5.7, -6.4, -0.5 ps from 0.4 to 1.3 V), 20.0 ps at
+      slow (-20.0 to -4.8 ps) and 9.9 ps at fast (-9.9 to -3.0 ps), against 13.7, 28.8
+      and 15.4 ps with the mirror-loaded buffer. Kept: it removes the buffer's share,
+      and what is left is the steering edges' own (see 'Source nodes at the steering
+      edges').
+
    A delay trim moves slow about twice as far as tt, so no pass-gate length centres
    all three corners, and the offset still bows by 12 ps over the range at tt and by
    25 ps at slow, steeply above 1.15 V at slow, where the low-Vt nfet switches have
    only the 1.71 V supply as gate drive with ns near 0.87 V. Not tried yet: half-size
    dummy switches on the output, low-Vt pfet switches with a matching replica, and
-   more gate drive for the dn pair at the top of the range. The row stays listed.
+   more gate drive for the dn pair at the top of the range, and cascodes between the
+   sources and their switch nodes. The row stays listed.
+
+Source nodes at the steering edges
+   With the buffer's offset gone, a run of bench offset's last deck at vctrl 0.85 V with
+   an ammeter in each output switch (tt, slow and fast, 2026-12-21) shows what is left.
+   The in-lock pulse is 420 to 850 ps wide at the switch gates (vdd/2), and the source
+   nodes do not settle within it: at tt ps dips from 1.092 V to about 1.02 V at both
+   steering edges, where the two switches of the pair conduct together (at the turn-on
+   edge 34 uA briefly flows back from vctrl into ps), overshoots to 1.118 V between
+   them and takes about 400 ps to come back, and ns moves by 0.02 to 0.05 V the other
+   way. So the current through each output switch runs 5 to 15% above the source's DC
+   current for part of the pulse and is cut short at its edges: the charge that up delivers equals its median pulse current for 397 ps
+   of a 573 ps gate pulse at tt, and dn's for 415 ps of 569 ps. Each side's charge thus
+   depends on its edge shapes and node capacitances, by 49 to 67 fC a pulse against a
+   flat-topped pulse, and the static phase offset is the small difference of the two
+   sides (a few fC), which the corners move apart: 7.6 ps at tt, 20 ps at slow. A fixed
+   trim cannot follow that. Less capacitance on ps and ns (cascodes between the large
+   sources and the switch nodes, at the cost of headroom with vctrl at 1.3 V and vdd at
+   1.71 V), or gates that cross where the nodes need not move, would shrink both sides;
+   neither is built yet.
 
 Oscillator
 ----------
@@ -268,6 +298,28 @@ Flat tuning at slow
    intermediate pump). Not fixed yet: the band placement or the varactor range needs
    another pass.
 
+Settling row at slow, three attempts
+   The settling run at slow sits in band 5 near 1.04 V, on the varactor's flat top, with
+   the settle row at most 10 ps. Attempts, each with the whole loop bench at slow:
+
+   1. Mirror-loaded dummy buffer at 4 and 8 uA (run E, 2026-12-20): 9.8 ps, met, but
+      with the dummy node giving its charge late, and the hold rows then missed at tt
+      and fast.
+   2. The same buffer at eight times the current, with the pump's nets preset (run G,
+      2026-12-21): 25.1 ps, unmet; the static phase offset near 1.0 V is -16 to -19 ps.
+   3. The folded dummy buffer (2026-12-21, ``signoff sim signoff/caiq.toml loop --corner
+      slow``): 28.6 ps, unmet. The error falls from 48.6 ps through zero at cycle 20,
+      undershoots to -36 ps at cycle 60 and is still returning at cycle 119 (-26 ps),
+      toward the offset of bench offset at 1.0 V (-18.7 ps). The low gain in band 5
+      (52.6 MHz/V) makes the loop slow, and the offset leaves it short of 10 ps even
+      when settled.
+
+   The row stays listed with its best figure. It needs both the static phase offset
+   (see 'Source nodes at the steering edges') and a lock point off the varactor's flat
+   top: the plan places the search reference half a band step below mid-range, which
+   would put slow in band 4 near 0.68 V (174 MHz/V), while the loop bench searches at
+   0.85 V.
+
 Typical run and CPU time
    The whole top costs 6.2 to 6.4 s of CPU for each simulated ns on a loaded machine.
    A linear model of the loop with the measured figures leaves less than 3 ps over
@@ -288,18 +340,21 @@ Hold runs that move too far
 Dummy node that gave its charge late
    While up or dn steers one source to vctrl, the other still runs into the dummy
    node, so the dummy takes Icp times the phase error each cycle (16 fC at 50 ps) and
-   any up/dn mismatch the whole time. Its buffer had 4 and 8 uA tails, a 30 ns time
-   constant on 5 pF, and could not return that charge within a cycle, so the dummy
-   wandered by tens of mV over cycles, and at every steering edge the large source
+   any up/dn mismatch the whole time. Its buffer had 4 and 8 uA tails, a closed-loop
+   output resistance of 11 to 16 kohm (AC run of the pump at tt), 55 to 78 ns on
+   5 pF, and could not return that charge within a cycle, so the dummy wandered by
+   tens of mV over cycles, and at every steering edge the large source
    nodes carried the difference to vctrl, cycles after the error that caused it. A
    settling deck with the behavioural oscillator, started as the transistor runs
    start (vctrl 39.5 mV below C1 and stepped up within 1 ns), reproduced it: 51 ps
    down to -15 ps against an equilibrium of +13 ps, with the dummy 40 mV above vctrl.
-   Fixes: the buffer has eight times the current (32 and 64 uA, a 4 ns time constant),
-   which left an undershoot of 10 ps in the same deck, and the transistor runs start
-   the pump's own nets at their operating point at the preset vctrl (an ngspice .op
-   of the pump, held as .ic), as they start the oscillator's slow nodes. A replica
-   amplifier four times faster as well rang for 15 cycles and was not kept.
+   Fixes: the buffer has eight times the current, 1.7 to 4.0 kohm and so 8.5 to 20 ns
+   over 0.4 to 1.3 V at tt (the 4 ns first written here was an estimate that the AC
+   run did not bear out), which left an undershoot of 10 ps in the same deck, and the
+   transistor runs start the pump's own nets at their operating point at the preset
+   vctrl (an ngspice .op of the pump, held as .ic), as they start the oscillator's
+   slow nodes. A replica amplifier four times faster as well rang for 15 cycles and
+   was not kept.
 
 Dummy buffer's offset and the static phase offset
    The eight-fold buffer moved its DC offset against vctrl from -4.6 to +3.0 mV at
@@ -318,8 +373,8 @@ Dummy buffer's offset and the static phase offset
    output, not from the loads' output resistance. Narrowing the n pair's output
    mirror to 30 um and widening the p pair's to 17 um moves the whole curve by about
    -3.5 mV, and 28 and 18 um by about -7 mV; read through the sensitivities above that
-   would leave about 6.5 and 8.6 ps at tt. Neither was run on the offset bench. A
-   buffer whose offset stays near zero over 0.4 to 1.3 V is not built yet.
+   would leave about 6.5 and 8.6 ps at tt. Neither was run on the offset bench. The
+   folded buffer of attempt 4 below replaced both pairs' mirror loads.
 
 Settling run's divided edge
    The settling run's behavioural divider gave the phase detector a tanh edge through

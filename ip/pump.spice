@@ -71,25 +71,46 @@ xld2 vss dnb vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd
 xho1 out holdb vctrl vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
 xho2 out hold vctrl vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=22.32 ps=33.48
 
-* dummy buffer, n and p pairs in parallel for a rail-to-rail input
-* Low-Vt long-channel loads keep the pairs saturated up to 1.3 V and the offset
-* within about 8 mV, because any offset moves the source nodes at each steering edge.
-* About 32 uA (n pair) and 64 uA (p pair), eight times the first cut: the dummy takes
-* Icp times the phase error each cycle, 16 fC at 50 ps, and with 4 and 8 uA its 30 ns
-* time constant let that charge pile up over cycles into tens of mV, which the source
-* nodes carried to vctrl at each steering edge cycles late. Its DC offset against
-* vctrl (+3.0 mV at 0.4 V to -7.4 mV at 1.3 V at tt) still moves the static phase
-* offset, by up to 3 ps a mV at 0.4 V.
-xbn1 bna vctrl bnt vss sky130_fd_pr__nfet_01v8_lvt w=32 l=1 nf=4 ad=4.64 as=6.96 pd=34.32 ps=51.48
-xbn2 dummy dummy bnt vss sky130_fd_pr__nfet_01v8_lvt w=32 l=1 nf=4 ad=4.64 as=6.96 pd=34.32 ps=51.48
-xbn3 bna bna vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=4 ad=4.64 as=6.96 pd=34.32 ps=51.48
-xbn4 dummy bna vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=4 ad=4.64 as=6.96 pd=34.32 ps=51.48
+* dummy buffer: n and p pairs in parallel for a rail-to-rail input, folded into one
+* cascoded output. In a simple mirror-loaded pair the output sits at vctrl while the
+* mirror's diode stays a Vgs from its rail, and with two such pairs sharing the output
+* the weaker pair's imbalance at each end of the range pulled the dummy from +3 mV at
+* 0.4 V to -7.4 mV at 1.3 V (tt). Folded, both pairs' drains and both mirror branches
+* sit at nodes that the cascodes hold still, so the offset stays within -2.0 to
+* +0.4 mV over 0.4 to 1.3 V at tt, slow and fast (.op of the pump).
+* The closed loop's output resistance is 4 kohm at 0.4 V (p pair alone) and 1.8 kohm at
+* mid range (tt), the same as the mirror-loaded buffer of the same pairs.
+xbn1 fa vctrl bnt vss sky130_fd_pr__nfet_01v8_lvt w=32 l=1 nf=4 ad=4.64 as=6.96 pd=34.32 ps=51.48
+xbn2 fb dummy bnt vss sky130_fd_pr__nfet_01v8_lvt w=32 l=1 nf=4 ad=4.64 as=6.96 pd=34.32 ps=51.48
+* 40 to 55 uA
 xbn5 bnt nbt vss vss sky130_fd_pr__nfet_01v8 w=32 l=1 nf=4 ad=4.64 as=6.96 pd=34.32 ps=51.48
-xbp1 bpa vctrl bpt vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=1 nf=8 ad=9.28 as=11.6 pd=68.64 ps=85.8
-xbp2 dummy dummy bpt vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=1 nf=8 ad=9.28 as=11.6 pd=68.64 ps=85.8
-xbp3 bpa bpa vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 nf=2 ad=2.32 as=4.64 pd=17.16 ps=34.32
-xbp4 dummy bpa vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 nf=2 ad=2.32 as=4.64 pd=17.16 ps=34.32
+xbp1 fc vctrl bpt vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=1 nf=8 ad=9.28 as=11.6 pd=68.64 ps=85.8
+xbp2 fd dummy bpt vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=1 nf=8 ad=9.28 as=11.6 pd=68.64 ps=85.8
+* 18 to 33 uA with vctrl at 0.4 V, less as vctrl rises and the p pair runs out of headroom
 xbp5 bpt pbt vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=1 nf=8 ad=9.28 as=11.6 pd=68.64 ps=85.8
+* folding sources, 29 uA (fast) to 64 uA (slow) each, above half the n pair's tail of
+* 40 to 55 uA so that neither cascode branch starves near balance; with 256 um (23 uA at
+* fast) the closed loop peaked by 20% at 25 MHz with vctrl at 1.3 V; l=2 for their
+* output resistance with only 0.15 to 0.22 V across them
+xbt1 fa pbt vdd vdd sky130_fd_pr__pfet_01v8 w=320 l=2 nf=20 ad=46.4 as=51.04 pd=331.6 ps=364.8
+xbt2 fb pbt vdd vdd sky130_fd_pr__pfet_01v8 w=320 l=2 nf=20 ad=46.4 as=51.04 pd=331.6 ps=364.8
+* cascodes, low-Vt and wide so that they need little of the headroom: the output reaches
+* 1.3 V with vdd at 1.71 V and falls to 0.4 V with 0.2 V under the bottom cascode
+xbc1 bm bcp fa vdd sky130_fd_pr__pfet_01v8_lvt w=128 l=1 nf=8 ad=18.56 as=23.2 pd=132.64 ps=165.8
+xbc2 dummy bcp fb vdd sky130_fd_pr__pfet_01v8_lvt w=128 l=1 nf=8 ad=18.56 as=23.2 pd=132.64 ps=165.8
+xbc3 bm bcn fc vss sky130_fd_pr__nfet_01v8_lvt w=64 l=1 nf=4 ad=9.28 as=13.92 pd=66.32 ps=99.48
+xbc4 dummy bcn fd vss sky130_fd_pr__nfet_01v8_lvt w=64 l=1 nf=4 ad=9.28 as=13.92 pd=66.32 ps=99.48
+* bottom mirror, its gates on the diode side's output (a wide-swing cascode mirror);
+* 48 um carries up to 77 uA at slow with 0.18 V across it
+xbm1 fc bm vss vss sky130_fd_pr__nfet_01v8 w=48 l=2 nf=6 ad=6.96 as=9.28 pd=51.48 ps=68.64
+xbm2 fd bm vss vss sky130_fd_pr__nfet_01v8 w=48 l=2 nf=6 ad=6.96 as=9.28 pd=51.48 ps=68.64
+* cascode gates: 1.5 to 2.4 uA into a long nfet diode puts fc and fd at 0.17 to 0.22 V,
+* and 2.5 to 3.1 uA into a low-Vt pfet diode puts fa and fb 0.15 to 0.22 V below the
+* supply (tt, slow and fast)
+xbb3 bcn bcn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbb4 bcn pbt vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbb1 bcp bcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbb2 bcp nbt vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * The buffer cannot follow the steering edges, so 5 pF holds the dummy within a
 * few mV while up and dn switch a few ps apart. With 0.8 pF it moved by 23 mV and
 * the switches' split, and so the offset, moved with vctrl.

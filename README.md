@@ -26,15 +26,17 @@ Each figure names the run that made it. "schematic" is the hand-written netlist 
 kit's transistors with estimated wire loads; "model" is a run with behavioural parts.
 No figure here comes from an extraction, because no block is drawn yet.
 
-Run G is `signoff sim signoff/caiq.toml`
-of the vco, spur, offset, pump and loop benches at tt, slow and fast and of the power
-bench at tt, on this revision (the pump's dummy buffer at eight times its first
-current, the loop bench's pump preset, settling run and fast-mode typical run) on
-2026-12-21. Run H is the pfd, pump, divider and qbuf benches at each corner, run
-through `signoff sim` beside sign-off in a clean-clone CI run of the same revision on
-2026-12-21; `make blocks` now runs them outside CI. All were made on the design
-machine. The limit column is the
-specification's, except the two rows marked as the project's own design targets.
+Run G is `signoff sim signoff/caiq.toml` of the benches at tt, slow and fast on
+2026-12-21, on the revision before the folded dummy buffer; only its vco bench's
+figures stand here, because that deck holds no part of the phase detector, pump or
+filter. Run H is the divider and qbuf benches at each
+corner, run through `signoff sim` beside sign-off in a clean-clone CI run of that
+revision on 2026-12-21; `make blocks` now runs them outside CI, and their cells have
+not changed since. Run I is `signoff sim signoff/caiq.toml` of the offset, loop,
+spur, pump and pfd benches at tt, slow and fast and of the power bench at tt, on
+this revision (the pump's dummy buffer folded) on 2026-12-21. All were made on the
+design machine. The limit column is the specification's, except the two rows marked
+as the project's own design targets.
 
 | figure | tt | slow | fast | limit | run, source |
 |---|---|---|---|---|---|
@@ -42,40 +44,41 @@ specification's, except the two rows marked as the project's own design targets.
 | highest frequency, every band (GHz) | 4.3525 | 4.2182 | 4.4304 | at least 4.1 | G, schematic |
 | smallest band overlap (% of 4 GHz) | 1.603 | 1.050 | 1.512 | at least 0.8 | G, schematic |
 | Kvco of the VCO bench's lock band, short runs (MHz/V) | 139.5 (band 8) | 173.3 (band 4) | 127.4 (band 11) | | G, schematic |
-| loop bench band, its Kvco (MHz/V) and varactor load (pF) at the lock point | 8, 133.8, 0.518 | 5, 52.6, 0.354 | 11, 124.6, 0.621 | | G, schematic oscillator with the top's loads |
-| reference spur (dBc) | -83.61 | -83.06 | -82.87 | at most -45 | G, schematic pfd, pump and filter with the measured Kvco |
-| pump current (uA) | 323.6 | 256.3 | 407.3 | | G, schematic |
-| up/dn mismatch, 0.4 to 1.3 V (%) | -0.15 to 0.00 | -0.21 to -0.12 | -0.09 to 0.18 | | G, schematic |
-| worst static phase offset, 0.4 to 1.3 V (ps) | 13.72, unmet | 28.81, unmet | 15.36, unmet | at most 3 (own) | G, schematic pfd and pump |
-| power of the IP in lock (mW) | 32.75 | | | at most 45 | G, schematic, logic not simulated |
-| transistor deck's 4 GHz point (V) | 0.898 | 1.040 | 0.949 | | G, schematic whole loop open |
-| fitted and transistor 4 GHz points apart (mV) | 0.09 | 1.56 | 0.40 | at most 5 (own) | G, schematic |
-| typical loop, largest error over its last 8 of 40 cycles (ps) | 1.53 (within 10 ps from cycle 12) | | | at most 10 | G, schematic whole loop |
-| largest phase error over ten cycles started in lock (ps) | 9.32 | 8.33 | 7.40 | at most 10 | G, schematic whole loop |
-| oscillator cycles in those ten cycles | 320 | 320 | 320 | 320 | G, schematic whole loop |
-| correction of the right sign | 1 | 1 | 1 | 1 | G, schematic whole loop |
-| settling run, largest error over its last 8 of 120 cycles (ps) | 2.44 | 25.14, unmet | 4.03 | at most 10 | G, model oscillator and first divide-by-16, schematic pfd, pump, filter and last divide-by-2 |
-| replica amplifier: start from 0.4 and 1.3 V (us), phase margin (deg) | 3.90, 3.40, 77.4 | 3.12, 2.70, 74.2 | 3.83, 3.34, 77.8 | | H, schematic |
-| phase detector in lock, up and dn at vdd/2 (ns) | 0.29, 0.57 | 0.46, 0.83 | 0.20, 0.42 | | H, schematic |
+| loop bench band, its Kvco (MHz/V) and varactor load (pF) at the lock point | 8, 133.8, 0.518 | 5, 52.6, 0.354 | 11, 124.6, 0.621 | | I, schematic oscillator with the top's loads |
+| reference spur (dBc) | -82.79 | -82.36 | -82.84 | at most -45 | I, schematic pfd, pump and filter with the measured Kvco |
+| pump current (uA) | 323.6 | 256.3 | 407.3 | | I, schematic |
+| up/dn mismatch, 0.4 to 1.3 V (%) | -0.15 to 0.00 | -0.21 to -0.12 | -0.09 to 0.18 | | I, schematic |
+| worst static phase offset, 0.4 to 1.3 V (ps) | 7.58, unmet | 20.02, unmet | 9.92, unmet | at most 3 (own) | I, schematic pfd and pump |
+| power of the IP in lock (mW) | 32.82 | | | at most 45 | I, schematic, logic not simulated |
+| transistor deck's 4 GHz point (V) | 0.898 | 1.040 | 0.949 | | I, schematic whole loop open |
+| fitted and transistor 4 GHz points apart (mV) | 0.09 | 1.56 | 0.39 | at most 5 (own) | I, schematic |
+| typical loop, largest error over its last 8 of 40 cycles (ps) | 1.88 (within 10 ps from cycle 12) | | | at most 10 | I, schematic whole loop |
+| largest phase error over ten cycles started in lock (ps) | 9.32 | 8.30 | 7.44 | at most 10 | I, schematic whole loop |
+| oscillator cycles in those ten cycles | 320 | 320 | 320 | 320 | I, schematic whole loop |
+| correction of the right sign | 1 | 1 | 1 | 1 | I, schematic whole loop |
+| settling run, largest error over its last 8 of 120 cycles (ps) | 2.48 | 28.62, unmet | 4.52 | at most 10 | I, model oscillator and first divide-by-16, schematic pfd, pump, filter and last divide-by-2 |
+| replica amplifier: start from 0.4 and 1.3 V (us), phase margin (deg) | 2.42, 1.99, 77.3 | 2.29, 1.92, 74.1 | 2.03, 1.63, 77.8 | | I, schematic |
+| phase detector in lock, up and dn at vdd/2 (ns) | 0.29, 0.57 | 0.46, 0.83 | 0.20, 0.42 | | I, schematic |
 | divide ratio, highest input that divides (GHz) | 32, 6.5 | 32, 5.5 | 32, 6.5 | | H, schematic |
 | divider release latency and its spread (ns) | 0.94, 0.94 | 1.08, 0.93 | 0.85, 0.94 | | H, schematic |
 | buffer swing at the far tap (mV peak differential) | 444 | 417 | 432 | | H, schematic |
 
 The whole transistor loop at tt, started 47.8 ps late on the loop's fast mode,
-settles within 10 ps from cycle 12 and ends 1.5 ps off after 40 cycles, with 39
-minutes of CPU for its transient (doc/lock_transient.png is drawn from the same
-bench by `make`). The hold, count and sign rows hold at every corner, now that the pump's
-dummy node returns each cycle's charge within the cycle (doc/design_notes.rst, 'Dummy
-node that gave its charge late'). The settling row misses at slow, where the loop sits
-in band 5 on the varactor's flat top (52.6 MHz/V) and the static phase offset near
-1.04 V is about -16 to -23 ps. The static phase offset is the plan's design target for
-the lock rows, not a limit of the specification; it misses after three recorded
-attempts, and the stronger dummy buffer moved it further from its target (best
-figures 9.3, 16.7 and 15.4 ps in the first whole sign-off run of 2026-12-20), because the buffer's
-DC offset against vctrl sets most of it. The crossings are in doc/datasheet.rst. The
-model rows, jitter, quadrature and the logic rows have no bench yet and stand in
-`signoff/pending`. The power row counts the IP's supplies, not the lane loads
-(5.5 mW) or the logic, which is not built.
+settles within 10 ps from cycle 12, and its largest error over the last 8 of 40
+cycles is 1.9 ps, with 40 minutes of CPU for its transient (doc/lock_transient.png
+is drawn from run I's loop bench at tt with benches/plot_lock.py, as `make` draws
+it). The hold, count and sign rows hold at every corner. The settling
+row misses at slow, where the loop sits in band 5 on the varactor's flat top
+(52.6 MHz/V), undershoots and is still returning after 119 cycles toward the static
+phase offset there (about -19 ps near 1.0 V). The static phase offset is the plan's
+design target for the lock rows, not a limit of the specification; it misses after
+four recorded attempts. The folded dummy buffer took the buffer's own offset out of
+it (worst 13.7, 28.8 and 15.4 ps before), and what is left comes from the pump's
+source nodes at the steering edges (doc/design_notes.rst, 'Source nodes at the
+steering edges'). The crossings are in doc/datasheet.rst. The model rows, jitter,
+quadrature and the logic rows have no bench yet and stand in `signoff/pending`. The
+power row counts the IP's supplies, not the lane loads (5.5 mW) or the logic, which
+is not built.
 
 ## Sign-off
 
