@@ -194,8 +194,12 @@ Source nodes at the steering edges
    of a 573 ps gate pulse at tt, and dn's for 415 ps of 569 ps. Each side's charge thus
    depends on its edge shapes and node capacitances, by 49 to 67 fC a pulse against a
    flat-topped pulse, and the static phase offset is the small difference of the two
-   sides (a few fC), which the corners move apart: 7.6 ps at tt, 20 ps at slow. A fixed
-   trim cannot follow that. Less capacitance on ps and ns (cascodes between the large
+   sides (a few fC), which the corners move apart: 7.6 ps at tt, 20 ps at slow. The
+   phase detector adds its own part: in the same runs the dn gate pulse was 26 ps
+   longer than upb's at slow, 4 ps shorter at tt and 15 ps shorter at fast, with the
+   divided edge 15.7, 1.9 and 5.3 ps early, so at zero error its output stages would
+   leave dn about 11 ps longer at slow and 6 and 21 ps shorter at tt and fast (read
+   from those runs, not run at zero error). A fixed trim cannot follow either part. Less capacitance on ps and ns (cascodes between the large
    sources and the switch nodes, at the cost of headroom with vctrl at 1.3 V and vdd at
    1.71 V), or gates that cross where the nodes need not move, would shrink both sides;
    neither is built yet.
