@@ -146,7 +146,7 @@ Dummy node wander
    0.4 V. A 5 pF dummy capacitor restored the slope to about 0.30 fC/ps and cut the
    offset's spread at tt from 21 to 9 ps.
 
-Static phase offset, four attempts
+Static phase offset, five attempts
    The project's own row holds the offset within 3 ps at each of seven control
    voltages from 0.4 to 1.3 V (bench offset, schematic). The replica-amplifier pump
    with the first phase detector gave -15 to -40 ps at tt and -22 to -59 ps at slow.
@@ -162,7 +162,6 @@ Static phase offset, four attempts
    3. Attempt 2 with the dn pass gate at l=0.18 to move every point by about 4 ps:
       it moved tt by about 7 ps and slow by about 12 ps, worst 8.8 ps at tt, 20.2 ps
       at slow and 12.5 ps at fast, so it was not kept.
-
    4. The dummy buffer folded (2026-12-21): both pairs' drains and both mirror branches
       on cascoded nodes, so the buffer's DC offset against vctrl stays within -2.0 to
       +0.4 mV over 0.4 to 1.3 V at tt, slow and fast (.op of the pump), where the
@@ -172,6 +171,12 @@ Static phase offset, four attempts
       and 15.4 ps with the mirror-loaded buffer. Kept: it removes the buffer's share,
       and what is left is the steering edges' own (see 'Source nodes at the steering
       edges').
+   5. Attempt 4 with the up and dn sources and their replicas at half their width and
+      length, to halve the source nodes' capacitance (bench offset at tt and slow,
+      2026-12-21): worst 6.9 ps at tt and 13.6 ps at slow, but Icp rose to 501 and
+      429 uA, so the net charge at the worst point grew from 2.5 to 3.5 fC at tt and
+      from 5.1 to 5.8 fC at slow. Not kept: the sources' own capacitance is not the
+      main part, and fast was not run.
 
    A delay trim moves slow about twice as far as tt, so no pass-gate length centres
    all three corners, and the offset still bows by 12 ps over the range at tt and by
@@ -190,8 +195,9 @@ Source nodes at the steering edges
    edge 34 uA briefly flows back from vctrl into ps), overshoots to 1.118 V between
    them and takes about 400 ps to come back, and ns moves by 0.02 to 0.05 V the other
    way. So the current through each output switch runs 5 to 15% above the source's DC
-   current for part of the pulse and is cut short at its edges: the charge that up delivers equals its median pulse current for 397 ps
-   of a 573 ps gate pulse at tt, and dn's for 415 ps of 569 ps. Each side's charge thus
+   current for part of the pulse and is cut short at its edges: the charge that up
+   delivers equals its median pulse current for 397 ps of a 573 ps gate pulse at tt,
+   and dn's for 415 ps of 569 ps. Each side's charge thus
    depends on its edge shapes and node capacitances, by 49 to 67 fC a pulse against a
    flat-topped pulse, and the static phase offset is the small difference of the two
    sides (a few fC), which the corners move apart: 7.6 ps at tt, 20 ps at slow. The
@@ -199,10 +205,11 @@ Source nodes at the steering edges
    longer than upb's at slow, 4 ps shorter at tt and 15 ps shorter at fast, with the
    divided edge 15.7, 1.9 and 5.3 ps early, so at zero error its output stages would
    leave dn about 11 ps longer at slow and 6 and 21 ps shorter at tt and fast (read
-   from those runs, not run at zero error). A fixed trim cannot follow either part. Less capacitance on ps and ns (cascodes between the large
-   sources and the switch nodes, at the cost of headroom with vctrl at 1.3 V and vdd at
-   1.71 V), or gates that cross where the nodes need not move, would shrink both sides;
-   neither is built yet.
+   from those runs, not run at zero error). A fixed trim cannot follow either part.
+   Sources of half the size (attempt 5) left as much net charge, so the sources' own
+   capacitance is not the main part; output stages that give up and dn the same edges
+   at every corner, and switch gates that cross where ps and ns need not move, are the
+   next to try.
 
 Oscillator
 ----------

@@ -72,7 +72,7 @@ row misses at slow, where the loop sits in band 5 on the varactor's flat top
 (52.6 MHz/V), undershoots and is still returning after 119 cycles toward the static
 phase offset there (about -19 ps near 1.0 V). The static phase offset is the plan's
 design target for the lock rows, not a limit of the specification; it misses after
-four recorded attempts. The folded dummy buffer took the buffer's own offset out of
+five recorded attempts. The folded dummy buffer took the buffer's own offset out of
 it (worst 13.7, 28.8 and 15.4 ps before), and what is left comes from the pump's
 source nodes at the steering edges (doc/design_notes.rst, 'Source nodes at the
 steering edges'). The crossings are in doc/datasheet.rst. The model rows, jitter,
