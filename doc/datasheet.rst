@@ -321,9 +321,11 @@ cold (ss, 1.71 V, -40 C, passives high), fast and hot at low supply (ff, 1.71 V,
 resistors and capacitors high; ss, 1.71 V, 125 C with them low). The pump and offset
 benches were run again at each crossing on 2026-12-21 with the folded dummy buffer
 (``signoff sim benches/crossings.toml pump offset --corner`` each crossing, the two
-benches of ``make crossings`` that the buffer touches); the other rows are from
-2026-12-20, and their benches hold no block that has changed since. The rows that
-the benches print are the specification's tuning rows and the project's offset row.
+benches of ``make crossings`` whose figures the buffer moves); the other rows are from
+2026-12-20. Of their benches only pfd holds a block that has changed since, the pump
+as the phase detector's load, whose switch gates are unchanged; its row was not run
+again. The rows that the benches print are the specification's tuning rows and the
+project's offset row.
 
 .. list-table::
    :header-rows: 1
@@ -381,14 +383,15 @@ the benches print are the specification's tuning rows and the project's offset r
 
 The tuning rows hold at every crossing. The static phase offset misses its 3 ps
 target at each of them, as at the corners, and worst at fast and hot with low supply
-(-28.1 ps at 0.4 V) and at slow and cold (+19.4 ps at 0.4 V; +33.3 ps with the
-mirror-loaded buffer of 2026-12-20). At slow and cold the pump bench failed: neither
-the up nor the dn source carried current by the end of its 6 us start-up run (with
-the previous buffer 197% of mismatch was left then). A longer start-up deck of the
-pump alone at that crossing (vctrl 0.4 V, 20 us, outside the benches) found the pump
-running at 233 uA by 19.9 us with the folded buffer and still off with the previous
-one. The sources' gate gp, held by its 5 pF capacitor and pulled down by the
-reference amplifier, was still at 1.24 V after 1 us, so the start-up must be mended. Each of these cases is listed in
+(-28.1 ps at 0.4 V) and at slow and cold (+19.4 ps at 0.4 V; +33.3 ps on 2026-12-20
+with the mirror-loaded buffer at 4 and 8 uA). At slow and cold the pump bench failed:
+neither the up nor the dn source carried current by the end of its 6 us start-up run
+(on 2026-12-20, with the 4 and 8 uA buffer, 197% of mismatch was left then). A longer
+start-up deck of the pump alone at that crossing (vctrl 0.4 V, 20 us, outside the
+benches) found the pump running at 233 uA by 19.9 us with the folded buffer and still
+off with the eight-fold mirror-loaded one. The sources' gate gp, held by its 5 pF
+capacitor and pulled down by the reference amplifier, was still at 1.24 V after
+1 us, so the start-up must be mended. Each of these cases is listed in
 signoff/pending. With resistors high the
 beta multiplier's current falls, so the oscillator draws 2.9 mA instead of about
 4.6 mA, its swing drops to 0.81 to 0.85 V and its I-to-Q phase to 82 degrees (ff) and

@@ -197,9 +197,8 @@ Source nodes at the steering edges
    way. So the current through each output switch runs 5 to 15% above the source's DC
    current for part of the pulse and is cut short at its edges: the charge that up
    delivers equals its median pulse current for 397 ps of a 573 ps gate pulse at tt,
-   and dn's for 415 ps of 569 ps. Each side's charge thus
-   depends on its edge shapes and node capacitances, by 49 to 67 fC a pulse against a
-   flat-topped pulse, and the static phase offset is the small difference of the two
+   and dn's for 415 ps of 569 ps. Each side's charge thus depends on its edge shapes
+   and node capacitances, by 49 to 67 fC a pulse against a flat-topped pulse, and the static phase offset is the small difference of the two
    sides (a few fC), which the corners move apart: 7.6 ps at tt, 20 ps at slow. The
    phase detector adds its own part: in the same runs the dn gate pulse was 26 ps
    longer than upb's at slow, 4 ps shorter at tt and 15 ps shorter at fast, with the
@@ -317,7 +316,8 @@ Settling row at slow, three attempts
       with the dummy node giving its charge late, and the hold rows then missed at tt
       and fast.
    2. The same buffer at eight times the current, with the pump's nets preset (run G,
-      2026-12-21): 25.1 ps, unmet; the static phase offset near 1.0 V is -16 to -19 ps.
+      2026-12-21): 25.1 ps, unmet; bench offset put the static phase offset at 1.0 V at
+      -16.3 ps (run G).
    3. The folded dummy buffer (2026-12-21, ``signoff sim signoff/caiq.toml loop --corner
       slow``): 28.6 ps, unmet. The error falls from 48.6 ps through zero at cycle 20,
       undershoots to -36 ps at cycle 60 and is still returning at cycle 119 (-26 ps),
