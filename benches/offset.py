@@ -36,7 +36,7 @@ DECK = """offset bench
 
 vdd vdd 0 {{vdd}}
 vhold hold 0 0
-vsearch search 0 0
+vtie tie 0 0
 
 * reference from its pin, with the top's wire
 vref sref 0 pulse({{vdd}} 0 {ref_delay:g} {edge:g} {edge:g} {ref_width:g} {period:g})
@@ -59,7 +59,7 @@ rclr sclr clr {ohms}
 xpfd ref_clk div_clk clr up upb dn dnb win vdd 0 pfd
 cw_up up 0 4f
 cw_dn dn 0 4f
-xpump up upb dn dnb hold search pumped vdd 0 pump
+xpump up upb dn dnb hold tie pumped pumped vdd 0 pump
 
 * forced vctrl through an ammeter, positive out of the pump
 vamm pumped forced 0

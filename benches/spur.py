@@ -28,7 +28,7 @@ DECK = """spur bench
 vdd vdd 0 {{vdd}}
 vclr clr 0 0
 vhold hold 0 0
-vsearch search 0 0
+vtie tie 0 0
 
 * clocks through a source resistance and a kit inverter each
 vref sref 0 pulse({{vdd}} 0 {half:g} {edge:g} {edge:g} {width:g} {period:g})
@@ -39,7 +39,7 @@ xiref iref 0 0 vdd vdd ref sky130_fd_sc_hd__inv_2
 xidiv idiv 0 0 vdd vdd div sky130_fd_sc_hd__inv_2
 
 xpfd ref div clr up upb dn dnb win vdd 0 pfd
-xpump up upb dn dnb hold search pumped vdd 0 pump
+xpump up upb dn dnb hold tie pumped pumped vdd 0 pump
 vpumped pumped vctrl 0
 xfilter vctrl 0 filter
 
@@ -66,8 +66,8 @@ MISMATCH_DECK = """pump mismatch
 
 vdd vdd 0 {{vdd}}
 vhi hi 0 {{vdd}}
-xalone hi 0 0 hi 0 0 nalone vdd 0 pump
-xboth hi 0 hi 0 0 0 nboth vdd 0 pump
+xalone hi 0 0 hi 0 0 nalone nalone vdd 0 pump
+xboth hi 0 hi 0 0 0 nboth nboth vdd 0 pump
 vc vc 0 {vctrl}
 valone vc nalone 0
 vboth vc nboth 0

@@ -32,7 +32,12 @@ Blocks
        charge within the cycle; reference of vdd/2 across res_high_po_1p41, mirrored ten
        times; an always-on replica at an eighth of the sources and a rail-to-rail
        amplifier set the dn sources so that up and dn match at vctrl; ``hold``
-       opens a gate at the output, ``search`` ties vctrl to a res_high_po divider
+       opens a gate at the output, ``tie`` joins vctrl to the store's ``vset``
+   * - vctrl store
+     - ip/vstore.spice
+     - 6-bit res_high_po string DAC from 0.35 to 1.35 V giving ``vset``, and a clocked
+       comparator of vctrl against ``vset`` behind a pre-amplifier, for the band
+       search reference, the conversion after lock and the hold through park
    * - loop filter
      - ip/filter.spice
      - R of res_high_po_1p41, C1 and the MIM part of C2 of cap_mim_m3_1
@@ -102,9 +107,17 @@ benches can drive what the logic will drive.
    * - win
      - out
      - high for a cycle in which the net phase error exceeded about 0.5 ns
-   * - clr, hold, search, div_rst
+   * - clr, hold, tie, div_rst
      - in
-     - phase detector clear, pump hold, search reference onto vctrl, divider reset
+     - phase detector clear, pump hold, vctrl tied to the store's ``vset``, divider
+       reset
+   * - code0 to code5, store_clk
+     - in
+     - store code (code0 LSB) and the comparator's clock
+   * - cmp
+     - out
+     - comparator decision, high when vctrl was above ``vset`` at the last rising
+       edge of store_clk
    * - en, band0 to band3
      - in
      - enable, band code (band0 LSB; a set bit adds capacitance)
@@ -398,25 +411,123 @@ beta multiplier's current falls, so the oscillator draws 2.9 mA instead of about
 87 degrees (slow and cold) with matched tanks. That case is listed in signoff/pending too, because the bias does
 not yet track its resistor corner.
 
-Logic that is not built yet
----------------------------
+Logic
+-----
 
-The sequencer, band search, detectors and registers are planned in SystemVerilog under
-``rtl/``, and none of them exists yet. Two rules from the second reading of the plan
-belong to that logic and are recorded here so that it is built with them.
+The logic is synthesisable SystemVerilog under ``rtl/`` (top ``caiq_logic``) for
+sky130_fd_sc_hd. It runs on ref_clk, except the band counter and the reference watch,
+which run on div4_clk. Levels cross between the two domains through two flip-flops and
+events as toggles. The logic is not yet joined to the transistor top, whose benches
+drive its signals from sources, and it has not been through the OpenROAD flow.
 
-* Park and reference loss leave vctrl to leak for as long as they last. Before parking,
-  the logic stores vctrl as a code of a small resistor ladder and drives vctrl from it
-  through park and loss of reference, so that the relock starts near the old control
-  voltage. The relock rows are to be measured after a long hold with fast, hot leakage.
-* Only a completed search may be kept. The codes-kept wake and reference-return
-  sequences run only when cal_done is set, which reset and recal clear; otherwise the
-  search starts again. The logic bench parks and drops the reference at every search
-  step.
-* Lock never stays high with the loop open. Lock and both of its counters clear
-  whenever the loop opens (park, disable, recal, search or loss of reference), so lock
-  rises only after 64 good cycles following each closing.
-* ``clr`` is released on a falling reference edge, far from both compared edges, and
-  the pump is enabled while both phase detector outputs are low, so a divided edge
-  that lands just after the reference edge cannot start the loop a cycle off. The
-  logic bench sweeps the divided edge over its whole landing range at release.
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - use
+   * - ref_clk, rst_n
+     - in
+     - reference and asynchronous reset (active low)
+   * - park
+     - in
+     - park request, ORed with CTRL.park
+   * - reg_addr[3:0], reg_wdata[7:0], reg_we, reg_rdata[7:0]
+     - in, out
+     - register port, synchronous to ref_clk
+   * - lock, lol, lor, cal_fail
+     - out
+     - status
+   * - div4_clk, win, cmp
+     - in
+     - divider tap, the phase detector's wide-error flag, the store's decision
+   * - en_bias, en_vco, band[3:0]
+     - out
+     - bias enable, oscillator, divider and buffer enable, band code
+   * - hold, clr, tie, div_rst
+     - out
+     - pump hold, phase detector clear, vctrl tied to ``vset``, divider reset
+   * - store_code[5:0], store_clk
+     - out
+     - store code and the comparator's clock
+
+.. list-table::
+   :header-rows: 1
+
+   * - address
+     - register
+     - bits
+   * - 0
+     - CTRL
+     - 0 enable (1 after reset), 1 park, 2 recal (clears itself), 3 band_override
+   * - 1
+     - BAND
+     - 3:0 override code
+   * - 2
+     - STATUS
+     - 0 lock, 1 lol (sticky), 2 lor (sticky), 3 cal_done, 4 cal_fail; writing 1
+       clears a sticky bit
+   * - 3
+     - CODE
+     - 3:0 band code in use
+
+After reset the sequencer enables the bias, waits 24 reference cycles, enables the
+oscillator, divider and buffers, waits 24 more, and runs the band search with vctrl tied
+to store code 20 (about 0.67 V at 1.8 V). Each of the four binary steps waits 4 cycles
+and counts div4_clk over 128 reference cycles (256 at 4.0 GHz). The search ends on the
+highest-frequency band whose count is not above 256. A search that ends on code 0 or 15
+counts that band again with vctrl tied to code 60 or code 3, the ends of the control
+range, after 96 cycles for the tie to settle, and sets cal_fail when the target still
+lies beyond it. A window in which the reference watch saw a missed edge is counted
+again, and a second such window restarts the search.
+
+Each closing releases div_rst just after a rising reference edge, and then releases
+``clr`` and ``hold`` and opens ``tie`` together on the next falling edge, while ``clr``
+still holds both phase detector outputs low. Lock rises after 64 consecutive cycles
+with ``win`` low and falls after 4 wide cycles within any 16 (LOL, sticky). Both
+counters run only with the loop closed, and lock is low whenever the loop is open.
+After each lock six successive-approximation steps find the store code just below
+vctrl, and while the loop stays locked one decision every 16 cycles moves it by at most
+one step. Park holds the pump, clears the phase detector and ties vctrl to that code,
+then stops the oscillator, divider and buffers with the band kept. The reference watch
+flags a missed edge when more than 3 div4_clk periods pass without a reference edge,
+and holds the pump, clears the phase detector and ties vctrl at once from the div4_clk
+side. After 7 div4_clk periods it flags loss of reference. When the reference returns,
+and at a wake, the loop relocks with the codes kept only if cal_done is set, which reset,
+recal and every search clear; otherwise the search runs again.
+
+The logic bench (``benches/logic.py``) closes the RTL around the real-number model with
+the typical figures of model/nominal_tt.txt in Icarus, and runs 20 self-checking cases:
+register access, cold starts at the nominal reference and at -1.5% and +1.5%, no band
+above the top and below the bottom, a target 0.05% short of the top, park and reference
+loss at every search step, a ten-cycle dropout in step 2 and a missed edge in step 4,
+the reference stopping in lock and in a conversion, lock through park and wake with LOL
+low, loss of lock, the divided edge over its landing range at release, band override,
+recal, and disable. In its run of 2026-12-21 (model) 19 cases passed. The case of the
+reference stopping in lock fails: about 20 ns pass before the watch can know that an
+edge is missing, dn drains the filter meanwhile, and 40 cycles later vctrl is still
+11 mV under the tracked code (see doc/design_notes.rst). The reset test finds no
+output unknown after reset.
+
+Real-number model
+-----------------
+
+The model under ``model/`` gives each analog block a module that reads as its
+equations: the phase detector (reset width, ``win`` threshold), the pump (up and dn
+currents against vctrl, the net switching charge of a compared pair, ``hold`` and
+``tie``), the filter (integrated exactly between events), the oscillator (1/f^2 linear
+in each band's varactor shape, all 16 bands), the divider (divide by 32, div4_clk, the
+release retimed at 2 GHz with a fixed latency), the store (codes and comparator) and the
+start-up times of bias and oscillator. Its figures come from a parameter file; the
+typical one, model/nominal_tt.txt, names the run behind each figure, and the leakage
+(1 nA), the comparator's offset and the tie switch's resistance in it are estimates.
+The model bench that measures the blocks at each corner and fits the model is not
+built yet, so the model's rows stand in signoff/pending.
+
+In a run of model/tb_model.sv on 2026-12-21 at tt (model), the loop started 50 ps late
+stays within 10 ps from 0.38 us after the first compared pair and settles at -3.1 ps,
+the static phase offset that its switching-charge rows give at 0.90 V. A
+phase-modulation run gives a closed-loop -3 dB bandwidth of 4.30 MHz at the model's
+gain of 142 MHz/V, against 4.16 MHz from the linear formula at the same gain. The
+worst first divided edge over 16 release phases lands 251.7 ps early, just past the
+0.25 ns target, so that testbench ends in a failure.

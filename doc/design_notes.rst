@@ -210,6 +210,35 @@ Source nodes at the steering edges
    at every corner, and switch gates that cross where ps and ns need not move, are the
    next to try.
 
+Store
+-----
+
+Figures are from bench vstore at tt, slow and fast (schematic, 2026-12-21).
+
+Hysteresis from the set-reset latch
+   With a kit nand2 latch on the comparator's outputs, the comparator answered
+   'vctrl above' on every clock while vctrl alternated 1 mV either side of vset (tt),
+   because the nand2 that switches loads its input more than the one that holds. Kit
+   inverters now buffer both outputs into a nor3 latch loaded alike on both sides.
+
+Pre-amplifier slowed by its output capacitors
+   100 fF on each pre-amplifier output, meant to absorb kickback, gave a 6 ns time
+   constant with the 60 kohm loads, and 3.4 ns after a 2 mV step the gain was 1.4
+   instead of about 3. Without them the kickback onto vctrl stays under 0.01 fC.
+
+Offset from kickback on vset
+   The latch kicks both pre-amplifier inputs, but vctrl sits on the filter while vset
+   has the string's 7 to 11 kohm, so vset moved more in each decision and the offset
+   read -1.0 mV at tt and -1.4 mV at fast with a w=1 latch pair. A w=0.5 pair gives
+   -0.09 to -0.84 mV over the corners, with decisions in 420 to 750 ps.
+
+Full-range tie bound by the filter
+   With R C1 at 248 ns, C1 needs about 1.2 us to come within half a step of a 1 V
+   move even from an ideal source, and the string's resistance makes it 1.5 to 2.7 us
+   (dac_settle_ns). The plan's 0.5 us holds only for the small ties of park and loss
+   of reference; the first tie of the band search is longer (listed in
+   signoff/pending as case_search_first_window).
+
 Oscillator
 ----------
 
@@ -444,3 +473,62 @@ Sign-off past CI's two hours
    bench now has the processor first, and the block benches that no row uses (pfd,
    pump, divider, qbuf) moved out of CI to ``make blocks``.
 
+
+Logic and model
+---------------
+
+Figures here are from the logic bench (RTL closed around the real-number model on the
+typical figures of model/nominal_tt.txt), run with ``signoff sim signoff/caiq.toml logic``
+on 2026-12-21, and from model/tb_model.sv in Icarus.
+
+False missed edge at each start of the watch
+   The reference watch started counting divider cycles when its reset was released,
+   before the synchroniser had passed the first reference edge, so it flagged a missed
+   edge within five div4_clk cycles of every search start and every closing, which
+   reopened the loop and restarted the search. The count now starts at the first
+   synchronised reference edge.
+
+Filter drained before the missed-edge hold
+   A missed edge is known only when more than 3 div4_clk periods have passed since the
+   last reference edge, plus the synchroniser, so dn runs for about 20 ns before the
+   watch holds the pump. That drains about 2 pC from the filter, and with the tie
+   settling C1 through R and the tie (about 0.4 us) vctrl was still 11 mV under the
+   tracked code when the reference came back after 40 cycles (case 'reference stopping
+   in lock', a listed miss). The watch now ties vctrl at the first missed edge as well
+   as at loss of reference. A shorter detection (dn still high a quarter cycle after
+   the divided edge) or a tie onto C1 itself would close the rest; neither is built.
+
+Pump current held through a long pulse
+   The model's pump took its dn current at the vctrl of each edge and kept it for the
+   whole pulse, so during a reference loss vctrl went to -1.98 V. The current now
+   follows vctrl at every step of the oscillator, and the sources fade over the last
+   0.2 V to either rail.
+
+Lock asserted on the flat top of band 0
+   With the target 0.05% short of the top of the range, the loop closed from the
+   search code at 0.67 V, overshot past 1.3 V where the model's tuning is flat, and lock
+   rose at 1.52 V, where the phase drifted only 4 ps a cycle, inside the 0.5 ns window
+   for 64 cycles. After an end-band recount the loop now closes from the recount's
+   code (1.30 V or 0.40 V).
+
+LOL missed across window blocks
+   Four wide cycles in eight kept lock, because LOL counted in fixed blocks of 16 and
+   the four were split across a block edge. LOL now counts over a sliding window of the
+   last 16 cycles.
+
+Recount read before the tie settled
+   A recount a few cycles after moving vset from 0.67 to 1.30 V read band 0 about one
+   count short, because the tie charges C1 through R. The recount waits 96 cycles,
+   which makes a cold start with a recount about 0.7 us longer than the plan's 6.4 us.
+
+Store code is the floor
+   Six successive-approximation steps against vset give the code just below vctrl,
+   up to one step (16 mV) under it, where the relock budget counts half a step. A
+   comparator reference half a step below vset would give the nearest code; it is not
+   built, and the store's conversion holds the floor.
+
+Landing with no margin at 2 GHz
+   A release retimed at exactly 2 GHz spreads the first divided edge over the whole
+   +-0.25 ns, so the model's frequency error at the tie code over the 30 counted
+   cycles took the worst of 16 release phases to -251.7 ps (model/tb_model.sv, tt).
+   The transistor release is being retimed at 4 GHz (see 'Divider release' below).

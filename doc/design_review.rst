@@ -45,33 +45,38 @@ in signoff/pending.
      - high
      - Count the 250 MHz tap, place the search reference half a band step below
        mid-range, and give the varactor 3.5% against a 1.2% step.
-     - Bench vco prints the band overlap at every corner. The model sweep over 16
-       target offsets and 8 counter phases is not built yet.
+     - Bench vco prints the band overlap at every corner. The logic counts div4_clk
+       over 128 reference cycles with vctrl tied to store code 20. The model sweep over
+       16 target offsets and 8 counter phases waits for the model bench.
    * - R5
      - A four-step search never counts code 0, so a target above every band rails
        vctrl with cal_fail low.
      - high
-     - A search that ends on code 0 or 15 counts that band once more.
-     - Logic-bench cases, not built yet.
+     - A search that ends on code 0 or 15 counts that band once more, with vctrl tied
+       to the end of the control range toward the target.
+     - Logic-bench cases with no band above the top, below the bottom and 0.05% short
+       of the top; the row logic_no_band, and the fault that drops the recount.
    * - R6
      - A reference dropout in a search window adds counts and moves the code by up to
        4 bands.
      - medium
      - A missed edge repeats the window, and two restart the search.
-     - Logic-bench cases, not built yet.
+     - Logic-bench cases with a ten-cycle dropout in step 2 and a missed edge in step 4,
+       and with loss of reference at every search step.
    * - R7
      - Lock stays high through a dropout, and LOL sets on every park.
      - medium
      - LOR clears lock from the div4_clk side, and the lock and LOL counters run only
        with the loop closed.
-     - Logic-bench cases, not built yet.
+     - Logic-bench cases with lock through park and wake with LOL low, loss of lock and
+       the reference stopping in lock.
    * - R8
      - The divider release is 0.5 to 2 ns late at slow, so wake relock takes 1.11 us.
      - high
      - Every loop closing releases the divider on a reference edge, offset by its
        measured latency.
      - Bench divider prints the release latency and its spread at every corner. The
-       model runs of wake and dropout are not built yet.
+       model runs of wake and dropout wait for the model bench.
    * - R9
      - The quadrature allocation summed above 3 degrees.
      - high
@@ -101,8 +106,10 @@ in signoff/pending.
      - Before parking, store vctrl as a code of a small resistor ladder and drive
        vctrl from it through park and loss of reference (rule in the datasheet's
        logic section).
-     - Not built yet: the logic and the model runs of both relocks after a long hold
-       with fast, hot leakage. Listed in signoff/pending.
+     - The store (ip/vstore.spice) and the logic hold vctrl on the tracked code
+       through park and loss of reference, and the logic bench parks and wakes at tt.
+       The model runs of both relocks after a long hold with fast, hot leakage wait for
+       the model bench. Listed in signoff/pending.
    * - S2
      - Nothing selected which quadrature sequence the oscillator starts in. With Q
        leading, the interpolators step backwards and the frequency moves to the other
@@ -119,24 +126,24 @@ in signoff/pending.
      - The codes-kept sequences run only with cal_done set, which reset and recal
        clear; otherwise the search starts again (rule in the datasheet's logic
        section).
-     - Not built yet: logic-bench cases with park and loss of reference at every
-       search step. Listed in signoff/pending.
+     - Logic-bench cases with park and loss of reference at every search step.
    * - S4
      - Lock stayed high through a park and the relock after it, because the lock
        counters stop when the loop opens and the divider restarts aligned.
      - high
      - Lock and both counters clear whenever the loop opens, and lock rises only after
        64 good cycles following each closing (rule in the datasheet's logic section).
-     - Not built yet: logic-bench cases with lock low while parked and until 64 cycles
-       after each closing. Listed in signoff/pending.
+     - Logic-bench case of lock through park and wake, which checks lock low while
+       parked and until 64 cycles after the closing.
    * - S5
      - Releasing ``clr`` just after a reference edge lets the phase detector take the
        divided edge alone and start the loop a whole cycle off.
      - high
      - ``clr`` is released on a falling reference edge and the pump is enabled with
        both outputs low (rule in the datasheet's logic section).
-     - Not built yet: the logic-bench sweep of the divided edge over its landing range
-       at release. Listed in signoff/pending.
+     - The logic-bench sweep of the divided edge over its landing range at release,
+       at tt on the model's typical figures. Every corner waits for the model bench;
+       listed in signoff/pending.
 
 A review of the first loop, read as netlists and as the waveforms of the typical
 transistor run, added R12 to R14 and R17, and a reading of the revised plan added R15,
@@ -186,16 +193,19 @@ R16, R18 and R19.
      - high
      - The logic tracks vctrl with the store's comparator while locked, and the first
        missed edge holds the pump and clears the phase detector.
-     - Not built yet: the vstore block, the logic and the model's dropout cases.
-       Listed in signoff/pending.
+     - The logic-bench cases of the reference stopping in lock and in a conversion.
+       The first misses: dn drains the filter for about 20 ns before the watch holds
+       the pump (listed in signoff/pending). The model's dropout relocks wait for the
+       model bench.
    * - R16
      - The divider's release latency spreads by 0.93 ns with the oscillator phase and
        moves over corners, so realignment within 0.2 ns cannot hold.
      - high
      - The release is timed at 2 GHz or finer with one fixed offset, landing within
        0.25 ns at every corner and release phase.
-     - Not built yet. Bench divider prints the present latency and its spread at every
-       corner. Listed in signoff/pending.
+     - Not built into the top yet. A release retimed at 2 GHz, tried on bench divider
+       outside the top, lands within 0.24 to 0.34 ns over the corners; a 4 GHz release
+       is in progress. Listed in signoff/pending.
    * - R17
      - At slow the phase detector pulses for 0.9 ns in lock, so 0.5% of mismatch is
        4.5 ps of offset.
@@ -210,10 +220,13 @@ R16, R18 and R19.
      - Relock is budgeted and run at every corner with the worst release phase and the
        store's half-step error.
      - Not built yet: model.relock_wake_us and model.relock_dropout_us at every
-       corner wait for the model. Listed in signoff/pending.
+       corner wait for the model bench. The store's conversion holds the code just
+       below vctrl, up to a whole step off. Listed in signoff/pending.
    * - R19
      - The store's comparator on vctrl kicks charge into the loop at each decision.
      - medium
      - The comparator reads vctrl through a small pre-amplifier and decides on the
        falling reference edge, with kickback under 0.1 fC.
-     - Not built yet: the vstore bench. Listed in signoff/pending.
+     - Bench vstore prints the kickback charge (under 0.01 fC), the comparator's
+       offset and decision time and the DAC's ends and steps at every corner, and the
+       project's own row store_kickback holds the kickback within 0.1 fC.

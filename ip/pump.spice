@@ -1,8 +1,8 @@
-.subckt pump up upb dn dnb hold search vctrl vdd vss
+.subckt pump up upb dn dnb hold tie vset vctrl vdd vss
 
 * control inverters
 xhb hold vss vss vdd vdd holdb sky130_fd_sc_hd__inv_1
-xsb search vss vss vdd vdd searchb sky130_fd_sc_hd__inv_1
+xtb tie vss vss vdd vdd tieb sky130_fd_sc_hd__inv_1
 
 * amplifier tails from a resistor string, about 1 uA
 xmbp pbt pbt vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -116,11 +116,9 @@ xbb2 bcp nbt vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=
 * the switches' split, and so the offset, moved with vctrl.
 xcdum dummy vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
-* search reference, powered only while searching
-xss1 sa searchb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=18.32 ps=36.64
-xrs1 sa vsearch vss sky130_fd_pr__res_high_po_1p41 l=9.9
-xrs2 vsearch sb vss sky130_fd_pr__res_high_po_1p41 l=8.5
-xss2 sb search vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
-xst1 vsearch search vctrl vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
-xst2 vsearch searchb vctrl vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=18.32 ps=36.64
+* tie joins vctrl to the store's vset for the band search, park and loss of reference
+* Low-Vt, so the gate stays under 1.3 kohm over 0.35 to 1.35 V at every corner, against
+* the store string's 7 to 11 kohm.
+xtt1 vset tie vctrl vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtt2 vset tieb vctrl vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 .ends

@@ -27,6 +27,10 @@ FULL_CYCLES = 40
 # loop's fit, and Icp from bench offset
 FILTER_TT = {"icp": 323.6e-6, "r": 12.70e3, "c1": 19.48e-12, "c2": 0.70e-12 + 0.517e-12 + 18e-15}
 HOLD_CYCLES = 10
+# the store's string: vset = 0.35 V + code / 63 V
+STORE_LOW = 0.35
+STORE_STEP = 1.0 / 63
+STORE_CODES = 64
 FREQUENCY_TOLERANCE = 2e5
 
 # nodes that settle over tens of ns once the oscillator runs; the warm-up pass gives
@@ -61,6 +65,21 @@ def band_sources(code, vdd):
     return "\n".join(lines)
 
 
+def store_code(vctrl):
+    """The store's code nearest vctrl, as the logic tracks it in lock."""
+    return min(STORE_CODES - 1, max(0, round((vctrl - STORE_LOW) / STORE_STEP)))
+
+
+def store_sources(vctrl, vdd):
+    """Store code held at the one nearest vctrl through drivers' impedance, its clock low."""
+    code = store_code(vctrl)
+    lines = [f"vstore_clk store_clk 0 0"]
+    for bit in range(6):
+        level = vdd if (code >> bit) & 1 else 0.0
+        lines.append(f"vcode{bit} code{bit}_src 0 {level}\nrcode{bit} code{bit}_src code{bit} 1k")
+    return "\n".join(lines)
+
+
 def control(name, high_until, vdd):
     """A control held high until high_until, then low, through a driver's impedance."""
     return (f"v{name} {name}_src 0 pwl(0 {vdd} {high_until:.6e} {vdd} {high_until + EDGE:.6e} 0)\n"
@@ -89,8 +108,10 @@ def transistor_deck(vdd, band, vctrl, jump, stop, first_ref=None, extra=(), star
 {control("clr", close, vdd)}
 {control("hold", HOLD_RELEASE, vdd)}
 ven en 0 {vdd}
-vsearch search 0 0
-xpll ref_clk div_clk div4_clk win clr hold search div_rst en band0 band1 band2 band3 vctrl
+vtie tie 0 0
+{store_sources(vctrl, vdd)}
+xpll ref_clk div_clk div4_clk win clr hold tie div_rst en store_clk cmp
++ code0 code1 code2 code3 code4 code5 band0 band1 band2 band3 vctrl
 + ck_e_i_p ck_e_i_n ck_e_q_p ck_e_q_n ck_w_i_p ck_w_i_n ck_w_q_p ck_w_q_n
 + vdd_vco vdd_pre vdd_cml vdd_buf vdd_cp vdd_bias vccd vdd_lane 0 caiq_pll
 .ic v(vctrl)={vctrl - jump:.6f} v(xpll.xfilter.n1)={vctrl:.6f} v(xpll.ip)={common + 0.15:.4f} v(xpll.in)={common - 0.15:.4f}
@@ -172,8 +193,8 @@ def settling_drift(waves, kvco, early, late):
 
 
 # pump nets whose operating point follows vctrl and the supply; the controls' own
-# inverters and the search divider are left to the deck's operating point
-PUMP_UNPINNED = ("holdb", "searchb", "sa", "sb", "vsearch")
+# inverters are left to the deck's operating point
+PUMP_UNPINNED = ("holdb", "tieb")
 
 
 def pump_running(directory, vdd, vctrl, name):
@@ -191,9 +212,9 @@ vupb upb 0 {vdd}
 vdn dn 0 0
 vdnb dnb 0 {vdd}
 vhold hold 0 0
-vsearch search 0 0
+vtie tie 0 0
 vctrl vctrl 0 {vctrl:.6f}
-xpump up upb dn dnb hold search vctrl vdd 0 pump
+xpump up upb dn dnb hold tie vctrl vctrl vdd 0 pump
 .control
 op
 print all

@@ -1,0 +1,644 @@
+`timescale 1ps/1fs
+
+module tb_logic;
+    localparam real NOMINAL_HZ = 4.0e9;
+    localparam real SEARCH_VOLTS = 0.35 + 20.0 / 63.0;
+    localparam real STORE_STEP = 1.0 / 63.0;
+    // simulated-time limit of the whole bench
+    localparam real LIMIT_PS = 600.0e6;
+
+    logic ref_clk = 1'b0;
+    logic rst_n = 1'b0;
+    logic park = 1'b0;
+    logic [3:0] reg_addr = 4'd0;
+    logic [7:0] reg_wdata = 8'd0;
+    logic reg_we = 1'b0;
+    logic [7:0] reg_rdata;
+    logic lock, lol, lor, cal_fail;
+    logic div_clk, div4_clk, cmp;
+    wire win;
+    logic en_bias, en_vco, hold, clr, tie, store_clk, div_rst;
+    logic [3:0] band;
+    logic [5:0] store_code;
+
+    caiq_logic dut (.*);
+
+    caiq_analog analog (
+        .ref_clk, .en_bias, .en_vco, .hold, .clr, .tie, .store_clk, .div_rst,
+        .band, .store_code, .div_clk, .div4_clk, .win, .cmp
+    );
+
+    // reference with dropped edges
+    real half_period = 0.5e12 * 32.0 / NOMINAL_HZ;
+    int drop = 0;
+
+    initial
+        forever begin
+            #(half_period);
+            if (drop > 0) begin
+                drop--;
+                #(half_period);
+            end else begin
+                ref_clk = 1'b1;
+                #(half_period);
+                ref_clk = 1'b0;
+            end
+        end
+
+    // bookkeeping
+    int failures = 0;
+    int case_failures = 0;
+    string case_name = "start";
+    int no_band_case = 0;
+
+    task automatic check(input bit ok, input string what);
+        if (!ok) begin
+            failures++;
+            case_failures++;
+            $display("FAIL %s at %0.1f ns: %s", case_name, $realtime / 1000.0, what);
+        end
+    endtask
+
+    task automatic begin_case(input string name);
+        case_name = name;
+        case_failures = 0;
+        $display("case %s", name);
+        $fflush();
+    endtask
+
+    task automatic end_case;
+        $display("case %s: %s at %0.1f us", case_name, case_failures == 0 ? "pass" : "FAIL",
+                 $realtime / 1e6);
+        $fflush();
+    endtask
+
+    // protocol monitors, active in every case
+    int cycles_since_release = 0;
+    int search_starts = 0;
+    int windows = 0;
+    bit lock_seen = 1'b0;
+    bit lol_seen = 1'b0;
+
+    always @(posedge ref_clk) begin
+        cycles_since_release++;
+        if (dut.search_start)
+            search_starts++;
+        if (lock)
+            lock_seen = 1'b1;
+        if (lol)
+            lol_seen = 1'b1;
+    end
+
+    always @(posedge dut.search_window)
+        windows++;
+
+    always @(negedge clr) begin
+        cycles_since_release = 0;
+        check(ref_clk === 1'b0, "clr released off the falling reference edge");
+        check(analog.u_pfd.up === 1'b0 && analog.u_pfd.dn === 1'b0,
+              "a phase detector output high at clr release");
+        #1;
+        check(hold === 1'b0 && tie === 1'b0, "hold or tie still high after clr release");
+        check(div_rst === 1'b0, "clr released with the divider in reset");
+    end
+
+    always @(negedge div_rst)
+        check(ref_clk === 1'b1, "div_rst released away from the rising reference edge");
+
+    always @(posedge lock)
+        check(cycles_since_release >= 64,
+              $sformatf("lock %0d cycles after clr release", cycles_since_release));
+
+    always @(lock or hold or clr or tie or cal_fail) begin
+        #1;
+        if (lock === 1'b1)
+            check(hold === 1'b0 && clr === 1'b0 && tie === 1'b0, "lock high with the loop open");
+        if (cal_fail === 1'b1)
+            check(lock === 1'b0 && hold === 1'b1, "cal_fail with lock high or the pump enabled");
+    end
+
+    initial begin
+        #(LIMIT_PS);
+        $display("watchdog: simulated time limit of %0.0f us reached in case %s",
+                 LIMIT_PS / 1.0e6, case_name);
+        $fatal(1, "watchdog");
+    end
+
+    // helpers
+    function automatic real period_ps;
+        return 2.0 * half_period;
+    endfunction
+
+    function automatic real tuning(input int code, input real volts);
+        return analog.u_oscillator.tuning(code[3:0], volts);
+    endfunction
+
+    function automatic int expected_band(input real target_hz);
+        for (int code = 0; code < 16; code++)
+            if (tuning(code, SEARCH_VOLTS) <= target_hz)
+                return code;
+        return 15;
+    endfunction
+
+    function automatic real vset(input int code);
+        return 0.35 + code * STORE_STEP;
+    endfunction
+
+    task automatic cycles(input int count);
+        #(count * period_ps());
+    endtask
+
+    task automatic set_target(input real target_hz);
+        half_period = 0.5e12 * 32.0 / target_hz;
+    endtask
+
+    task automatic reg_write(input logic [3:0] addr, input logic [7:0] data);
+        @(negedge ref_clk);
+        reg_addr = addr;
+        reg_wdata = data;
+        reg_we = 1'b1;
+        @(negedge ref_clk);
+        reg_we = 1'b0;
+    endtask
+
+    task automatic reg_read(input logic [3:0] addr, output logic [7:0] data);
+        @(negedge ref_clk);
+        reg_addr = addr;
+        #1;
+        data = reg_rdata;
+    endtask
+
+    task automatic reset_logic;
+        rst_n = 1'b0;
+        park = 1'b0;
+        reg_we = 1'b0;
+        drop = 0;
+        cycles(4);
+        @(negedge ref_clk);
+        rst_n = 1'b1;
+        lock_seen = 1'b0;
+        lol_seen = 1'b0;
+        search_starts = 0;
+        windows = 0;
+    endtask
+
+    // polls every nanosecond, so that it also runs out while the reference is stopped
+    typedef enum {LOCK, CAL_DONE, CAL_FAIL, CONVERTING} event_t;
+
+    task automatic wait_for(input event_t what, input real limit_ns, output bit reached);
+        real start;
+        start = $realtime;
+        reached = 1'b0;
+        while ($realtime - start < limit_ns * 1000.0) begin
+            case (what)
+                LOCK: reached = lock === 1'b1;
+                CAL_DONE: reached = dut.cal_done === 1'b1;
+                CAL_FAIL: reached = cal_fail === 1'b1;
+                CONVERTING: reached = dut.store.mode == 2'd1 && dut.store.bit_index == 3'd3;
+                default: $fatal(1, "wait_for: unknown condition");
+            endcase
+            if (reached)
+                break;
+            #1000;
+        end
+    endtask
+
+    task automatic lock_checks(input real target_hz, input int want_band);
+        bit done;
+        check(band == want_band, $sformatf("band %0d, expected %0d", band, want_band));
+        check(analog.phase_error < 0.5e-9 && analog.phase_error > -0.5e-9,
+              $sformatf("phase error %0.3f ns at lock", analog.phase_error * 1e9));
+        check(analog.f_vco > target_hz * 0.999 && analog.f_vco < target_hz * 1.001,
+              $sformatf("oscillator at %0.4f GHz for %0.4f GHz", analog.f_vco / 1e9, target_hz / 1e9));
+        wait_for(CAL_DONE, 2000.0, done);
+        check(done, "no conversion after lock");
+        // vctrl still settles when the conversion ends, and tracking follows it
+        if (done)
+            check(analog.vctrl > vset(dut.held_code) - 2.0 * STORE_STEP
+                  && analog.vctrl < vset(dut.held_code) + 3.0 * STORE_STEP,
+                  $sformatf("held code %0d for vctrl %0.4f V", dut.held_code, analog.vctrl));
+    endtask
+
+    task automatic cold_start(input real target_hz, input string name);
+        bit reached;
+        real start;
+        int want;
+        logic [7:0] code_reg;
+        begin_case(name);
+        set_target(target_hz);
+        reset_logic();
+        start = $realtime;
+        want = expected_band(target_hz);
+        wait_for(LOCK, 12000.0, reached);
+        check(reached, "no lock within 12 us");
+        if (reached) begin
+            check($realtime - start < 8.0e6,
+                  $sformatf("cold start took %0.2f us", ($realtime - start) / 1e6));
+            lock_checks(target_hz, want);
+            reg_read(4'd3, code_reg);
+            check(code_reg == {4'd0, band}, "CODE does not read the band in use");
+        end
+        check(search_starts == 1, $sformatf("%0d searches in a cold start", search_starts));
+        end_case();
+    endtask
+
+    task automatic no_band(input real target_hz, input string name, output bit clean);
+        bit reached;
+        logic [7:0] status;
+        begin_case(name);
+        set_target(target_hz);
+        reset_logic();
+        wait_for(CAL_FAIL, 14000.0, reached);
+        check(reached, "cal_fail not set");
+        cycles(64);
+        check(!lock_seen, "lock asserted");
+        check(hold === 1'b1 && clr === 1'b1, "pump not held after the failed search");
+        reg_read(4'd2, status);
+        check(status[4] && !status[3] && !status[0], $sformatf("STATUS %02h after a failed search", status));
+        clean = reached && !lock_seen && hold === 1'b1 && status[4];
+        end_case();
+    endtask
+
+    // from lock with codes held
+    task automatic settle_in_lock;
+        bit reached;
+        set_target(NOMINAL_HZ);
+        if (!(lock === 1'b1 && dut.cal_done === 1'b1 && rst_n === 1'b1)) begin
+            reset_logic();
+            wait_for(LOCK, 12000.0, reached);
+            check(reached, "no lock before the case");
+            wait_for(CAL_DONE, 2000.0, reached);
+            check(reached, "no conversion before the case");
+        end
+    endtask
+
+    // search step 1 to 4 by the width of the range left, 5 for an end band's recount
+    function automatic int search_step;
+        if (dut.search.recount)
+            return 5;
+        case (dut.search.high - dut.search.low)
+            15: return 1;
+            7: return 2;
+            3: return 3;
+            default: return 4;
+        endcase
+    endfunction
+
+    task automatic wait_step(input int step);
+        while (!(dut.search.phase == 2'd2 && search_step() == step))
+            @(posedge ref_clk);
+        // well inside the window
+        cycles(40);
+    endtask
+
+    task automatic park_in_search;
+        bit reached;
+        int starts;
+        begin_case("park at every search step");
+        set_target(NOMINAL_HZ);
+        reset_logic();
+        for (int step = 1; step <= 4; step++) begin
+            wait_step(step);
+            starts = search_starts;
+            park = 1'b1;
+            cycles(8);
+            check(en_vco === 1'b0 && hold === 1'b1 && clr === 1'b1 && tie === 1'b1,
+                  $sformatf("not parked with the loop held and tied in step %0d", step));
+            cycles(40);
+            park = 1'b0;
+            cycles(20);
+            check(search_starts == starts + 1,
+                  $sformatf("the search did not start over after a park in step %0d", step));
+        end
+        wait_for(LOCK, 8000.0, reached);
+        check(reached, "no lock after the last wake");
+        if (reached)
+            lock_checks(NOMINAL_HZ, expected_band(NOMINAL_HZ));
+        end_case();
+    endtask
+
+    task automatic loss_in_search;
+        bit reached;
+        int starts;
+        begin_case("reference loss at every search step");
+        set_target(NOMINAL_HZ);
+        reset_logic();
+        for (int step = 1; step <= 4; step++) begin
+            wait_step(step);
+            if (step == 1)
+                starts = search_starts;
+            drop = 20;
+            cycles(6);
+            check(hold === 1'b1 && tie === 1'b1 && lor === 1'b1,
+                  $sformatf("reference loss not flagged in step %0d", step));
+            cycles(20);
+            check(search_step() == 1 && dut.search.phase != 2'd0,
+                  $sformatf("the search did not start over after a loss in step %0d", step));
+        end
+        wait_for(LOCK, 8000.0, reached);
+        check(reached, "no lock after the last loss");
+        if (reached)
+            lock_checks(NOMINAL_HZ, expected_band(NOMINAL_HZ));
+        check(dut.lor_sticky === 1'b1, "lor not kept in STATUS");
+        check(search_starts == starts, "the sequencer started a second search");
+        end_case();
+    endtask
+
+    task automatic dropout_in_search(input int step, input int missing, input string name);
+        bit reached;
+        int starts, first;
+        begin_case(name);
+        set_target(NOMINAL_HZ);
+        reset_logic();
+        wait_step(step);
+        starts = search_starts;
+        first = windows;
+        drop = missing;
+        cycles(missing + 8);
+        if (missing > 1)
+            check(search_step() == 1, "the search did not start over after the dropout");
+        else
+            check(search_step() == step, "the search left the step of the missed edge");
+        wait_for(LOCK, 8000.0, reached);
+        check(reached, "no lock after the dropout");
+        if (reached)
+            lock_checks(NOMINAL_HZ, expected_band(NOMINAL_HZ));
+        if (missing > 1)
+            check(dut.lor_sticky === 1'b1, "lor not kept in STATUS");
+        else begin
+            check(dut.lor_sticky === 1'b0, "one missed edge flagged as loss of reference");
+            // the window with the missed edge is counted again
+            check(windows - first == 4 - step + 1,
+                  $sformatf("%0d windows after the missed edge", windows - first));
+        end
+        check(search_starts == starts, "the sequencer started a second search");
+        end_case();
+    endtask
+
+    task automatic reference_stop_in_lock;
+        bit reached;
+        real held_volts;
+        int starts, code;
+        begin_case("reference stopping in lock");
+        settle_in_lock();
+        starts = search_starts;
+        code = dut.held_code;
+        held_volts = analog.vctrl;
+        drop = 40;
+        cycles(6);
+        check(hold === 1'b1 && clr === 1'b1 && tie === 1'b1 && lor === 1'b1 && lock === 1'b0,
+              "loss of reference not held, tied and flagged");
+        check(store_code == code, "vctrl not tied to the tracked code");
+        // the relock starts from vctrl within half a step of the tracked code
+        cycles(33);
+        check(analog.vctrl > vset(code) - 0.5 * STORE_STEP && analog.vctrl < vset(code) + 0.5 * STORE_STEP,
+              $sformatf("vctrl %0.4f V at the return, tracked code %0d (%0.4f V), %0.4f V at the loss",
+                        analog.vctrl, code, vset(code), held_volts));
+        wait_for(LOCK, 3000.0, reached);
+        check(reached, "no relock after the reference returned");
+        check(search_starts == starts, "a search ran on the reference's return");
+        check(dut.cal_done === 1'b1, "cal_done lost");
+        if (reached)
+            lock_checks(NOMINAL_HZ, expected_band(NOMINAL_HZ));
+        end_case();
+    endtask
+
+    task automatic park_and_wake(output bit relocked);
+        park = 1'b1;
+        cycles(20);
+        check(en_vco === 1'b0 && lock === 1'b0 && tie === 1'b1, "not parked");
+        cycles(30);
+        park = 1'b0;
+        wait_for(LOCK, 3000.0, relocked);
+        check(relocked, "no relock after the wake");
+    endtask
+
+    task automatic reference_stop_in_conversion;
+        bit reached;
+        int starts, code;
+        begin_case("reference stopping in a conversion");
+        settle_in_lock();
+        starts = search_starts;
+        code = dut.held_code;
+        park_and_wake(reached);
+        wait_for(CONVERTING, 1000.0, reached);
+        check(reached, "no conversion after the relock");
+        drop = 30;
+        cycles(6);
+        check(tie === 1'b1 && store_code == code, "vctrl not tied to the held code in a conversion");
+        wait_for(LOCK, 3000.0, reached);
+        check(reached, "no relock after the reference returned");
+        check(search_starts == starts, "a search ran on the reference's return");
+        if (reached)
+            lock_checks(NOMINAL_HZ, expected_band(NOMINAL_HZ));
+        end_case();
+    endtask
+
+    task automatic park_lock_timing;
+        bit reached;
+        int starts;
+        begin_case("lock through park and wake, LOL low");
+        settle_in_lock();
+        starts = search_starts;
+        lol_seen = 1'b0;
+        repeat (3) begin
+            park_and_wake(reached);
+            if (reached)
+                lock_checks(NOMINAL_HZ, expected_band(NOMINAL_HZ));
+        end
+        check(!lol_seen && dut.lol_sticky === 1'b0, "lol set through park");
+        check(search_starts == starts, "a search ran at a wake");
+        end_case();
+    endtask
+
+    // wide cycles forced on win: three in a block of 16 keep lock, four lose it
+    task automatic loss_of_lock_case;
+        bit reached;
+        logic [7:0] status;
+        begin_case("loss of lock");
+        settle_in_lock();
+        @(posedge ref_clk);
+        repeat (3) begin
+            @(negedge ref_clk);
+            force win = 1'b1;
+            @(negedge ref_clk);
+            release win;
+            cycles(1);
+        end
+        cycles(20);
+        check(lock === 1'b1 && lol === 1'b0, "three wide cycles lost lock");
+        repeat (4) begin
+            @(negedge ref_clk);
+            force win = 1'b1;
+            @(negedge ref_clk);
+            release win;
+        end
+        cycles(2);
+        check(lock === 1'b0 && lol === 1'b1, "four wide cycles in 16 kept lock");
+        reg_read(4'd2, status);
+        check(status[1] && !status[0], $sformatf("STATUS %02h after loss of lock", status));
+        wait_for(LOCK, 2000.0, reached);
+        check(reached, "no lock again after loss of lock");
+        reg_write(4'd2, 8'h02);
+        reg_read(4'd2, status);
+        check(!status[1] && lol === 1'b0, "lol not cleared by writing 1");
+        end_case();
+    endtask
+
+    task automatic landing_sweep;
+        bit reached;
+        real nominal, landing;
+        begin_case("divided edge over its landing range");
+        settle_in_lock();
+        nominal = analog.u_divider.chain_delay;
+        for (int offset = -250; offset <= 250; offset += 125) begin
+            analog.u_divider.chain_delay = nominal + offset * 1e-12;
+            park = 1'b1;
+            cycles(50);
+            park = 1'b0;
+            @(posedge analog.pfd_pairs);
+            landing = analog.phase_error * 1e12;
+            check(landing < offset + 260.0 && landing > offset - 260.0,
+                  $sformatf("first divided edge %0.0f ps from the reference at offset %0d ps",
+                            landing, offset));
+            wait_for(LOCK, 3000.0, reached);
+            check(reached, $sformatf("no relock at landing offset %0d ps", offset));
+        end
+        analog.u_divider.chain_delay = nominal;
+        park_and_wake(reached);
+        end_case();
+    endtask
+
+    task automatic override_case;
+        bit reached;
+        int starts;
+        logic [7:0] code_reg;
+        begin_case("band override");
+        settle_in_lock();
+        starts = search_starts;
+        reg_write(4'd1, 8'h08);
+        reg_write(4'd0, 8'h0d);
+        cycles(2);
+        check(lock === 1'b0 && dut.cal_done === 1'b0, "lock or cal_done kept through recal");
+        wait_for(LOCK, 3000.0, reached);
+        check(reached, "no lock in the override band");
+        check(search_starts == starts, "a search ran with the override");
+        if (reached)
+            lock_checks(NOMINAL_HZ, 8);
+        reg_read(4'd3, code_reg);
+        check(code_reg == 8'h08, $sformatf("CODE %02h in the override band", code_reg));
+        end_case();
+    endtask
+
+    // from the override band back to the searched one
+    task automatic recal_case;
+        bit reached;
+        int starts;
+        logic [7:0] status;
+        begin_case("recal");
+        settle_in_lock();
+        starts = search_starts;
+        reg_write(4'd0, 8'h05);
+        cycles(2);
+        reg_read(4'd2, status);
+        check(!status[3] && !status[0], $sformatf("STATUS %02h after recal", status));
+        reg_read(4'd0, status);
+        check(status == 8'h01, $sformatf("CTRL %02h after recal", status));
+        wait_for(LOCK, 8000.0, reached);
+        check(reached, "no lock after recal");
+        check(search_starts == starts + 1, "recal ran no search");
+        if (reached)
+            lock_checks(NOMINAL_HZ, expected_band(NOMINAL_HZ));
+        end_case();
+    endtask
+
+    task automatic disable_case;
+        int starts;
+        begin_case("disable and enable");
+        settle_in_lock();
+        reg_write(4'd0, 8'h00);
+        cycles(2);
+        check(en_bias === 1'b0 && en_vco === 1'b0 && lock === 1'b0 && hold === 1'b1 && tie === 1'b1,
+              "not powered down");
+        check(dut.cal_done === 1'b0, "cal_done kept through disable");
+        cycles(20);
+        starts = search_starts;
+        reg_write(4'd0, 8'h01);
+        cycles(2);
+        check(en_bias === 1'b1 && en_vco === 1'b0, "no bias first after enable");
+        cycles(60);
+        check(en_vco === 1'b1 && search_starts == starts + 1, "no cold start after enable");
+        end_case();
+    endtask
+
+    task automatic register_case;
+        logic [7:0] data;
+        begin_case("registers");
+        reset_logic();
+        reg_read(4'd0, data);
+        check(data == 8'h01, $sformatf("CTRL reset value %02h", data));
+        reg_read(4'd1, data);
+        check(data == 8'h00, $sformatf("BAND reset value %02h", data));
+        reg_read(4'd2, data);
+        check(data == 8'h00, $sformatf("STATUS reset value %02h", data));
+        reg_write(4'd1, 8'hfa);
+        reg_read(4'd1, data);
+        check(data == 8'h0a, $sformatf("BAND reads %02h after writing fa", data));
+        reg_read(4'd7, data);
+        check(data == 8'h00, "an unused address reads non-zero");
+        reg_write(4'd1, 8'h00);
+
+        // sticky bits: set lor in the search, then clear by writing 1
+        wait_step(1);
+        drop = 10;
+        cycles(14);
+        reg_read(4'd2, data);
+        check(data[2] && !data[1], $sformatf("STATUS %02h after a loss of reference", data));
+        reg_write(4'd2, 8'h02);
+        reg_read(4'd2, data);
+        check(data[2], "writing lol's bit cleared lor");
+        reg_write(4'd2, 8'h04);
+        reg_read(4'd2, data);
+        check(!data[2] && !lor, "lor not cleared by writing 1");
+        end_case();
+    endtask
+
+    initial begin
+        bit above, below;
+        real top_hz;
+        string parameters;
+
+        if (!$value$plusargs("params=%s", parameters))
+            $fatal(1, "tb_logic: no +params=FILE");
+        cycles(2);
+
+        register_case();
+        cold_start(NOMINAL_HZ, "cold start at 4.0 GHz");
+        cold_start(NOMINAL_HZ * 0.985, "cold start at -1.5%");
+        cold_start(NOMINAL_HZ * 1.015, "cold start at +1.5%");
+
+        top_hz = tuning(0, 1.3);
+        no_band(top_hz * 1.02, "no band, target above the top", above);
+        no_band(tuning(15, 0.4) * 0.98, "no band, target below the bottom", below);
+        cold_start(top_hz * 0.9995, "target 0.05% short of the top");
+        no_band_case = above && below;
+
+        park_in_search();
+        loss_in_search();
+        dropout_in_search(2, 10, "ten-cycle dropout in search step 2");
+        dropout_in_search(4, 1, "one missed edge in search step 4");
+
+        reference_stop_in_lock();
+        reference_stop_in_conversion();
+        park_lock_timing();
+        loss_of_lock_case();
+        landing_sweep();
+        override_case();
+        recal_case();
+        disable_case();
+
+        $display("failures = %0d", failures);
+        $display("no_band_case = %0d", no_band_case);
+        $finish(0);
+    end
+endmodule

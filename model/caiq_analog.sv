@@ -1,0 +1,46 @@
+`timescale 1ps/1fs
+
+module caiq_analog (
+  input  logic       ref_clk,
+  input  logic       en_bias,
+  input  logic       en_vco,
+  input  logic       hold,
+  input  logic       clr,
+  input  logic       tie,
+  input  logic       store_clk,
+  input  logic       div_rst,
+  input  logic [3:0] band,
+  input  logic [5:0] store_code,
+  output logic       div_clk,
+  output logic       div4_clk,
+  output logic       win,
+  output logic       cmp
+);
+
+  // observation for testbenches
+  real vctrl;
+  real f_vco;
+  real phase_error;
+  integer pfd_pairs;
+
+  logic bias_ok, osc_ok, up, dn;
+  real vc1, vset, pump_current, tie_conductance, tie_source, phase, first_rise;
+  integer tick;
+
+  caiq_bias u_bias (.en_bias, .en_vco, .bias_ok, .osc_ok);
+
+  caiq_pfd u_pfd (.ref_clk, .div_clk, .clr, .up, .dn, .win, .phase_error, .pairs(pfd_pairs));
+
+  caiq_pump u_pump (.up, .dn, .hold, .tie, .bias_ok, .vctrl, .vset, .current(pump_current),
+                    .conductance(tie_conductance), .source(tie_source));
+
+  caiq_filter u_filter (.current(pump_current), .conductance(tie_conductance), .source(tie_source),
+                        .vctrl, .vc1);
+
+  caiq_oscillator u_oscillator (.run(osc_ok), .band, .vctrl, .frequency(f_vco), .phase, .tick);
+
+  caiq_divider u_divider (.div_rst, .frequency(f_vco), .phase, .tick, .div_clk, .div4_clk, .first_rise);
+
+  caiq_store u_store (.code(store_code), .store_clk, .bias_ok, .vctrl, .vset, .cmp);
+
+endmodule

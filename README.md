@@ -7,7 +7,7 @@ phase interpolators of eight 8 Gb/s lanes. The supply is 1.8 V +-5% over -40 to 
 
 ```
 ref_clk ──► pfd ──up/dn──► pump ──► filter ──────── vctrl ─────────────┐
-             ▲  win, clr     ▲ hold, search                            ▼
+             ▲  win, clr     ▲ hold, tie ◄── vstore (vset, cmp)        ▼
 div_clk ─────┘                                            qvco (I tank, Q tank) ◄── band[3:0]
    ▲                                                       │ coils outside
    └─ tspc /2 /2 /2 ◄─ cml2cmos ◄─ cml /2 /2 ◄─ preamp ◄── I ──► qbuf east, qbuf west ──► spine, 4 pi_load each
@@ -17,8 +17,10 @@ bias: beta multiplier with start-up ──► nb_vco, nb_pre, nb_div, nb_buf
 
 Every analog block is a hand-written ngspice subcircuit under `ip/`, one block a file.
 The top, `ip/caiq_pll.spice`, holds every block, the coils and the estimated wire loads.
-The logic, the real-number model, the noise budget and the layout are not built yet
-(see `signoff/pending`).
+The logic is synthesisable SystemVerilog under `rtl/`, and `model/` holds a real-number
+model of every analog block in SystemVerilog; the logic bench closes one around the
+other in Icarus. The model bench that fits the model at each corner, the noise budget,
+the logic's OpenROAD flow and the layout are not built yet (see `signoff/pending`).
 
 ## Results
 
@@ -34,8 +36,10 @@ corner, run through `signoff sim` beside sign-off in a clean-clone CI run of tha
 revision on 2026-12-21; `make blocks` now runs them outside CI, and their cells have
 not changed since. Run I is `signoff sim signoff/caiq.toml` of the offset, loop,
 spur, pump and pfd benches at tt, slow and fast and of the power bench at tt, on
-this revision (the pump's dummy buffer folded) on 2026-12-21. All were made on the
-design machine. The limit column is the specification's, except the two rows marked
+the revision with the folded dummy buffer on 2026-12-21, before the store joined
+vctrl through the pump's tie switch in place of its search divider. Run J is
+`signoff sim signoff/caiq.toml` of the vstore benches at tt, slow and fast and of
+the logic bench on this revision on 2026-12-21. All were made on the design machine. The limit column is the specification's, except the two rows marked
 as the project's own design targets.
 
 | figure | tt | slow | fast | limit | run, source |
@@ -62,6 +66,10 @@ as the project's own design targets.
 | divide ratio, highest input that divides (GHz) | 32, 6.5 | 32, 5.5 | 32, 6.5 | | H, schematic |
 | divider release latency and its spread (ns) | 0.94, 0.94 | 1.08, 0.93 | 0.85, 0.94 | | H, schematic |
 | buffer swing at the far tap (mV peak differential) | 444 | 417 | 432 | | H, schematic |
+| store DAC, code 0 and code 63 (V) | 0.351, 1.351 | 0.334, 1.283 | 0.368, 1.418 | | J, schematic |
+| store comparator offset (mV), decision at 1 mV (ps) | 0.35, 542 | 0.09, 753 | 0.84, 417 | | J, schematic |
+| store kickback onto vctrl a decision (fC) | 0.0037 | 0.0039 | 0.0070 | at most 0.1 (own) | J, schematic |
+| logic bench: failed checks, no-band case, unknown outputs after reset | 1, 1, 0 | | | 0, 1, 0 | J, RTL around the model on typical figures |
 
 The whole transistor loop at tt, started 47.8 ps late on the loop's fast mode,
 settles within 10 ps from cycle 12, and its largest error over the last 8 of 40
@@ -75,10 +83,13 @@ design target for the lock rows, not a limit of the specification; it misses aft
 five recorded attempts. The folded dummy buffer took the buffer's own offset out of
 it (worst 13.7, 28.8 and 15.4 ps before), and what is left comes from the pump's
 source nodes at the steering edges (doc/design_notes.rst, 'Source nodes at the
-steering edges'). The crossings are in doc/datasheet.rst. The model rows, jitter,
-quadrature and the logic rows have no bench yet and stand in `signoff/pending`. The
+steering edges'). The crossings are in doc/datasheet.rst. The logic bench runs 20
+cases, and one misses: with the reference stopping in lock, dn drains the filter for
+about 20 ns before the reference watch can hold the pump, and vctrl is still 11 mV
+under the tracked code 40 cycles later. The model rows, jitter, quadrature and the
+flow's rows have no bench yet and stand in `signoff/pending`. The
 power row counts the IP's supplies, not the lane loads (5.5 mW) or the logic, which
-is not built.
+is not yet simulated with the transistors.
 
 ## Sign-off
 
@@ -109,7 +120,9 @@ matplotlib, which `make` installs into `.venv` from `requirements.txt`.
 | path | contents |
 |---|---|
 | `ip/` | one subcircuit a block, and the top `caiq_pll` |
-| `benches/` | command benches that signoff runs, their shared code in `benches/benchlib/`, the behavioural oscillator and divider in `benches/models/` |
+| `rtl/` | the logic: sequencer, band search and counter, store control, lock detector, reference watch, registers |
+| `model/` | the real-number model of the analog blocks, its typical figures and its own testbench |
+| `benches/` | command benches that signoff runs, their shared code in `benches/benchlib/`, the behavioural oscillator and divider in `benches/models/`, the logic's testbenches in `benches/logic/` |
 | `signoff/` | the configuration `caiq.toml`, the locked limits and the pending list |
 | `tests/` | unit tests of the measurements; inputs the project wrote are in `tests/cases/` |
 | `doc/` | datasheet, loop filter derivation, design review table and design notes |
