@@ -182,17 +182,20 @@ def main():
     vctrl, up, percent = mismatch(dc[sweep], dc["i(valone)"], dc["i(vboth)"])
     icp = np.interp(VCTRL, vctrl, up)
 
-    # aligned edges leave a net charge; the loop cancels it with a static phase offset
-    start = (CYCLES - MEASURED) * PERIOD
-    aligned = lock_run("aligned", 0.0, directory)
-    charge = charge_per_cycle(aligned["time"], aligned["i(vpumped)"], PERIOD, start, MEASURED)
-    offset = -charge / icp
-    locked = lock_run("locked", offset, directory)
-    residual = charge_per_cycle(locked["time"], locked["i(vpumped)"], PERIOD, start, MEASURED)
-    amplitude, ripple = fourier_amplitude(locked["time"], locked["v(vctrl)"], REFERENCE_HZ,
-                                          start, MEASURED)
+    # the oscillator's gain runs beside the two lock runs, which it does not touch
+    with concurrent.futures.ThreadPoolExecutor(1) as pool:
+        gain = pool.submit(oscillator_gain, directory)
 
-    code, kvco = oscillator_gain(directory)
+        # aligned edges leave a net charge; the loop cancels it with a static phase offset
+        start = (CYCLES - MEASURED) * PERIOD
+        aligned = lock_run("aligned", 0.0, directory)
+        charge = charge_per_cycle(aligned["time"], aligned["i(vpumped)"], PERIOD, start, MEASURED)
+        offset = -charge / icp
+        locked = lock_run("locked", offset, directory)
+        residual = charge_per_cycle(locked["time"], locked["i(vpumped)"], PERIOD, start, MEASURED)
+        amplitude, ripple = fourier_amplitude(locked["time"], locked["v(vctrl)"], REFERENCE_HZ,
+                                              start, MEASURED)
+        code, kvco = gain.result()
     print(f"source of the figures below: schematic (transistors), corner {corner['name']}; "
           f"kvco from the transistor oscillator at band code {code}")
     print(f"kvco_mhz_per_v = {kvco / 1e6:.4g}")

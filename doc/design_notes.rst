@@ -473,6 +473,16 @@ Sign-off past CI's two hours
    bench now has the processor first, and the block benches that no row uses (pfd,
    pump, divider, qbuf) moved out of CI to ``make blocks``.
 
+Loop's slow and fast chains waiting for a slot
+   Sign-off runs eight bench runs at a time in the order of the limits' rows, so the
+   VCO, spur and power benches and the typical loop took the first eight places, and
+   the loop bench at slow and fast began only when the first of them ended, 30 minutes
+   in (spur at tt, in the clean-clone CI run of 2026-12-21). Their chains of about 40
+   minutes then ended 10 minutes after the typical loop. The spur bench ran its
+   oscillator-gain runs after its two lock runs; they now run beside them, and the
+   spur bench at tt took 10 minutes beside the loop bench (signoff sim, 2026-12-21)
+   with the same figures to the fourth digit.
+
 
 Logic and model
 ---------------
