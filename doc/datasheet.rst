@@ -83,13 +83,20 @@ Blocks
      - wire estimate for 600 um of shielded met4 pair with four taps
    * - top
      - ip/caiq_pll.spice
-     - every block above, two coils, sixteen lane loads and the wire loads
+     - every block above but the store, two coils, sixteen lane loads and the wire
+       loads; the store stands beside it (see below)
 
 Top-level ports
 ---------------
 
 The transistor top, ``caiq_pll``, brings out the logic's analog-facing signals, so the
-benches can drive what the logic will drive.
+benches can drive what the logic will drive. The store (ip/vstore.spice) stands beside
+it and drives ``vset``. Inside the top's transistor deck it doubled the CPU of every
+run (a 6 ns run of the loop bench's deck took 72.8 s of analysis against 35.6 s
+without it, ngspice alone, tt), while it does nothing with the loop closed but hold
+``vset``, so the benches drive ``vset`` at the tracked code through the string's
+8.3 kohm and bench vstore measures the store alone. Its 0.15 mW (tt) is not in the
+power bench's total.
 
 .. list-table::
    :header-rows: 1
@@ -109,15 +116,10 @@ benches can drive what the logic will drive.
      - high for a cycle in which the net phase error exceeded about 0.5 ns
    * - clr, hold, tie, div_rst
      - in
-     - phase detector clear, pump hold, vctrl tied to the store's ``vset``, divider
-       reset
-   * - code0 to code5, store_clk
+     - phase detector clear, pump hold, vctrl tied to ``vset``, divider reset
+   * - vset
      - in
-     - store code (code0 LSB) and the comparator's clock
-   * - cmp
-     - out
-     - comparator decision, high when vctrl was above ``vset`` at the last rising
-       edge of store_clk
+     - the store's output, which ``tie`` joins to vctrl through the pump's switch
    * - en, band0 to band3
      - in
      - enable, band code (band0 LSB; a set bit adds capacitance)

@@ -232,6 +232,14 @@ Offset from kickback on vset
    read -1.0 mV at tt and -1.4 mV at fast with a w=1 latch pair. A w=0.5 pair gives
    -0.09 to -0.84 mV over the corners, with decisions in 420 to 750 ps.
 
+Store in the top's transistor deck
+   With the store inside caiq_pll, a 6 ns run of the loop bench's warm-up deck took
+   72.8 s of analysis against 35.6 s without it (ngspice alone, tt, 2026-12-21), and
+   the typical 40-cycle run would have passed its 90-minute limit. The store's string,
+   decoder and comparator hold still while the loop is closed, so the store now stands
+   beside the top, and the transistor decks drive ``vset`` at the tracked code through
+   the string's 8.3 kohm.
+
 Full-range tie bound by the filter
    With R C1 at 248 ns, C1 needs about 1.2 us to come within half a step of a 1 V
    move even from an ideal source, and the string's resistance makes it 1.5 to 2.7 us
@@ -541,4 +549,28 @@ Landing with no margin at 2 GHz
    A release retimed at exactly 2 GHz spreads the first divided edge over the whole
    +-0.25 ns, so the model's frequency error at the tie code over the 30 counted
    cycles took the worst of 16 release phases to -251.7 ps (model/tb_model.sv, tt).
-   The transistor release is being retimed at 4 GHz (see 'Divider release' below).
+   The transistor release needs a finer retiming (see 'Divider release, two trials'
+   below).
+
+Divider release, two trials
+   Neither trial is kept in this revision, and the top still releases the three TSPC
+   stages on a 1 GHz phase (spread 0.93 ns, run H). Both were run on bench divider
+   with its landing error over 17 release phases across 1 ns (schematic, 2026-12-21).
+
+   1. A reset on the second CML stage's output, an inverter so that the last TSPC
+      stage counts up from reset, and a TSPC flip-flop on the 1 GHz clock that retimes
+      div_clk: 0.237, 0.342 and 0.332 ns at tt, slow and fast against 0.25 ns. The
+      stage restarts only on a falling 2 GHz edge, so the first edge spreads over
+      0.47 ns, and the mid latency moves by 0.20 ns from fast to slow. Holding the
+      1 GHz stage in reset also left the AC-coupled converter's input drifting to its
+      threshold, where it toggled at 2 GHz; a DC-coupled converter held a steady level.
+   2. Attempt 1 with a comparator that looks at the second stage's output 0.1 ns after
+      release and, on a prompt restart, retimes on the master phase 0.25 ns later:
+      0.123, 0.297 and 0.264 ns. The converter, the clock choice and the retiming
+      flop follow the restart and move the mid latency by 0.28 ns from fast to slow,
+      and at fast a release a few ps before the 2 GHz rising edge left the slave
+      undecided when the comparator looked, so that edge landed 0.25 ns late. A
+      decision taken from the slave's state at the first falling 2 GHz edge after
+      release, and a final timing decision after the converter so that its delay
+      drops out, are the next to try.
+

@@ -203,9 +203,9 @@ R16, R18 and R19.
      - high
      - The release is timed at 2 GHz or finer with one fixed offset, landing within
        0.25 ns at every corner and release phase.
-     - Not built into the top yet. A release retimed at 2 GHz, tried on bench divider
-       outside the top, lands within 0.24 to 0.34 ns over the corners; a 4 GHz release
-       is in progress. Listed in signoff/pending.
+     - Not built into the top yet. Releases retimed at 2 GHz and at 4 GHz, tried on
+       bench divider outside the top, landed within 0.34 and 0.30 ns at worst, against
+       0.25 ns (doc/design_notes.rst). Listed in signoff/pending.
    * - R17
      - At slow the phase detector pulses for 0.9 ns in lock, so 0.5% of mismatch is
        4.5 ps of offset.

@@ -2,8 +2,8 @@
 * wire loads are lumped met2 estimates: a 0.3 um line has 17.5 aF/um2 of area and
 * 37.8 aF/um of fringe on each edge in the kit's magic extraction rules, 0.08 fF/um,
 * taken as 0.12 fF/um to allow for neighbours; lengths are from the floorplan sketch
-.subckt caiq_pll ref_clk div_clk div4_clk win clr hold tie div_rst en store_clk cmp
-+ code0 code1 code2 code3 code4 code5 band0 band1 band2 band3 vctrl
+.subckt caiq_pll ref_clk div_clk div4_clk win clr hold tie vset div_rst en
++ band0 band1 band2 band3 vctrl
 + ck_e_i_p ck_e_i_n ck_e_q_p ck_e_q_n ck_w_i_p ck_w_i_n ck_w_q_p ck_w_q_n
 + vdd_vco vdd_pre vdd_cml vdd_buf vdd_cp vdd_bias vccd vdd_lane vss
 
@@ -14,9 +14,6 @@ xbias en nb_vco nb_pre nb_div nb_buf vdd_bias vss bias
 xpfd ref_clk div_clk clr up upb dn dnb win vccd vss pfd
 xpump up upb dn dnb hold tie vset vctrl vdd_cp vss pump
 xfilter vctrl vss filter
-
-* vctrl store, on the pump's supply
-xstore code0 code1 code2 code3 code4 code5 vset vctrl store_clk cmp en vdd_cp vss vstore
 
 * oscillator and coils
 xqvco ip in qp qn vctrl band0 band1 band2 band3 en nb_vco vdd_vco vss qvco

@@ -27,10 +27,13 @@ FULL_CYCLES = 40
 # loop's fit, and Icp from bench offset
 FILTER_TT = {"icp": 323.6e-6, "r": 12.70e3, "c1": 19.48e-12, "c2": 0.70e-12 + 0.517e-12 + 18e-15}
 HOLD_CYCLES = 10
-# the store's string: vset = 0.35 V + code / 63 V
-STORE_LOW = 0.35
-STORE_STEP = 1.0 / 63
+# the store (ip/vstore.spice) is left out of the transistor decks, because with it the
+# top's deck took twice the CPU; its string gives vset = vdd (22 + code) / 113 through
+# about 8.3 kohm at mid code (bench vstore, tt)
+STORE_FLOOR = 22
+STORE_UNITS = 113
 STORE_CODES = 64
+STORE_OHMS = 8.3e3
 FREQUENCY_TOLERANCE = 2e5
 
 # nodes that settle over tens of ns once the oscillator runs; the warm-up pass gives
@@ -65,19 +68,16 @@ def band_sources(code, vdd):
     return "\n".join(lines)
 
 
-def store_code(vctrl):
-    """The store's code nearest vctrl, as the logic tracks it in lock."""
-    return min(STORE_CODES - 1, max(0, round((vctrl - STORE_LOW) / STORE_STEP)))
+def store_code(vctrl, vdd):
+    """The store's code just below vctrl, as the logic tracks it in lock."""
+    units = vctrl / vdd * STORE_UNITS - STORE_FLOOR
+    return min(STORE_CODES - 1, max(0, int(np.floor(units))))
 
 
-def store_sources(vctrl, vdd):
-    """Store code held at the one nearest vctrl through drivers' impedance, its clock low."""
-    code = store_code(vctrl)
-    lines = [f"vstore_clk store_clk 0 0"]
-    for bit in range(6):
-        level = vdd if (code >> bit) & 1 else 0.0
-        lines.append(f"vcode{bit} code{bit}_src 0 {level}\nrcode{bit} code{bit}_src code{bit} 1k")
-    return "\n".join(lines)
+def store_source(vctrl, vdd):
+    """The store's output, vset, at the tracked code through the string's resistance."""
+    level = vdd * (STORE_FLOOR + store_code(vctrl, vdd)) / STORE_UNITS
+    return f"vvset vset_src 0 {level:.6f}\nrvset vset_src vset {STORE_OHMS:g}"
 
 
 def control(name, high_until, vdd):
@@ -109,9 +109,8 @@ def transistor_deck(vdd, band, vctrl, jump, stop, first_ref=None, extra=(), star
 {control("hold", HOLD_RELEASE, vdd)}
 ven en 0 {vdd}
 vtie tie 0 0
-{store_sources(vctrl, vdd)}
-xpll ref_clk div_clk div4_clk win clr hold tie div_rst en store_clk cmp
-+ code0 code1 code2 code3 code4 code5 band0 band1 band2 band3 vctrl
+{store_source(vctrl, vdd)}
+xpll ref_clk div_clk div4_clk win clr hold tie vset div_rst en band0 band1 band2 band3 vctrl
 + ck_e_i_p ck_e_i_n ck_e_q_p ck_e_q_n ck_w_i_p ck_w_i_n ck_w_q_p ck_w_q_n
 + vdd_vco vdd_pre vdd_cml vdd_buf vdd_cp vdd_bias vccd vdd_lane 0 caiq_pll
 .ic v(vctrl)={vctrl - jump:.6f} v(xpll.xfilter.n1)={vctrl:.6f} v(xpll.ip)={common + 0.15:.4f} v(xpll.in)={common - 0.15:.4f}

@@ -16,7 +16,10 @@ bias: beta multiplier with start-up ──► nb_vco, nb_pre, nb_div, nb_buf
 ```
 
 Every analog block is a hand-written ngspice subcircuit under `ip/`, one block a file.
-The top, `ip/caiq_pll.spice`, holds every block, the coils and the estimated wire loads.
+The top, `ip/caiq_pll.spice`, holds every block but the vctrl store, the coils and the
+estimated wire loads. The store (`ip/vstore.spice`) stands beside it, because inside
+the top's transistor deck it doubled the CPU of every run while doing nothing with the
+loop closed; the benches drive the top's `vset` through the store's resistance.
 The logic is synthesisable SystemVerilog under `rtl/`, and `model/` holds a real-number
 model of every analog block in SystemVerilog; the logic bench closes one around the
 other in Icarus. The model bench that fits the model at each corner, the noise budget,
@@ -39,8 +42,9 @@ spur, pump and pfd benches at tt, slow and fast and of the power bench at tt, on
 the revision with the folded dummy buffer on 2026-12-21, before the store joined
 vctrl through the pump's tie switch in place of its search divider. Run J is
 `signoff sim signoff/caiq.toml` of the vstore benches at tt, slow and fast and of
-the logic bench on this revision on 2026-12-21. All were made on the design machine. The limit column is the specification's, except the two rows marked
-as the project's own design targets.
+the logic bench on this revision on 2026-12-21. All were made on the design machine.
+The limit column is the specification's, except the rows marked as the project's own
+design targets.
 
 | figure | tt | slow | fast | limit | run, source |
 |---|---|---|---|---|---|
