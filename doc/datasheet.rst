@@ -520,11 +520,79 @@ currents against vctrl, the net switching charge of a compared pair, ``hold`` an
 ``tie``), the filter (integrated exactly between events), the oscillator (1/f^2 linear
 in each band's varactor shape, all 16 bands), the divider (divide by 32, div4_clk, the
 release retimed at 2 GHz with a fixed latency), the store (codes and comparator) and the
-start-up times of bias and oscillator. Its figures come from a parameter file; the
-typical one, model/nominal_tt.txt, names the run behind each figure, and the leakage
-(1 nA), the comparator's offset and the tie switch's resistance in it are estimates.
-The model bench that measures the blocks at each corner and fits the model is not
-built yet, so the model's rows stand in signoff/pending.
+start-up times of bias and oscillator. Its figures come from a parameter file. The
+typical one, model/nominal_tt.txt, names the run behind each figure and serves the
+logic bench; its leakage (1 nA), comparator offset and tie resistance are estimates.
+
+The model bench (``benches/model.py``) writes the parameter file at its own corner from
+short schematic runs: .op of the pump's up and dn currents against vctrl and of the
+leakage out of vctrl with ``hold`` high and ``tie`` low, .op of the store with the tie,
+.ac of the filter, the bank at all 16 codes and a varactor half averaged over the
+tank's swing, two 14 ns oscillator runs in band 8 with the top's loads that calibrate
+the tank, and short transients of the bias and the phase detector. It then closes the
+RTL around the model in Icarus (benches/logic/tb_model_figures.sv): cold starts at
+4.0 GHz and at -1.5% and +1.5%, wakes after a 4 us park and dropouts with the
+reference stopping in lock, at park entry and during the store's conversion, each at
+four release phases, and a phase-modulation run that checks the bandwidth from the
+linear formula. It does not measure the pump's switching charge or the comparator's
+offset (both taken as zero), takes the oscillator's start as a 50 ns allowance and the
+divider's release at its design values, and does not run the sweep over 16 target
+offsets and 8 counter phases. A corner takes about 2.5 minutes and 4 minutes of CPU.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure (run K, model)
+     - tt
+     - slow
+     - fast
+     - limit
+   * - band, 4 GHz point (V), Kvco (MHz/V) after the model's search
+     - 7, 0.697, 132
+     - 4, 0.626, 182
+     - 10, 0.748, 118
+     -
+   * - Icp (uA), R (kohm), C1 (pF), C2 with the varactors (pF)
+     - 325, 12.70, 19.49, 1.32
+     - 258, 15.23, 21.81, 1.34
+     - 407, 10.62, 17.28, 1.31
+     -
+   * - cold start to within 10 ps (us)
+     - 5.54
+     - 5.89
+     - 5.35
+     - at most 8 (6 stretch)
+   * - relock after a wake, worst of four release phases (us)
+     - 0.59
+     - 0.53
+     - 0.58
+     - at most 1
+   * - relock after a dropout, worst case (us)
+     - 0.65
+     - 0.77
+     - 0.59
+     - at most 1
+   * - band changes in those relocks
+     - 0
+     - 0
+     - 0
+     - 0
+   * - closed-loop bandwidth, formula and modulated (MHz)
+     - 3.91, 4.12
+     - 5.08, 5.29
+     - 3.73, 3.73
+     - 2.5 to 5.5
+   * - phase margin (deg)
+     - 61.7
+     - 60.5
+     - 59.3
+     - at least 55
+
+Run K is ``signoff sim signoff/caiq.toml model`` at each corner on 2026-12-21. At slow
+the model's search ends in band 4 at 0.63 V (182 MHz/V), as the plan's search
+reference half a band step below mid-range intends, where the loop bench's halving
+search at mid control ends in band 5 on the varactor's flat top; the bandwidth there
+has 8% of margin to its row.
 
 In a run of model/tb_model.sv on 2026-12-21 at tt (model), the loop started 50 ps late
 stays within 10 ps from 0.38 us after the first compared pair and settles at -3.1 ps,

@@ -552,6 +552,26 @@ Landing with no margin at 2 GHz
    The transistor release needs a finer retiming (see 'Divider release, two trials'
    below).
 
+Small-signal varactor in the model bench
+   The model bench's first fit took the varactor's .ac capacitance at the tank's mean
+   bias, which ignores the 0.55 V swing that averages the sharp accumulation edge, and
+   gave 227 MHz/V and a 6.6 MHz bandwidth at tt. A half's capacitance is now averaged
+   over the measured swing, weighted by the fundamental for the tank and unweighted for
+   the load on vctrl, and two oscillator runs fit the varactor's scale (0.90 to 0.95).
+
+Relocks at one release phase
+   In lock the oscillator's phase at a reference edge repeats, and the model keeps it
+   through a stop, so every wake first released at the same phase and took the same
+   time. The model bench's testbench moves the oscillator's phase by quarters of the
+   retiming period before each release, and the landing errors then span -243 to
+   +229 ps.
+
+Band predicted from the count
+   At slow the model bench first predicted band 5 from its frequency table, while the
+   model's search ended in band 4, whose frequency lies 0.04% above the target but
+   counts as the target, because the counter counts whole edges. The bench now predicts
+   the band from the window count and checks it against the model's search.
+
 Divider release, two trials
    Neither trial is kept in this revision, and the top still releases the three TSPC
    stages on a 1 GHz phase (spread 0.93 ns, run H). Both were run on bench divider

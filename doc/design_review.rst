@@ -23,7 +23,8 @@ in signoff/pending.
      - high
      - Bandwidth is the closed-loop -3 dB of the phase transfer, centred at 3.8 MHz.
      - Filter derivation in doc/loop_filter.rst (schematic Kvco at tt). The model
-       bench that prints model.bandwidth_mhz at every corner is not built yet.
+       bench prints model.bandwidth_mhz at every corner from the fitted figures, with a
+       phase-modulation run of the model beside it.
    * - R2
      - The varactors put 0.4 to 1.2 pF on vctrl. Left out of C2, they cut the phase
        margin to 41.5 degrees.
@@ -31,7 +32,8 @@ in signoff/pending.
      - C2 is the MIM plus the measured varactor load, with C1 about 13 times C2.
      - The loop bench prints fit_cvar_pf, the varactor load at its lock point on the
        oscillator's deck with the top's loads, at every corner, and its behavioural
-       oscillator carries it. model.phase_margin_deg waits for the model.
+       oscillator carries it. The model bench fits the varactor load at every corner
+       and prints model.phase_margin_deg.
    * - R3
      - A lock window on up or dn width never closes at slow, where both pulse for
        0.8 to 0.9 ns in lock.
@@ -47,7 +49,7 @@ in signoff/pending.
        mid-range, and give the varactor 3.5% against a 1.2% step.
      - Bench vco prints the band overlap at every corner. The logic counts div4_clk
        over 128 reference cycles with vctrl tied to store code 20. The model sweep over
-       16 target offsets and 8 counter phases waits for the model bench.
+       16 target offsets and 8 counter phases is not built yet.
    * - R5
      - A four-step search never counts code 0, so a target above every band rails
        vctrl with cal_fail low.
@@ -76,7 +78,7 @@ in signoff/pending.
      - Every loop closing releases the divider on a reference edge, offset by its
        measured latency.
      - Bench divider prints the release latency and its spread at every corner. The
-       model runs of wake and dropout wait for the model bench.
+       model bench runs wakes and dropouts at four release phases at every corner.
    * - R9
      - The quadrature allocation summed above 3 degrees.
      - high
@@ -108,8 +110,9 @@ in signoff/pending.
        logic section).
      - The store (ip/vstore.spice) and the logic hold vctrl on the tracked code
        through park and loss of reference, and the logic bench parks and wakes at tt.
-       The model runs of both relocks after a long hold with fast, hot leakage wait for
-       the model bench. Listed in signoff/pending.
+       The model bench's wakes follow a 4 us park with each corner's leakage; a park
+       of milliseconds with the hot, fast corner's leakage is not run. Listed in
+       signoff/pending.
    * - S2
      - Nothing selected which quadrature sequence the oscillator starts in. With Q
        leading, the interpolators step backwards and the frequency moves to the other
@@ -142,7 +145,8 @@ in signoff/pending.
      - ``clr`` is released on a falling reference edge and the pump is enabled with
        both outputs low (rule in the datasheet's logic section).
      - The logic-bench sweep of the divided edge over its landing range at release,
-       at tt on the model's typical figures. Every corner waits for the model bench;
+       at tt on the model's typical figures. The model bench's relocks cover four
+       release phases at every corner, not the whole range;
        listed in signoff/pending.
 
 A review of the first loop, read as netlists and as the waveforms of the typical
@@ -195,8 +199,8 @@ R16, R18 and R19.
        missed edge holds the pump and clears the phase detector.
      - The logic-bench cases of the reference stopping in lock and in a conversion.
        The first misses: dn drains the filter for about 20 ns before the watch holds
-       the pump (listed in signoff/pending). The model's dropout relocks wait for the
-       model bench.
+       the pump (listed in signoff/pending). The model bench's dropouts relock within
+       0.59 to 0.77 us at every corner.
    * - R16
      - The divider's release latency spreads by 0.93 ns with the oscillator phase and
        moves over corners, so realignment within 0.2 ns cannot hold.
@@ -219,9 +223,9 @@ R16, R18 and R19.
      - medium
      - Relock is budgeted and run at every corner with the worst release phase and the
        store's half-step error.
-     - Not built yet: model.relock_wake_us and model.relock_dropout_us at every
-       corner wait for the model bench. The store's conversion holds the code just
-       below vctrl, up to a whole step off. Listed in signoff/pending.
+     - The model bench prints model.relock_wake_us and model.relock_dropout_us at
+       every corner, worst of four release phases. The store's conversion holds the
+       code just below vctrl, up to a whole step off.
    * - R19
      - The store's comparator on vctrl kicks charge into the loop at each decision.
      - medium

@@ -21,9 +21,10 @@ estimated wire loads. The store (`ip/vstore.spice`) stands beside it, because in
 the top's transistor deck it doubled the CPU of every run while doing nothing with the
 loop closed; the benches drive the top's `vset` through the store's resistance.
 The logic is synthesisable SystemVerilog under `rtl/`, and `model/` holds a real-number
-model of every analog block in SystemVerilog; the logic bench closes one around the
-other in Icarus. The model bench that fits the model at each corner, the noise budget,
-the logic's OpenROAD flow and the layout are not built yet (see `signoff/pending`).
+model of every analog block in SystemVerilog; the logic bench and the model bench close
+one around the other in Icarus, the second with the model fitted at each corner. The
+noise budget, the logic's OpenROAD flow and the layout are not built yet (see
+`signoff/pending`).
 
 ## Results
 
@@ -42,7 +43,9 @@ spur, pump and pfd benches at tt, slow and fast and of the power bench at tt, on
 the revision with the folded dummy buffer on 2026-12-21, before the store joined
 vctrl through the pump's tie switch in place of its search divider. Run J is
 `signoff sim signoff/caiq.toml` of the vstore benches at tt, slow and fast and of
-the logic bench on this revision on 2026-12-21. All were made on the design machine.
+the logic bench on this revision on 2026-12-21, and run K is `signoff sim` of the
+model bench at tt, slow and fast on this revision on the same day. All were made on
+the design machine.
 The limit column is the specification's, except the rows marked as the project's own
 design targets.
 
@@ -74,6 +77,9 @@ design targets.
 | store comparator offset (mV), decision at 1 mV (ps) | 0.35, 542 | 0.09, 753 | 0.84, 417 | | J, schematic |
 | store kickback onto vctrl a decision (fC) | 0.0037 | 0.0039 | 0.0070 | at most 0.1 (own) | J, schematic |
 | logic bench: failed checks, no-band case, unknown outputs after reset | 1, 1, 0 | | | 0, 1, 0 | J, RTL around the model on typical figures |
+| cold start, band search included, to within 10 ps (us) | 5.54 | 5.89 | 5.35 | at most 8 (6 stretch) | K, model fitted at the corner |
+| relock after a wake and after a dropout (us), band changes | 0.59, 0.65, 0 | 0.53, 0.77, 0 | 0.58, 0.59, 0 | at most 1, 1, 0 | K, model fitted at the corner |
+| closed-loop bandwidth (MHz), phase margin (deg) | 3.91, 61.7 | 5.08, 60.5 | 3.73, 59.3 | 2.5 to 5.5, at least 55 | K, model fitted at the corner |
 
 The whole transistor loop at tt, started 47.8 ps late on the loop's fast mode,
 settles within 10 ps from cycle 12, and its largest error over the last 8 of 40
@@ -90,8 +96,12 @@ source nodes at the steering edges (doc/design_notes.rst, 'Source nodes at the
 steering edges'). The crossings are in doc/datasheet.rst. The logic bench runs 20
 cases, and one misses: with the reference stopping in lock, dn drains the filter for
 about 20 ns before the reference watch can hold the pump, and vctrl is still 11 mV
-under the tracked code 40 cycles later. The model rows, jitter, quadrature and the
-flow's rows have no bench yet and stand in `signoff/pending`. The
+under the tracked code 40 cycles later. The model bench fits the real-number model
+at each corner from short schematic runs and meets the cold-start, relock, bandwidth
+and phase-margin rows at every corner; it does not yet measure the pump's switching
+charge or the comparator's offset. Jitter, quadrature, the model's agreement with the
+typical transistor run and the flow's rows have no bench yet and stand in
+`signoff/pending`. The
 power row counts the IP's supplies, not the lane loads (5.5 mW) or the logic, which
 is not yet simulated with the transistors.
 
