@@ -489,7 +489,11 @@ Loop's slow and fast chains waiting for a slot
    minutes then ended 10 minutes after the typical loop. The spur bench ran its
    oscillator-gain runs after its two lock runs; they now run beside them, and the
    spur bench at tt took 10 minutes beside the loop bench (signoff sim, 2026-12-21)
-   with the same figures to the fourth digit.
+   with the same figures to the fourth digit. In the clean-clone CI run of the next
+   revision (run L of README.md), with the model bench's three corners in the first
+   eight places and the typical loop 4 minutes late, the loop bench at slow and fast
+   began 18 minutes in, the benches ended after 63 minutes, and CI took 5146 s
+   against 5725 s before.
 
 
 Logic and model

@@ -81,6 +81,11 @@ design targets.
 | relock after a wake and after a dropout (us), band changes | 0.59, 0.65, 0 | 0.53, 0.77, 0 | 0.58, 0.59, 0 | at most 1, 1, 0 | K, model fitted at the corner |
 | closed-loop bandwidth (MHz), phase margin (deg) | 3.91, 61.7 | 5.08, 60.5 | 3.73, 59.3 | 2.5 to 5.5, at least 55 | K, model fitted at the corner |
 
+A clean-clone CI run of this revision on 2026-12-21 (run L, `bash .ci/run`, schematic)
+repeated run I's offset, power and hold figures to the printed digits and its spur
+within 0.2 dB, and gave 1.89 ps for the typical loop (cycle 12, 2636 s of CPU for its
+transient), and 2.52, 27.89 and 4.11 ps for the settling runs at tt, slow and fast.
+
 The whole transistor loop at tt, started 47.8 ps late on the loop's fast mode,
 settles within 10 ps from cycle 12, and its largest error over the last 8 of 40
 cycles is 1.9 ps, with 40 minutes of CPU for its transient (doc/lock_transient.png
