@@ -345,7 +345,7 @@ Flat tuning at slow
    intermediate pump). Not fixed yet: the band placement or the varactor range needs
    another pass.
 
-Settling row at slow, three attempts
+Settling row at slow, four attempts
    The settling run at slow sits in band 5 near 1.04 V, on the varactor's flat top, with
    the settle row at most 10 ps. Attempts, each with the whole loop bench at slow:
 
@@ -361,12 +361,17 @@ Settling row at slow, three attempts
       toward the offset of bench offset at 1.0 V (-18.7 ps). The low gain in band 5
       (52.6 MHz/V) makes the loop slow, and the offset leaves it short of 10 ps even
       when settled.
+   4. The loop bench's search made as the logic's (vctrl at store code 20, 0.64 V at
+      1.71 V, ending on the highest-frequency band not above the target), on the
+      revision of run L of README.md, outside CI (``signoff sim`` at slow and fast,
+      2026-12-21): slow lands in band 4 at 0.675 V (169.6 MHz/V) and settles to
+      16.5 ps, but its hold row then misses (13.9 ps), and fast lands in band 10 at
+      0.69 V with settle 8.5 ps and hold 7.2 ps. Not kept: the offset at 0.7 V at slow
+      (-14.5 ps, bench offset) is little smaller than at 1.0 V.
 
-   The row stays listed with its best figure. It needs both the static phase offset
-   (see 'Source nodes at the steering edges') and a lock point off the varactor's flat
-   top: the plan places the search reference half a band step below mid-range, which
-   would put slow in band 4 near 0.68 V (174 MHz/V), while the loop bench searches at
-   0.85 V.
+   The row stays listed with its best figure. Placing the lock point off the varactor's
+   flat top helps the settling but not the hold, so both rows wait for the static phase
+   offset (see 'Source nodes at the steering edges').
 
 Typical run and CPU time
    The whole top costs 6.2 to 6.4 s of CPU for each simulated ns on a loaded machine.
