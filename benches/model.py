@@ -10,7 +10,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-from benchlib import measure, sim, vco  # noqa: E402
+from benchlib import measure, sim, top, vco  # noqa: E402
 import logic  # noqa: E402
 import loop_design  # noqa: E402
 
@@ -46,9 +46,6 @@ PFD_CYCLES = 3
 # allowances that no run of this bench measures
 OSC_START = 50e-9
 
-# the store's string: 22 units below code 0 and 113 in all
-STRING_BELOW = 22
-STRING_UNITS = 113
 STORE_CODE_TIE = 35
 # the store's code that the band search ties vctrl to
 SEARCH_CODE = 20
@@ -547,7 +544,7 @@ def sweep_deck(vdd, vcm):
 
 def store_deck(vdd):
     """The store at the tie's code with vctrl a step either side of its ratiometric level."""
-    level = vdd * (STRING_BELOW + STORE_CODE_TIE) / STRING_UNITS
+    level = vdd * (top.STORE_FLOOR + STORE_CODE_TIE) / top.STORE_UNITS
     return STORE_DECK.format(preamble=sim.preamble(), vdd=vdd, ohms=SOURCE_OHMS, code=code_nets(STORE_CODE_TIE),
                              low=level - TIE_STEP, high=level + TIE_STEP * 1.001, step=2 * TIE_STEP)
 
