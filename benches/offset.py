@@ -19,7 +19,9 @@ SLOTS = threading.Semaphore(PROCESSES)
 # the reference starts high and falls with clr, so the first compared edges come early
 REF_FALL = 1e-9
 FIRST = REF_FALL + PERIOD / 2
-WARMUP = 2
+# one compared edge settles the detector; against two, and with the search's early end,
+# no offset point moved by more than 0.07 ps at tt, slow or fast
+WARMUP = 1
 MEASURED = 2
 
 # divided clock's delay from its source edge less the reference's, until the first run measures it
@@ -29,6 +31,9 @@ LATENCY_GUESS = 190e-12
 ITERATIONS = 3
 TOLERANCE = 0.1e-15
 MIN_STEP = 1e-12
+# a run after the first whose charge is already this small ends the search; 0.02 fC is
+# under 0.1 ps at the pump's current
+SETTLED_CHARGE = 0.02e-15
 STEADY = 1e-12
 
 DECK = """offset bench
@@ -104,12 +109,13 @@ def secant_root(points):
     return error_b - charge_b / slope, slope
 
 
-def find_offset(run, slope, guess=0.0, iterations=ITERATIONS, tolerance=TOLERANCE):
+def find_offset(run, slope, guess=0.0, iterations=ITERATIONS, tolerance=TOLERANCE, settled=SETTLED_CHARGE):
     """Phase error at which run's net charge a cycle is zero, and the residual charge there.
 
     run(target) simulates near a target phase error and returns the measured phase
     error and charge a cycle. slope (C/s) is the expected gain, about the up current,
-    and sets the first step; later steps take the secant of the last two runs."""
+    and sets the first step; later steps take the secant of the last two runs. A run
+    within settled of zero charge ends the search early."""
     if not np.isfinite(slope) or slope <= 0 or iterations < 1:
         raise measure.MeasureError("the search needs a positive slope and one iteration")
     points = [run(guess)]
@@ -124,6 +130,8 @@ def find_offset(run, slope, guess=0.0, iterations=ITERATIONS, tolerance=TOLERANC
                                            f"the up current {slope * 1e3:.3g} fC/ps")
         else:
             target = points[-1][0] - points[-1][1] / slope
+        if np.isfinite(points[-1][1]) and abs(points[-1][1]) <= settled:
+            return points[-1]
     error, charge = run(target)
     if not np.isfinite(charge) or abs(charge) > tolerance:
         raise measure.MeasureError(f"search did not converge: {charge * 1e15:.3g} fC a cycle "

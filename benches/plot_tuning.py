@@ -20,7 +20,7 @@ def curves(folder):
         if not match:
             continue
         code, vctrl = int(match.group(1)), int(match.group(2)) / 1000
-        frequency = vco.figures(sim.read_vectors(path))["f_hz"]
+        frequency = vco.figures(sim.read_vectors(path), vco.SURVEY_SETTLED)["f_hz"]
         found.setdefault(code, []).append((vctrl, frequency))
     if not found:
         raise SystemExit(f"no vco runs in {folder}")

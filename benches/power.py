@@ -7,7 +7,8 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 from benchlib import measure, sim  # noqa: E402
-from benchlib.top import PRESET, SUPPLIES, T_REF, preset_passes, transistor_run  # noqa: E402
+from benchlib.top import (PRESET, SUPPLIES, T_REF, first_divided_edge, phase_errors,  # noqa: E402
+                          pump_running, transistor_run, warm_up)
 from loop import fit_oscillator  # noqa: E402
 
 # supply of each block group in caiq_pll
@@ -21,6 +22,8 @@ BLOCKS = {
     "vccd": "pfd, converter and tspc dividers",
 }
 LANE = "vdd_lane"
+# the first reference cycle still carries the start, so the second is averaged
+CYCLES = 2
 
 
 def average_power(t, current, vdd, start, stop):
@@ -42,12 +45,21 @@ def main():
     if preset is None:
         fit = fit_oscillator(directory)
         preset = {"band": fit["band"], "vctrl": fit["vlock"], "kvco": fit["kvco"]}
-    start = preset_passes(directory, vdd, preset["band"], preset["vctrl"], preset["kvco"], "pre")
+
+    # the lock run starts from the warm-up's slow nodes, vctrl step and first divided edge;
+    # the open-loop passes that trim the preset to 4 GHz for the loop bench moved the total
+    # by 0.02 mW at tt, and are left out
+    band, vctrl = preset["band"], preset["vctrl"]
+    slow, jump = warm_up(directory, vdd, band, vctrl, "pre")
+    edge = first_divided_edge(sim.read_vectors(directory / "pre_warm" / "waves.txt"), vdd)
+    start = {"vctrl": vctrl, "jump": jump, "edge": edge, "kvco": preset["kvco"],
+             "start": {**slow, **pump_running(directory, vdd, vctrl, "pre_pump")}}
     currents = [f"i(v{name})" for name in SUPPLIES]
-    first_ref, waves = transistor_run(directory, vdd, preset["band"], start, 0.0, 3, "lock",
-                                      extra=currents)
-    power = {name: average_power(waves["time"], waves[f"i(v{name})"], vdd, first_ref + T_REF,
-                                 first_ref + 3 * T_REF) for name in SUPPLIES}
+    first_ref, waves = transistor_run(directory, vdd, band, start, 0.0, CYCLES, "lock", extra=currents)
+    _, errors = phase_errors(waves, vdd, first_ref)
+    print("# phase error at each reference edge (ps): " + ", ".join(f"{error * 1e12:.2f}" for error in errors))
+    power = {name: average_power(waves["time"], waves[f"i(v{name})"], vdd, first_ref + (CYCLES - 1) * T_REF,
+                                 first_ref + CYCLES * T_REF) for name in SUPPLIES}
     print(f"source of the figures below: schematic (whole ip on transistors in lock, corner {corner['name']}, "
           f"logic not simulated)")
     for name in SUPPLIES:

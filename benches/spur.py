@@ -13,7 +13,14 @@ SOURCE_OHMS = 100
 VCTRL = vco.CONTROL_MID
 CYCLES = 16
 MEASURED = 8
-STEP = 5e-12
+# the locked run's tone over cycles 6 to 12 lies within 0.1 dB of that over 8 to 16 at
+# every corner; the aligned run keeps its length, because its charge sets the offset and
+# 0.3 ps more offset raises the tone by 1.2 dB at tt
+LOCKED_CYCLES = 12
+LOCKED_MEASURED = 6
+# against 5 ps steps, 10 ps raise the spur by 0.26 dB at tt and 0.12 dB at slow and
+# fast; 20 ps in the locked run move it by 2 dB
+STEP = 10e-12
 
 # varactor gates held at the tank common mode (about 1 V) stand in for the tanks
 TANK_COMMON_MODE = 1.0
@@ -21,6 +28,13 @@ TANK_COMMON_MODE = 1.0
 # kvco from a band search at mid control, then a slope across it
 KVCO_SPAN = 0.1
 CODES = 16
+# about the frequency step a code at mid control; it only guides the next code of the
+# search, which closes in on the two codes around the target whatever its value
+BAND_STEP_HZ = 35e6
+# short oscillator runs: kvco from 5 to 8 ns lies within 1.1% of that from 7 to 12 ns
+# at every corner, and the search picks the same band
+GAIN_STOP = 8e-9
+GAIN_SETTLED = 5e-9
 
 DECK = """spur bench
 {preamble}
@@ -137,35 +151,55 @@ def mismatch(vctrl, current_alone, current_both, low=vco.CONTROL_LOW, high=vco.C
     return vctrl[inside], up, 100 * (up - dn) / ((up + dn) / 2)
 
 
-def oscillator_gain(directory):
-    """Kvco (Hz/V) of the band whose mid-control frequency lies nearest the target."""
-    cells = vco.netlist_cells()
-    low, high = 0, CODES - 1
-    nearest = None
+def nearest_band(frequency, target=vco.TARGET_HZ, codes=CODES, band_step=BAND_STEP_HZ):
+    """Code whose frequency(code) lies nearest target, and that frequency.
+
+    The bounds close in as in a bisection, so the codes on either side of target are
+    both run, but each next code is guessed from the last frequency and band_step."""
+    low, high = 0, codes - 1
+    code = (low + high) // 2
+    found = {}
     while low <= high:
-        code = (low + high) // 2
-        f = vco.figures(vco.run_point(code, VCTRL, directory, cells))["f_hz"]
-        if nearest is None or abs(f - vco.TARGET_HZ) < abs(nearest[1] - vco.TARGET_HZ):
-            nearest = (code, f)
+        f = frequency(code)
+        if not np.isfinite(f) or f <= 0:
+            raise measure.MeasureError(f"band code {code}: frequency {f:g} Hz")
+        found[code] = f
         # a set bit adds capacitance, so a higher code is a lower band
-        if f > vco.TARGET_HZ:
+        if f > target:
             low = code + 1
         else:
             high = code - 1
-    code = nearest[0]
+        guess = code + int(round((f - target) / band_step))
+        code = min(max(guess, low), high)
+    ordered = sorted(found)
+    if any(found[a] <= found[b] for a, b in zip(ordered, ordered[1:])):
+        raise measure.MeasureError(f"band frequency does not fall with code: {found}")
+    code = min(found, key=lambda c: abs(found[c] - target))
+    return code, found[code]
+
+
+def oscillator_gain(directory):
+    """Band code and Kvco (Hz/V) of the band whose mid-control frequency lies nearest the target."""
+    cells = vco.netlist_cells()
+
+    def frequency(code, vctrl=VCTRL):
+        vectors = vco.run_point(code, vctrl, directory, cells, stop=GAIN_STOP)
+        return vco.figures(vectors, GAIN_SETTLED)["f_hz"]
+
+    code, _ = nearest_band(frequency)
+
+    # one run at a time, beside the lock runs, to keep two simulators at most
     points = (VCTRL - KVCO_SPAN, VCTRL + KVCO_SPAN)
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        runs = list(pool.map(lambda v: vco.figures(vco.run_point(code, v, directory, cells)), points))
-    slope, _ = measure.linear_fit(points, [r["f_hz"] for r in runs])
+    slope, _ = measure.linear_fit(points, [frequency(code, v) for v in points])
     return code, slope
 
 
-def lock_run(name, offset, directory):
-    """Vectors of one run with div offset (s, positive late) from ref."""
+def lock_run(name, offset, directory, cycles=CYCLES):
+    """Vectors of one run of cycles with div offset (s, positive late) from ref."""
     width = PERIOD / 2 - EDGE
     deck = DECK.format(preamble=sim.preamble(), half=PERIOD / 2, delay=PERIOD / 2 + offset,
                        edge=EDGE, width=width, period=PERIOD, ohms=SOURCE_OHMS,
-                       tank=TANK_COMMON_MODE, vctrl=VCTRL, step=STEP, stop=CYCLES * PERIOD,
+                       tank=TANK_COMMON_MODE, vctrl=VCTRL, step=STEP, stop=cycles * PERIOD,
                        name=name)
     sim.run(deck, name, directory)
     return sim.read_vectors(directory / f"{name}.txt")
@@ -187,14 +221,16 @@ def main():
         gain = pool.submit(oscillator_gain, directory)
 
         # aligned edges leave a net charge; the loop cancels it with a static phase offset
-        start = (CYCLES - MEASURED) * PERIOD
         aligned = lock_run("aligned", 0.0, directory)
-        charge = charge_per_cycle(aligned["time"], aligned["i(vpumped)"], PERIOD, start, MEASURED)
+        charge = charge_per_cycle(aligned["time"], aligned["i(vpumped)"], PERIOD,
+                                  (CYCLES - MEASURED) * PERIOD, MEASURED)
         offset = -charge / icp
-        locked = lock_run("locked", offset, directory)
-        residual = charge_per_cycle(locked["time"], locked["i(vpumped)"], PERIOD, start, MEASURED)
+
+        start = (LOCKED_CYCLES - LOCKED_MEASURED) * PERIOD
+        locked = lock_run("locked", offset, directory, LOCKED_CYCLES)
+        residual = charge_per_cycle(locked["time"], locked["i(vpumped)"], PERIOD, start, LOCKED_MEASURED)
         amplitude, ripple = fourier_amplitude(locked["time"], locked["v(vctrl)"], REFERENCE_HZ,
-                                              start, MEASURED)
+                                              start, LOCKED_MEASURED)
         code, kvco = gain.result()
     print(f"source of the figures below: schematic (transistors), corner {corner['name']}; "
           f"kvco from the transistor oscillator at band code {code}")

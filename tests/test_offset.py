@@ -142,6 +142,23 @@ class FindOffset(unittest.TestCase):
             with self.assertRaises(measure.MeasureError):
                 offset.find_offset(Runner(linear(0.0)), gain)
 
+    def test_settled_run_ends_the_search(self):
+        run = Runner(linear(-25e-12), miss=(40e-12, 0.02e-12))
+        error, charge = offset.find_offset(run, GAIN)
+        self.assertEqual(len(run.targets), 2)
+        self.assertAlmostEqual(error / -24.98e-12, 1.0, places=6)
+        self.assertAlmostEqual(charge / (GAIN * 0.02e-12), 1.0, places=6)
+
+    def test_charge_above_settled_goes_on(self):
+        run = Runner(linear(-25e-12), miss=(40e-12, 0.1e-12, 0.01e-12))
+        error, _ = offset.find_offset(run, GAIN)
+        self.assertEqual(len(run.targets), 3)
+        self.assertAlmostEqual(error / -24.99e-12, 1.0, places=6)
+
+    def test_swapped_sign_with_small_misses_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            offset.find_offset(Runner(linear(-25e-12, -GAIN), miss=(40e-12, 0.01e-12)), GAIN)
+
 
 class Figures(unittest.TestCase):
     def test_worst_keeps_sign_either_order(self):

@@ -87,5 +87,51 @@ class Mismatch(unittest.TestCase):
             spur.mismatch(np.array([1.5, 1.6]), np.array([-1e-4, -1e-4]), np.zeros(2))
 
 
+class Band(unittest.TestCase):
+    # bands falling by 30 to 44 MHz a code, 4 GHz between codes 7 and 8 and nearer 8
+    STEPS = np.array([44, 30, 38, 41, 33, 30, 36, 26, 35, 43, 31, 40, 37, 32, 39]) * 1e6
+
+    def bands(self, top=4.2668e9):
+        return top - np.concatenate(([0.0], np.cumsum(self.STEPS)))
+
+    def search(self, bands, band_step=spur.BAND_STEP_HZ):
+        runs = []
+
+        def frequency(code):
+            runs.append(code)
+            return bands[code]
+
+        code, f = spur.nearest_band(frequency, 4.0e9, len(bands), band_step)
+        return code, f, runs
+
+    def test_known_band_in_few_runs(self):
+        bands = self.bands()
+        code, f, runs = self.search(bands)
+        self.assertEqual(code, 8)
+        self.assertEqual(f, bands[8])
+        self.assertEqual(runs, [7, 8])
+
+    def test_same_band_as_every_code_run(self):
+        for top in np.arange(3.95e9, 4.6e9, 7e6):
+            bands = self.bands(top)
+            nearest = int(np.argmin(abs(bands - 4.0e9)))
+            for band_step in (10e6, 35e6, 100e6):
+                code, _, runs = self.search(bands, band_step)
+                self.assertEqual(code, nearest)
+                self.assertEqual(len(runs), len(set(runs)))
+                if band_step == spur.BAND_STEP_HZ:
+                    self.assertLessEqual(len(runs), 3)
+
+    def test_rising_bands_fail(self):
+        with self.assertRaises(measure.MeasureError):
+            self.search(self.bands()[::-1])
+
+    def test_failed_run_fails(self):
+        bands = self.bands()
+        bands[8] = np.nan
+        with self.assertRaises(measure.MeasureError):
+            self.search(bands)
+
+
 if __name__ == "__main__":
     unittest.main()

@@ -1,6 +1,8 @@
 """Running ngspice decks for the command benches and reading their vectors."""
+import atexit
 import os
 import pathlib
+import resource
 import subprocess
 
 import numpy as np
@@ -21,6 +23,27 @@ critical = False
 
 class SimError(RuntimeError):
     pass
+
+
+# a bench's cost, read back by bench_times.py; the leading '#' keeps it out of the figures
+CPU_LINE = "# cpu of this bench run: {total:.1f} s (user {user:.1f} s, system {system:.1f} s, children included)"
+
+
+def cpu_seconds():
+    """User and system time of this process and of every child that it waited for."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + children.ru_utime, own.ru_stime + children.ru_stime
+
+
+def print_cpu():
+    user, system = cpu_seconds()
+    print(CPU_LINE.format(total=user + system, user=user, system=system), flush=True)
+
+
+# every bench run under signoff prints its cost as it ends, whether it passed or failed
+if os.environ.get("SIGNOFF_DIR"):
+    atexit.register(print_cpu)
 
 
 def env(name):

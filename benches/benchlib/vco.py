@@ -16,10 +16,16 @@ CONTROL_MID = 0.85
 # frequency lies within 0.02% of a 16 ns run's last 8 ns at every code at tt
 STOP = 12e-9
 SETTLED = 7e-9
+# the vco bench's band ends and tuning points: the mean from 8 to 10 ns lies within
+# 0.2 MHz of the 7 to 12 ns mean above at every point at tt
+SURVEY_STOP = 10e-9
+SURVEY_SETTLED = 8e-9
 # the slow vctrl ramp that gives the varactors' load needs a longer run
 RAMP_STOP = 20e-9
 PROCESSES = 4
 MIN_AMPLITUDE = 0.1
+# simulator options added to every deck's own, such as a solver
+OPTIONS = ()
 SUPPLY_CURRENT = "i(vdd)"
 VECTORS = ("time", "v(ip)", "v(in)", "v(qp)", "v(qn)", SUPPLY_CURRENT, "i(vctrl)")
 
@@ -94,6 +100,7 @@ def deck(code, vctrl, name, cells, ramp=None, kick=None, stop=STOP, start=None, 
 {supplies(vdd)}
 {top.band_sources(code, vdd)}
 {top.control("div_rst", DIVIDER_RELEASE, vdd)}
+ven_bias en_bias 0 {vdd}
 ven en 0 {vdd}
 {source}
 
@@ -101,7 +108,7 @@ ven en 0 {vdd}
 
 {default_kick(vdd) if kick is None else kick}
 .ic v(div_rst)={vdd}{initial}
-.options method=trap reltol=1e-4
+.options method=trap reltol=1e-4{"".join(" " + option for option in OPTIONS)}
 .control
 set num_threads=1
 set wr_singlescale
