@@ -6,6 +6,7 @@ import math
 import pathlib
 import re
 import sys
+import threading
 
 import numpy as np
 
@@ -13,6 +14,8 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 from benchlib import measure, sim, top, vco  # noqa: E402
 import logic  # noqa: E402
 import loop_design  # noqa: E402
+import offset  # noqa: E402
+import vstore  # noqa: E402
 
 TESTBENCH = sim.ROOT / "benches" / "logic" / "tb_model_figures.sv"
 
@@ -30,6 +33,7 @@ LOCK_LIMIT = 10e-12
 # band counter: div4_clk counted over 128 reference cycles
 WINDOW_CYCLES = 128
 DIV4_RATIO = 16
+DIV_RATIO = 32
 
 # two short oscillator runs in the typical lock band calibrate the tank
 CALIBRATION_BAND = 8
@@ -43,18 +47,69 @@ BIAS_ENABLE = 20e-9
 BIAS_FRACTION = 0.9
 PFD_CYCLES = 3
 
-# allowances that no run of this bench measures
-OSC_START = 50e-9
+# divider landing: releases at phases over the chain's 1 GHz input
+LANDING_PHASES = 8
+DIVIDER_PHASE_CYCLES = 4
+LANDING_RELEASE = 9e-9
+LANDING_AFTER = T_REF + 3e-9
+# the releases follow each other in one run, each a whole number of the chain's input
+# periods and one phase step after the last; the chain is reset between them
+LANDING_SPACING = 13e-9
+LANDING_ARM = 1e-9
+LANDING_WINDOW = 2.5e-9
+TANK_OHMS = 100
+LANDING_BLOCKS = ("xbias", "xpre_i", "xdiv_a", "xdiv_b", "xconvert", "xtspc_a", "xtspc_b", "xtspc_c",
+                  "cw_ip", "cw_in", "cw_div", "cw_ref")
+
+# oscillator and divider start from en, the bias running from its operating point; a
+# microsecond of it in the transient would cost 200,000 steps at the oscillator's step
+START_ENABLE = 1e-9
+START_AFTER = 75e-9
+START_PERIODS = 2
+# the deck pauses on the first div4_clk rise after en and runs on for the checked periods and this
+START_MARGIN = 1e-9
+# about kT/C of a tank (50 uV on 1.6 pF); the spacing is not a whole number of cycles
+KICK_CHARGE = 0.1e-15
+KICK_WIDTH = 10e-12
+KICK_SPACING = 1.3e-9
+KICK_SEED = 1
+
+# stand-ins for what a step run from a preset never reaches: the oscillator runs from the
+# start and the comparator never decides
+UNMEASURED_FOR_STEP = {"t_osc": 0.0, "cmp_offset": 0.0}
 
 STORE_CODE_TIE = 35
 # the store's code that the band search ties vctrl to
 SEARCH_CODE = 20
 TIE_STEP = 0.04
 
-# the divider's retimed release as designed; the divider bench prints its landing error
-DIVIDER = {"div_retime_cycles": 2, "div_first_cycles": 30, "div_delay": 0.25e-9}
-COMPARATOR = {"cmp_offset": 0.0, "t_cmp": 1e-9}
+# allowances that no run of this bench measures: the comparator's decision time, the
+# phase detector's win threshold and the pump's loss of current near the rails
+T_CMP = 1e-9
+T_WIN = 0.5e-9
 HEADROOM = 0.2
+
+# switching charge: the phase detector and pump runs of bench offset at the control points
+# around the lock points that the sweep reaches, each first run aimed at no phase error
+OFFSET_GUESS = 0.0
+REFINE = 2e-12
+
+# the sweep over target offsets across one band step and phases of the divider's release
+SWEEP_OFFSETS = 16
+SWEEP_PHASES = (0.0, 0.5)
+# cold starts beyond the band step, each at release phase 0; the nominal target last
+COLD_TARGETS = (0.985, 1.015, 1.0)
+# relocks with the lock point at these fractions of a store step above the held code
+STORE_FRACTIONS = (0.05, 0.95)
+# the specification's bandwidth row
+BANDWIDTH_RANGE = (2.5e6, 5.5e6)
+SIMULATORS = 3
+SWEEP_RUNS = 2
+SLOTS = threading.Semaphore(SIMULATORS)
+
+# the model's oscillator and filter step: the divider places its edges inside a step, and
+# against 50 ps a cold start at tt settled on the same pair, 0.03 ps away, for a quarter of the CPU
+OSC_STEP = 200e-12
 
 # modulation frequencies as fractions of the formula's bandwidth
 MODULATION = (0.6, 1.0, 1.6)
@@ -62,20 +117,22 @@ PM_SAMPLES = 250
 BANDWIDTH_AGREEMENT = 0.1
 # relocked cases must stay within the limit for this many pairs
 SETTLED_PAIRS = 24
+# the testbench's case limits, the figure of a case whose pairs never stay within the limit
+COLD_LIMIT = 20e-6
+RELOCK_LIMIT = 3e-6
 
 PASSIVES_DECK = """model bench passives
 {preamble}
 vdd vdd 0 {vdd}
-vhi hi 0 {vdd}
 vcm cm 0 {vcm:.4f}
 {lines}
 .options method=trap
 .control
 set num_threads=1
-ac lin 1 {tank_hz:g} {tank_hz:g}
-{tank_echo}
+{tank_runs}
 ac dec 1 1e3 1e9
 {filter_echo}
+{tank_echo}
 .endc
 .end
 """
@@ -128,7 +185,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 dc vc {low:.4f} {high:.4f} {step:.4f}
-wrdata store.txt i(vtie) i(vstore) v(xstore.t0) v(xstore.t63)
+wrdata store.txt i(vtie) i(vstore) {taps}
 .endc
 .end
 """
@@ -171,6 +228,74 @@ set wr_singlescale
 set wr_vecnames
 tran 10p {stop:.4e} 0 20p
 wrdata pfd.txt v(up) v(dn)
+.endc
+.end
+"""
+
+
+LANDING_DECK = """model bench divider landing
+{preamble}
+{supplies}
+ven_bias en_bias 0 {vdd}
+ven en 0 {vdd}
+
+* i tank drive through the tank's real part
+vip ip_src 0 sin({vcm:.4f} {swing:.4f} {hz:g} 0 0 0)
+vin in_src 0 sin({vcm:.4f} {minus:.4f} {hz:g} 0 0 0)
+rip ip_src ip {tank_ohms}
+rin in_src in {tank_ohms}
+
+* a reference edge at each release, with the top's edges and source impedance
+vref ref_src 0 pwl({reference})
+rref ref_src ref_clk 50
+
+* div_rst from a kit flip-flop on the reference, armed before each release edge and
+* cleared once its first divided edge has come
+varm arm_src 0 pwl({arm})
+rarm arm_src arm {control_ohms}
+xrelease ref_clk vccd arm 0 0 vccd vccd released sky130_fd_sc_hd__dfrtp_1
+xrelease_inv released 0 0 vccd vccd div_rst sky130_fd_sc_hd__inv_2
+cw_rst div_rst 0 10f
+
+* the phase detector's input flip-flops, held in clear, as the pins' load
+xload_ref ref_clk vccd 0 0 0 vccd vccd load_ref sky130_fd_sc_hd__dfrtp_1
+xload_div div_clk vccd 0 0 0 vccd vccd load_div sky130_fd_sc_hd__dfrtp_1
+
+{lines}
+
+.options method=trap reltol=1e-4
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran {step:.4g} {stop:.6e} 0 {step:.4g}
+wrdata {name}.txt v(ref_clk) v(div_clk) v(div_rst)
+.endc
+.end
+"""
+
+START_DECK = """model bench oscillator start
+{preamble}
+{supplies}
+{bands}
+ven_bias en_bias 0 {vdd}
+ven en_src 0 pwl(0 0 {enable:.6e} 0 {enable_end:.6e} {vdd})
+ren en_src en {control_ohms}
+vdiv_rst div_rst 0 0
+vctrl vctrl 0 {vctrl:.4f}
+
+{lines}
+
+* the devices are silent, so charge kicks of the tanks' thermal noise size keep a noise floor
+{kicks}
+
+.options method=trap reltol=1e-4
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+{early_stop}tran 2p {stop:.6e} 0 5p
+{early_resume}wrdata {name}.txt v(ip) v(in) v(div4_clk) v(en) v(nb_vco)
 .endc
 .end
 """
@@ -362,25 +487,157 @@ def in_lock_pulse(t, up, dn, vdd, cycles=PFD_CYCLES):
     return float(np.mean(widths))
 
 
-def parameter_text(values, table, pump):
-    """The model's parameter file (format of model/caiq_model_pkg.sv)."""
+def parameter_text(values, table, pump, qnet, divider):
+    """The model's parameter file (format of model/caiq_model_pkg.sv). A value or a divider
+    of None was not measured, and its stand-in is named in the file's head."""
     lines = [f"# CAIQ analog model, corner {values['corner']}, from bench model's own runs"]
+    values = dict(values)
+    unmeasured = [name for name in UNMEASURED_FOR_STEP if values.get(name, 0.0) is None]
+    for name in unmeasured:
+        values[name] = UNMEASURED_FOR_STEP[name]
+    if divider is None:
+        unmeasured += ["div_first_cycles", "div_delay"]
+        divider = {"div_retime_cycles": DIVIDER_PHASE_CYCLES, "div_first_cycles": DIV_RATIO, "div_delay": 0.0}
+    if unmeasured:
+        lines.append(f"# not measured, for a step run from a preset alone: {', '.join(unmeasured)} are stand-ins")
     for name in ("t_bias", "t_osc", "t_reset", "vdd", "r_tie", "i_leak", "r_filter", "c1", "c2_mim",
-                 "c_var", "store_zero", "store_step"):
+                 "c_var", "store_zero", "store_step", "cmp_offset", "t_cmp"):
         lines.append(f"{name} {values[name]:.6e}")
-    lines.append("t_win 0.5e-9")
+    lines.append(f"t_win {T_WIN:g}")
     lines.append(f"pump_headroom {HEADROOM}")
-    lines.append("osc_step 50e-12")
-    for name, value in {**DIVIDER, **COMPARATOR}.items():
-        lines.append(f"{name} {value:g}")
+    lines.append(f"osc_step {OSC_STEP:g}")
+    lines.append(f"div_retime_cycles {divider['div_retime_cycles']:d}")
+    lines.append(f"div_first_cycles {divider['div_first_cycles']:d}")
+    lines.append(f"div_delay {divider['div_delay']:.6e}")
     for v, up, dn in zip(CONTROL_POINTS, *pump):
         lines.append(f"pump {v:.2f} {up:.6e} {dn:.6e}")
-    lines.append(f"qnet {CONTROL_POINTS[0]:.2f} 0")
-    lines.append(f"qnet {CONTROL_POINTS[-1]:.2f} 0")
+    if len(qnet) < 2:
+        raise ModelError("the switching charge needs two or more control points")
+    for v, charge in sorted(qnet.items()):
+        lines.append(f"qnet {v:.2f} {charge:.6e}")
     for band, row in enumerate(table):
         for v, hz in zip(CONTROL_POINTS, row):
             lines.append(f"f {band} {v:.2f} {hz:.6e}")
     return "\n".join(lines) + "\n"
+
+
+def switching_charge(offset_error, v, up, dn, t_reset):
+    """Net switching charge a compared pair that makes the model settle at offset_error (s),
+    the transistors' static phase offset, given the pump rows at v."""
+    up_now = float(np.interp(v, CONTROL_POINTS, up))
+    dn_now = float(np.interp(v, CONTROL_POINTS, dn))
+    side = up_now if offset_error > 0 else dn_now
+    return -(up_now - dn_now) * t_reset - side * offset_error
+
+
+def band_step(table, band):
+    """Relative frequency step between band and its neighbour, the mean over the control points."""
+    table = np.asarray(table, float)
+    if band > 0:
+        return float(np.mean(table[band - 1] / table[band] - 1))
+    return float(np.mean(table[band] / table[band + 1] - 1))
+
+
+def sweep_targets(table, band, count=SWEEP_OFFSETS, target=F_TARGET):
+    """Targets at count offsets spread evenly across one band step about target."""
+    step = band_step(table, band)
+    if not 0 < step < 0.1:
+        raise ModelError(f"band step {step * 100:.3g}% at band {band}")
+    return [target * (1 + step * ((k + 0.5) / count - 0.5)) for k in range(count)]
+
+
+def predicted_span(table, search_volts, targets):
+    """Lowest and highest lock vctrl that the fitted table predicts for the targets."""
+    points = []
+    for target in targets:
+        band = search_band(table, search_volts, target)
+        try:
+            points.append(lock_point(CONTROL_POINTS, table[band], target)[0])
+        except ModelError:
+            continue
+    if not points:
+        raise ModelError("no target locks in the fitted table")
+    return min(points), max(points)
+
+
+def bracket(low, high, points=CONTROL_POINTS):
+    """Control points from the last at or below low to the first at or above high, two at least."""
+    points = list(points)
+    first = max([k for k, v in enumerate(points) if v <= low] or [0])
+    last = min([k for k, v in enumerate(points) if v >= high] or [len(points) - 1])
+    if last == first:
+        last = min(first + 1, len(points) - 1)
+        first = last - 1
+    return points[first:last + 1]
+
+
+def static_offsets(directory, points, up, dn):
+    """Transistor static phase offset at each control point from bench offset's runs.
+
+    The first point takes two runs, which give the divided clock's latency, the charge's
+    slope against phase error and its offset; every other point then takes one run aimed
+    at that offset, and its own follows from its charge and the slope scaled by the
+    pump's current there, or from a second run when it lies more than REFINE away."""
+    def current(v):
+        return float(np.interp(v, CONTROL_POINTS, (np.asarray(up) + np.asarray(dn)) / 2))
+
+    def run(v, target, latency, count):
+        skew = target - latency
+        error, charge = limited(offset.offset_run, f"qnet_{offset.control_label(v)}_{count}", v, skew, directory)
+        return error, charge, error - skew
+
+    first = points[0]
+    error_a, charge_a, latency = run(first, OFFSET_GUESS, offset.LATENCY_GUESS, 0)
+    error_b, charge_b, latency = run(first, error_a - charge_a / current(first), latency, 1)
+    if abs(error_b - error_a) >= offset.MIN_STEP:
+        zero, slope = offset.secant_root([(error_a, charge_a), (error_b, charge_b)])
+    else:
+        slope = current(first)
+        zero = error_b - charge_b / slope
+    if not 0.5 * current(first) < slope < 2 * current(first):
+        raise ModelError(f"the charge's slope {slope * 1e3:.3g} fC/ps is far from the pump's current")
+    results = {first: zero}
+
+    def other(v):
+        local = slope * current(v) / current(first)
+        error, charge, _ = run(v, zero, latency, 0)
+        estimate = error - charge / local
+        if abs(estimate - error) <= REFINE:
+            return estimate
+        # far from the first point's offset the slope no longer holds, so a second run
+        # near the estimate gives the point's own secant
+        second, charge_b, _ = run(v, estimate, latency, 1)
+        if abs(second - error) < offset.MIN_STEP:
+            return second - charge_b / local
+        return offset.secant_root([(error, charge), (second, charge_b)])[0]
+
+    with concurrent.futures.ThreadPoolExecutor(SIMULATORS) as pool:
+        results.update(zip(points[1:], pool.map(other, points[1:])))
+    return results
+
+
+def comparator_offset(directory, vdd, code, taps):
+    """The store comparator's input offset at code, as the model's cmp_offset: the
+    comparator answers vctrl + cmp_offset > vset."""
+    return -limited(vstore.run_offset, code, taps[code], directory, vdd)
+
+
+def oscillator_start(directory, vdd, band, vctrl, cells, nb_vco):
+    """Time from en to a correctly divided div4_clk with the bias running."""
+    def run(early, name):
+        limited(sim.run, start_deck(vdd, band, vctrl, cells, name, early), name, directory)
+        waves = sim.read_vectors(directory / f"{name}.txt")
+        if abs(waves["v(nb_vco)"][0] / nb_vco - 1) > 0.02:
+            raise ModelError(f"the start deck's bias begins at {waves['v(nb_vco)'][0]:.4f} V, not at the bias "
+                             f"run's {nb_vco:.4f} V")
+        return start_time(waves["time"], waves["v(ip)"], waves["v(in)"], waves["v(div4_clk)"], START_ENABLE, vdd)
+
+    try:
+        return run(True, "start")
+    except measure.MeasureError:
+        # a first rise that the divider does not keep ends the short run too soon, so the
+        # start is run again to its full length
+        return run(False, "start_full")
 
 
 # model log
@@ -437,6 +694,56 @@ def settle_time(pairs, start, stop, limit=LOCK_LIMIT, settled=SETTLED_PAIRS):
     return float(inside[first, 1] - start)
 
 
+def settled_error(pairs, start, stop, count=8):
+    """Mean phase error of the last count pairs between start and stop."""
+    pairs = np.asarray(pairs, float).reshape(-1, 2)
+    inside = pairs[(pairs[:, 1] >= start) & (pairs[:, 1] <= stop)]
+    if inside.shape[0] < count:
+        raise ModelError(f"only {inside.shape[0]} compared pairs between {start:g} and {stop:g} s")
+    return float(np.mean(inside[-count:, 1] - inside[-count:, 0]))
+
+
+RESULT = re.compile(r"^(end|lock|placed) (.*)$")
+
+
+def parse_results(text):
+    """Whether each case settled, its lock point (band, vctrl, Kvco) and the moved lock
+    points, from the 'end NAME T FLAG', 'lock NAME BAND V HZ_PER_V' and
+    'placed FRACTION V CODE STEPS' lines of the testbench's log."""
+    flags, locks, placed = {}, {}, []
+    for line in text.splitlines():
+        match = RESULT.match(line.strip())
+        if not match:
+            continue
+        kind, rest = match.groups()
+        words = rest.split()
+        try:
+            if kind == "end":
+                if len(words) != 3 or words[2] not in ("settled", "unsettled"):
+                    raise ValueError(line)
+                flags[words[0]] = words[2] == "settled"
+            elif kind == "lock":
+                locks[words[0]] = (int(words[1]), float(words[2]), float(words[3]))
+            else:
+                placed.append((float(words[0]), float(words[1]), int(words[2]), float(words[3])))
+        except (IndexError, ValueError) as error:
+            raise ModelError(f"garbled model log line: {line.strip()!r}") from error
+    return flags, locks, placed
+
+
+def worst_relock_time(text, prefix):
+    """Worst settling time of the cases starting with prefix; a case that never settles
+    counts as the testbench's limit for a relock."""
+    cases, pairs, _, _ = parse_log(text)
+    flags, _, _ = parse_results(text)
+    names = [name for name in cases if name.startswith(prefix)]
+    if not names:
+        raise ModelError(f"no {prefix} cases in the model log")
+    if not all(flags.get(name) is not None for name in names):
+        raise ModelError(f"a {prefix} case has no end flag")
+    return max(settle_time(pairs, *cases[name]) if flags[name] else RELOCK_LIMIT for name in names)
+
+
 def band_changes(bands, start, stop):
     return sum(1 for time, _ in bands if start <= time <= stop)
 
@@ -487,7 +794,7 @@ def bandwidth_from_gains(frequencies, gains):
 # runs at the corner
 def calibration_runs(directory, cells):
     def one(vctrl):
-        vectors = vco.run_point(CALIBRATION_BAND, vctrl, directory, cells, stop=CALIBRATION_STOP)
+        vectors = limited(vco.run_point, CALIBRATION_BAND, vctrl, directory, cells, stop=CALIBRATION_STOP)
         result = vco.figures(vectors, start=CALIBRATION_FROM)
         late = vectors["time"] >= CALIBRATION_FROM
         common = float(np.mean((vectors["v(ip)"][late] + vectors["v(in)"][late]) / 2))
@@ -502,19 +809,32 @@ def code_nets(code):
 
 
 def passives_deck(vdd, vcm):
-    lines, tank_echo = [], []
-    for code in range(16):
-        bits = " ".join("hi" if (code >> bit) & 1 else "0" for bit in range(4))
-        lines.append(f"xbank{code} bp{code} bn{code} {bits} vdd 0 bank\n"
-                     f"vbp{code} bp{code} cm dc 0 ac 0.5\nvbn{code} bn{code} cm dc 0 ac 0.5 180")
-        tank_echo.append(f"let capacitance = -imag(i(vbp{code})) / (2 * pi * {TANK_HZ:g})\necho cbank{code} = $&capacitance")
+    # one bank and one varactor, stepped by alter between .ac runs: each kit device
+    # instance costs the deck's setup about half a second
+    lines = ["xbank bp bn bit0 bit1 bit2 bit3 vdd 0 bank",
+             "vbp bp cm dc 0 ac 0.5\nvbn bn cm dc 0 ac 0.5 180"]
+    lines += [f"vbit{bit} bit{bit} 0 0" for bit in range(4)]
     # every varactor terminal but the gate sits on vctrl, so a half's capacitance
     # depends on the gate's bias above vctrl alone
-    for k, bias in enumerate(GATE_BIAS):
-        lines.append(f"xvar{k} vp{k} vn{k} vb vdd 0 varactor\n"
-                     f"vvp{k} vp{k} 0 dc {BODY + bias:.4f} ac 0.5\nvvn{k} vn{k} 0 dc {BODY + bias:.4f} ac 0.5 180")
-        tank_echo.append(f"let capacitance = -2 * imag(i(vvp{k})) / (2 * pi * {TANK_HZ:g})\n"
-                         f"echo chalf{k} = $&capacitance")
+    lines.append(f"xvar vp vn vb vdd 0 varactor\n"
+                 f"vvp vp 0 dc {BODY + GATE_BIAS[0]:.4f} ac 0.5\nvvn vn 0 dc {BODY + GATE_BIAS[0]:.4f} ac 0.5 180")
+    # the results are kept in variables and echoed after the last analysis, because a gmin
+    # stepping note on stderr can split a line echoed between analyses
+    runs, echo = [], []
+    for k in range(max(16, len(GATE_BIAS))):
+        if k < 16:
+            runs += [f"alter vbit{bit} dc = {vdd if (k >> bit) & 1 else 0}" for bit in range(4)]
+        if k < len(GATE_BIAS):
+            runs += [f"alter vvp dc = {BODY + GATE_BIAS[k]:.4f}", f"alter vvn dc = {BODY + GATE_BIAS[k]:.4f}"]
+        runs.append(f"ac lin 1 {TANK_HZ:g} {TANK_HZ:g}")
+        if k < 16:
+            runs.append(f"let capacitance = -imag(i(vbp)) / (2 * pi * {TANK_HZ:g})\n"
+                        f"set cbank{k} = \"$&capacitance\"")
+            echo.append(f"echo cbank{k} = $cbank{k}")
+        if k < len(GATE_BIAS):
+            runs.append(f"let capacitance = -2 * imag(i(vvp)) / (2 * pi * {TANK_HZ:g})\n"
+                        f"set chalf{k} = \"$&capacitance\"")
+            echo.append(f"echo chalf{k} = $chalf{k}")
     lines.append(f"vb vb 0 {BODY}")
     lines.append("xfilter fv 0 filter\nvfilter fv 0 dc 0.85 ac 1")
     filter_echo = []
@@ -523,8 +843,8 @@ def passives_deck(vdd, vcm):
                            f"let f = real(frequency)[{index}]\n"
                            f"echo filter_f{index} = $&f\necho filter_g{index} = $&g\necho filter_b{index} = $&b")
     return PASSIVES_DECK.format(preamble=sim.preamble(), vdd=vdd, vcm=vcm, lines="\n".join(lines),
-                                tank_hz=TANK_HZ, tank_echo="\n".join(tank_echo),
-                                filter_echo="\n".join(filter_echo))
+                                tank_runs="\n".join(runs), filter_echo="\n".join(filter_echo),
+                                tank_echo="\n".join(echo))
 
 
 def filter_admittance(text):
@@ -545,8 +865,9 @@ def sweep_deck(vdd, vcm):
 def store_deck(vdd):
     """The store at the tie's code with vctrl a step either side of its ratiometric level."""
     level = vdd * (top.STORE_FLOOR + STORE_CODE_TIE) / top.STORE_UNITS
+    taps = " ".join(f"v(xstore.t{code})" for code in range(top.STORE_CODES))
     return STORE_DECK.format(preamble=sim.preamble(), vdd=vdd, ohms=SOURCE_OHMS, code=code_nets(STORE_CODE_TIE),
-                             low=level - TIE_STEP, high=level + TIE_STEP * 1.001, step=2 * TIE_STEP)
+                             low=level - TIE_STEP, high=level + TIE_STEP * 1.001, step=2 * TIE_STEP, taps=taps)
 
 
 def bias_deck(vdd):
@@ -573,26 +894,212 @@ def store_figures(vectors):
     return zero, step, r_tie, float(np.mean(vectors["i(vstore)"]))
 
 
-def measure_blocks(directory, vdd):
+def top_lines(names, text=None):
+    """Lines of caiq_pll's body for the named instances, with vss as ground."""
+    if text is None:
+        text = (sim.ROOT / "ip" / "caiq_pll.spice").read_text()
+    joined = re.sub(r"\n\+", " ", text)
+    match = re.search(r"^\.subckt\s+caiq_pll\b.*?$(.*?)^\.ends", joined, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if match is None:
+        raise ModelError("no caiq_pll subcircuit in the top netlist")
+    found = {}
+    for line in match.group(1).splitlines():
+        words = line.split()
+        if words and words[0].lower() in names:
+            found[words[0].lower()] = " ".join("0" if word == "vss" else word for word in words)
+    missing = sorted(set(names) - set(found))
+    if missing:
+        raise ModelError(f"caiq_pll has no {missing}")
+    return [found[name] for name in names]
+
+
+def landing_releases(phases=LANDING_PHASES):
+    """Release times of the landing run, each phase step over the chain's input period."""
+    step = DIVIDER_PHASE_CYCLES / F_TARGET / phases
+    return [LANDING_RELEASE + k * (LANDING_SPACING + step) for k in range(phases)]
+
+
+def pwl_points(points):
+    return " ".join(f"{at:.6e} {volts:.4g}" for at, volts in points)
+
+
+def landing_deck(vdd, vcm, swing, releases, name, edge=top.EDGE):
+    reference, arm = [(0.0, 0.0)], [(0.0, 0.0)]
+    for release in releases:
+        reference += [(release - edge / 2, 0.0), (release + edge / 2, vdd),
+                      (release + T_REF / 2 - edge / 2, vdd), (release + T_REF / 2 + edge / 2, 0.0)]
+        cleared = release + T_REF + LANDING_WINDOW
+        arm += [(release - LANDING_ARM, 0.0), (release - LANDING_ARM + edge, vdd),
+                (cleared, vdd), (cleared + edge, 0.0)]
+    return LANDING_DECK.format(
+        preamble=sim.preamble(), supplies=top.supplies(vdd), vdd=vdd, vcm=vcm, swing=swing, minus=-swing,
+        hz=F_TARGET, tank_ohms=TANK_OHMS, reference=pwl_points(reference), arm=pwl_points(arm),
+        control_ohms=SOURCE_OHMS, lines="\n".join(top_lines(LANDING_BLOCKS)), step=1 / (50 * F_TARGET),
+        stop=releases[-1] + LANDING_AFTER, name=name)
+
+
+def landing_error(t, ref, div, release, vdd, period=T_REF):
+    """First compared divided edge after a release on the reference edge near release: the
+    first div_clk rise after the falling reference edge that clears the phase detector,
+    less the reference rise one period after the release edge."""
+    rises = measure.crossings(t, ref, vdd / 2, "rise")
+    near = rises[np.abs(rises - release) < period / 4]
+    if near.size != 1:
+        raise ModelError(f"no single reference edge at the release, {release * 1e9:.3f} ns")
+    edges = measure.crossings(t, div, vdd / 2, "rise")
+    edges = edges[edges > near[0] + period / 2]
+    if edges.size == 0:
+        raise ModelError("the run ends before the first compared edges")
+    error = edges[0] - (near[0] + period)
+    if abs(error) >= period / 2:
+        raise ModelError(f"the divided edge lands {error * 1e9:.3f} ns from the reference edge")
+    return float(error)
+
+
+def divider_release(errors, hz=F_TARGET, retime=DIVIDER_PHASE_CYCLES, period=T_REF):
+    """The model's divider parameters from the landing errors over release phases.
+
+    The chain's input clock runs free, so the first edge waits for its next cycle: the
+    landing is a sawtooth over one retime period of the oscillator. The model's sawtooth
+    is placed to end on the measured worst."""
+    errors = np.asarray(errors, float)
+    if errors.size < 2 or not np.all(np.isfinite(errors)):
+        raise ModelError("the divider's landing needs two or more finite errors")
+    span = retime / hz
+    if np.ptp(errors) > 1.1 * span:
+        raise ModelError(f"the landing spreads {np.ptp(errors) * 1e9:.3f} ns, more than the chain's "
+                         f"{span * 1e9:.3f} ns input period")
+    worst = float(measure.worst(errors))
+    low = worst - span if worst == errors.max() else worst
+    first = math.floor((low + period) * hz)
+    if first < 16:
+        raise ModelError(f"the landing {worst * 1e9:.3f} ns leaves the divider {first} cycles")
+    return {"div_retime_cycles": retime, "div_first_cycles": first, "div_delay": low + period - first / hz}
+
+
+def early_stop(vdd, enable, stop, after):
+    """Control lines that pause the run on the first div4_clk rise after enable and end it
+    after that rise, or let it run to stop when no rise comes."""
+    level = vdd / 2
+    pause = f"stop when time > {enable:.6e} when v(div4_clk) < {level:.4f}\n"
+    resume = (f"if time[length(time) - 1] < {stop - 1e-12:.6e}\n"
+              f"  delete all\n"
+              f"  stop when v(div4_clk) > {level:.4f}\n"
+              f"  resume\n"
+              f"end\n"
+              f"let first_rise = time[length(time) - 1]\n"
+              f"if first_rise < {stop - 1e-12:.6e}\n"
+              f"  let run_until = first_rise + {after:.6e}\n"
+              f"  delete all\n"
+              f"  stop when time > $&run_until\n"
+              f"  resume\n"
+              f"end\n")
+    return pause, resume
+
+
+def start_deck(vdd, band, vctrl, cells, name, early=True):
+    lines, _ = vco.top_loads()
+    parents = ("qvco",) + tuple(vco.outside_netlist(cells))
+    stop = START_ENABLE + START_AFTER
+    pause, resume = early_stop(vdd, START_ENABLE + top.EDGE, stop,
+                               START_PERIODS * DIV4_RATIO / F_TARGET + START_MARGIN) if early else ("", "")
+    return START_DECK.format(
+        preamble=sim.preamble(parents=parents), supplies=top.supplies(vdd), bands=top.band_sources(band, vdd),
+        vdd=vdd, enable=START_ENABLE, enable_end=START_ENABLE + top.EDGE, control_ohms=SOURCE_OHMS, vctrl=vctrl,
+        lines="\n".join(lines), kicks=kick_source(START_ENABLE + top.EDGE, stop),
+        stop=stop, name=name, early_stop=pause, early_resume=resume)
+
+
+def kick_source(start, stop, charge=KICK_CHARGE, width=KICK_WIDTH, spacing=KICK_SPACING, seed=KICK_SEED):
+    """A current source from in to ip of charge pulses every spacing from start to stop,
+    with signs from a fixed seed."""
+    signs = np.random.default_rng(seed).choice((-1.0, 1.0), size=int((stop - start) / spacing))
+    points = ["0 0"]
+    for k, sign in enumerate(signs):
+        at = start + k * spacing
+        amps = sign * charge / width
+        points.append(f"{at:.6e} 0 {at + 1e-12:.6e} {amps:.4g} {at + width:.6e} {amps:.4g} "
+                      f"{at + width + 1e-12:.6e} 0")
+    return f"ikick in ip pwl({' '.join(points)})"
+
+
+def start_time(t, plus, minus, div4, enable, vdd, ratio=DIV4_RATIO, periods=START_PERIODS, tolerance=0.25):
+    """Time from enable to the first div4_clk rise after which every div4_clk period holds
+    ratio oscillator cycles, counted on the tank's own zero crossings."""
+    t = np.asarray(t, float)
+    if t.size < 3 or not all(np.all(np.isfinite(np.asarray(x, float))) for x in (plus, minus, div4)):
+        raise ModelError("the start run's waveforms are empty or not finite")
+    cycles = measure.crossings(t, np.asarray(plus, float) - np.asarray(minus, float), 0.0)
+    edges = measure.crossings(t, div4, vdd / 2, "rise")
+    edges = edges[edges > enable]
+    if edges.size < periods + 1:
+        raise ModelError(f"only {edges.size} div4_clk edges after en rises")
+    good = []
+    for a, b in zip(edges[:-1], edges[1:]):
+        inside = cycles[(cycles >= a) & (cycles < b)]
+        good.append(inside.size >= ratio // 2 and abs((b - a) / np.diff(inside).mean() - ratio) < tolerance)
+    good = np.array(good)
+    bad = np.nonzero(~good)[0]
+    first = 0 if bad.size == 0 else int(bad[-1]) + 1
+    if good.size - first < periods:
+        raise ModelError(f"div4_clk does not divide by {ratio} for {periods} periods before the run ends")
+    return float(edges[first] - enable)
+
+
+def limited(function, *args, **keywords):
+    """function(*args) while holding one of the bench's simulator slots."""
+    with SLOTS:
+        return function(*args, **keywords)
+
+
+def landing_run(directory, vdd, vcm, swing, releases):
+    limited(sim.run, landing_deck(vdd, vcm, swing, releases, "landing"), "landing", directory)
+    waves = sim.read_vectors(directory / "landing.txt")
+    return np.array([landing_error(waves["time"], waves["v(ref_clk)"], waves["v(div_clk)"], release, vdd)
+                     for release in releases])
+
+
+def store_taps(vectors, codes=64):
+    """Every tap of the store's string where the tie carries no current."""
+    current = vectors["i(vtie)"]
+    if current.size != 2 or not current[0] < 0 <= current[1]:
+        raise ModelError("the tie's current does not change sign between the store deck's two points")
+    weight = -current[0] / (current[1] - current[0])
+    taps = []
+    for code in range(codes):
+        level = vectors.get(f"v(xstore.t{code})")
+        if level is None:
+            raise ModelError(f"the store deck has no tap {code}")
+        taps.append(float(level[0] + weight * (level[1] - level[0])))
+    taps = np.array(taps)
+    if np.any(np.diff(taps) <= 0):
+        raise ModelError("the store's taps do not rise with code")
+    return taps
+
+
+def measure_blocks(directory, vdd, landing=True):
     cells = vco.netlist_cells()
-    runs = calibration_runs(directory / "tank", cells)
-    vcm = float(np.mean([common for _, common, _ in runs]))
+    with concurrent.futures.ThreadPoolExecutor(LANDING_PHASES + 2) as pool:
+        # the store's operating point alone takes as long as the passives, sweep, pfd and bias
+        store = pool.submit(limited, sim.run, store_deck(vdd), "store", directory)
+        runs = calibration_runs(directory / "tank", cells)
+        vcm = float(np.mean([common for _, common, _ in runs]))
+        amplitude = float(np.mean([swing for _, _, swing in runs])) / 2
 
-    def small():
-        text = sim.run(passives_deck(vdd, vcm), "passives", directory)
-        sim.run(sweep_deck(vdd, vcm), "sweep", directory)
-        sim.run(pfd_deck(vdd), "pfd", directory)
-        sim.run(bias_deck(vdd), "bias", directory)
-        return text
+        def small():
+            text = limited(sim.run, passives_deck(vdd, vcm), "passives", directory)
+            for deck, name in ((sweep_deck(vdd, vcm), "sweep"), (pfd_deck(vdd), "pfd"), (bias_deck(vdd), "bias")):
+                limited(sim.run, deck, name, directory)
+            return text
 
-    # the store's operating point alone takes as long as the rest
-    with concurrent.futures.ThreadPoolExecutor(2) as pool:
-        store = pool.submit(sim.run, store_deck(vdd), "store", directory)
-        text = pool.submit(small).result()
+        chain = pool.submit(small)
+        releases = landing_releases()
+        landings = pool.submit(landing_run, directory, vdd, vcm, amplitude, releases) if landing else None
         store.result()
+        text = chain.result()
+        landings = landings.result() if landing else None
 
     bank, half = tank_capacitances(text)
-    amplitude = float(np.mean([swing for _, _, swing in runs])) / 2
     # two halves in series across the tank; two tanks on vctrl
     varactor = swing_average(GATE_BIAS, half, vcm, amplitude, CONTROL_POINTS, weighted=True) / 2
     load = 2 * TANKS * swing_average(GATE_BIAS, half, vcm, amplitude, CONTROL_POINTS, weighted=False)
@@ -618,23 +1125,22 @@ def measure_blocks(directory, vdd):
         "runs": runs, "vcm": vcm, "amplitude": amplitude, "bank": bank, "varactor": varactor, "load": load,
         "fixed": fixed, "scale": scale, "table": table, "pump": (up, dn), "leakage": leakage,
         "r_filter": r, "c1": c1, "c2_mim": c2, "store_zero": store_zero, "store_step": store_step,
-        "r_tie": r_tie, "t_reset": t_reset, "t_bias": t_bias,
+        "r_tie": r_tie, "t_reset": t_reset, "t_bias": t_bias, "nb_vco": float(waves["v(nb_vco)"][-1]),
+        "landings": landings, "releases": releases, "taps": store_taps(sim.read_vectors(directory / "store.txt")),
+        "cells": cells,
     }
 
 
-def run_model(directory, parameters, modulation):
-    plusargs = [f"+params={parameters}"] + [f"+pm{k}={hz:.6e}" for k, hz in enumerate(modulation)]
-    rtl = sorted((sim.ROOT / "rtl").glob("*.sv"))
-    if not rtl:
-        raise ModelError("no RTL under rtl/")
-    return logic.simulate("tb_model_figures", [TESTBENCH] + rtl + logic.model_sources(), directory, plusargs)
+def fit_parameters(directory, corner, for_step=False):
+    """Measure the blocks at corner and write the model's parameter file into directory.
+    Returns the file's path and the fitted loop.
 
-
-def main():
-    corner = sim.corner()
+    for_step leaves out what a phase step from a preset never uses: the divider's landing,
+    the oscillator's start and the comparator's offset. Their stand-ins are named in the
+    file and are None in the fit."""
+    directory = pathlib.Path(directory)
     vdd = corner["vdd"]
-    directory = sim.workdir()
-    blocks = measure_blocks(directory, vdd)
+    blocks = measure_blocks(directory, vdd, landing=not for_step)
 
     table = blocks["table"]
     search_volts = blocks["store_zero"] + SEARCH_CODE * blocks["store_step"]
@@ -649,64 +1155,242 @@ def main():
     formula = loop_design.bandwidth(*loop)
     margin = loop_design.phase_margin(*loop)
 
-    values = {"corner": corner["name"], "t_bias": blocks["t_bias"], "t_osc": OSC_START,
+    # the start, the comparator and the switching charge at the lock points
+    targets = sweep_targets(table, band)
+    points = bracket(*predicted_span(table, search_volts, targets + [F_TARGET]))
+    code = int(np.floor((vlock - blocks["store_zero"]) / blocks["store_step"]))
+    if not 0 <= code < top.STORE_CODES:
+        raise ModelError(f"the lock point {vlock:.3f} V lies outside the store's codes")
+    t_osc = cmp_offset = divider = None
+    if for_step:
+        offsets = static_offsets(directory, points, up, dn)
+    else:
+        with concurrent.futures.ThreadPoolExecutor(2) as pool:
+            start = pool.submit(oscillator_start, directory, vdd, band, vlock, blocks["cells"], blocks["nb_vco"])
+            comparator = pool.submit(comparator_offset, directory, vdd, code, blocks["taps"])
+            offsets = static_offsets(directory, points, up, dn)
+            t_osc = start.result()
+            cmp_offset = comparator.result()
+        divider = divider_release(blocks["landings"])
+    qnet = {v: switching_charge(offsets[v], v, up, dn, blocks["t_reset"]) for v in points}
+
+    values = {"corner": corner["name"], "t_bias": blocks["t_bias"], "t_osc": t_osc,
               "t_reset": blocks["t_reset"], "vdd": vdd, "r_tie": blocks["r_tie"], "i_leak": i_leak,
               "r_filter": blocks["r_filter"], "c1": blocks["c1"], "c2_mim": blocks["c2_mim"], "c_var": c_var,
-              "store_zero": blocks["store_zero"], "store_step": blocks["store_step"]}
+              "store_zero": blocks["store_zero"], "store_step": blocks["store_step"], "cmp_offset": cmp_offset,
+              "t_cmp": T_CMP}
     parameters = directory / f"model_{corner['name']}.txt"
-    parameters.write_text(parameter_text(values, table, blocks["pump"]))
+    parameters.write_text(parameter_text(values, table, blocks["pump"], qnet, divider))
+    fit = {"band": band, "vlock": vlock, "kvco": kvco, "icp": icp, "r_filter": blocks["r_filter"],
+           "c1": blocks["c1"], "c2": c2, "c_var": c_var, "i_leak": i_leak, "bandwidth": formula,
+           "phase_margin": margin, "values": values, "blocks": blocks, "targets": targets, "offsets": offsets,
+           "qnet": qnet, "divider": divider, "t_osc": t_osc, "cmp_offset": cmp_offset, "code": code}
+    return parameters, fit
 
-    modulation = [fraction * formula for fraction in MODULATION]
-    text = run_model(directory, parameters, modulation)
-    cases, pairs, bands, windows = parse_log(text)
-    if "cold_nominal" not in cases:
-        raise ModelError("the model log has no cold start at the nominal target")
-    searched = final_band(bands, cases["cold_nominal"][1])
+
+def loop_figures(fit, band, vctrl, kvco):
+    """Formula bandwidth and phase margin of the loop locked at vctrl with gain kvco."""
+    blocks = fit["blocks"]
+    up, dn = blocks["pump"]
+    icp = float(np.interp(vctrl, CONTROL_POINTS, (up + dn) / 2))
+    c2 = blocks["c2_mim"] + float(np.interp(vctrl, CONTROL_POINTS, blocks["load"]))
+    loop = (kvco, icp, blocks["r_filter"], blocks["c1"], c2)
+    return loop_design.bandwidth(*loop), loop_design.phase_margin(*loop)
+
+
+def edge_distance(bandwidth, limits=BANDWIDTH_RANGE):
+    """How far inside the bandwidth row's range a bandwidth lies; negative outside."""
+    return min(bandwidth - limits[0], limits[1] - bandwidth)
+
+
+def worst_loop(points):
+    """The point of lowest phase margin and the point whose bandwidth lies nearest the
+    range's edge or farthest outside, from (name, bandwidth, margin) points."""
+    if not points:
+        raise ModelError("no lock point to judge the loop at")
+    margin = min(points, key=lambda point: point[2])
+    bandwidth = min(points, key=lambda point: edge_distance(point[1]))
+    return bandwidth, margin
+
+
+def cold_arguments(cases):
+    """Plusargs of cold starts at (target, phase) cases."""
+    arguments = []
+    for k, (target, phase) in enumerate(cases):
+        arguments += [f"+cold{k}={target:.9e}", f"+phase{k}={phase:.6f}"]
+    return arguments
+
+
+def run_model(directory, parameters, name, arguments):
+    rtl = sorted((sim.ROOT / "rtl").glob("*.sv"))
+    if not rtl:
+        raise ModelError("no RTL under rtl/")
+    sources = logic.model_sources() + rtl + [TESTBENCH]
+    return limited(logic.simulate, name, sources, directory, [f"+params={parameters}"] + list(arguments))
+
+
+def case_results(text, cases, prefix="cold"):
+    """Lock time, lock point and settled error of each case starting with prefix; a case
+    that never settles counts as the testbench's limit for a cold start."""
+    named, pairs, bands, windows = parse_log(text)
+    flags, locks, _ = parse_results(text)
+    results = {}
+    for name, (start, stop) in named.items():
+        if not name.startswith(prefix):
+            continue
+        if name not in flags or name not in locks:
+            raise ModelError(f"case {name} has no end flag or lock line")
+        time = settle_time(pairs, start, stop) if flags[name] else COLD_LIMIT
+        results[name] = {"time": time, "lock": locks[name], "error": settled_error(pairs, start, stop),
+                         "start": start, "stop": stop, "settled": flags[name]}
+    return results, pairs, bands, windows
+
+
+def main():
+    corner = sim.corner()
+    directory = sim.workdir()
+    parameters, fit = fit_parameters(directory, corner)
+    blocks, band, vlock = fit["blocks"], fit["band"], fit["vlock"]
+
+    # model runs: the named cold starts and relocks, and the sweep in parts
+    nominal = [(F_TARGET * ratio, 0.0) for ratio in COLD_TARGETS]
+    sweep = [(target, phase) for phase in SWEEP_PHASES for target in fit["targets"]]
+    parts = [sweep[k::SWEEP_RUNS] for k in range(SWEEP_RUNS)]
+    fractions = [f"+fraction{k}={fraction}" for k, fraction in enumerate(STORE_FRACTIONS)]
+    with concurrent.futures.ThreadPoolExecutor(SIMULATORS) as pool:
+        main_run = pool.submit(run_model, directory, parameters, "tb_model_figures",
+                               cold_arguments(nominal) + fractions)
+        part_runs = [pool.submit(run_model, directory, parameters, f"tb_model_sweep{k}", cold_arguments(part))
+                     for k, part in enumerate(parts)]
+        text = main_run.result()
+        part_texts = [job.result() for job in part_runs]
+
+    cold, pairs, bands, _ = case_results(text, nominal)
+    nominal_name = f"cold_{len(nominal) - 1}"
+    searched = final_band(bands, cold[nominal_name]["stop"])
     if searched != band:
         raise ModelError(f"the model's search ended on band {searched}, the fitted table gives {band}")
-    cold = [settle_time(pairs, *cases[name]) for name in cases if name.startswith("cold")]
-    wake = worst_relock(cases, pairs, "wake")
-    dropout = worst_relock(cases, pairs, "dropout")
+    swept = {}
+    for part, part_text in zip(parts, part_texts):
+        results, _, _, _ = case_results(part_text, part)
+        if len(results) != len(part):
+            raise ModelError(f"a sweep run gave {len(results)} cold starts for {len(part)}")
+        for k, case in enumerate(part):
+            swept[case] = results[f"cold_{k}"]
+    everything = list(cold.values()) + list(swept.values())
+
+    wake = worst_relock_time(text, "wake")
+    dropout = worst_relock_time(text, "dropout")
+    flags, _, _ = parse_results(text)
+    unsettled = sorted(name for name in flags if name.startswith(("wake", "dropout")) and not flags[name])
+    named, _, _, _ = parse_log(text)
+    relocks = [named[name] for name in named if name.startswith(("wake", "dropout"))]
     # the parks between the relocks count too
-    relocks = [cases[name] for name in cases if name.startswith(("wake", "dropout"))]
     changes = band_changes(bands, min(start for start, _ in relocks), max(stop for _, stop in relocks))
+
+    # the loop at every lock point that the cold starts reach
+    points = []
+    for case, result in list(zip(nominal, cold.values())) + list(swept.items()):
+        code, volts, gain = result["lock"]
+        points.append((case,) + loop_figures(fit, code, volts, gain))
+    (worst_case, worst_bandwidth, _), (_, _, worst_margin) = worst_loop(points)
+    modulation = [fraction * worst_bandwidth for fraction in MODULATION]
+    pm_text = run_model(directory, parameters, "tb_model_modulation", cold_arguments([worst_case]) +
+                        [f"+pm{k}={hz:.6e}" for k, hz in enumerate(modulation)])
+    _, pm_pairs, _, windows = parse_log(pm_text)
     if len(windows) != len(modulation):
         raise ModelError(f"{len(windows)} modulation windows for {len(modulation)} frequencies")
-    gains = [modulation_gain(pairs, start, hz) for hz, start in windows]
+    gains = [modulation_gain(pm_pairs, start, hz, period=DIV_RATIO / worst_case[0]) for hz, start in windows]
     measured = bandwidth_from_gains([hz for hz, _ in windows], gains)
 
+    # the model's settled error against the transistors' offset at its lock point, from
+    # the pairs before the first relock, long after the lock point moved
+    _, _, placed = parse_results(text)
+    first_relock = min(start for start, _ in relocks)
+    model_offset = settled_error(pairs, 0.0, first_relock)
+    lock_volts = placed[0][1]
+    offset_points = sorted(fit["offsets"])
+    transistor_offset = float(np.interp(lock_volts, offset_points, [fit["offsets"][v] for v in offset_points]))
+
     f_low, f_high = blocks["runs"][0][0], blocks["runs"][1][0]
+    divider = fit["divider"]
+    landings = blocks["landings"]
     print(f"source of the block figures: schematic at {corner['name']}, {corner['temp']:g} C (.op of pump, store "
           f"and the leakage out of vctrl with hold high and tie low, .ac of "
           f"filter and bank, and of the varactor averaged over the tank's swing of {blocks['amplitude']:.3f} V "
           f"about {blocks['vcm']:.3f} V, two {CALIBRATION_STOP * 1e9:.0f} ns "
           f"oscillator runs in band {CALIBRATION_BAND} with the top's loads at {CALIBRATION_VCTRL[0]} and "
           f"{CALIBRATION_VCTRL[1]} V ({f_low / 1e9:.4f} and {f_high / 1e9:.4f} GHz), bias and pfd transients; "
-          f"oscillator start {OSC_START * 1e9:.0f} ns allowed, switching charge and comparator offset not measured)")
+          f"switching charge from bench offset's runs at {', '.join(f'{v:.2f}' for v in offset_points)} V; "
+          f"divider landing at {LANDING_PHASES} release phases of the pre-amplifier and divider chain on a "
+          f"{F_TARGET / 1e9:g} GHz drive in one run, div_rst from a kit flip-flop on the reference and the chain "
+          f"reset between releases; oscillator and divider start from en in band {band} at {vlock:.3f} V with "
+          f"the bias at its operating point and charge kicks of the tanks' thermal-noise size every "
+          f"{KICK_SPACING * 1e9:g} ns, run until {START_PERIODS} div4_clk periods after its first rise; "
+          f"comparator offset at code {fit['code']}; "
+          f"allowed, not measured: comparator decision time {T_CMP * 1e9:g} ns, win threshold {T_WIN * 1e9:g} ns, "
+          f"pump headroom {HEADROOM} V, switching charge held flat beyond the measured points)")
     print(f"fit_r_kohm = {blocks['r_filter'] / 1e3:.3f}")
     print(f"fit_c1_pf = {blocks['c1'] * 1e12:.3f}")
     print(f"fit_c2_mim_pf = {blocks['c2_mim'] * 1e12:.3f}")
-    print(f"fit_cvar_pf = {c_var * 1e12:.3f}")
-    print(f"fit_icp_ua = {icp * 1e6:.2f}")
-    print(f"fit_leak_na = {i_leak * 1e9:.3f}")
+    print(f"fit_cvar_pf = {fit['c_var'] * 1e12:.3f}")
+    print(f"fit_icp_ua = {fit['icp'] * 1e6:.2f}")
+    print(f"fit_leak_na = {fit['i_leak'] * 1e9:.3f}")
     print(f"fit_tie_kohm = {blocks['r_tie'] / 1e3:.3f}")
     print(f"fit_reset_ns = {blocks['t_reset'] * 1e9:.3f}")
     print(f"fit_bias_start_us = {blocks['t_bias'] * 1e6:.3f}")
+    print(f"fit_osc_start_ns = {fit['t_osc'] * 1e9:.2f}")
     print(f"fit_tank_fixed_pf = {blocks['fixed'] * 1e12:.3f}")
     print(f"fit_varactor_scale = {blocks['scale']:.3f}")
     print(f"fit_band = {band}")
     print(f"fit_vlock_v = {vlock:.4f}")
-    print(f"fit_kvco_mhz_per_v = {kvco / 1e6:.2f}")
-    print(f"source of the figures below: model (parameters {parameters.name}, RTL closed around it)")
-    print(f"cold_lock_us = {max(cold) * 1e6:.3f}")
+    print(f"fit_kvco_mhz_per_v = {fit['kvco'] / 1e6:.2f}")
+    for v in offset_points:
+        print(f"fit_offset_ps_{offset.control_label(v)} = {fit['offsets'][v] * 1e12:.3f}")
+        print(f"fit_qnet_fc_{offset.control_label(v)} = {fit['qnet'][v] * 1e15:.4f}")
+    print(f"fit_landing_worst_ns = {measure.worst(landings) * 1e9:.4f}")
+    print(f"fit_landing_min_ns = {landings.min() * 1e9:.4f}")
+    print(f"fit_landing_max_ns = {landings.max() * 1e9:.4f}")
+    print(f"fit_divider_first_cycles = {divider['div_first_cycles']}")
+    print(f"fit_divider_delay_ns = {divider['div_delay'] * 1e9:.4f}")
+    print(f"fit_cmp_offset_mv = {fit['cmp_offset'] * 1e3:.3f}")
+    print(f"source of the figures below: model (parameters {parameters.name}, RTL closed around it); cold starts "
+          f"at {len(fit['targets'])} targets across one band step and {len(SWEEP_PHASES)} phases of the "
+          f"divider's release, and at {', '.join(f'{ratio:g}' for ratio in COLD_TARGETS)} of "
+          f"{F_TARGET / 1e9:g} GHz; relocks with the lock point at "
+          f"{' and '.join(f'{fraction:g}' for fraction in STORE_FRACTIONS)} of a store step, each released at "
+          f"both ends of the divider's landing sawtooth; oscillator and filter step {OSC_STEP * 1e12:g} ps")
+    for fraction, volts, code, steps in placed:
+        print(f"lock point at {volts:.4f} V: code {code} held, vctrl {steps:.3f} of a step above it")
+    for case, result in list(zip(nominal, cold.values())) + list(swept.items()):
+        if not result["settled"]:
+            print(f"not within {LOCK_LIMIT * 1e12:.0f} ps: cold start at {case[0] / 1e9:.5f} GHz, phase "
+                  f"{case[1]:g}, settled at {result['error'] * 1e12:.2f} ps in band {result['lock'][0]}, "
+                  f"counted as the case limit of {COLD_LIMIT * 1e6:g} us")
+    if unsettled:
+        print(f"not within {LOCK_LIMIT * 1e12:.0f} ps: {len(unsettled)} relocks ({', '.join(unsettled)}), counted "
+              f"as the case limit of {RELOCK_LIMIT * 1e6:g} us")
+    print(f"model_settled_error_ps = {model_offset * 1e12:.3f}")
+    print(f"offset_at_lock_v = {lock_volts:.4f}")
+    print(f"offset_at_lock_ps = {transistor_offset * 1e12:.3f}")
+    print(f"offset_agreement_ps = {(model_offset - transistor_offset) * 1e12:.3f}")
+    print(f"cold_lock_us = {max(result['time'] for result in everything) * 1e6:.3f}")
+    print(f"cold_lock_sweep_us = {max(result['time'] for result in swept.values()) * 1e6:.3f}")
+    print(f"lock_vctrl_min_v = {min(result['lock'][1] for result in everything):.4f}")
+    print(f"lock_vctrl_max_v = {max(result['lock'][1] for result in everything):.4f}")
+    print(f"lock_bands = {len(set(result['lock'][0] for result in everything))}")
     print(f"relock_wake_us = {wake * 1e6:.3f}")
     print(f"relock_dropout_us = {dropout * 1e6:.3f}")
     print(f"relock_band_changes = {changes}")
-    print(f"bandwidth_mhz = {formula / 1e6:.3f}")
+    print(f"bandwidth_mhz = {worst_bandwidth / 1e6:.3f}")
+    print(f"bandwidth_min_mhz = {min(point[1] for point in points) / 1e6:.3f}")
+    print(f"bandwidth_max_mhz = {max(point[1] for point in points) / 1e6:.3f}")
     print(f"bandwidth_modulated_mhz = {measured / 1e6:.3f}")
-    print(f"phase_margin_deg = {margin:.2f}")
-    if abs(measured / formula - 1) > BANDWIDTH_AGREEMENT:
-        raise ModelError(f"the modulated bandwidth is {(measured / formula - 1) * 100:+.1f}% from the formula's")
+    print(f"bandwidth_worst_target_ghz = {worst_case[0] / 1e9:.5f}")
+    print(f"phase_margin_deg = {worst_margin:.2f}")
+    if abs(measured / worst_bandwidth - 1) > BANDWIDTH_AGREEMENT:
+        raise ModelError(f"the modulated bandwidth is {(measured / worst_bandwidth - 1) * 100:+.1f}% "
+                         f"from the formula's")
 
 
 if __name__ == "__main__":

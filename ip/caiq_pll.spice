@@ -2,13 +2,13 @@
 * wire loads are lumped met2 estimates: a 0.3 um line has 17.5 aF/um2 of area and
 * 37.8 aF/um of fringe on each edge in the kit's magic extraction rules, 0.08 fF/um,
 * taken as 0.12 fF/um to allow for neighbours; lengths are from the floorplan sketch
-.subckt caiq_pll ref_clk div_clk div4_clk win clr hold tie vset div_rst en
+.subckt caiq_pll ref_clk div_clk div4_clk win clr hold tie vset div_rst en_bias en
 + band0 band1 band2 band3 vctrl
 + ck_e_i_p ck_e_i_n ck_e_q_p ck_e_q_n ck_w_i_p ck_w_i_n ck_w_q_p ck_w_q_n
 + vdd_vco vdd_pre vdd_cml vdd_buf vdd_cp vdd_bias vccd vdd_lane vss
 
 * bias
-xbias en nb_vco nb_pre nb_div nb_buf vdd_bias vss bias
+xbias en_bias nb_vco nb_pre nb_div nb_buf vdd_bias vss bias
 
 * phase detector, pump, filter
 xpfd ref_clk div_clk clr up upb dn dnb win vccd vss pfd

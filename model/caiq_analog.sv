@@ -24,7 +24,7 @@ module caiq_analog (
   integer pfd_pairs;
 
   logic bias_ok, osc_ok, up, dn;
-  real vc1, vset, pump_current, tie_conductance, tie_source, phase, first_rise;
+  real vc1, vset, pump_current, tie_conductance, tie_source, phase, phase_time, first_rise;
   integer tick;
 
   caiq_bias u_bias (.en_bias, .en_vco, .bias_ok, .osc_ok);
@@ -37,9 +37,9 @@ module caiq_analog (
   caiq_filter u_filter (.current(pump_current), .conductance(tie_conductance), .source(tie_source),
                         .vctrl, .vc1);
 
-  caiq_oscillator u_oscillator (.run(osc_ok), .band, .vctrl, .frequency(f_vco), .phase, .tick);
+  caiq_oscillator u_oscillator (.run(osc_ok), .band, .vctrl, .frequency(f_vco), .phase, .phase_time, .tick);
 
-  caiq_divider u_divider (.div_rst, .frequency(f_vco), .phase, .tick, .div_clk, .div4_clk, .first_rise);
+  caiq_divider u_divider (.div_rst, .frequency(f_vco), .phase, .phase_time, .tick, .div_clk, .div4_clk, .first_rise);
 
   caiq_store u_store (.code(store_code), .store_clk, .bias_ok, .vctrl, .vset, .cmp);
 

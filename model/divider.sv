@@ -1,15 +1,18 @@
 `timescale 1ps/1fs
 
 // Divide by 32 counted on the oscillator's phase, with the 250 MHz tap (div4_clk) one
-// stage earlier. The release of div_rst is retimed to the next whole div_retime_cycles
-// of the oscillator (2 GHz), and the first div_clk rising edge follows div_first_cycles
-// later plus the chain's delay div_delay, so that it lands on the reference edge after
-// the release within half a retiming period. Edges fall inside a step where the phase
-// crosses a count, and are scheduled there, so they keep sub-ps precision.
+// stage earlier. After div_rst falls the chain waits for the next whole div_retime_cycles
+// of the oscillator (4 for the free-running 1 GHz input of the TSPC stages), and the
+// first div_clk rising edge follows div_first_cycles later plus the chain's delay
+// div_delay, so the first edge's landing is a sawtooth over one retime period. The
+// model bench sets all three from the landing that the transistor chain shows. Edges
+// fall inside a step where the phase crosses a count, and are scheduled there, so they
+// keep sub-ps precision.
 module caiq_divider (
   input  logic   div_rst,
   input  real    frequency,
   input  real    phase,
+  input  real    phase_time,
   input  integer tick,
   output logic   div_clk,
   output logic   div4_clk,
@@ -22,7 +25,7 @@ module caiq_divider (
   endfunction
 
   real step, retime, first, chain_delay;
-  real release_phase, tick_time;
+  real release_phase;
   bit released;
   int count, epoch = 0, serial = 0, due = 0;
   int pending_count[$], pending_epoch[$];
@@ -43,7 +46,6 @@ module caiq_divider (
     div4_clk = 0;
     first_rise = 0.0;
     release_phase = 0.0;
-    tick_time = 0.0;
     released = 1;
     count = -2;
     #0 if (div_rst !== 1'b0) hold_reset();
@@ -65,7 +67,9 @@ module caiq_divider (
 
   always @(negedge div_rst) begin : release_chain
     real now_phase;
-    now_phase = phase + frequency * (now() - tick_time);
+    // the oscillator's own update time, not this module's view of the tick, because a
+    // release in the same instant as a step may run before the tick reaches this module
+    now_phase = phase + frequency * (now() - phase_time);
     release_phase = ($floor(now_phase / retime) + 1.0) * retime;
     count = -2;
     released = 1;
@@ -74,7 +78,6 @@ module caiq_divider (
 
   always @(tick) begin : schedule
     real wait_time;
-    tick_time = now();
     if (released && frequency > 0.0)
       while (threshold(count) < phase + frequency * step) begin
         wait_time = threshold(count) > phase ? (threshold(count) - phase) / frequency : 0.0;

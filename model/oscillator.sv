@@ -5,13 +5,14 @@
 // the most rows (a monotone cubic through them), and each band's own rows give its fixed
 // and bank part a and its varactor scale k. Beyond the rows the curve is held flat.
 // The phase (in oscillator cycles) is integrated with a fixed step and a frequency held
-// over each step; tick marks every update.
+// over each step; tick marks every update, and phase_time is the time of the last one.
 module caiq_oscillator (
   input  logic       run,
   input  logic [3:0] band,
   input  real        vctrl,
   output real        frequency,
   output real        phase,
+  output real        phase_time,
   output integer     tick
 );
   import caiq_model_pkg::*;
@@ -131,6 +132,7 @@ module caiq_oscillator (
 
     frequency = 0.0;
     phase = 0.0;
+    phase_time = 0.0;
     tick = 0;
     forever begin
       wait (run === 1'b1);
@@ -140,8 +142,10 @@ module caiq_oscillator (
         tick++;
         #(delay(step));
         phase += frequency * step;
+        phase_time = $realtime * 1e-12;
       end
       frequency = 0.0;
+      phase_time = $realtime * 1e-12;
       tick++;
     end
   end

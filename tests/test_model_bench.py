@@ -326,3 +326,372 @@ class Swing(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+def square(t, edges, width, vdd=1.8, rise=50e-12):
+    """A clock rising at each edge (linear ramps of rise) and falling width later."""
+    v = np.zeros_like(t)
+    for edge in edges:
+        v += np.clip((t - edge) / rise + 0.5, 0, 1) - np.clip((t - edge - width) / rise + 0.5, 0, 1)
+    return vdd * v
+
+
+class Landing(unittest.TestCase):
+    t = np.linspace(0, 30 * NS, 30001)
+
+    def waves(self, release, first_div):
+        refs = release + model.T_REF * np.arange(-1, 3)
+        divs = first_div + model.T_REF * np.arange(-1, 3)
+        return square(self.t, refs, model.T_REF / 2), square(self.t, divs, 2 * NS)
+
+    def test_known_landing(self):
+        ref, div = self.waves(5 * NS, 5 * NS + 1.2 * NS)
+        self.assertAlmostEqual(model.landing_error(self.t, ref, div, 5 * NS, 1.8), 1.2 * NS, delta=2e-12)
+
+    def test_early_edge_keeps_its_sign(self):
+        ref, div = self.waves(5 * NS, 5 * NS - 0.4 * NS)
+        self.assertAlmostEqual(model.landing_error(self.t, ref, div, 5 * NS, 1.8), -0.4 * NS, delta=2e-12)
+
+    def test_edge_before_the_clear_is_not_compared(self):
+        # a divided edge 1 ns after the release is still inside the clear
+        ref = square(self.t, 5 * NS + model.T_REF * np.arange(3), model.T_REF / 2)
+        div = square(self.t, [6 * NS, 14.5 * NS], 2 * NS)
+        self.assertAlmostEqual(model.landing_error(self.t, ref, div, 5 * NS, 1.8), 1.5 * NS, delta=2e-12)
+
+    def test_missing_edges_fail(self):
+        ref, _ = self.waves(5 * NS, 6 * NS)
+        with self.assertRaises(measure.MeasureError):
+            model.landing_error(self.t, ref, np.zeros_like(self.t), 5 * NS, 1.8)
+        with self.assertRaises(measure.MeasureError):
+            model.landing_error(self.t, np.zeros_like(self.t), ref, 5 * NS, 1.8)
+
+
+class DividerRelease(unittest.TestCase):
+    def landings(self, divider, phases, hz=model.F_TARGET):
+        """The model divider's landing for releases at phases (fractions of its retime period)."""
+        retime = divider["div_retime_cycles"]
+        wait = (1 - np.asarray(phases)) % 1 * retime / hz
+        return wait + divider["div_first_cycles"] / hz + divider["div_delay"] - model.T_REF
+
+    def test_sawtooth_ends_on_the_worst(self):
+        measured = 1.52 * NS - 0.125 * NS * np.arange(8)
+        divider = model.divider_release(measured)
+        self.assertEqual(divider["div_retime_cycles"], 4)
+        self.assertGreaterEqual(divider["div_delay"], 0)
+        self.assertLess(divider["div_delay"], 1 / model.F_TARGET)
+        landing = self.landings(divider, np.linspace(0.001, 0.999, 50))
+        self.assertAlmostEqual(landing.max(), 1.52 * NS, delta=25e-12)
+        self.assertAlmostEqual(landing.min(), 0.52 * NS, delta=25e-12)
+
+    def test_early_worst_in_either_order(self):
+        measured = -0.9 * NS + 0.1 * NS * np.arange(8)
+        for order in (measured, measured[::-1]):
+            divider = model.divider_release(order)
+            landing = self.landings(divider, np.linspace(0.001, 0.999, 50))
+            self.assertAlmostEqual(landing.min(), -0.9 * NS, delta=25e-12)
+
+    def test_spread_beyond_the_period_or_garbled_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            model.divider_release([0.2 * NS, 1.6 * NS])
+        with self.assertRaises(measure.MeasureError):
+            model.divider_release([1 * NS])
+        with self.assertRaises(measure.MeasureError):
+            model.divider_release([1 * NS, math.nan])
+
+
+class Start(unittest.TestCase):
+    def run_case(self, start, hz=4e9, stop=60 * NS, wrong_until=None):
+        t = np.arange(0, stop, 1 / (50 * hz))
+        envelope = np.clip((t - start) / (2 * NS), 0, 1)
+        tank = envelope * np.sin(2 * math.pi * hz * t)
+        cycles = np.floor(np.maximum(t - start, 0) * hz)
+        div4 = ((cycles // 8) % 2).astype(float) * 1.8 * (t > start)
+        if wrong_until is not None:
+            # a divider that counts by 12 before it pulls in
+            early = t < wrong_until
+            div4[early] = ((cycles[early] // 6) % 2) * 1.8
+        return t, tank, -tank, div4
+
+    def test_known_start(self):
+        t, plus, minus, div4 = self.run_case(20 * NS)
+        time = model.start_time(t, plus, minus, div4, 1 * NS, 1.8)
+        self.assertGreater(time, 19 * NS)
+        self.assertLess(time, 19 * NS + 4.5 * NS)
+
+    def test_wrong_division_is_not_counted(self):
+        t, plus, minus, div4 = self.run_case(10 * NS, wrong_until=30 * NS)
+        self.assertGreater(model.start_time(t, plus, minus, div4, 1 * NS, 1.8), 29 * NS)
+
+    def test_no_start_or_garbled_fails(self):
+        t, plus, minus, div4 = self.run_case(58 * NS)
+        with self.assertRaises(measure.MeasureError):
+            model.start_time(t, plus, minus, div4, 1 * NS, 1.8)
+        t, plus, minus, div4 = self.run_case(10 * NS)
+        div4[100] = math.nan
+        with self.assertRaises(measure.MeasureError):
+            model.start_time(t, plus, minus, div4, 1 * NS, 1.8)
+
+
+class SwitchingCharge(unittest.TestCase):
+    up = np.full(len(POINTS), 330e-6)
+    dn = np.full(len(POINTS), 320e-6)
+
+    def model_offset(self, charge, v):
+        """The model pump's static offset (caiq_pump's static_offset, no leakage)."""
+        up, dn = np.interp(v, POINTS, self.up), np.interp(v, POINTS, self.dn)
+        total = (up - dn) * 0.45e-9 + charge
+        return -total / dn if total > 0 else -total / up
+
+    def test_model_settles_at_the_transistor_offset(self):
+        for error in (-14.5e-12, 6e-12, 0.0):
+            charge = model.switching_charge(error, 0.7, self.up, self.dn, 0.45e-9)
+            self.assertAlmostEqual(self.model_offset(charge, 0.7), error, delta=1e-15)
+
+    def test_sign(self):
+        # a late divided edge needs charge out of vctrl
+        self.assertLess(model.switching_charge(10e-12, 0.7, self.dn, self.dn, 0.45e-9), 0)
+        self.assertGreater(model.switching_charge(-10e-12, 0.7, self.dn, self.dn, 0.45e-9), 0)
+
+
+class Sweep(unittest.TestCase):
+    def table(self):
+        bands = np.arange(16)[:, None]
+        return 4.3e9 * (1 - 0.012 * bands) * (1 + 0.035 * (np.asarray(POINTS)[None, :] - 0.85) / 0.9)
+
+    def test_targets_span_one_band_step(self):
+        targets = model.sweep_targets(self.table(), 8)
+        step = model.band_step(self.table(), 8)
+        self.assertEqual(len(targets), model.SWEEP_OFFSETS)
+        self.assertAlmostEqual((targets[-1] - targets[0]) / model.F_TARGET, step * 15 / 16, places=6)
+        self.assertAlmostEqual(np.mean(targets), model.F_TARGET, delta=1e3)
+        self.assertAlmostEqual(step, 0.012 / (1 - 0.012 * 8), places=6)
+        self.assertAlmostEqual(model.band_step(self.table(), 0), 0.012 / (1 - 0.012), places=6)
+
+    def test_bracket(self):
+        self.assertEqual(model.bracket(0.6, 0.8), [0.55, 0.7, 0.85])
+        self.assertEqual(model.bracket(0.7, 0.7), [0.7, 0.85])
+        self.assertEqual(model.bracket(0.3, 0.45), [0.4, 0.55])
+        self.assertEqual(model.bracket(1.2, 1.4), [1.15, 1.3])
+
+    def test_worst_loop_in_both_orders(self):
+        points = [("a", 4.0e6, 60.0), ("b", 5.3e6, 58.0), ("c", 2.9e6, 62.0)]
+        for order in (points, points[::-1]):
+            bandwidth, margin = model.worst_loop(order)
+            self.assertEqual(bandwidth[0], "b")
+            self.assertEqual(margin[0], "b")
+        outside = [("a", 2.4e6, 70.0), ("b", 5.4e6, 56.0)]
+        self.assertEqual(model.worst_loop(outside)[0][0], "a")
+        with self.assertRaises(measure.MeasureError):
+            model.worst_loop([])
+
+
+class Results(unittest.TestCase):
+    text = ("case cold_0 0.0\nend cold_0 1e-6   settled\nlock cold_0 7 0.696 1.37e8\n"
+            "case wake_f0_0 2e-6\nend wake_f0_0 3e-6 unsettled\nlock wake_f0_0 7 0.70 1.38e8\n"
+            "placed 0.050 0.780437 27 0.050578\n")
+
+    def test_read(self):
+        flags, locks, placed = model.parse_results(self.text)
+        self.assertEqual(flags, {"cold_0": True, "wake_f0_0": False})
+        self.assertEqual(locks["cold_0"], (7, 0.696, 1.37e8))
+        self.assertEqual(placed, [(0.05, 0.780437, 27, 0.050578)])
+
+    def test_garbled_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            model.parse_results("end cold_0 1e-6 maybe")
+        with self.assertRaises(measure.MeasureError):
+            model.parse_results("lock cold_0 seven 0.7 1e8")
+
+    def test_unsettled_relock_is_infinite(self):
+        pairs = decaying_pairs(2e-6, 50e-12, 100 * NS, 120)
+        text = log({"wake_f0_0": (2e-6, 2e-6 + 121 * model.T_REF)}, pairs)
+        text = text.replace(f"end wake_f0_0 {2e-6 + 121 * model.T_REF:.15e}",
+                            f"end wake_f0_0 {2e-6 + 121 * model.T_REF:.15e} unsettled")
+        self.assertEqual(model.worst_relock_time(text, "wake"), model.RELOCK_LIMIT)
+        settled = text.replace("unsettled", "settled")
+        self.assertLess(model.worst_relock_time(settled, "wake"), 1e-6)
+
+    def test_settled_error(self):
+        pairs = [(k * model.T_REF, k * model.T_REF + (5e-12 if k >= 10 else 50e-12)) for k in range(20)]
+        self.assertAlmostEqual(model.settled_error(pairs, 0.0, 1e-6), 5e-12, delta=1e-18)
+        with self.assertRaises(measure.MeasureError):
+            model.settled_error(pairs[:5], 0.0, 1e-6)
+
+
+class StoreTaps(unittest.TestCase):
+    def test_taps_at_zero_tie_current(self):
+        vectors = {"i(vtie)": np.array([-2e-6, 2e-6])}
+        for code in range(64):
+            vectors[f"v(xstore.t{code})"] = np.array([0.35 + code * 0.016, 0.37 + code * 0.016])
+        taps = model.store_taps(vectors)
+        self.assertAlmostEqual(taps[0], 0.36)
+        self.assertAlmostEqual(taps[63] - taps[0], 63 * 0.016)
+
+    def test_missing_tap_or_no_sign_change_fails(self):
+        vectors = {"i(vtie)": np.array([-2e-6, 2e-6]), "v(xstore.t0)": np.array([0.35, 0.37])}
+        with self.assertRaises(measure.MeasureError):
+            model.store_taps(vectors)
+        vectors = {"i(vtie)": np.array([1e-6, 2e-6])}
+        with self.assertRaises(measure.MeasureError):
+            model.store_taps(vectors)
+
+
+class Kicks(unittest.TestCase):
+    def test_charge_and_signs(self):
+        line = model.kick_source(1 * NS, 14 * NS)
+        words = line.split("pwl(")[1].rstrip(")").split()
+        times = np.array(words[0::2], float)
+        amps = np.array(words[1::2], float)
+        charges = [np.trapezoid(amps[k:k + 4], times[k:k + 4]) for k in range(1, len(amps), 4)]
+        self.assertEqual(len(charges), 10)
+        for charge in charges:
+            self.assertAlmostEqual(abs(charge), model.KICK_CHARGE, delta=0.002e-15)
+        self.assertTrue(min(charges) < 0 < max(charges))
+        self.assertEqual(line, model.kick_source(1 * NS, 14 * NS))
+
+
+class LandingRun(unittest.TestCase):
+    def test_releases_step_one_phase_over_the_input_period(self):
+        releases = np.array(model.landing_releases())
+        period = model.DIVIDER_PHASE_CYCLES / model.F_TARGET
+        self.assertEqual(releases.size, model.LANDING_PHASES)
+        self.assertAlmostEqual(releases[0], model.LANDING_RELEASE, delta=1e-15)
+        phases = np.mod(releases - releases[0] + 1e-15, period)
+        self.assertTrue(np.allclose(phases, np.arange(releases.size) * period / releases.size, atol=1e-15))
+        # each release is cleared before the next one is armed
+        cleared = releases[:-1] + model.T_REF + model.LANDING_WINDOW
+        self.assertTrue(np.all(cleared < releases[1:] - model.LANDING_ARM))
+
+    def test_each_release_against_its_own_edge(self):
+        t = np.linspace(0, 60 * NS, 60001)
+        releases = [5 * NS, 23 * NS, 41 * NS]
+        landings = [1.3 * NS, 0.4 * NS, -0.2 * NS]
+        ref = square(t, releases, model.T_REF / 2)
+        div = square(t, [r + model.T_REF + landing for r, landing in zip(releases, landings)], 2 * NS)
+        for release, landing in zip(releases, landings):
+            self.assertAlmostEqual(model.landing_error(t, ref, div, release, 1.8), landing, delta=2e-12)
+        with self.assertRaises(measure.MeasureError):
+            model.landing_error(t, ref, div, 14 * NS, 1.8)
+
+    def test_deck_edges(self):
+        releases = model.landing_releases(2)
+        reference = model.pwl_points([(0.0, 0.0), (releases[0], 1.8)])
+        self.assertEqual(reference, f"0.000000e+00 0 {releases[0]:.6e} 1.8")
+
+
+class StartStop(unittest.TestCase):
+    def test_run_on_after_the_first_rise(self):
+        pause, resume = model.early_stop(1.8, 1.1 * NS, 76 * NS, 9 * NS)
+        self.assertIn("stop when time > 1.100000e-09 when v(div4_clk) < 0.9000", pause)
+        self.assertIn("stop when v(div4_clk) > 0.9000", resume)
+        self.assertIn("let run_until = first_rise + 9.000000e-09", resume)
+        self.assertEqual(resume.count("resume\n"), 2)
+
+    def test_short_run_covers_the_checked_periods(self):
+        after = model.START_PERIODS * model.DIV4_RATIO / model.F_TARGET + model.START_MARGIN
+        t = np.arange(0, 20 * NS + after, 1 / (50 * 4e9))
+        tank = np.sin(2 * math.pi * 4e9 * t) * (t > 20 * NS)
+        cycles = np.floor(np.maximum(t - 20 * NS, 0) * 4e9)
+        div4 = ((cycles // 8) % 2 == 0) * 1.8 * (t > 20 * NS)
+        self.assertAlmostEqual(model.start_time(t, tank, -tank, div4, 1 * NS, 1.8), 19 * NS, delta=10e-12)
+        short = t < 20 * NS + after - 2 * NS
+        with self.assertRaises(measure.MeasureError):
+            model.start_time(t[short], tank[short], -tank[short], div4[short], 1 * NS, 1.8)
+
+
+class StepParameters(unittest.TestCase):
+    values = {"corner": "tt", "t_bias": 20e-9, "t_osc": None, "t_reset": 0.4e-9, "vdd": 1.8, "r_tie": 9e3,
+              "i_leak": 1e-12, "r_filter": 12.7e3, "c1": 19.5e-12, "c2_mim": 0.7e-12, "c_var": 0.6e-12,
+              "store_zero": 0.35, "store_step": 0.016, "cmp_offset": None, "t_cmp": 1e-9}
+    table = np.full((16, len(POINTS)), 4e9)
+    pump = (np.full(len(POINTS), 325e-6), np.full(len(POINTS), 324e-6))
+    qnet = {0.55: 1e-15, 0.70: 0.5e-15}
+
+    def test_stand_ins_are_named(self):
+        text = model.parameter_text(self.values, self.table, self.pump, self.qnet, None)
+        head = [line for line in text.splitlines() if line.startswith("# not measured")]
+        self.assertEqual(len(head), 1)
+        for name in ("t_osc", "cmp_offset", "div_first_cycles", "div_delay"):
+            self.assertIn(name, head[0])
+        self.assertIn("div_first_cycles 32\n", text)
+        self.assertIn("t_osc 0.000000e+00\n", text)
+
+    def test_measured_file_names_none(self):
+        values = dict(self.values, t_osc=30e-9, cmp_offset=0.3e-3)
+        divider = {"div_retime_cycles": 4, "div_first_cycles": 34, "div_delay": 29e-12}
+        text = model.parameter_text(values, self.table, self.pump, self.qnet, divider)
+        self.assertNotIn("not measured", text)
+        self.assertIn("t_osc 3.000000e-08\n", text)
+        self.assertIn("div_first_cycles 34\n", text)
+        self.assertIn(f"osc_step {model.OSC_STEP:g}\n", text)
+
+
+class StartFallback(unittest.TestCase):
+    def waves(self, stop):
+        t = np.arange(0, stop, 1 / (50 * 4e9))
+        tank = np.sin(2 * math.pi * 4e9 * t) * (t > 20 * NS)
+        cycles = np.floor(np.maximum(t - 20 * NS, 0) * 4e9)
+        div4 = ((cycles // 8) % 2 == 0) * 1.8 * (t > 20 * NS)
+        return {"time": t, "v(ip)": tank, "v(in)": -tank, "v(div4_clk)": div4, "v(en)": np.full_like(t, 1.8),
+                "v(nb_vco)": np.full_like(t, 0.6)}
+
+    def run_start(self, stops):
+        names = []
+
+        def run(deck, name, directory):
+            names.append((name, deck))
+
+        def read(path):
+            return self.waves(stops[pathlib.Path(path).stem])
+
+        saved = (model.sim.run, model.sim.read_vectors, model.start_deck)
+        model.sim.run, model.sim.read_vectors = run, read
+        model.start_deck = lambda vdd, band, vctrl, cells, name, early=True: f"early={early}"
+        try:
+            return model.oscillator_start(pathlib.Path("."), 1.8, 7, 0.7, [], 0.6), names
+        finally:
+            model.sim.run, model.sim.read_vectors, model.start_deck = saved
+
+    def test_short_run_kept(self):
+        time, names = self.run_start({"start": 30 * NS})
+        self.assertAlmostEqual(time, 19 * NS, delta=10e-12)
+        self.assertEqual(names, [("start", "early=True")])
+
+    def test_short_run_too_short_is_run_again_in_full(self):
+        time, names = self.run_start({"start": 25 * NS, "start_full": 76 * NS})
+        self.assertAlmostEqual(time, 19 * NS, delta=10e-12)
+        self.assertEqual(names, [("start", "early=True"), ("start_full", "early=False")])
+
+    def test_no_start_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            self.run_start({"start": 15 * NS, "start_full": 15 * NS})
+
+
+class PassivesDeck(unittest.TestCase):
+    def deck(self):
+        saved = model.sim.preamble
+        model.sim.preamble = lambda parents=(): "* preamble"
+        try:
+            return model.passives_deck(1.8, 1.0)
+        finally:
+            model.sim.preamble = saved
+
+    def test_one_instance_each_stepped_by_alter(self):
+        lines = self.deck().splitlines()
+        self.assertEqual(sum(line.startswith("xbank") for line in lines), 1)
+        self.assertEqual(sum(line.startswith("xvar") for line in lines), 1)
+        runs = [k for k, line in enumerate(lines) if line.startswith("ac lin")]
+        self.assertEqual(len(runs), len(model.GATE_BIAS))
+        # code 5 sets bits 0 and 2
+        block = lines[runs[4] + 1:runs[5]]
+        self.assertEqual([line for line in block if line.startswith("alter vbit")],
+                         ["alter vbit0 dc = 1.8", "alter vbit1 dc = 0", "alter vbit2 dc = 1.8", "alter vbit3 dc = 0"])
+        self.assertIn(f"alter vvp dc = {model.BODY + model.GATE_BIAS[5]:.4f}", block)
+
+    def test_results_echoed_after_the_last_analysis(self):
+        lines = self.deck().splitlines()
+        last = max(k for k, line in enumerate(lines) if line.startswith("ac "))
+        echoed = [line for line in lines[last:] if line.startswith("echo c")]
+        self.assertEqual(len(echoed), 16 + len(model.GATE_BIAS))
+        self.assertFalse(any(line.startswith("echo c") for line in lines[:last]))
+        self.assertIn("echo chalf56 = $chalf56", echoed)

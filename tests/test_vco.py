@@ -125,7 +125,7 @@ class TopLoads(unittest.TestCase):
                          "pi_load", "bias", "coil"} <= called)
         self.assertFalse({"pfd", "pump", "filter"} & called)
         self.assertFalse(any(" vss" in line for line in lines))
-        self.assertIn("xbias en nb_vco nb_pre nb_div nb_buf vdd_bias 0 bias", lines)
+        self.assertIn("xbias en_bias nb_vco nb_pre nb_div nb_buf vdd_bias 0 bias", lines)
 
     def test_cells_outside_the_netlist(self):
         self.assertEqual(vco.outside_netlist({"qbuf", "pi_load", "preamp", "coil", "varactor", "bank"}),

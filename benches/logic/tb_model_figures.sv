@@ -1,17 +1,28 @@
 `timescale 1ps/1fs
 
 module tb_model_figures;
+    import caiq_model_pkg::get;
+
     localparam real PERIOD = 8.0e-9;
-    localparam real RETIME_CYCLES = 2.0;
-    localparam int PHASES = 4;
+    // each relock releases the divider at both ends of its landing sawtooth, a thousandth
+    // of the retime period inside them so that rounding cannot carry it over the edge
+    localparam int PHASES = 2;
+    localparam real RELEASE_INSIDE = 0.001;
     localparam real PM_AMPLITUDE = 20e-12;
     localparam int PM_SETTLE = 100;
     localparam int PM_SAMPLES = 250;
     localparam real PI = 3.14159265358979;
     localparam real LOCK_LIMIT = 10e-12;
     localparam int QUIET_PAIRS = 32;
+    // a case that has held lock this long without its pairs staying within the limit
+    // has settled outside it, so it ends there
+    localparam real UNSETTLED_US = 1.5;
+    localparam real COLD_LIMIT_US = 20.0;
+    localparam real RELOCK_LIMIT_US = 3.0;
+    // the loop's settling, the store's conversion and tracking after the lock point moves
+    localparam int PLACE_CYCLES = 600;
     // simulated-time limit of the whole run
-    localparam real LIMIT_PS = 200.0e6;
+    localparam real LIMIT_PS = 2.0e9;
 
     logic ref_clk = 1'b0;
     logic rst_n = 1'b0;
@@ -105,14 +116,31 @@ module tb_model_figures;
         if (analog.pfd_pairs > 0)
             quiet = (analog.phase_error <= LOCK_LIMIT && analog.phase_error >= -LOCK_LIMIT) ? quiet + 1 : 0;
 
-    // lock and then enough pairs within the limit for the settled figure
+    function automatic real kvco(logic [3:0] code, real volts);
+        return (analog.u_oscillator.tuning(code, volts + 1e-3) - analog.u_oscillator.tuning(code, volts - 1e-3)) / 2e-3;
+    endfunction
+
+    // lock and then enough pairs within the limit for the settled figure; a case that
+    // does not settle ends as unsettled
     task automatic end_case(real limit_us);
-        real start;
+        real start, locked_since;
+        bit settled;
         start = $realtime;
-        while (!(lock === 1'b1 && quiet >= QUIET_PAIRS) && $realtime - start < limit_us * 1e6) #1000;
-        if (!(lock === 1'b1 && quiet >= QUIET_PAIRS))
-            $fatal(1, "tb_model_figures: %s not settled within %.1f us", open_case, limit_us);
-        $display("end %s %.15e", open_case, now());
+        locked_since = -1.0;
+        settled = 0;
+        while ($realtime - start < limit_us * 1e6) begin
+            if (lock === 1'b1 && quiet >= QUIET_PAIRS) begin
+                settled = 1;
+                break;
+            end
+            if (lock !== 1'b1) locked_since = -1.0;
+            else if (locked_since < 0.0) locked_since = $realtime;
+            else if ($realtime - locked_since > UNSETTLED_US * 1e6) break;
+            #1000;
+        end
+        $display("end %s %.15e %s", open_case, now(), settled ? "settled" : "unsettled");
+        @(negedge ref_clk);
+        $display("lock %s %0d %.6f %.6e", open_case, band, analog.vctrl, kvco(band, analog.vctrl));
     endtask
 
     task automatic cycles(int count);
@@ -127,53 +155,64 @@ module tb_model_figures;
     endtask
 
     // in lock the oscillator's phase at a reference edge repeats from case to case, and
-    // the model's oscillator keeps it through a stop, so the release meets the same phase
-    // every time; a real start has any phase, so the phase is moved by part of the 2 GHz
-    // retiming period before each release
-    task automatic move_phase(int k, int count);
-        #(delay(20e-9));
-        analog.u_oscillator.phase += k * RETIME_CYCLES / count;
-    endtask
+    // the model's oscillator keeps it through a stop, so the release would meet the same
+    // phase every time; a real start has any phase, so while the divider is held the phase
+    // at each reference edge is set to release_at of the retime period, and the edge that
+    // releases the divider meets that phase
+    real release_at = -1.0;
 
-    task automatic cold_start(real target, string name);
+    always @(posedge ref_clk)
+        if (release_at >= 0.0 && div_rst === 1'b1 && analog.u_oscillator.frequency > 0.0) begin : place_release
+            real retime, now_phase;
+            retime = get("div_retime_cycles");
+            now_phase = analog.u_oscillator.phase
+                        + analog.u_oscillator.frequency * (now() - analog.u_oscillator.phase_time);
+            analog.u_oscillator.phase += ($floor(now_phase / retime) + release_at) * retime - now_phase;
+        end
+
+    // the oscillator is stopped in reset, so its phase at the divider's first release,
+    // and with it the band counter's phase, is set here as a fraction of the chain's period
+    task automatic cold_start(real target, real fraction, string name);
         rst_n = 1'b0;
         park = 1'b0;
         set_period(32.0 / target);
         cycles(4);
+        analog.u_oscillator.phase = fraction * get("div_retime_cycles");
         @(negedge ref_clk);
         rst_n = 1'b1;
         begin_case(name, now());
-        end_case(20.0);
+        end_case(COLD_LIMIT_US);
     endtask
 
-    initial begin
-        #(LIMIT_PS);
-        $fatal(1, "tb_model_figures: simulated-time limit reached in %s", open_case);
-    end
+    // moves the lock point to fraction of a store step above the code below it, by the
+    // reference's period, and waits for the store to track it
+    task automatic place_lock(real fraction);
+        real zero, step, volts;
+        int code;
+        zero = get("store_zero");
+        step = get("store_step");
+        @(negedge ref_clk);
+        code = $rtoi($floor((analog.vctrl - zero) / step));
+        volts = zero + (code + fraction) * step;
+        set_period(32.0 / analog.u_oscillator.tuning(band, volts));
+        cycles(PLACE_CYCLES);
+        if (lock !== 1'b1 || dut.cal_done !== 1'b1)
+            $fatal(1, "tb_model_figures: no lock after the lock point moved to %.4f V", volts);
+        @(negedge ref_clk);
+        $display("placed %.3f %.6f %0d %.6f", fraction, volts, dut.held_code,
+                 (analog.vctrl - zero - dut.held_code * step) / step);
+    endtask
 
-    initial begin
-        real pm_hz;
-        string parameters;
-
-        if (!$value$plusargs("params=%s", parameters))
-            $fatal(1, "tb_model_figures: no +params=FILE");
-        cycles(2);
-
-        // cold starts, the nominal target last
-        cold_start(4.0e9 * 0.985, "cold_low");
-        cold_start(4.0e9 * 1.015, "cold_high");
-        cold_start(4.0e9, "cold_nominal");
-        while (dut.cal_done !== 1'b1) cycles(1);
-
+    task automatic relocks(string suffix);
         // wakes after a long park
         for (int k = 0; k < PHASES; k++) begin
             park = 1'b1;
+            release_at = k == 0 ? RELEASE_INSIDE : 1.0 - RELEASE_INSIDE;
             cycles(500);
-            move_phase(k, PHASES);
             @(negedge ref_clk);
             park = 1'b0;
-            begin_case($sformatf("wake_%0d", k), now());
-            end_case(3.0);
+            begin_case($sformatf("wake%s_%0d", suffix, k), now());
+            end_case(RELOCK_LIMIT_US);
             while (dut.cal_done !== 1'b1) cycles(1);
             cycles(64);
         end
@@ -182,33 +221,33 @@ module tb_model_figures;
         for (int k = 0; k < PHASES; k++) begin
             @(negedge ref_clk);
             drop = 40;
-            move_phase(k, PHASES);
+            release_at = k == 0 ? RELEASE_INSIDE : 1.0 - RELEASE_INSIDE;
             wait (drop == 0);
             @(posedge ref_clk);
-            begin_case($sformatf("dropout_lock_%0d", k), returned);
-            end_case(3.0);
+            begin_case($sformatf("dropout_lock%s_%0d", suffix, k), returned);
+            end_case(RELOCK_LIMIT_US);
             while (dut.cal_done !== 1'b1) cycles(1);
             cycles(64);
         end
 
         // reference stopping as park is entered
-        for (int k = 0; k < 2; k++) begin
+        for (int k = 0; k < PHASES; k++) begin
             @(negedge ref_clk);
             park = 1'b1;
             drop = 40;
-            move_phase(2 * k + 1, PHASES);
+            release_at = k == 0 ? RELEASE_INSIDE : 1.0 - RELEASE_INSIDE;
             wait (drop == 0);
             cycles(20);
             @(negedge ref_clk);
             park = 1'b0;
-            begin_case($sformatf("dropout_park_%0d", k), now());
-            end_case(3.0);
+            begin_case($sformatf("dropout_park%s_%0d", suffix, k), now());
+            end_case(RELOCK_LIMIT_US);
             while (dut.cal_done !== 1'b1) cycles(1);
             cycles(64);
         end
 
         // reference stopping in the store's conversion after a relock
-        for (int k = 0; k < 2; k++) begin
+        for (int k = 0; k < PHASES; k++) begin
             park = 1'b1;
             cycles(50);
             @(negedge ref_clk);
@@ -216,13 +255,42 @@ module tb_model_figures;
             @(posedge lock);
             wait_converting();
             drop = 30;
-            move_phase(2 * k + 1, PHASES);
+            release_at = k == 0 ? RELEASE_INSIDE : 1.0 - RELEASE_INSIDE;
             wait (drop == 0);
             @(posedge ref_clk);
-            begin_case($sformatf("dropout_conversion_%0d", k), returned);
-            end_case(3.0);
+            begin_case($sformatf("dropout_conversion%s_%0d", suffix, k), returned);
+            end_case(RELOCK_LIMIT_US);
             while (dut.cal_done !== 1'b1) cycles(1);
             cycles(64);
+        end
+    endtask
+
+    initial begin
+        #(LIMIT_PS);
+        $fatal(1, "tb_model_figures: simulated-time limit reached in %s", open_case);
+    end
+
+    initial begin
+        real pm_hz, target, fraction;
+        string parameters;
+
+        if (!$value$plusargs("params=%s", parameters))
+            $fatal(1, "tb_model_figures: no +params=FILE");
+        cycles(2);
+
+        // cold starts, each given as +coldK=HZ and +phaseK=FRACTION
+        for (int k = 0; ; k++) begin
+            if (!$value$plusargs($sformatf("cold%0d=%%f", k), target)) break;
+            if (!$value$plusargs($sformatf("phase%0d=%%f", k), fraction)) fraction = 0.0;
+            cold_start(target, fraction, $sformatf("cold_%0d", k));
+        end
+
+        // relocks with the lock point at each +fractionK of a store step
+        for (int k = 0; ; k++) begin
+            if (!$value$plusargs($sformatf("fraction%0d=%%f", k), fraction)) break;
+            while (dut.cal_done !== 1'b1) cycles(1);
+            place_lock(fraction);
+            relocks($sformatf("_f%0d", k));
         end
 
         // phase modulation in lock
