@@ -1,30 +1,54 @@
 #!/usr/bin/env python3
-"""Closed-loop bench: the transistor loop at its corner, and the settling run with the
-oscillator and divider behavioural and fitted at that corner."""
+"""Closed-loop bench: the transistor loop at its corner, the settling run with the
+oscillator and divider behavioural and fitted at that corner, and at tt the model's run
+from the typical transistor run's start."""
 import concurrent.futures
+import functools
 import pathlib
+import re
 import sys
+import threading
 
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 from benchlib import measure, sim, vco  # noqa: E402
+import logic  # noqa: E402
 import loop_design  # noqa: E402
-from benchlib.top import (DRIFT_WINDOW, F_TARGET, FILTER_TT, HOLD_CYCLES, HOLD_START_ERROR, FULL_CYCLES,  # noqa: E402
-                          PRESET,
+import model  # noqa: E402
+from benchlib.top import (DRIFT_WINDOW, F_TARGET, FILTER_TT, HOLD_CYCLES, HOLD_START_ERROR,  # noqa: E402
                           SETTLE_START_ERROR, T_REF, analysis_seconds, control, phase_errors,
-                          preset_passes, reference, transistor_run)
+                          preset_passes, reference, store_volts, transistor_run)
 
-# tuning points of the fitted band, and the slow vctrl ramp that gives its load
-FIT_VCTRL = (0.55, 0.75, 0.95, 1.15)
+STEP_TESTBENCH = sim.ROOT / "benches" / "logic" / "tb_model_step.sv"
+
+# the logic's band search (rtl/caiq_band_search.sv): the band it starts from, and the
+# store codes and count margin of an end band's recount
+SEARCH_START = 7
+LOW_CODE = 3
+HIGH_CODE = 60
+RECOUNT_MARGIN = 1
+# the lock point's first guess lies above the search code by the band's shortfall there
+GUESS_KVCO = 1.35e8
+
+# tuning points of the fitted band about that guess, and the slow vctrl ramp that gives its load
+FIT_SPAN = (-0.15, -0.05, 0.05, 0.15)
 CVAR_STEP = 0.1
 CVAR_RAMP = (13e-9, 17e-9)
 
-# the band search starts in the middle of the codes
-SEARCH_START = 7
 # the settled figures take the largest error over the last cycles of a run
 SETTLED_CYCLES = 8
 SETTLED_LIMIT = 10e-12
+# the typical run ends once its error has stayed within the limit for the settled cycles,
+# and never runs past this many; it pauses after the paired edges of a cycle and the
+# detector's reset
+FULL_CYCLES_MAX = 64
+PAUSE_AFTER = T_REF / 4
+# the model runs a little longer than the longest transistor run
+STEP_PAIRS = FULL_CYCLES_MAX + 3
+
+# every ngspice and vvp run of this bench takes one of three slots
+SLOTS = threading.BoundedSemaphore(3)
 # the settling run's linear residual is far below 0.1 ps after 120 cycles
 SETTLE_CYCLES = 120
 # the settling run's 250 MHz clock into the last divide-by-2, and its first reference edge,
@@ -106,9 +130,121 @@ def cycle_index(waves):
 
 def settled_error(waves, vdd, first_ref, cycles=SETTLED_CYCLES):
     ref, errors = phase_errors(waves, vdd, first_ref)
+    return largest_recent(errors, cycles), errors
+
+
+def largest_recent(errors, cycles=SETTLED_CYCLES):
+    """Largest error over the last cycles, in ps."""
+    errors = np.asarray(errors, float)
     if errors.size < cycles + 2:
         raise measure.MeasureError(f"only {errors.size} paired edges")
-    return np.max(np.abs(errors[-cycles:])) * 1e12, errors
+    if not np.all(np.isfinite(errors)):
+        raise measure.MeasureError("a phase error is not finite")
+    return float(np.max(np.abs(errors[-cycles:]))) * 1e12
+
+
+def paired_errors(waves, vdd, first_ref, count):
+    """div minus ref for exactly the first count reference edges from first_ref on; a
+    reference edge without a divided edge within half a period fails."""
+    ref = measure.crossings(waves["time"], waves["v(ref_clk)"], vdd / 2)
+    div = measure.crossings(waves["time"], waves["v(div_clk)"], vdd / 2)
+    ref = ref[ref >= first_ref - 1e-12]
+    if ref.size < count:
+        raise measure.MeasureError(f"{ref.size} reference edges, {count} expected")
+    if count > 0 and div.size == 0:
+        raise measure.MeasureError("no divided edge")
+    errors = []
+    for index, edge in enumerate(ref[:count]):
+        nearest = div[np.argmin(np.abs(div - edge))]
+        if abs(nearest - edge) > T_REF / 2:
+            raise measure.MeasureError(f"no divided edge near reference edge {index}")
+        errors.append(nearest - edge)
+    return np.array(errors)
+
+
+def next_pair(errors, cap, cycles=SETTLED_CYCLES, limit=SETTLED_LIMIT):
+    """Index of the first compared pair that can end a run with these errors so far, or
+    None where it ends now: when the last cycles errors lie within limit, or at pair cap.
+    An error outside the limit starts the count again."""
+    errors = np.asarray(errors, float)
+    if not np.all(np.isfinite(errors)):
+        raise measure.MeasureError("a phase error is not finite")
+    inside = 0
+    for error in errors[::-1]:
+        if abs(error) > limit:
+            break
+        inside += 1
+    last = errors.size - 1
+    if inside >= cycles or last >= cap:
+        return None
+    return min(cap, last + cycles - inside)
+
+
+class CountedEnd:
+    """Pauses of the typical run, each after a pair that could end it; the errors so far
+    and the first of them, for the model's run from the same start."""
+
+    def __init__(self, vdd, cap=FULL_CYCLES_MAX):
+        self.vdd = vdd
+        self.cap = cap
+        self.errors = np.zeros(0)
+        self.planned = None
+        self.first = concurrent.futures.Future()
+
+    def __call__(self, first_ref, waves):
+        if waves is not None:
+            self.errors = paired_errors(waves, self.vdd, first_ref, self.planned + 1)
+            if not self.first.done():
+                self.first.set_result(float(self.errors[0]))
+        pair = next_pair(self.errors, self.cap)
+        if pair is None:
+            return None
+        self.planned = pair
+        return first_ref + pair * T_REF + PAUSE_AFTER
+
+
+def logic_search(count):
+    """Band that the logic's binary search ends on. count(band, store_code) is the div4_clk
+    count of one window with vctrl tied to the store code. Where an end band fails its
+    recount the logic sets cal_fail, and so does this."""
+    target = model.window_count(F_TARGET)
+    low, high, band = 0, 15, SEARCH_START
+    while True:
+        if count(band, model.SEARCH_CODE) <= target:
+            high = band
+        else:
+            low = band + 1
+        if low == high:
+            break
+        band = (low + high) // 2
+    if low == 0 and count(0, HIGH_CODE) + RECOUNT_MARGIN < target:
+        raise measure.MeasureError("the search fails: band 0 stays below the target at the top of the store")
+    if low == 15 and count(15, LOW_CODE) > target + RECOUNT_MARGIN:
+        raise measure.MeasureError("the search fails: band 15 stays above the target at the bottom of the store")
+    return low
+
+
+def band_search(directory, vdd):
+    """The logic's search on the oscillator with the top's loads, vctrl at the store's
+    levels; the band, its frequency at the search code and a first guess of its lock point."""
+    work = directory / "search"
+    cells = vco.netlist_cells()
+    volts = store_volts(model.SEARCH_CODE, vdd)
+    start = vco.warm_up(SEARCH_START, round(volts, 4), work, cells)
+    frequency = {}
+
+    def hz(band, code):
+        if (band, code) not in frequency:
+            vectors = vco.run_point(band, round(store_volts(code, vdd), 4), work, cells, start=start)
+            frequency[band, code] = vco.figures(vectors)["f_hz"]
+        return frequency[band, code]
+
+    band = logic_search(lambda band, code: model.window_count(hz(band, code)))
+    below = hz(band, model.SEARCH_CODE)
+    guess = volts + (F_TARGET - below) / GUESS_KVCO
+    guess = min(max(guess, vco.CONTROL_LOW - FIT_SPAN[0]), vco.CONTROL_HIGH - FIT_SPAN[-1])
+    counts = {key: model.window_count(value) for key, value in frequency.items()}
+    return {"band": band, "volts": volts, "frequency": below, "guess": guess, "counts": counts}
 
 
 def settled_cycle(errors, limit=SETTLED_LIMIT):
@@ -161,39 +297,25 @@ def shifted(fit, vlock):
     return moved
 
 
-def fit_oscillator(directory, band=None, guess=vco.CONTROL_MID, processes=vco.PROCESSES):
-    """Band, lock point, gain and vctrl load of the oscillator with the top's loads.
+def fit_oscillator(directory, band=None, guess=None, processes=3):
+    """Lock point, gain and vctrl load of the oscillator with the top's loads in a band,
+    by default the band that the logic's search ends on.
 
-    Without a band, the band is found as the band search finds it, by halving over the
-    codes at mid control. A parabola through the band's tuning points gives the gain,
-    and a run as long as the warm-up at its lock point places the curve, because only
-    there have the slow nodes settled."""
+    A parabola through tuning points about the guess gives the gain, and a run as long
+    as the warm-up at its lock point places the curve, because only there have the slow
+    nodes settled. The warm-up's running values go back with the fit, for the transistor
+    passes in the same band."""
+    if band is None:
+        search = band_search(directory, float(sim.env("SIGNOFF_VDD")))
+        band, guess = search["band"], search["guess"]
     work = directory / "fit"
     cells = vco.netlist_cells()
 
-    if band is None:
-        start = vco.warm_up(SEARCH_START, vco.CONTROL_MID, work, cells)
-        frequency = {}
-
-        def at_mid(code):
-            if code not in frequency:
-                vectors = vco.run_point(code, vco.CONTROL_MID, work, cells, start=start)
-                frequency[code] = vco.figures(vectors)["f_hz"]
-            return frequency[code]
-
-        low, high = 0, 15
-        while low < high:
-            middle = (low + high) // 2
-            if at_mid(middle) > F_TARGET:
-                low = middle + 1
-            else:
-                high = middle
-        band = min((code for code in (low - 1, low) if 0 <= code <= 15),
-                   key=lambda code: abs(at_mid(code) - F_TARGET))
-
     # tuning curve with the slow nodes near their running values
+    guess = round(guess, 4)
     start = vco.warm_up(band, guess, work, cells)
-    coarse = lock_point(vco.tuning(band, FIT_VCTRL, work, processes, start), near=guess)
+    points = tuple(round(guess + offset, 4) for offset in FIT_SPAN)
+    coarse = lock_point(vco.tuning(band, points, work, processes, start), near=guess)
     vlock = round(coarse["vlock"], 4)
     step = CVAR_STEP / 2
 
@@ -213,7 +335,7 @@ def fit_oscillator(directory, band=None, guess=vco.CONTROL_MID, processes=vco.PR
         cvar = pool.submit(load).result()
         f_check = checked.result()
     fit = through(coarse, vlock, f_check)
-    fit.update(band=band, cvar=cvar, coarse_vlock=coarse["vlock"], check_hz=f_check)
+    fit.update(band=band, cvar=cvar, coarse_vlock=coarse["vlock"], check_hz=f_check, running=start)
     return fit
 
 
@@ -245,50 +367,122 @@ def first_divided(waves, vdd, after):
     return float(edges[0])
 
 
+def slotted(function):
+    @functools.wraps(function)
+    def run(*args, **kwargs):
+        with SLOTS:
+            return function(*args, **kwargs)
+    return run
+
+
+PRESET_LINE = re.compile(r"^preset (\S+) (\S+) (\S+)\s*$", re.MULTILINE)
+
+
+def step_log(path):
+    """The model's phase errors pair by pair from its step run's log, with its own lock
+    point and the vctrl that it started from."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise measure.MeasureError(f"no model log at {path}")
+    text = path.read_text(errors="replace")
+    cases, pairs, _, _ = model.parse_log(text)
+    preset = PRESET_LINE.search(text)
+    if "step" not in cases or preset is None:
+        raise measure.MeasureError(f"{path} has no step case or no preset line")
+    try:
+        vlock, vctrl, _ = (float(word) for word in preset.groups())
+    except ValueError as error:
+        raise measure.MeasureError(f"garbled preset line {preset.group(0)!r}") from error
+    start, stop = cases["step"]
+    inside = pairs[(pairs[:, 1] >= start) & (pairs[:, 1] <= stop)]
+    if inside.shape[0] < 2:
+        raise measure.MeasureError(f"only {inside.shape[0]} compared pairs in the model's step run")
+    return inside[:, 1] - inside[:, 0], {"vlock": vlock, "vctrl": vctrl}
+
+
+def agreement_pct(transistor, modelled):
+    """Largest difference between the model's and the transistors' phase errors, pair by
+    pair over the transistor run, as a percentage of the transistor run's start error;
+    and the pair where it falls."""
+    transistor = np.asarray(transistor, float)
+    modelled = np.asarray(modelled, float)
+    if transistor.size < 2 or not (np.all(np.isfinite(transistor)) and np.all(np.isfinite(modelled))):
+        raise measure.MeasureError("the trajectories are short or not finite")
+    if modelled.size < transistor.size:
+        raise measure.MeasureError(f"the model gave {modelled.size} pairs, the transistor run {transistor.size}")
+    if transistor[0] == 0:
+        raise measure.MeasureError("the transistor run starts with no phase error")
+    difference = np.abs(modelled[:transistor.size] - transistor)
+    return float(difference.max() / abs(transistor[0]) * 100), int(np.argmax(difference))
+
+
+def model_step(directory, fitted, band, offset, counter, full):
+    """The model fitted at this corner, run from the typical run's start: its band, filter
+    offset and first measured error, about the model's own lock point in that band."""
+    parameters, fit = fitted.result()
+    concurrent.futures.wait([counter.first, full], return_when=concurrent.futures.FIRST_COMPLETED)
+    if not counter.first.done():
+        full.result()
+        raise measure.MeasureError("the typical run ended before its first pause")
+    plusargs = [f"+params={pathlib.Path(parameters).resolve()}", f"+band={band}", f"+offset={offset:.9e}",
+                f"+start={counter.first.result():.9e}", f"+pairs={STEP_PAIRS}"]
+    with SLOTS:
+        logic.simulate("tb_model_step", [STEP_TESTBENCH] + logic.model_sources(), directory, plusargs)
+    errors, preset = step_log(directory / "tb_model_step.log")
+    return errors, preset, fit
+
+
 def main():
     corner = sim.corner()
     vdd = corner["vdd"]
-    directory = sim.workdir()
-    preset = PRESET.get(corner["name"])
+    directory = sim.workdir().resolve()
     typical = corner["name"] == "tt"
     # every run of this bench is on sign-off's critical path: the typical run the longest,
-    # and the serial chains of fit, presets and hold at slow and fast the next
+    # and the serial chains of search, fit, presets and hold at every corner the next
     sim.critical = True
-    # at most three ngspice runs at once: the long typical run starts as soon as the
-    # preset is found, so the fit then runs one deck at a time
-    with concurrent.futures.ThreadPoolExecutor(3) as pool:
-        if preset is None:
-            fit = fit_oscillator(directory)
-            preset = {"band": fit["band"], "vctrl": fit["vlock"], "kvco": fit["kvco"]}
-            fitted = None
-        else:
-            fitted = pool.submit(fit_oscillator, directory, preset["band"], preset["vctrl"], 1)
-        start = preset_passes(directory, vdd, preset["band"], preset["vctrl"], preset["kvco"], "pre")
-        full = None
+    # KLU takes about a tenth off the oscillator decks, with the same frequencies to a few Hz;
+    # the behavioural settling deck keeps the default solver, because its divided edges
+    # move by up to 2 ps with the solver's rounding
+    vco.OPTIONS = ("klu",)
+    # the model's block runs and the fit share the three slots with the transistor runs
+    sim.run = slotted(sim.run)
+    with concurrent.futures.ThreadPoolExecutor(4) as pool:
+        fitted = pool.submit(model.fit_parameters, directory / "model", corner, for_step=True) if typical else None
+        search = band_search(directory, vdd)
+        band = search["band"]
+        print(f"# search: div4_clk counts {sorted(search['counts'].items())} against "
+              f"{model.window_count(F_TARGET)}, band {band} at {search['frequency'] / 1e9:.5f} GHz")
+        fit = fit_oscillator(directory, band, search["guess"])
+        start = preset_passes(directory, vdd, band, fit["vlock"], fit["kvco"], "pre", running=fit["running"])
+        full = step = None
         if typical:
+            c2 = FILTER_TT["c2_fixed"] + fit["cvar"]
             filter_offset = loop_design.fast_mode_preset(start["kvco"], FILTER_TT["icp"], FILTER_TT["r"],
-                                                         FILTER_TT["c1"], FILTER_TT["c2"], SETTLE_START_ERROR)
-            full = pool.submit(transistor_run, directory, vdd, preset["band"], start,
-                               SETTLE_START_ERROR, FULL_CYCLES, "full", filter_offset=filter_offset)
-        hold = pool.submit(transistor_run, directory, vdd, preset["band"], start,
-                           HOLD_START_ERROR, HOLD_CYCLES, "hold")
-        if fitted is not None:
-            fit = fitted.result()
-        if fit["band"] != preset["band"]:
-            raise measure.MeasureError(f"fit in band {fit['band']}, transistor loop in band {preset['band']}")
+                                                         FILTER_TT["c1"], c2, SETTLE_START_ERROR)
+            counter = CountedEnd(vdd)
+            full = pool.submit(slotted(transistor_run), directory, vdd, band, start, SETTLE_START_ERROR,
+                               FULL_CYCLES_MAX + 1, "full", filter_offset=filter_offset, pause=counter)
+            step = pool.submit(model_step, directory / "model", fitted, band, filter_offset, counter, full)
+        hold = pool.submit(transistor_run, directory, vdd, band, start, HOLD_START_ERROR, HOLD_CYCLES, "hold")
         offset = fit["vlock"] - start["vlock"]
         settle_error, settle_errors, settle_latency = settle_run(directory, vdd, shifted(fit, start["vlock"]))
         hold_first, hold_waves = hold.result()
         figures = hold_figures(hold_waves, vdd, hold_first, fit["kvco"])
         if full is not None:
-            full_first, full_waves = full.result()
-            full_error, full_errors = settled_error(full_waves, vdd, full_first)
+            full.result()
+            full_errors = counter.errors
+            full_error = largest_recent(full_errors)
             full_cpu = analysis_seconds((directory / "full" / "full.log").read_text(errors="replace"))
             np.savetxt(directory / "full_errors.txt", full_errors)
+            model_errors, model_preset, model_fit = step.result()
+            np.savetxt(directory / "model_errors.txt", model_errors)
+            agreement, worst_pair = agreement_pct(full_errors, model_errors)
 
     print(f"source of the figures below: schematic (oscillator with the top's loads and the loop's "
-          f"step settings, band {fit['band']}, corner {corner['name']}; whole loop on transistors, "
-          f"open loop with the filter at rest)")
+          f"step settings, band {band} by the logic's search, corner {corner['name']}; whole loop on "
+          f"transistors, open loop with the filter at rest)")
+    print(f"search_vctrl_v = {search['volts']:.4f}")
+    print(f"search_band = {band}")
     print(f"fit_band = {fit['band']}")
     print(f"fit_vlock_v = {fit['vlock']:.4f}")
     print(f"fit_coarse_vlock_v = {fit['coarse_vlock']:.4f}")
@@ -304,7 +498,7 @@ def main():
     print(f"settle_start_error_ps = {settle_errors[0] * 1e12:.2f}")
     print(f"settle_cycles = {settle_errors.size - 1}")
     print(f"settle_tspc_latency_ps = {settle_latency * 1e12:.1f}")
-    print(f"source of the figures below: schematic (whole loop on transistors, band {preset['band']}, "
+    print(f"source of the figures below: schematic (whole loop on transistors, band {band}, "
           f"corner {corner['name']})")
     print(f"hold_error_ps = {figures['hold_error_ps']:.3f}")
     print(f"hold_vco_cycles = {figures['hold_vco_cycles']}")
@@ -316,8 +510,19 @@ def main():
         print(f"settled_cycle = {settled_cycle(full_errors)}")
         print(f"start_error_ps = {full_errors[0] * 1e12:.2f}")
         print(f"full_cycles = {full_errors.size - 1}")
+        print(f"full_cycles_max = {FULL_CYCLES_MAX}")
         print(f"full_filter_offset_mv = {filter_offset * 1e3:.3f}")
         print(f"full_cpu_s = {full_cpu:.1f}")
+        print(f"source of the figures below: model (fitted at {model_fit['values']['corner']} from this "
+              f"bench's own block runs; the analog model alone in band {band}, started as the typical run "
+              f"about its own lock point), compared with the schematic run above")
+        print(f"model_search_band = {model_fit['band']}")
+        print(f"model_vlock_v = {model_preset['vlock']:.4f}")
+        print(f"model_start_vctrl_v = {model_preset['vctrl']:.4f}")
+        print(f"model_start_error_ps = {model_errors[0] * 1e12:.2f}")
+        print(f"model_settled_error_ps = {largest_recent(model_errors[:full_errors.size]):.3f}")
+        print(f"agreement_pair = {worst_pair}")
+        print(f"agreement_pct = {agreement:.2f}")
 
 
 if __name__ == "__main__":

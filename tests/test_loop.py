@@ -1,15 +1,21 @@
+import os
 import pathlib
+import shutil
 import sys
+import tempfile
 import unittest
+from unittest import mock
 
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "benches"))
 import loop  # noqa: E402
-from benchlib import measure, top  # noqa: E402
+import model  # noqa: E402
+from benchlib import measure, sim, top  # noqa: E402
 
 VDD = 1.8
 FIRST = 11e-9
+DECK_FILES = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice"}
 
 
 def waves(errors, vctrl_step=0.0, vco_hz=4.0e9, stop=None):
@@ -72,6 +78,259 @@ class SettledCycle(unittest.TestCase):
             loop.settled_cycle([])
         with self.assertRaises(measure.MeasureError):
             loop.settled_cycle([1e-12, float("nan")])
+
+
+class PairedErrors(unittest.TestCase):
+    def test_exact_count_and_sign(self):
+        errors = [50e-12, -20e-12, 7e-12, 3e-12]
+        found = loop.paired_errors(waves(errors), VDD, FIRST, 3)
+        self.assertEqual(found.size, 3)
+        self.assertTrue(np.allclose(found, errors[:3], atol=1.5e-12))
+
+    def test_too_few_reference_edges_fail(self):
+        with self.assertRaises(measure.MeasureError):
+            loop.paired_errors(waves([5e-12] * 3), VDD, FIRST, 4)
+
+    def test_missing_divided_edge_fails(self):
+        w = waves([5e-12] * 4)
+        late = w["time"] > FIRST + 12e-9
+        w["v(div_clk)"] = np.where(late, 0.0, w["v(div_clk)"])
+        with self.assertRaises(measure.MeasureError):
+            loop.paired_errors(w, VDD, FIRST, 3)
+
+
+class NextPair(unittest.TestCase):
+    def test_first_pause_after_the_settled_cycles(self):
+        self.assertEqual(loop.next_pair([], 64), 7)
+
+    def test_count_from_the_last_error_outside(self):
+        self.assertEqual(loop.next_pair([50e-12, 30e-12, 12e-12], 64), 10)
+        self.assertEqual(loop.next_pair([50e-12, 30e-12, 9e-12, -4e-12], 64), 9)
+        self.assertEqual(loop.next_pair([-50e-12, -30e-12, -9e-12, 4e-12], 64), 9)
+
+    def test_ends_after_eight_within(self):
+        errors = [50e-12, 20e-12] + [3e-12] * 8
+        self.assertIsNone(loop.next_pair(errors, 64))
+        self.assertEqual(loop.next_pair(errors[:-1], 64), 9)
+
+    def test_leaving_again_starts_the_count_again(self):
+        errors = [50e-12, 20e-12] + [3e-12] * 5 + [-10.5e-12] + [2e-12] * 2
+        self.assertEqual(loop.next_pair(errors, 64), 15)
+        self.assertEqual(loop.next_pair(errors[:8], 64), 15)
+
+    def test_limit_itself_is_within(self):
+        self.assertIsNone(loop.next_pair([20e-12] + [10e-12] * 8, 64))
+        self.assertIsNone(loop.next_pair([20e-12] + [-10e-12] * 8, 64))
+
+    def test_cap(self):
+        errors = [20e-12] * 62
+        self.assertEqual(loop.next_pair(errors, 64), 64)
+        self.assertIsNone(loop.next_pair([20e-12] * 65, 64))
+        self.assertIsNone(loop.next_pair([2e-12] * 3 + [20e-12] * 62, 64))
+
+    def test_garbled_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            loop.next_pair([50e-12, float("nan")], 64)
+
+
+class CountedEnd(unittest.TestCase):
+    def test_pauses_and_exact_end(self):
+        errors = [50e-12, 30e-12, 12e-12, 8e-12, -11e-12] + [4e-12] * 9
+        counter = loop.CountedEnd(VDD, cap=64)
+        w = waves(errors)
+        self.assertAlmostEqual(counter(FIRST, None), FIRST + 7 * 8e-9 + 2e-9)
+        self.assertAlmostEqual(counter(FIRST, w), FIRST + 12 * 8e-9 + 2e-9)
+        self.assertAlmostEqual(counter.first.result(), 50e-12, delta=1.5e-12)
+        self.assertIsNone(counter(FIRST, w))
+        self.assertEqual(counter.errors.size, 13)
+        self.assertAlmostEqual(loop.largest_recent(counter.errors), 4.0, delta=1.5)
+
+    def test_short_segment_fails(self):
+        counter = loop.CountedEnd(VDD, cap=64)
+        counter(FIRST, None)
+        with self.assertRaises(measure.MeasureError):
+            counter(FIRST, waves([50e-12] * 5))
+
+
+class PausedRun(unittest.TestCase):
+    """The pauses through ngspice's pipe on a deck of two sources, whose divided edges
+    come late by known errors."""
+
+    def deck(self, errors, period=8e-9, first=10e-9):
+        points = ["0 0"]
+        for k, error in enumerate(errors):
+            edge = first + k * period + error
+            points += [f"{edge - 50e-12:.6e} 0", f"{edge + 50e-12:.6e} {VDD}",
+                       f"{edge + 4e-9 - 50e-12:.6e} {VDD}", f"{edge + 4e-9 + 50e-12:.6e} 0"]
+        return f"""paused run test
+vref ref_clk 0 pulse(0 {VDD} {first - 50e-12:.6e} 100p 100p 3.9n {period:g})
+rref ref_clk 0 1k
+vdiv div_clk 0 pwl({" ".join(points)})
+rdiv div_clk 0 1k
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+.endc
+.end
+"""
+
+    def setUp(self):
+        self.directory = pathlib.Path(tempfile.mkdtemp())
+
+    def tearDown(self):
+        shutil.rmtree(self.directory)
+
+    def run_counted(self, errors, cap=64, pause=None):
+        counter = loop.CountedEnd(VDD, cap=cap)
+        stop = 10e-9 + len(errors) * 8e-9
+        top.paused_run(self.deck(errors), "paused", self.directory, stop,
+                       pause or (lambda waves: counter(10e-9, waves)), "v(ref_clk) v(div_clk)")
+        return counter
+
+    def test_ends_exactly_eight_pairs_after_entering(self):
+        errors = [50e-12, 30e-12, 12e-12, 9e-12, -11e-12] + [4e-12] * 8 + [30e-12] * 10
+        counter = self.run_counted(errors)
+        self.assertEqual(counter.errors.size, 13)
+        self.assertTrue(np.allclose(counter.errors, errors[:13], atol=1e-12))
+        written = sim.read_vectors(self.directory / "waves.txt")
+        self.assertLess(written["time"][-1], 10e-9 + 13 * 8e-9)
+        self.assertGreater(written["time"][-1], 10e-9 + 12 * 8e-9 + 2e-9)
+
+    def test_cap_ends_a_run_that_never_settles(self):
+        counter = self.run_counted([20e-12] * 14, cap=11)
+        self.assertEqual(counter.errors.size, 12)
+        self.assertAlmostEqual(loop.largest_recent(counter.errors), 20.0, delta=1.0)
+
+    def test_pause_past_the_end_fails(self):
+        with self.assertRaises(sim.SimError):
+            self.run_counted([20e-12] * 6)
+
+    def test_failed_measurement_stops_the_run(self):
+        def broken(waves):
+            if waves is None:
+                return 20e-9
+            raise measure.MeasureError("garbled segment")
+        with self.assertRaises(measure.MeasureError):
+            self.run_counted([5e-12] * 6, pause=broken)
+
+    def test_missing_segment_fails(self):
+        with mock.patch.object(top, "SEGMENT", "absent/segment.txt"):
+            with self.assertRaises(sim.SimError):
+                self.run_counted([5e-12] * 12)
+
+    def test_deck_error_fails(self):
+        deck = self.deck([5e-12] * 4).replace("rdiv div_clk 0 1k", "xbad div_clk 0 nosuchcell")
+        with self.assertRaises(sim.SimError):
+            top.paused_run(deck, "paused", self.directory, 40e-9, lambda waves: None if waves else 20e-9,
+                           "v(ref_clk) v(div_clk)")
+
+
+class Search(unittest.TestCase):
+    # band frequencies at the search code, falling 1.2% a band
+    def counts(self, top_hz, end_hz=None):
+        asked = []
+
+        def count(band, code):
+            asked.append((band, code))
+            if code != 20:
+                return model.window_count(end_hz)
+            return model.window_count(top_hz * (1 - 0.012) ** band)
+        return count, asked
+
+    def test_highest_band_not_above_the_target(self):
+        # band 6 at 3.9985 GHz, band 5 at 4.0471 GHz
+        count, asked = self.counts(4.0e9 / (1 - 0.012) ** 6 * 0.99962)
+        self.assertEqual(loop.logic_search(count), 6)
+        self.assertEqual([band for band, _ in asked], [7, 3, 5, 6])
+
+    def test_one_count_above_is_too_fast(self):
+        # band 4 counts 257 at 4.0160 GHz and is passed over for band 5
+        count, _ = self.counts(4.0160e9 / (1 - 0.012) ** 4)
+        self.assertEqual(loop.logic_search(count), 5)
+        count, _ = self.counts(4.0155e9 / (1 - 0.012) ** 4)
+        self.assertEqual(loop.logic_search(count), 4)
+
+    def test_end_bands_recounted(self):
+        count, asked = self.counts(3.95e9, end_hz=4.01e9)
+        self.assertEqual(loop.logic_search(count), 0)
+        self.assertEqual(asked[-1], (0, loop.HIGH_CODE))
+        count, _ = self.counts(3.95e9, end_hz=3.97e9)
+        with self.assertRaises(measure.MeasureError):
+            loop.logic_search(count)
+        count, asked = self.counts(5.0e9, end_hz=3.99e9)
+        self.assertEqual(loop.logic_search(count), 15)
+        self.assertEqual(asked[-1], (15, loop.LOW_CODE))
+        count, _ = self.counts(5.0e9, end_hz=4.03e9)
+        self.assertEqual(loop.logic_search(count), 15)
+        count, _ = self.counts(5.0e9, end_hz=4.05e9)
+        with self.assertRaises(measure.MeasureError):
+            loop.logic_search(count)
+
+
+class Agreement(unittest.TestCase):
+    def test_known_answer(self):
+        transistor = [50e-12, 30e-12, 10e-12, 0.0, -5e-12]
+        modelled = [50e-12, 33e-12, 16e-12, 1e-12, -4e-12, -2e-12]
+        pct, pair = loop.agreement_pct(transistor, modelled)
+        self.assertAlmostEqual(pct, 12.0, places=6)
+        self.assertEqual(pair, 2)
+        pct, pair = loop.agreement_pct(modelled[:5], transistor + [0.0])
+        self.assertAlmostEqual(pct, 12.0, places=6)
+
+    def test_scaled_by_the_start_error(self):
+        pct, _ = loop.agreement_pct([-25e-12, -10e-12, 0.0], [-25e-12, -13e-12, 0.0])
+        self.assertAlmostEqual(pct, 12.0, places=6)
+
+    def test_short_model_run_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            loop.agreement_pct([50e-12, 30e-12, 10e-12], [50e-12, 30e-12])
+
+    def test_garbled_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            loop.agreement_pct([0.0, 1e-12], [0.0, 1e-12])
+        with self.assertRaises(measure.MeasureError):
+            loop.agreement_pct([50e-12, float("nan")], [50e-12, 1e-12])
+
+
+class StepLog(unittest.TestCase):
+    LOG = """preset 8.912e-01 8.871e-01 3.2e-07
+case step 3.200000000000000e-07
+pair 3.200000000000000e-07 3.200500000000000e-07
+pair 3.280000000000000e-07 3.280300000000000e-07
+pair 3.360000000000000e-07 3.359900000000000e-07
+end step 3.400000000000000e-07
+done
+"""
+
+    def setUp(self):
+        self.directory = pathlib.Path(tempfile.mkdtemp())
+        self.path = self.directory / "tb_model_step.log"
+
+    def tearDown(self):
+        shutil.rmtree(self.directory)
+
+    def test_known_errors(self):
+        self.path.write_text(self.LOG)
+        errors, preset = loop.step_log(self.path)
+        self.assertTrue(np.allclose(errors, [50e-12, 30e-12, -10e-12], atol=1e-15))
+        self.assertAlmostEqual(preset["vlock"], 0.8912)
+        self.assertAlmostEqual(preset["vctrl"], 0.8871)
+
+    def test_missing_log_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            loop.step_log(self.path)
+
+    def test_unfinished_or_garbled_log_fails(self):
+        self.path.write_text(self.LOG.replace("end step 3.400000000000000e-07\n", ""))
+        with self.assertRaises(measure.MeasureError):
+            loop.step_log(self.path)
+        self.path.write_text(self.LOG.replace("3.280300000000000e-07", "3.28O3e-07"))
+        with self.assertRaises(measure.MeasureError):
+            loop.step_log(self.path)
+        self.path.write_text(self.LOG.replace("preset 8.912e-01 8.871e-01 3.2e-07\n", ""))
+        with self.assertRaises(measure.MeasureError):
+            loop.step_log(self.path)
 
 
 class LockPoint(unittest.TestCase):
@@ -152,6 +411,101 @@ class Drift(unittest.TestCase):
     def test_short_run_fails(self):
         with self.assertRaises(measure.MeasureError):
             top.settling_drift(self.chirp(4e9, 4e9), 1.3e8, (7.5e-9, 12.5e-9), (40e-9, 50e-9))
+
+
+class StartStep(unittest.TestCase):
+    def run_waves(self, step, stop=4.5e-9):
+        t = np.arange(0.0, stop, 1e-12)
+        # the step settles within a ns of the start and then holds
+        return {"time": t, "v(vctrl)": 0.70 + step * np.clip(t / 1e-9, 0, 1)}
+
+    def test_known_step_and_sign(self):
+        self.assertAlmostEqual(top.start_step(self.run_waves(0.024), 0.70), 0.024, delta=1e-6)
+        self.assertAlmostEqual(top.start_step(self.run_waves(-0.012), 0.70), -0.012, delta=1e-6)
+
+    def test_measured_from_the_preset(self):
+        self.assertAlmostEqual(top.start_step(self.run_waves(0.024), 0.68), 0.044, delta=1e-6)
+
+    def test_short_run_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            top.start_step(self.run_waves(0.024, stop=3e-9), 0.70)
+
+    def test_garbled_fails(self):
+        w = self.run_waves(0.024)
+        w["v(vctrl)"][3000] = np.nan
+        with self.assertRaises(measure.MeasureError):
+            top.start_step(w, 0.70)
+
+    def test_warm_up_takes_the_same_step(self):
+        t = np.arange(0.0, top.WARM_UP, 1e-12)
+        w = {"time": t, "v(vctrl)": 0.70 + 0.024 * np.clip(t / 1e-9, 0, 1)}
+        w.update({f"v({node})": np.full_like(t, 0.3) for node in top.SLOW_NODES})
+        with mock.patch.dict(os.environ, DECK_FILES), mock.patch.object(top.sim, "run"), \
+                mock.patch.object(top.sim, "read_vectors", return_value=w):
+            start, jump = top.warm_up(pathlib.Path("unused"), VDD, 7, 0.70, "pre")
+        self.assertAlmostEqual(jump, 0.024, delta=1e-6)
+        self.assertEqual(set(start), set(top.SLOW_NODES))
+
+
+class RunningValues(unittest.TestCase):
+    RUNNING = {"xqvco.taili": 0.2025, "xqvco.tailq": 0.2027, "xqvco.gate": 0.8348, "nb_vco": 0.8341}
+
+    def test_named_as_in_the_top(self):
+        values = top.in_top(self.RUNNING)
+        self.assertEqual(set(values), set(top.SLOW_NODES))
+        self.assertEqual(values["xpll.xqvco.tailq"], 0.2027)
+        self.assertEqual(values["xpll.nb_vco"], 0.8341)
+
+    def test_missing_node_fails(self):
+        running = dict(self.RUNNING)
+        del running["xqvco.gate"]
+        with self.assertRaises(measure.MeasureError):
+            top.in_top(running)
+
+    def test_garbled_value_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            top.in_top({**self.RUNNING, "nb_vco": float("nan")})
+
+    def test_preset_starts_from_the_running_values(self):
+        decks = []
+
+        def run(deck, name, directory, **keywords):
+            decks.append((name, deck))
+
+        def passing(path):
+            t = np.arange(0.0, top.WARM_UP, 1e-12)
+            phase = 2 * np.pi * top.F_TARGET * t
+            return {"time": t, "v(vctrl)": np.full_like(t, 0.7), "v(xpll.xfilter.n1)": np.full_like(t, 0.7),
+                    "v(xpll.ip)": 0.9 + 0.5 * np.sin(phase), "v(xpll.in)": 0.9 - 0.5 * np.sin(phase),
+                    "v(div_clk)": np.where(t > 11e-9, VDD, 0.0)}
+
+        pump = {"xpll.xpump.rm": 0.7}
+        with mock.patch.dict(os.environ, DECK_FILES), mock.patch.object(top.sim, "run", side_effect=run), \
+                mock.patch.object(top.sim, "read_vectors", side_effect=passing), \
+                mock.patch.object(top, "pump_running", return_value=pump):
+            preset = top.preset_passes(pathlib.Path("unused"), VDD, 7, 0.7, 1.3e8, "pre", running=self.RUNNING)
+        names = [name for name, _ in decks]
+        self.assertEqual(names, ["pre_start", "pre_preset0"])
+        self.assertIn("tran 2p 4.500000e-09 ", decks[0][1])
+        self.assertIn("v(xpll.xqvco.taili)=0.20250", decks[1][1])
+        self.assertEqual(preset["start"], {**top.in_top(self.RUNNING), **pump})
+
+
+class Solver(unittest.TestCase):
+    def test_top_solves_with_klu(self):
+        with mock.patch.dict(os.environ, DECK_FILES):
+            deck = top.transistor_deck(VDD, 7, 0.7, 0.02, 20e-9)
+        self.assertIn(".options method=trap reltol=1e-4 klu\n", deck)
+
+    def test_oscillator_options_only_when_asked(self):
+        cells = {"varactor", "bank", "coil", "preamp", "qbuf", "pi_load", "spine", "bias", "div2_cml", "cml2cmos",
+                 "div2_tspc"}
+        with mock.patch.dict(os.environ, {**DECK_FILES, "SIGNOFF_VDD": "1.8"}):
+            plain = loop.vco.deck(7, 0.7, "point", cells)
+            with mock.patch.object(loop.vco, "OPTIONS", ("klu",)):
+                solved = loop.vco.deck(7, 0.7, "point", cells)
+        self.assertIn(".options method=trap reltol=1e-4\n", plain)
+        self.assertIn(".options method=trap reltol=1e-4 klu\n", solved)
 
 
 class Hold(unittest.TestCase):

@@ -1,5 +1,8 @@
 """The whole caiq_pll on transistors: supplies, controls, presets and the open-loop passes."""
+import os
 import re
+import subprocess
+import threading
 
 import numpy as np
 
@@ -9,7 +12,7 @@ F_TARGET = 4.0e9
 T_REF = 8e-9
 EDGE = 100e-12
 
-# preset band and first vctrl of the typical transistor loop: the oscillator deck and the
+# band and first vctrl of the power bench's locked run at tt: the oscillator deck and the
 # open-loop passes at tt both put 4 GHz at 0.898 V in band 8, near mid control
 PRESET = {"tt": {"band": 8, "vctrl": 0.90, "kvco": 1.35e8}}
 
@@ -17,15 +20,10 @@ PRESET = {"tt": {"band": 8, "vctrl": 0.90, "kvco": 1.35e8}}
 RELEASE = 10e-9
 SETTLE_START_ERROR = 50e-12
 HOLD_START_ERROR = 8e-12
-# the typical run starts on the loop's fast mode: both filter nodes are moved from the
-# preset so that the slowest mode (about 20 cycles) is not excited, and the averaged
-# linear loop then leaves under 1.5 ps over the last 8 of 40 cycles (2.9 ps after 64
-# cycles from rest)
-FULL_CYCLES = 40
-# filter and pump at tt for that preset: R, C1 and the MIM part of C2 from their devices
-# (doc/loop_filter.rst), the varactors' 0.517 pF and the 18 fF wire on vctrl from bench
-# loop's fit, and Icp from bench offset
-FILTER_TT = {"icp": 323.6e-6, "r": 12.70e3, "c1": 19.48e-12, "c2": 0.70e-12 + 0.517e-12 + 18e-15}
+# filter and pump at tt for the typical run's fast-mode start: R, C1 and the MIM part of
+# C2 from their devices (doc/loop_filter.rst), the 18 fF wire on vctrl, and Icp from bench
+# offset; the varactors' part of C2 comes from the loop bench's own fit
+FILTER_TT = {"icp": 323.6e-6, "r": 12.70e3, "c1": 19.48e-12, "c2_fixed": 0.70e-12 + 18e-15}
 HOLD_CYCLES = 10
 # the store (ip/vstore.spice) is left out of the transistor decks, because with it the
 # top's deck took twice the CPU; its string gives vset = vdd (22 + code) / 113 through
@@ -42,6 +40,8 @@ SLOW_NODES_IN_TOP = ("xqvco.taili", "xqvco.tailq", "xqvco.gate", "nb_vco")
 SLOW_NODES = [f"xpll.{node}" for node in SLOW_NODES_IN_TOP]
 WARM_UP = 40e-9
 DRIFT_WINDOW = 10e-9
+# the varactors' step on vctrl at start-up is over by the end of this window
+STEP_WINDOW = (2e-9, 4e-9)
 # the kick's own transient has died out by then
 SETTLED = 7.5e-9
 # the pump joins vctrl before the open-loop passes measure, so the charge that its
@@ -74,9 +74,13 @@ def store_code(vctrl, vdd):
     return min(STORE_CODES - 1, max(0, int(np.floor(units))))
 
 
+def store_volts(code, vdd):
+    return vdd * (STORE_FLOOR + code) / STORE_UNITS
+
+
 def store_source(vctrl, vdd):
     """The store's output, vset, at the tracked code through the string's resistance."""
-    level = vdd * (STORE_FLOOR + store_code(vctrl, vdd)) / STORE_UNITS
+    level = store_volts(store_code(vctrl, vdd), vdd)
     return f"vvset vset_src 0 {level:.6f}\nrvset vset_src vset {STORE_OHMS:g}"
 
 
@@ -94,11 +98,25 @@ def reference(first_edge, vdd):
             f"{T_REF / 2 - EDGE:.6e} {T_REF})\nrref ref_src ref_clk 50")
 
 
-def transistor_deck(vdd, band, vctrl, jump, stop, first_ref=None, extra=(), start=None):
-    """vctrl presets the filter; jump is the step that the varactors' charge gives vctrl at start-up."""
+def transient(stop):
+    return f"tran 2p {stop:.6e} 0 5p"
+
+
+def wave_vectors(extra=()):
+    return " ".join(("v(ref_clk) v(div_clk) v(vctrl) v(xpll.xfilter.n1) v(xpll.ip) v(xpll.in) v(xpll.up) v(xpll.dn)",
+                     *extra))
+
+
+def transistor_deck(vdd, band, vctrl, jump, stop, first_ref=None, extra=(), start=None, paused=False):
+    """vctrl presets the filter; jump is the step that the varactors' charge gives vctrl at start-up.
+    A paused deck leaves the transient to commands sent through ngspice's pipe.
+
+    KLU solves the top about a fifth faster than the default solver, with the same time
+    steps and phase errors to a few fs."""
     close = stop + 1e-9 if first_ref is None else first_ref - 2e-9
     common = vdd / 2
     start = "".join(f" v({node})={value:.5f}" for node, value in (start or {}).items())
+    analysis = "" if paused else f"{transient(stop)}\nrusage time\nwrdata waves.txt {wave_vectors(extra)}\n"
     return f"""caiq loop on transistors
 {sim.preamble(parents=["qvco", "caiq_pll"])}
 {supplies(vdd)}
@@ -107,23 +125,21 @@ def transistor_deck(vdd, band, vctrl, jump, stop, first_ref=None, extra=(), star
 {control("div_rst", RELEASE, vdd)}
 {control("clr", close, vdd)}
 {control("hold", HOLD_RELEASE, vdd)}
+ven_bias en_bias 0 {vdd}
 ven en 0 {vdd}
 vtie tie 0 0
 {store_source(vctrl, vdd)}
-xpll ref_clk div_clk div4_clk win clr hold tie vset div_rst en band0 band1 band2 band3 vctrl
+xpll ref_clk div_clk div4_clk win clr hold tie vset div_rst en_bias en band0 band1 band2 band3 vctrl
 + ck_e_i_p ck_e_i_n ck_e_q_p ck_e_q_n ck_w_i_p ck_w_i_n ck_w_q_p ck_w_q_n
 + vdd_vco vdd_pre vdd_cml vdd_buf vdd_cp vdd_bias vccd vdd_lane 0 caiq_pll
 .ic v(vctrl)={vctrl - jump:.6f} v(xpll.xfilter.n1)={vctrl:.6f} v(xpll.ip)={common + 0.15:.4f} v(xpll.in)={common - 0.15:.4f}
 .ic v(div_rst)={vdd}{start}
-.options method=trap reltol=1e-4
+.options method=trap reltol=1e-4 klu
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 2p {stop:.6e} 0 5p
-rusage time
-wrdata waves.txt v(ref_clk) v(div_clk) v(vctrl) v(xpll.xfilter.n1) v(xpll.ip) v(xpll.in) v(xpll.up) v(xpll.dn) {" ".join(extra)}
-.endc
+{analysis}.endc
 .end
 """
 
@@ -172,11 +188,45 @@ def warm_up(directory, vdd, band, vctrl, tag):
     waves = sim.read_vectors(directory / name / "waves.txt")
     late = waves["time"] >= WARM_UP - 4e-9
     start = {node: float(np.mean(waves[f"v({node})"][late])) for node in SLOW_NODES}
-    early = (waves["time"] >= 2e-9) & (waves["time"] <= 4e-9)
-    jump = float(np.mean(waves["v(vctrl)"][early]) - vctrl)
+    jump = start_step(waves, vctrl)
     print(f"# warm-up {name}: " + ", ".join(f"{node} {value:.4f} V" for node, value in start.items())
           + f", vctrl step {jump * 1e3:.2f} mV")
     return start, jump
+
+
+def start_step(waves, vctrl):
+    """The step that the varactors' charge gives vctrl as the oscillator starts, in a run
+    whose filter starts at rest at vctrl."""
+    t = waves["time"]
+    early = (t >= STEP_WINDOW[0]) & (t <= STEP_WINDOW[1])
+    if t[-1] < STEP_WINDOW[1] - 1e-12 or early.sum() < 10:
+        raise measure.MeasureError("the run does not cover the start-up step")
+    values = waves["v(vctrl)"][early]
+    if not np.all(np.isfinite(values)):
+        raise measure.MeasureError("vctrl is not finite during the start-up step")
+    return float(np.mean(values) - vctrl)
+
+
+def in_top(running):
+    """Slow nodes' values from the oscillator deck, which flattens the top, named as in the top."""
+    missing = [node for node in SLOW_NODES_IN_TOP if node not in running]
+    if missing:
+        raise measure.MeasureError(f"no running value for {missing}")
+    values = {f"xpll.{node}": float(running[node]) for node in SLOW_NODES_IN_TOP}
+    if not all(np.isfinite(value) for value in values.values()):
+        raise measure.MeasureError("a running value is not finite")
+    return values
+
+
+def start_up(directory, vdd, band, vctrl, tag):
+    """The start-up step alone, from an open-loop run that stops just after its window.
+
+    The run matches the warm-up's time steps up to then, so the step is the warm-up's."""
+    name = f"{tag}_start"
+    sim.run(transistor_deck(vdd, band, vctrl, 0.0, STEP_WINDOW[1] + 0.5e-9), name, directory / name)
+    jump = start_step(sim.read_vectors(directory / name / "waves.txt"), vctrl)
+    print(f"# start-up {name}: vctrl step {jump * 1e3:.2f} mV")
+    return jump
 
 
 def settling_drift(waves, kvco, early, late):
@@ -244,14 +294,20 @@ def pump_nodes(text):
     return nodes
 
 
-def preset_passes(directory, vdd, band, vctrl, kvco, tag):
+def preset_passes(directory, vdd, band, vctrl, kvco, tag, running=None):
     """Open-loop passes that bring the oscillator to 4 GHz with the filter at rest, and find
     the first divided edge after the divider's release.
 
     The slow nodes still settle after the short window that each pass measures, so the
     first pass runs as long as the warm-up and gives the frequency still to come; the
-    passes aim that much low, and the oscillator reaches 4 GHz as the nodes settle."""
-    start, jump = warm_up(directory, vdd, band, vctrl, tag)
+    passes aim that much low, and the oscillator reaches 4 GHz as the nodes settle.
+    running gives the slow nodes' values from an oscillator warm-up with the top's loads
+    in the same band, and then only the start-up step is run here."""
+    if running is None:
+        start, jump = warm_up(directory, vdd, band, vctrl, tag)
+    else:
+        start = in_top(running)
+        jump = start_up(directory, vdd, band, vctrl, tag)
     window = (SETTLED, RELEASE + 2.5e-9)
     drift = None
     points = []
@@ -290,10 +346,15 @@ def preset_passes(directory, vdd, band, vctrl, kvco, tag):
     raise sim.SimError(f"{tag}: the oscillator did not settle at 4 GHz with the filter at rest: {points}")
 
 
-def transistor_run(directory, vdd, band, preset, start_error, cycles, tag, extra=(), filter_offset=0.0):
+def transistor_run(directory, vdd, band, preset, start_error, cycles, tag, extra=(), filter_offset=0.0,
+                   pause=None):
     """A closed-loop run from a preset, with the first reference edge start_error before
     the first divided edge; filter_offset moves both filter nodes from the preset, and
-    the first divided edge then comes later by the phase that the lower frequency loses."""
+    the first divided edge then comes later by the phase that the lower frequency loses.
+
+    Without pause the run lasts cycles. With pause it lasts at most cycles, and ngspice
+    waits at each time that pause(first_ref, waves) returns, waves holding the reference
+    and the divided clock so far (None before the start), until pause returns None."""
     vctrl = preset["vctrl"] + filter_offset
     start = preset["start"]
     edge = preset["edge"]
@@ -302,7 +363,114 @@ def transistor_run(directory, vdd, band, preset, start_error, cycles, tag, extra
         edge -= edge * preset["kvco"] * filter_offset / F_TARGET
     first_ref = edge - start_error
     stop = first_ref + cycles * T_REF + 1e-9
-    deck = transistor_deck(vdd, band, vctrl, preset["jump"], stop, first_ref, extra, start)
-    # the 40-cycle typical run alone takes about 45 minutes of CPU
-    sim.run(deck, tag, directory / tag, timeout=RUN_SECONDS)
+    deck = transistor_deck(vdd, band, vctrl, preset["jump"], stop, first_ref, extra, start, paused=pause is not None)
+    if pause is None:
+        sim.run(deck, tag, directory / tag, timeout=RUN_SECONDS)
+    else:
+        paused_run(deck, tag, directory / tag, stop, lambda waves: pause(first_ref, waves), wave_vectors(extra))
     return first_ref, sim.read_vectors(directory / tag / "waves.txt")
+
+
+# ends the answer to each command sent through ngspice's pipe
+ANSWERED = "caiq-answered"
+SEGMENT = "segment.txt"
+
+
+class Pipe:
+    """ngspice in pipe mode, one command at a time, its whole output kept in a log."""
+
+    def __init__(self, deck, name, directory, timeout):
+        self.name = name
+        self.count = 0
+        directory.mkdir(parents=True, exist_ok=True)
+        (directory / f"{name}.sp").write_text(deck)
+        self.log = open(directory / f"{name}.log", "w")
+        command = ["ngspice", "-p", f"{name}.sp"]
+        if not sim.critical:
+            command = ["nice", "-n", str(sim.YIELDING_NICE)] + command
+        self.process = subprocess.Popen(command, cwd=directory, stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                        stderr=subprocess.STDOUT, text=True,
+                                        env={**os.environ, "OMP_NUM_THREADS": "1"})
+        self.timeout = timeout
+        self.timer = threading.Timer(timeout, self.process.kill)
+        self.timer.start()
+
+    def send(self, command):
+        """The answer to one command; a closed pipe or a sign of a failed run raises SimError."""
+        self.count += 1
+        mark = f"{ANSWERED} {self.count}"
+        try:
+            self.process.stdin.write(f"{command}\necho {mark}\n")
+            self.process.stdin.flush()
+        except OSError as error:
+            raise sim.SimError(f"{self.name}: ngspice no longer reads commands ({command})") from error
+        lines = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                self.log.write("".join(lines))
+                late = f" (stopped after {self.timeout} s)" if not self.timer.is_alive() else ""
+                raise sim.SimError(f"{self.name}: ngspice ended during '{command}'{late}\n" + "".join(lines[-15:]))
+            if line.strip() == mark:
+                break
+            lines.append(line)
+        answer = "".join(lines)
+        self.log.write(answer)
+        self.log.flush()
+        lowered = answer.lower()
+        bad = [word for word in sim.FATAL if word in lowered
+               and not all("warning" in text for text in lowered.splitlines() if word in text)]
+        if bad:
+            raise sim.SimError(f"{self.name}: {bad} after '{command}'\n" + "".join(lines[-15:]))
+        return answer
+
+    def close(self):
+        self.timer.cancel()
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.close()
+                self.process.wait(timeout=60)
+            except (OSError, subprocess.TimeoutExpired):
+                self.process.kill()
+                self.process.wait()
+        self.log.write(self.process.stdout.read() or "")
+        self.process.stdout.close()
+        self.log.close()
+        return self.process.returncode
+
+
+def paused_run(deck, name, directory, stop, pause, vectors, timeout=RUN_SECONDS):
+    """The transient of a paused deck up to stop, waiting at each time that pause(waves)
+    returns and ending where it returns None; the last waves go to waves.txt."""
+    pipe = Pipe(deck, name, directory, timeout)
+    try:
+        pipe.send("set noaskquit")
+        at = pause(None)
+        if at is None or not at < stop:
+            raise sim.SimError(f"{name}: first pause at {at} s, the run stops at {stop:g} s")
+        pipe.send(f"stop when time > {at:.6e}")
+        pipe.send(transient(stop))
+        while True:
+            # ngspice only prints a message when wrdata cannot write, so a stale segment
+            # is removed first
+            (directory / SEGMENT).unlink(missing_ok=True)
+            pipe.send(f"wrdata {SEGMENT} v(ref_clk) v(div_clk)")
+            waves = sim.read_vectors(directory / SEGMENT)
+            if waves["time"][-1] < at:
+                raise sim.SimError(f"{name}: the transient ended at {waves['time'][-1]:g} s, before {at:g} s")
+            at = pause(waves)
+            if at is None:
+                break
+            if not at < stop:
+                raise sim.SimError(f"{name}: pause at {at:g} s, past the run's stop at {stop:g} s")
+            pipe.send("delete all")
+            pipe.send(f"stop when time > {at:.6e}")
+            pipe.send("resume")
+        pipe.send("rusage time")
+        (directory / "waves.txt").unlink(missing_ok=True)
+        pipe.send(f"wrdata waves.txt {vectors}")
+    finally:
+        code = pipe.close()
+    if code != 0:
+        raise sim.SimError(f"{name}: ngspice exit {code}")
