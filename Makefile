@@ -14,11 +14,17 @@ $(VENV)/ready: requirements.txt
 	touch $@
 
 # signoff sim exits 1 on a missed or unmeasured row as well as on a failed run, so the
-# run's own last figure decides whether the simulations finished
+# run's own last figure decides whether the simulations finished, and the rows are
+# then counted from signoff's own lines
 loop: $(VENV)/ready
-	-signoff sim signoff/caiq.toml loop --corner tt
-	cat build/signoff/caiq.sim.loop/spec/table.md
-	grep -q '^settled_error_ps = ' $(LOOP_TT)/command.log || { echo "the loop bench did not finish"; exit 1; }
+	mkdir -p build
+	signoff sim signoff/caiq.toml loop --corner tt > build/loop_tt.log 2>&1; echo $$? > build/loop_tt.status
+	cat build/loop_tt.log
+	@grep -q '^settled_error_ps = ' $(LOOP_TT)/command.log || { echo "the loop bench did not finish (build/loop_tt.log)"; exit 1; }
+	@echo "rows met at tt: $$(sed -n 's/^row \([a-z_]*\), met.*/\1/p' build/loop_tt.log | tr '\n' ' ')"
+	@echo "rows missed at tt: $$(sed -n 's/^row \([a-z_]*\), missed.*/\1/p' build/loop_tt.log | tr '\n' ' ')"
+	@echo "rows not measured at tt: $$(grep '^row ' build/loop_tt.log | grep -v ', met\|, missed' | sed 's/^row \([a-z_]*\).*/\1/' | tr '\n' ' ')"
+	@echo "every simulation of the loop bench finished (signoff sim status $$(cat build/loop_tt.status), 1 where a row above is missed or not measured)"
 	$(PYTHON) benches/plot_lock.py $(LOOP_TT) doc/lock_transient.png
 
 tuning: $(VENV)/ready

@@ -234,3 +234,85 @@ R16, R18 and R19.
      - Bench vstore prints the kickback charge (under 0.01 fC), the comparator's
        offset and decision time and the DAC's ends and steps at every corner, and the
        project's own row store_kickback holds the kickback within 0.1 fC.
+
+A review of the landed logic, store, model and matched pump, read as netlists and RTL
+with the model bench's figures recomputed on a linear loop, added R20 to R24, and the
+crossings run added R25 and R26. Five of them need a design change that is not built
+yet, and the table says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R20
+     - The model ran with no switching charge, so its cold starts and relocks locked
+       near 0 ps while the offset bench measured up to 20 ps at slow, and the slow
+       rows printed as met.
+     - high
+     - The model bench measures the net switching charge at its own corner, with the
+       offset bench's deck at the control points around its lock points, and the
+       model runs with it.
+     - Bench model at every corner (MODEL_RUN). At slow the model settles at
+       -16.33 ps at 0.621 V, where bench offset gives -16.28 ps. The cold-start and
+       relock rows at slow then miss, listed in signoff/pending.
+   * - R21
+     - The model released the divider at its design values (a 2 GHz retime), while
+       the top releases it on a reference edge with no retime, and its first edge
+       lands 0.6 to 1.55 ns late at slow.
+     - high
+     - Until the retimed release is built, the model takes the landing that the
+       divider shows at its corner. The retimed release is not built yet.
+     - Bench model releases the transistor pre-amplifier and divider chain as the RTL
+       does at eight oscillator phases a corner and fits the model's divider to the
+       worst landing (1.53, 1.84 and 1.39 ns at tt, slow and fast). model/tb_model.sv
+       runs with the unit tests, and its landing check stays a listed miss.
+   * - R22
+     - The top had one ``en`` for bias, oscillator, dividers and buffers, while the
+       sequencer keeps en_bias through a park, and the model allowed the oscillator
+       50 ns to start with no bench behind it.
+     - high
+     - The top takes ``en_bias`` and ``en`` apart. The model takes the measured start.
+       The sequencer's wake wait is not yet set from it.
+     - Bench model's start deck (bias running, ``en`` rising) measures the time to a
+       correctly divided div4_clk at its corner: 30.4, 48.6 and 24.4 ns at tt, slow
+       and fast.
+   * - R23
+     - At slow the search ends on a count edge and can leave the loop in band 5 on the
+       varactor's flat top, and the loop bench preset band 5 where the model judged
+       band 4.
+     - high
+     - The loop bench picks its band by the logic's rule from the store's search
+       code, as the model does. Placing the search reference so that every band ends
+       on the varactor's steep part is not built yet.
+     - Bench loop searches at the store's code 20 (bands 7, 4 and 10 at tt, slow and
+       fast). Bench model sweeps cold starts over 16 target offsets across a band
+       step and two counter phases, and the bandwidth and phase-margin rows take the
+       worst lock point of the sweep.
+   * - R24
+     - The store holds the floor code, up to a whole step under vctrl, and the model's
+       lock points never sat at the worst place in a step.
+     - medium
+     - The model bench relocks with the lock point at 0.05 and 0.95 of a store step.
+       The comparator's half-step reference (nearest code) is not built yet.
+     - Bench model's wake and dropout cases at both fractions at every corner; the
+       relock rows take the worst.
+   * - R25
+     - At slow and cold the pump's sources carry no current for 19.9 us, because the
+       reference amplifier's 1 uA tail slews the sources' 5 pF gate.
+     - high
+     - The pump's reference must start within 1 us at every corner and crossing. Not
+       built yet.
+     - Listed in signoff/pending as case_pump_start_slow_cold.
+   * - R26
+     - With resistors high the beta multiplier's current falls, the oscillator draws
+       2.9 mA instead of about 4.6 mA and its I-to-Q phase reads 82 and 87 degrees with
+       matched tanks.
+     - high
+     - The oscillator's tail current must hold within about 20% over the crossings.
+       Not built yet.
+     - Listed in signoff/pending as case_bias_passives_high.
