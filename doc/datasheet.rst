@@ -120,9 +120,14 @@ power bench's total.
    * - vset
      - in
      - the store's output, which ``tie`` joins to vctrl through the pump's switch
+   * - en_bias
+     - in
+     - enables the bias, which stays on through a park (the sequencer's en_bias)
    * - en, band0 to band3
      - in
-     - enable, band code (band0 LSB; a set bit adds capacitance)
+     - enables the oscillator, pre-amplifiers, dividers and buffers, which a park
+       stops (the sequencer's en_vco), and the band code (band0 LSB; a set bit adds
+       capacitance)
    * - vctrl
      - inout
      - control voltage, brought out for test
@@ -244,29 +249,31 @@ Loop bench
 
 The loop bench (benches/loop.py) measures phase error as the div_clk edge minus the
 ref_clk edge at the phase detector's pins, each at vdd/2, so a positive error means
-the divided clock is late. Its transistor runs start with a 40 ns open-loop warm-up
-whose last cycles give the running averages of the oscillator's tail and bias nodes.
-Open-loop passes, with the pump joined to vctrl and the phase detector cleared, then
-set the filter so that the oscillator runs within 0.2 MHz of 4 GHz with both filter
-nodes equal, and find the first divided edge after the divider's release. The first
-pass runs 40 ns and measures how far the oscillator still drifts as its slow nodes
-settle, and the later passes aim that much low. Each pass, and each closed-loop run,
-starts the pump's own nets (replica amplifier, dummy buffer, sources) at their
-operating point with vctrl at the preset, from an ngspice .op of the pump held as
-.ic, because the deck starts vctrl below its running value by the varactors' step.
-The closed-loop runs place the first reference edge from the first divided edge.
+the divided clock is late. It first finds its band as the logic does: vctrl at the
+store's code 20 (vdd x 42/113), four halving steps over the codes with the
+oscillator and the top's loads, each band's div4_clk count over a 128-cycle window
+against the target's, ending on the highest-frequency band whose count is not above
+the target's, with the end band counted once more. It then fits the tuning curve of
+that band around its 4 GHz point. The oscillator's own warm-up gives the running
+averages of the tail and bias nodes, and a 4.5 ns start-up run of the whole top gives
+the step that the varactors' charge puts on vctrl as the tanks start. Open-loop
+passes, with the pump joined to vctrl and the phase detector cleared, then set the
+filter so that the oscillator runs within 0.2 MHz of 4 GHz with both filter nodes
+equal, and find the first divided edge after the divider's release. Each pass, and
+each closed-loop run, starts the pump's own nets (replica amplifier, dummy buffer,
+sources) at their operating point with vctrl at the preset, from an ngspice .op of
+the pump held as .ic. The closed-loop runs place the first reference edge from the
+first divided edge. The transistor decks use the KLU solver.
 
-The typical run starts about 50 ps late and lasts 40 reference cycles, started on
-the loop's fast mode: both filter nodes are moved from the preset by the amount that
-leaves the averaged linear loop's slowest mode unexcited (-9.3 mV at tt, from
-benches/loop_design.py with the tt filter, Icp and the preset's Kvco). From rest the
-slowest mode, at 0.05 of a reference cycle, leaves 2.9 ps over the last 8 of 64
-cycles; on the fast mode the linear loop is within 1.5 ps over the last 8 of 40.
-This was chosen over the 64-cycle run because it costs about 45 minutes of CPU instead
-of 70, on the critical path of CI, and the loop now follows the linear model
-(doc/design_notes.rst, 'Dummy node that gave its charge late'). Any error in the
-linear model's figures leaves a part of the slow mode, which the settled figure
-includes.
+The typical run starts about 50 ps late on the loop's fast mode: both filter nodes are
+moved from the preset by the amount that leaves the averaged linear loop's slowest
+mode unexcited (benches/loop_design.py with the tt filter, Icp and the fitted Kvco).
+It runs in segments, and the bench reads the compared pairs after each one. The run
+ends 8 cycles after the error first stays within 10 ps, or at 64 cycles, and its
+settled figure is the largest error over its last 8 cycles. Beside it, the bench fits
+the real-number model at tt from its own block runs and runs the model alone in the
+same band from the same start error and the same filter offset about the model's own
+4 GHz point, and compares the two trajectories pair by pair.
 
 The behavioural oscillator of the settling runs is fitted on the VCO bench's deck,
 which is the body of caiq_pll without the phase detector, pump and filter, run with
@@ -312,6 +319,12 @@ every corner.
        fitted at the corner and loaded with the varactors' measured vctrl capacitance
    * - full_filter_offset_mv
      - the fast-mode move of both filter nodes at the start of the typical run
+   * - search_band
+     - the band that the logic's search gives at the store's code 20
+   * - agreement_pct
+     - the largest difference between the model's and the typical run's phase errors,
+       pair by pair over the typical run, as a percentage of the typical run's start
+       error
 
 Static phase offset
 -------------------
@@ -518,31 +531,51 @@ The model under ``model/`` gives each analog block a module that reads as its
 equations: the phase detector (reset width, ``win`` threshold), the pump (up and dn
 currents against vctrl, the net switching charge of a compared pair, ``hold`` and
 ``tie``), the filter (integrated exactly between events), the oscillator (1/f^2 linear
-in each band's varactor shape, all 16 bands), the divider (divide by 32, div4_clk, the
-release retimed at 2 GHz with a fixed latency), the store (codes and comparator) and the
+in each band's varactor shape, all 16 bands, stepped every 200 ps), the divider (divide
+by 32, div4_clk, and a release that waits for the next whole retime period and then a
+fixed number of cycles and a delay, so that its first edge lands on a sawtooth), the
+store (codes and comparator) and the
 start-up times of bias and oscillator. Its figures come from a parameter file. The
 typical one, model/nominal_tt.txt, names the run behind each figure and serves the
 logic bench; its leakage (1 nA), comparator offset and tie resistance are estimates.
 
 The model bench (``benches/model.py``) writes the parameter file at its own corner from
-short schematic runs: .op of the pump's up and dn currents against vctrl and of the
-leakage out of vctrl with ``hold`` high and ``tie`` low, .op of the store with the tie,
-.ac of the filter, the bank at all 16 codes and a varactor half averaged over the
-tank's swing, two 14 ns oscillator runs in band 8 with the top's loads that calibrate
-the tank, and short transients of the bias and the phase detector. It then closes the
-RTL around the model in Icarus (benches/logic/tb_model_figures.sv): cold starts at
-4.0 GHz and at -1.5% and +1.5%, wakes after a 4 us park and dropouts with the
-reference stopping in lock, at park entry and during the store's conversion, each at
-four release phases, and a phase-modulation run that checks the bandwidth from the
-linear formula. It does not measure the pump's switching charge or the comparator's
-offset (both taken as zero), takes the oscillator's start as a 50 ns allowance and the
-divider's release at its design values, and does not run the sweep over 16 target
-offsets and 8 counter phases. A corner takes about 2.5 minutes and 4 minutes of CPU.
+short schematic runs, so the model runs on what the blocks do there:
+
+- .op of the pump's up and dn currents against vctrl, and of the leakage out of vctrl
+  with ``hold`` high and ``tie`` low;
+- .op of the store with the tie, and the comparator's offset;
+- .ac of the filter, and of the bank and a varactor half (one instance each, stepped
+  with ``alter``), the varactor averaged over the tank's swing;
+- two 14 ns oscillator runs in band 8 with the top's loads, which calibrate the tank;
+- the net switching charge of the phase detector and pump with the top's edge shapes
+  (the offset bench's deck) at the control points that bracket the lock points;
+- the landing of the first divided edge when the pre-amplifier and divider chain is
+  released as the RTL releases it, on a reference edge with no retime, at eight
+  oscillator phases;
+- the start of the oscillator and divider from ``en`` with the bias running, to the
+  first correctly divided div4_clk, with charge kicks of thermal-noise size (fixed
+  seed) as the tanks' only disturbance;
+- short transients of the bias and the phase detector.
+
+It then closes the RTL around the model in Icarus (benches/logic/tb_model_figures.sv):
+cold starts at 16 target offsets across one band step and at two release phases, and
+at 4.0 GHz and +-1.5%; wakes after a park and dropouts with the reference stopping in
+lock, at park entry and during the store's conversion, each released at both ends of
+the measured landing and with the lock point at 0.05 and 0.95 of a store step; and a
+phase-modulation run at the worst lock point of the sweep. The cold-start figure is the
+worst of all cold starts, the relock figures the worst of their cases, and the
+bandwidth and phase-margin figures the worst over the lock points that the sweep
+reaches, with the smallest and largest bandwidth printed beside them. A case that
+never comes within 10 ps is printed at its case limit (20 us cold, 3 us relock) and
+named as unsettled. Still taken as allowances, and named in the bench's output: the
+comparator's decision time (1 ns), the ``win`` threshold (0.5 ns), the pump's
+headroom (0.2 V), and the switching charge held flat beyond the measured points.
 
 .. list-table::
    :header-rows: 1
 
-   * - figure (run K, model)
+   * - figure (run O, model on blocks measured as schematics at the corner)
      - tt
      - slow
      - fast
@@ -557,47 +590,179 @@ offsets and 8 counter phases. A corner takes about 2.5 minutes and 4 minutes of 
      - 258, 15.23, 21.81, 1.34
      - 407, 10.62, 17.28, 1.31
      -
-   * - cold start to within 10 ps (us)
-     - 5.54
-     - 5.89
-     - 5.35
+   * - divider landing when released as the RTL releases it, least and worst (ns)
+     - 0.65, 1.53
+     - 0.97, 1.84
+     - 0.51, 1.39
+     -
+   * - oscillator and divider start from ``en`` (ns)
+     - 30.4
+     - 48.6
+     - 24.4
+     -
+   * - comparator offset (mV)
+     - 0.35
+     - 0.10
+     - 0.61
+     -
+   * - settled error at the lock point (ps)
+     - -5.6
+     - -16.3
+     - -7.9
+     -
+   * - cold start to within 10 ps, worst of the sweep (us)
+     - 5.77
+     - not within 10 ps
+     - 5.52
      - at most 8 (6 stretch)
-   * - relock after a wake, worst of four release phases (us)
-     - 0.59
-     - 0.53
-     - 0.58
+   * - relock after a wake, worst case (us)
+     - 1.08
+     - not within 10 ps
+     - 0.76
      - at most 1
    * - relock after a dropout, worst case (us)
-     - 0.65
-     - 0.77
-     - 0.59
+     - 1.08
+     - not within 10 ps
+     - 0.76
      - at most 1
    * - band changes in those relocks
      - 0
      - 0
      - 0
      - 0
-   * - closed-loop bandwidth, formula and modulated (MHz)
-     - 3.91, 4.12
-     - 5.08, 5.29
-     - 3.73, 3.73
+   * - closed-loop bandwidth over the sweep, least and most, and modulated at the
+       worst point (MHz)
+     - 4.01, 4.29, 4.31
+     - 2.99, 5.22, 5.24
+     - 3.19, 3.98, 3.19
      - 2.5 to 5.5
-   * - phase margin (deg)
-     - 61.7
-     - 60.5
-     - 59.3
+   * - phase margin, worst of the sweep (deg)
+     - 61.5
+     - 60.0
+     - 57.5
      - at least 55
 
-Run K is ``signoff sim signoff/caiq.toml model`` at each corner on 2026-12-21. At slow
-the model's search ends in band 4 at 0.63 V (182 MHz/V), as the plan's search
-reference half a band step below mid-range intends, where the loop bench's halving
-search at mid control ends in band 5 on the varactor's flat top; the bandwidth there
-has 8% of margin to its row.
+Run O is the clean-clone CI run of this revision (``bash .ci/run``). At slow the
+switching charge that the offset deck measures (3.4 to 4.8 fC over 0.55 to 1.0 V) holds
+the model 16.3 ps from the reference edge at its lock point, where bench offset gives
+-16.28 ps, so no cold start or relock comes within 10 ps there. At tt the relocks miss
+by 84 ns, because the divider as built lands up to 1.53 ns late and the oscillator
+takes 30 ns to start. The relock rows need the retimed release, and every lock row at
+slow needs the static phase offset trim.
 
-In a run of model/tb_model.sv on 2026-12-21 at tt (model), the loop started 50 ps late
-stays within 10 ps from 0.38 us after the first compared pair and settles at -3.1 ps,
-the static phase offset that its switching-charge rows give at 0.90 V. A
-phase-modulation run gives a closed-loop -3 dB bandwidth of 4.30 MHz at the model's
-gain of 142 MHz/V, against 4.16 MHz from the linear formula at the same gain. The
-worst first divided edge over 16 release phases lands 251.7 ps early, just past the
-0.25 ns target, so that testbench ends in a failure.
+model/tb_model.sv runs with the unit tests. Its landing check fails (the worst first
+divided edge over 16 release phases of the model's own 2 GHz retime lands 251.7 ps
+early against 0.25 ns), and the unit test keeps it as a listed miss until the retimed
+release is built.
+
+Sign-off cost
+-------------
+
+``bash .ci/run`` prints its wall time and its CPU minutes (user and system time of
+every process that ``make test`` waited for), and the bench table prints the wall and
+CPU seconds of each bench run, read from the line that each bench prints as it ends.
+The CPU of one run depends on how loaded the machine is: the VCO bench at tt took
+408 s run alone and 1133 s inside sign-off, where eight bench runs of up to four
+ngspice processes each share eight cores. Figures below are from run O, the
+clean-clone CI run of this revision on the design machine (eight cores, nothing else
+running), which took 2089 s of wall time and 229.5 minutes of CPU.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench (CPU s, run O)
+     - tt
+     - slow
+     - fast
+     - the bench's fault reruns
+   * - loop
+     - 1991
+     - 1288
+     - 1334
+     -
+   * - vco
+     - 1133
+     - 1146
+     - 1223
+     -
+   * - model
+     - 413
+     - 489
+     - 431
+     - 1225 (pump_reference_half)
+   * - offset
+     - 460
+     - 579
+     - 556
+     -
+   * - spur
+     - 163
+     - 182
+     - 238
+     -
+   * - power
+     - 283
+     -
+     -
+     -
+   * - vstore
+     - 143
+     - 138
+     - 128
+     -
+   * - logic
+     - 78
+     -
+     -
+     - 70 (logic_no_recount)
+   * - bank
+     - 2
+     - 2
+     - 3
+     - 7 (bank_bit_order)
+
+The revision before this one, whose CI printed no CPU, took 160.5 minutes of CPU for
+its clean-clone CI on the same machine with other simulations beside it, so the two
+totals were not measured under the same load, and neither is the half that the plan
+asks for. Run one at a time on the same machine at tt, bench by bench, the two
+revisions compare as follows (CPU s, each bench through ``signoff sim`` under
+``/usr/bin/time``, schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench at tt
+     - before
+     - this revision
+   * - loop
+     - 1607
+     - 1060 to 1270
+   * - vco
+     - 500
+     - 408
+   * - model
+     - 72
+     - 260 to 384
+   * - offset
+     - 381
+     - 199
+   * - power
+     - 250
+     - 130
+   * - spur
+     - 191
+     - 119
+   * - vstore, logic
+     - 52, 47
+     - unchanged
+   * - fault reruns at tt (vco or bank, model, logic)
+     - 500, 72, 47
+     - 2, 260 to 384, 47
+
+At tt this is a quarter less, not half: the bank-bit-order fault's move to the bank
+bench and the shorter runs are largely spent again by the model bench, which now
+measures its blocks at the corner and runs twice at every corner because the pump
+fault reruns it. The plan's run table keeps about 70 minutes of the review machine's
+CPU for the layout's extracted loop (20), the quadrature runs (30), the noise bench
+(10) and the flow (10). On this machine's CI figures there is no such room yet, so
+the loop, VCO and model benches must come down further before those are added.

@@ -603,3 +603,108 @@ Divider release, two trials
       release, and a final timing decision after the converter so that its delay
       drops out, are the next to try.
 
+
+
+Model on measured blocks
+------------------------
+
+Figures here are from the model bench at tt, slow and fast (``signoff sim
+signoff/caiq.toml model``, run M of README.md), model runs on blocks measured as
+schematics at each corner, unless a note names another run.
+
+Relocks late with the release as built
+   With the divider's landing measured as the RTL releases it (div_rst falling on a
+   reference edge, no retime), the first compared edge lands 0.65 to 1.53 ns late at
+   tt, and the oscillator with the divider takes 30 ns from ``en`` to a correct
+   div4_clk. The wake and dropout relocks at tt then take 1.08 us against the 1 us
+   row, where the design values (a 2 GHz retime and a 50 ns allowance) gave 0.59 and
+   0.65 us. The fix is the retimed release of the plan, not built in this revision.
+
+Every lock at slow held off by the offset
+   With the switching charge measured at slow (4.2 fC at 0.55 V down to 3.4 fC at
+   0.70 V), the model settles at -16.3 ps at its lock point, where bench offset gives
+   -16.28 ps, so no cold start or relock of the sweep ever stays within 10 ps. The
+   bench prints the case limit (20 us cold, 3 us relock) as the figure of a case that
+   never settles. The rows wait for the static phase offset trim.
+
+Release read a stale step time
+   The model's divider took the oscillator's phase at release as the phase plus the
+   frequency times the time since its own view of the last step. When div_rst fell in
+   the same instant as a step, the release could run after the oscillator had moved
+   its phase but before the step reached the divider, so the phase counted one step
+   twice and the first edge came one step early (50 ps then, 200 ps at the model
+   step that the bench now uses). A phase-step testbench showed it as a start error of
+   100 ps instead of 50 ps. The oscillator now gives the time of its last update with
+   the phase, and the divider and the testbench's release placement use it. The model
+   bench's figures at tt were unchanged by the fix to the printed digits.
+
+Start that waits for a kick
+   The transistor start deck (bias running, ``en`` rising) has no noise, so the tanks
+   start only from what disturbs them. With one small kick at ``en`` the slow corner
+   took 48 ns because the kick decayed before the tails had current. The deck now
+   gives each tank charge kicks of thermal-noise size (0.1 fC every 1.3 ns, fixed
+   seed), which sets a floor such as a real tank's noise would, and the start is
+   timed to the first correctly divided div4_clk.
+
+Band at slow by the logic's rule
+   The loop bench now takes its band by the logic's search from the store's code 20,
+   which puts slow in band 4 at 0.68 V (166 MHz/V) instead of band 5 on the
+   varactor's flat top. The settling run improves from 28.6 to 16.6 ps, and the hold
+   row, met at 8.30 ps in band 5, misses at 13.77 ps, because the static phase offset
+   near 0.7 V at slow is about -14.5 ps (bench offset). Both rows are listed with these
+   figures (run N of README.md).
+
+
+Cost of sign-off
+----------------
+
+A clean-clone CI of the revision before this one took 160.5 minutes of CPU on the
+design machine with other work beside it (wall 2493 s), where the review measured
+171 on its own machine. The levers taken, each shown at one corner to move its figures
+by less than a stated tolerance:
+
+- The bank-bit-order fault reran the whole VCO bench at every corner. It now reruns the
+  bank bench (one .ac of the 16 codes, about 2 s), whose own row holds the smallest
+  step between adjacent codes at half the nominal step or more.
+- The VCO bench's band-end runs last 10 ns, measured from 8 ns, and the lock band's
+  points are walked from the band-end estimate to the pair that brackets 4 GHz (band
+  ends within 0.19 MHz, Kvco within 0.05%, at tt and slow). Runs of 8 ns measured from
+  6 ns moved the band ends by 1.4 MHz and were not taken.
+- The power bench starts its lock run from the warm-up's slow nodes and step without
+  the preset passes and runs two reference cycles (total within 0.015 mW at tt).
+- The offset bench stops its charge search at 0.02 fC and keeps one warm-up edge
+  (every point within 0.07 ps at every corner).
+- The spur bench finds its band with a guided bisection, runs 8 ns oscillator runs,
+  a 12-cycle lock run and 10 ps steps in its lock runs (spur within 0.26 dB, Kvco
+  within 1.03%). Its aligned run keeps 16 cycles, because the net charge is still
+  drifting there and the tone follows the offset that it sets (0.3 ps of offset moved
+  the tone by 1.2 dB at tt).
+- The typical transistor run ends 8 cycles after its error first stays within 10 ps
+  (18 cycles at tt, about 380 s of CPU for its transient, where 40 cycles took about
+  2600 s on a loaded machine).
+- The loop bench's transistor passes start from the oscillator's own warm-up (a
+  4.5 ns start-up run replaces the 40 ns transistor warm-up, slow nodes within 0.2 mV)
+  and its transistor decks use the KLU solver (11 to 18% less CPU, hold errors within
+  0.03 fs). The settling deck keeps the default solver, because its behavioural clock
+  edge is not resolved by the 50 ps largest step, and changing only the solver moved
+  single cycles by up to 1.7 ps.
+- The model bench steps its oscillator every 200 ps instead of 50 ps (a tt cold start
+  settled on the same pair, error within 0.03 ps), releases its relocks at the two
+  ends of the measured landing instead of at four arbitrary phases, and runs its
+  landing phases as releases in one deck and its bank and varactor in one deck with
+  ``alter``.
+
+Levers tried and not taken: a spur aligned run shorter than 16 cycles (offset moved by
+0.27 to 0.90 ps), a settling run ended on a count (its figure moved from 5.3 to 9.4 ps
+at tt), and a fit placed from the warm-up instead of its check run (lock point moved
+1.9 mV).
+
+The clean-clone CI of this revision (run O of README.md, alone on the design machine)
+took 229.5 minutes of CPU and 2089 s of wall time, against 160.5 minutes for the
+revision before it, measured with other simulations beside it. Bench by bench at tt,
+each run alone, the CPU fell by about a quarter, and the model bench, which now
+measures its blocks at the corner and is rerun at every corner by the pump fault, took
+back much of what the other levers saved. Inside sign-off the same runs cost two to
+three times their CPU alone (the VCO bench 1133 s against 408 s at tt), because eight
+bench runs of up to four processes each share eight cores. Sign-off is not yet at half
+its cost.

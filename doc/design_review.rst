@@ -190,8 +190,9 @@ R16, R18 and R19.
        the slowest mode is not excited), where the linear residual is below 1.5 ps
        after 40 cycles, and the settled figure is the largest error over the last 8
        cycles.
-     - lock_typical (bench loop at tt). The model's trajectory from the same start
-       (model_agreement) waits for the real-number model.
+     - lock_typical (bench loop at tt), now ended 8 cycles after the error first
+       stays within 10 ps, and model_agreement: the model from the same start stays
+       within 13.6% of the start error (run O of README.md).
    * - R15
      - A store taken at loss of reference captures a vctrl already drained by dn.
      - high
@@ -199,8 +200,9 @@ R16, R18 and R19.
        missed edge holds the pump and clears the phase detector.
      - The logic-bench cases of the reference stopping in lock and in a conversion.
        The first misses: dn drains the filter for about 20 ns before the watch holds
-       the pump (listed in signoff/pending). The model bench's dropouts relock within
-       0.59 to 0.77 us at every corner.
+       the pump (listed in signoff/pending). The model bench's dropouts, on measured
+       blocks, relock within 1.08 us at tt and 0.76 us at fast and never come within
+       10 ps at slow (run O, listed).
    * - R16
      - The divider's release latency spreads by 0.93 ns with the oscillator phase and
        moves over corners, so realignment within 0.2 ns cannot hold.
@@ -224,8 +226,8 @@ R16, R18 and R19.
      - Relock is budgeted and run at every corner with the worst release phase and the
        store's half-step error.
      - The model bench prints model.relock_wake_us and model.relock_dropout_us at
-       every corner, worst of four release phases. The store's conversion holds the
-       code just below vctrl, up to a whole step off.
+       every corner, the worst of releases at both ends of the measured landing and
+       lock points at 0.05 and 0.95 of a store step (R24).
    * - R19
      - The store's comparator on vctrl kicks charge into the loop at each decision.
      - medium
@@ -257,7 +259,7 @@ yet, and the table says so.
      - The model bench measures the net switching charge at its own corner, with the
        offset bench's deck at the control points around its lock points, and the
        model runs with it.
-     - Bench model at every corner (MODEL_RUN). At slow the model settles at
+     - Bench model at every corner (run O of README.md). At slow the model settles at
        -16.33 ps at 0.621 V, where bench offset gives -16.28 ps. The cold-start and
        relock rows at slow then miss, listed in signoff/pending.
    * - R21
