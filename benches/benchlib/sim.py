@@ -75,6 +75,13 @@ def preamble(parents=()):
     return "\n".join(lines)
 
 
+def failure_words(text):
+    """The FATAL words in ngspice's output, except those that stand only on warning lines."""
+    lowered = text.lower()
+    return [word for word in FATAL if word in lowered
+            and not all("warning" in line for line in lowered.splitlines() if word in line)]
+
+
 def run(deck, name, directory=None, timeout=3600):
     """Run one deck in batch mode; raise SimError on any sign of a failed run."""
     directory = pathlib.Path(directory or workdir())
@@ -93,9 +100,7 @@ def run(deck, name, directory=None, timeout=3600):
         except subprocess.TimeoutExpired as error:
             raise SimError(f"{name}: ngspice ran past {timeout} s") from error
     text = log_path.read_text(errors="replace")
-    lowered = text.lower()
-    bad = [word for word in FATAL if word in lowered
-           and not all("warning" in line for line in lowered.splitlines() if word in line)]
+    bad = failure_words(text)
     if result.returncode != 0 or bad:
         tail = "\n".join(text.splitlines()[-15:])
         raise SimError(f"{name}: ngspice exit {result.returncode}, {bad}\n{tail}")

@@ -417,9 +417,7 @@ class Pipe:
         answer = "".join(lines)
         self.log.write(answer)
         self.log.flush()
-        lowered = answer.lower()
-        bad = [word for word in sim.FATAL if word in lowered
-               and not all("warning" in text for text in lowered.splitlines() if word in text)]
+        bad = sim.failure_words(answer)
         if bad:
             raise sim.SimError(f"{self.name}: {bad} after '{command}'\n" + "".join(lines[-15:]))
         return answer
