@@ -77,8 +77,9 @@ def simulate(name, sources, directory, plusargs=()):
         raise LogicError(f"iverilog failed on {name}:\n{result.stdout}{result.stderr}")
     command = ["nice", "-n", str(sim.YIELDING_NICE), "vvp", "-n", str(binary)] + list(plusargs)
     try:
-        result = subprocess.run(command, cwd=directory, capture_output=True, text=True,
-                                timeout=WALL_LIMIT_S)
+        with sim.simulator_slot():
+            result = subprocess.run(command, cwd=directory, capture_output=True, text=True,
+                                    timeout=WALL_LIMIT_S)
     except subprocess.TimeoutExpired as error:
         raise LogicError(f"{name}: vvp ran past {WALL_LIMIT_S} s") from error
     log_path.write_text(result.stdout + result.stderr)

@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from benchlib import measure, sim
+from benchlib import measure, sim, top
 from spur import charge_per_cycle, mismatch
 
 CONTROL_LOW = 0.4
@@ -14,6 +14,11 @@ CONTROL_MID = 0.85
 SWEEP_STEP = 0.025
 SOURCE_OHMS = 100
 PROCESSES = 2
+# the pump current on which the loop filter's derivation rests
+ICP_DESIGN = top.FILTER_TT["icp"]
+# the filter's R from the real part of its admittance at two frequencies, below the
+# resistor's own parasitic corner
+FILTER_FREQUENCIES = (1e6, 10e6)
 
 # switching charge: up and dn together for 0.5 ns each reference cycle
 CHARGE_POINTS = (0.4, 0.55, 0.7, 0.85, 1.0, 1.15, 1.3)
@@ -62,6 +67,21 @@ set wr_singlescale
 set wr_vecnames
 dc vc {low} {high} {step}
 wrdata {name}.txt i(valone) i(vboth) i(vdd_alone)
+.endc
+.end
+"""
+
+FILTER_DECK = """loop filter resistance
+{preamble}
+
+vfin fin 0 dc 0 ac 1
+xfilter fin 0 filter
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+ac dec 1 {low:g} {high:g}
+wrdata {name}.txt i(vfin)
 .endc
 .end
 """
@@ -346,6 +366,63 @@ def read_complex(path):
     return result
 
 
+def currents(dc):
+    """Control voltages in the range, the up current, the mismatch in %, and the up current
+    and the pump's supply current at mid control."""
+    sweep = [name for name in dc if name.startswith("v")][0]
+    vctrl, up, percent = mismatch(dc[sweep], dc["i(valone)"], dc["i(vboth)"], CONTROL_LOW, CONTROL_HIGH)
+    if vctrl.size < round((CONTROL_HIGH - CONTROL_LOW) / SWEEP_STEP) + 1:
+        raise measure.MeasureError(f"only {vctrl.size} points in the control range")
+    icp = float(np.interp(CONTROL_MID, vctrl, up))
+    supply = -float(np.interp(CONTROL_MID, dc[sweep], dc["i(vdd_alone)"]))
+    return vctrl, up, percent, icp, supply
+
+
+def series_resistance(omegas, conductances):
+    """R of a resistor in series with a capacitor, both shunted by a second capacitor, from
+    the real part of the admittance at two frequencies, G = R / (R^2 + 1 / (w C1)^2),
+    which the shunt does not touch: R = (w1^2 / G1 - w2^2 / G2) / (w1^2 - w2^2)."""
+    (w1, w2), (g1, g2) = omegas, conductances
+    if not (np.isfinite([w1, w2, g1, g2]).all() and g1 > 0 and g2 > 0 and w1 > 0 and w2 > 0 and w1 != w2):
+        raise measure.MeasureError(f"filter admittance unusable: w {omegas}, G {conductances}")
+    resistance = (w1 ** 2 / g1 - w2 ** 2 / g2) / (w1 ** 2 - w2 ** 2)
+    if not resistance > 0:
+        raise measure.MeasureError(f"filter resistance {resistance:.4g} ohm is not positive")
+    return float(resistance)
+
+
+def run_filter(directory):
+    """The filter's R at the corner, from its admittance at two frequencies."""
+    name = "filter_r"
+    deck = FILTER_DECK.format(preamble=sim.preamble(), low=FILTER_FREQUENCIES[0],
+                              high=FILTER_FREQUENCIES[1], name=name)
+    sim.run(deck, name, directory)
+    data = read_complex(directory / f"{name}.txt")
+    if not np.allclose(data["frequency"], FILTER_FREQUENCIES, rtol=1e-6):
+        raise measure.MeasureError(f"{name}: frequencies {data['frequency']}, not {FILTER_FREQUENCIES}")
+    # the source's branch current flows into its plus node, so the filter's admittance is -i/v
+    admittance = -data["i(vfin)"]
+    return series_resistance(2 * np.pi * data["frequency"], admittance.real)
+
+
+def main_dc():
+    """Bench pump_dc: the DC sweep and the filter's R alone, a few seconds, for the row on
+    Icp R, which the filter's derivation holds to a fixed share of the supply."""
+    corner = sim.corner()
+    directory = sim.workdir()
+    _, _, percent, icp, supply = currents(run_dc(directory))
+    resistance = run_filter(directory)
+    print(f"source of the figures below: schematic (transistors, pump with its own reference, "
+          f"DC sweep of vctrl; filter R from its admittance at 1 and 10 MHz), corner {corner['name']}")
+    print(f"icp_ua = {icp * 1e6:.4g}")
+    print(f"filter_r_kohm = {resistance / 1e3:.4g}")
+    print(f"icp_r_v = {icp * resistance:.4g}")
+    print(f"icp_r_over_vdd = {icp * resistance / corner['vdd']:.4g}")
+    print(f"pump_supply_ua = {supply * 1e6:.4g}")
+    print(f"mismatch_min_pct = {percent.min():.3g}")
+    print(f"mismatch_max_pct = {percent.max():.3g}")
+
+
 def main():
     corner = sim.corner()
     directory = sim.workdir()
@@ -360,12 +437,7 @@ def main():
         dc, charges = dc.result(), charge_low.result() + charge_high.result()
         start_low, start_high, loop = start_low.result(), start_high.result(), loop.result()
 
-    sweep = [name for name in dc if name.startswith("v")][0]
-    vctrl, up, percent = mismatch(dc[sweep], dc["i(valone)"], dc["i(vboth)"], CONTROL_LOW, CONTROL_HIGH)
-    if vctrl.size < round((CONTROL_HIGH - CONTROL_LOW) / SWEEP_STEP) + 1:
-        raise measure.MeasureError(f"only {vctrl.size} points in the control range")
-    icp = float(np.interp(CONTROL_MID, vctrl, up))
-    supply = -float(np.interp(CONTROL_MID, dc[sweep], dc["i(vdd_alone)"]))
+    _, _, percent, icp, supply = currents(dc)
     charge = np.array(charges)
     margins = [margin for _, margin in loop]
 
@@ -387,7 +459,7 @@ def main():
 
 if __name__ == "__main__":
     try:
-        main()
+        main_dc() if sys.argv[1:] == ["--dc"] else main()
     except (sim.SimError, measure.MeasureError) as error:
         print(error, file=sys.stderr)
         sys.exit(1)

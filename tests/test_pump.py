@@ -155,5 +155,67 @@ class Margin(unittest.TestCase):
             pump.phase_margin(self.f, gain)
 
 
+
+class Currents(unittest.TestCase):
+    """The pump_dc bench's reading of the DC sweep."""
+
+    def sweep(self, up_ua, dn_ua, points=None):
+        vctrl = np.linspace(0.3, 1.4, 45) if points is None else points
+        up = np.full(vctrl.size, up_ua * 1e-6)
+        dn = np.full(vctrl.size, dn_ua * 1e-6)
+        # currents into the sources: up alone flows out of its source, up and dn together net up - dn
+        return {"v-sweep": vctrl, "i(valone)": -up, "i(vboth)": -(up - dn), "i(vdd_alone)": -up - 50e-6}
+
+    def test_known_current_and_mismatch(self):
+        _, _, percent, icp, supply = pump.currents(self.sweep(300.0, 297.0))
+        self.assertAlmostEqual(icp * 1e6, 300.0, places=6)
+        self.assertAlmostEqual(supply * 1e6, 350.0, places=6)
+        # (up - dn) / mean: 3 / 298.5, positive when up is the larger
+        self.assertAlmostEqual(float(percent.max()), 100 * 3 / 298.5, places=6)
+        _, _, percent, _, _ = pump.currents(self.sweep(297.0, 300.0))
+        self.assertAlmostEqual(float(percent.min()), -100 * 3 / 298.5, places=6)
+
+    def test_doubled_reference_shows(self):
+        _, _, _, icp, _ = pump.currents(self.sweep(2 * pump.ICP_DESIGN * 1e6, 2 * pump.ICP_DESIGN * 1e6))
+        self.assertAlmostEqual(icp / pump.ICP_DESIGN, 2.0, places=6)
+
+    def test_short_sweep_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            pump.currents(self.sweep(300.0, 300.0, points=np.linspace(0.8, 0.9, 5)))
+
+    def test_no_current_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            pump.currents(self.sweep(0.0, 0.0))
+
+
+
+class FilterResistance(unittest.TestCase):
+    """R of the filter from the real part of its admittance at two frequencies."""
+
+    def admittance(self, omega, r=12.7e3, c1=19.48e-12, c2=0.7e-12):
+        return 1 / (r + 1 / (1j * omega * c1)) + 1j * omega * c2
+
+    def test_known_resistance_in_either_order(self):
+        omegas = 2 * np.pi * np.array([1e6, 10e6])
+        conductances = [self.admittance(w).real for w in omegas]
+        self.assertAlmostEqual(pump.series_resistance(omegas, conductances) / 12.7e3, 1.0, places=9)
+        self.assertAlmostEqual(pump.series_resistance(omegas[::-1], conductances[::-1]) / 12.7e3, 1.0, places=9)
+        # the low frequency's G alone would read R far too high: 1/G at 1 MHz
+        self.assertGreater(1 / conductances[0], 1.3 * 12.7e3)
+
+    def test_half_resistance_shows(self):
+        omegas = 2 * np.pi * np.array([1e6, 10e6])
+        conductances = [self.admittance(w, r=6.35e3).real for w in omegas]
+        self.assertAlmostEqual(pump.series_resistance(omegas, conductances) / 6.35e3, 1.0, places=9)
+
+    def test_unusable_admittance_fails(self):
+        omegas = 2 * np.pi * np.array([1e6, 10e6])
+        for conductances in ([0.0, 1e-4], [float("nan"), 1e-4], [-1e-5, 1e-4]):
+            with self.assertRaises(measure.MeasureError):
+                pump.series_resistance(omegas, conductances)
+        with self.assertRaises(measure.MeasureError):
+            pump.series_resistance((omegas[0], omegas[0]), [1e-5, 1e-5])
+
+
 if __name__ == "__main__":
     unittest.main()

@@ -1,9 +1,12 @@
 """Running ngspice decks for the command benches and reading their vectors."""
 import atexit
+import contextlib
+import fcntl
 import os
 import pathlib
 import resource
 import subprocess
+import time
 
 import numpy as np
 
@@ -23,6 +26,40 @@ critical = False
 
 class SimError(RuntimeError):
     pass
+
+
+# every simulator process of every bench in one build takes one of as many slots as the
+# machine has processors, so that eight benches at once, each with its own parallel runs,
+# never put thirty simulators on eight processors: oversubscribed, each run here cost two
+# to three times its processor time alone. A slot is a locked file; the kernel frees it
+# when its holder ends, however it ends
+SLOT_DIRECTORY = ROOT / "build" / "slots"
+SLOT_COUNT = os.cpu_count() or 1
+# the loop bench asks for a free slot more often, so it gets the next one first
+SLOT_POLL_S = {True: 0.1, False: 1.0}
+
+
+@contextlib.contextmanager
+def simulator_slot(directory=None, count=None):
+    """Hold one of the build's simulator slots for the body of a with statement."""
+    directory = pathlib.Path(directory or SLOT_DIRECTORY)
+    count = count or SLOT_COUNT
+    directory.mkdir(parents=True, exist_ok=True)
+    while True:
+        for index in range(count):
+            handle = open(directory / f"slot{index}", "a")
+            try:
+                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                handle.close()
+                continue
+            try:
+                yield index
+            finally:
+                fcntl.flock(handle, fcntl.LOCK_UN)
+                handle.close()
+            return
+        time.sleep(SLOT_POLL_S[critical])
 
 
 # a bench's cost, read back by bench_times.py; the leading '#' keeps it out of the figures
@@ -94,9 +131,10 @@ def run(deck, name, directory=None, timeout=3600):
         if not critical:
             command = ["nice", "-n", str(YIELDING_NICE)] + command
         try:
-            result = subprocess.run(command, cwd=directory,
-                                    stdout=log, stderr=subprocess.STDOUT, timeout=timeout,
-                                    env={**os.environ, "OMP_NUM_THREADS": "1"})
+            with simulator_slot():
+                result = subprocess.run(command, cwd=directory,
+                                        stdout=log, stderr=subprocess.STDOUT, timeout=timeout,
+                                        env={**os.environ, "OMP_NUM_THREADS": "1"})
         except subprocess.TimeoutExpired as error:
             raise SimError(f"{name}: ngspice ran past {timeout} s") from error
     text = log_path.read_text(errors="replace")

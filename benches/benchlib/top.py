@@ -388,9 +388,16 @@ class Pipe:
         command = ["ngspice", "-p", f"{name}.sp"]
         if not sim.critical:
             command = ["nice", "-n", str(sim.YIELDING_NICE)] + command
-        self.process = subprocess.Popen(command, cwd=directory, stdin=subprocess.PIPE, stdout=subprocess.PIPE,
-                                        stderr=subprocess.STDOUT, text=True,
-                                        env={**os.environ, "OMP_NUM_THREADS": "1"})
+        # the simulator holds one of the build's slots for as long as it lives
+        self.slot = sim.simulator_slot()
+        self.slot.__enter__()
+        try:
+            self.process = subprocess.Popen(command, cwd=directory, stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                            stderr=subprocess.STDOUT, text=True,
+                                            env={**os.environ, "OMP_NUM_THREADS": "1"})
+        except OSError:
+            self.slot.__exit__(None, None, None)
+            raise
         self.timeout = timeout
         self.timer = threading.Timer(timeout, self.process.kill)
         self.timer.start()
@@ -435,6 +442,7 @@ class Pipe:
         self.log.write(self.process.stdout.read() or "")
         self.process.stdout.close()
         self.log.close()
+        self.slot.__exit__(None, None, None)
         return self.process.returncode
 
 
