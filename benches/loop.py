@@ -244,7 +244,8 @@ def band_search(directory, vdd):
     guess = volts + (F_TARGET - below) / GUESS_KVCO
     guess = min(max(guess, vco.CONTROL_LOW - FIT_SPAN[0]), vco.CONTROL_HIGH - FIT_SPAN[-1])
     counts = {key: model.window_count(value) for key, value in frequency.items()}
-    return {"band": band, "volts": volts, "frequency": below, "guess": guess, "counts": counts}
+    return {"band": band, "volts": volts, "frequency": below, "guess": guess, "counts": counts,
+            "running": start}
 
 
 def settled_cycle(errors, limit=SETTLED_LIMIT):
@@ -297,31 +298,38 @@ def shifted(fit, vlock):
     return moved
 
 
-def fit_oscillator(directory, band=None, guess=None, processes=3):
+def fit_oscillator(directory, band=None, guess=None, processes=3, running=None):
     """Lock point, gain and vctrl load of the oscillator with the top's loads in a band,
     by default the band that the logic's search ends on.
 
     A parabola through tuning points about the guess gives the gain, and a run as long
-    as the warm-up at its lock point places the curve, because only there have the slow
-    nodes settled. The warm-up's running values go back with the fit, for the transistor
-    passes in the same band."""
+    as a warm-up at its lock point places the curve, because only there have the slow
+    nodes settled. The short runs start from running, the slow nodes' values from the
+    search's warm-up, which shift a band's curve but hardly bend it; the placing run
+    starts there too and settles in the band itself, and its running values go back with
+    the fit, for the transistor passes in the same band."""
     if band is None:
         search = band_search(directory, float(sim.env("SIGNOFF_VDD")))
-        band, guess = search["band"], search["guess"]
+        band, guess, running = search["band"], search["guess"], search["running"]
+    if running is None:
+        raise measure.MeasureError("the fit needs the slow nodes' running values of the search's warm-up")
     work = directory / "fit"
     cells = vco.netlist_cells()
 
     # tuning curve with the slow nodes near their running values
     guess = round(guess, 4)
-    start = vco.warm_up(band, guess, work, cells)
+    start = running
     points = tuple(round(guess + offset, 4) for offset in FIT_SPAN)
     coarse = lock_point(vco.tuning(band, points, work, processes, start), near=guess)
     vlock = round(coarse["vlock"], 4)
     step = CVAR_STEP / 2
+    probes = [f"v({node})" for node in vco.SLOW_NODES]
 
     def check():
-        vectors = vco.run_point(band, vlock, work, cells, tag="_check", stop=vco.WARM_UP, start=start)
-        return vco.figures(vectors, start=vco.WARM_UP - DRIFT_WINDOW)["f_hz"]
+        vectors = vco.run_point(band, vlock, work, cells, tag="_check", stop=vco.WARM_UP, start=start,
+                                probes=probes)
+        return (vco.figures(vectors, start=vco.WARM_UP - DRIFT_WINDOW)["f_hz"],
+                vco.running_values(vectors, vco.WARM_UP))
 
     def load():
         low, high = round(vlock - step, 4), round(vlock + step, 4)
@@ -333,9 +341,9 @@ def fit_oscillator(directory, band=None, guess=None, processes=3):
     with concurrent.futures.ThreadPoolExecutor(processes) as pool:
         checked = pool.submit(check)
         cvar = pool.submit(load).result()
-        f_check = checked.result()
+        f_check, settled = checked.result()
     fit = through(coarse, vlock, f_check)
-    fit.update(band=band, cvar=cvar, coarse_vlock=coarse["vlock"], check_hz=f_check, running=start)
+    fit.update(band=band, cvar=cvar, coarse_vlock=coarse["vlock"], check_hz=f_check, running=settled)
     return fit
 
 
@@ -452,7 +460,7 @@ def main():
         band = search["band"]
         print(f"# search: div4_clk counts {sorted(search['counts'].items())} against "
               f"{model.window_count(F_TARGET)}, band {band} at {search['frequency'] / 1e9:.5f} GHz")
-        fit = fit_oscillator(directory, band, search["guess"])
+        fit = fit_oscillator(directory, band, search["guess"], running=search["running"])
         start = preset_passes(directory, vdd, band, fit["vlock"], fit["kvco"], "pre", running=fit["running"])
         full = step = None
         if typical:

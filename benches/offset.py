@@ -13,6 +13,8 @@ EDGE = 100e-12
 SOURCE_OHMS = 50
 STEP = 5e-12
 CONTROL_POINTS = (0.4, 0.55, 0.7, 0.85, 1.0, 1.15, 1.3)
+# the points' searches run in two chains, each point starting from its neighbour's result
+CHAINS = ((0.85, 0.7, 0.55, 0.4), (1.0, 1.15, 1.3))
 PROCESSES = 2
 SLOTS = threading.Semaphore(PROCESSES)
 
@@ -170,10 +172,11 @@ def offset_run(name, vctrl, skew, directory):
     return float(np.mean(errors)), charge
 
 
-def point_offset(vctrl, slope, directory):
-    """Static phase offset at one forced vctrl."""
+def point_offset(vctrl, slope, directory, guess=0.0, latency=LATENCY_GUESS):
+    """Static phase offset at one forced vctrl, the residual charge there and the divided
+    clock's latency; the search starts at guess, with the latency given."""
     runs = []
-    latency = [LATENCY_GUESS]
+    latency = [latency]
 
     def run(target):
         skew = target - latency[0]
@@ -182,7 +185,20 @@ def point_offset(vctrl, slope, directory):
         runs.append((error, charge))
         return error, charge
 
-    return find_offset(run, slope)
+    error, charge = find_offset(run, slope, guess)
+    return error, charge, latency[0]
+
+
+def chain_offsets(points, slopes, directory):
+    """point_offset at each point in turn, each search starting from the offset and latency
+    that the one before found; {point: (offset, residual charge)}."""
+    found = {}
+    guess, latency = 0.0, LATENCY_GUESS
+    for point in points:
+        error, charge, latency = point_offset(point, slopes[point], directory, guess, latency)
+        found[point] = (error, charge)
+        guess = error
+    return found
 
 
 def mismatch_sweep(directory):
@@ -202,10 +218,15 @@ def main():
     directory = sim.workdir()
     vctrl, up, percent = mismatch_sweep(directory)
 
-    with concurrent.futures.ThreadPoolExecutor(max_workers=len(CONTROL_POINTS)) as pool:
-        jobs = {point: pool.submit(point_offset, point, np.interp(point, vctrl, up), directory)
-                for point in CONTROL_POINTS}
-        results = {point: job.result() for point, job in jobs.items()}
+    # two chains outward from mid control, neighbouring offsets being close
+    slopes = {point: float(np.interp(point, vctrl, up)) for point in CONTROL_POINTS}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(CHAINS)) as pool:
+        jobs = [pool.submit(chain_offsets, chain, slopes, directory) for chain in CHAINS]
+        results = {}
+        for job in jobs:
+            results.update(job.result())
+    if sorted(results) != sorted(CONTROL_POINTS):
+        raise measure.MeasureError(f"the chains found {sorted(results)}, not every control point")
 
     offsets = np.array([results[point][0] for point in CONTROL_POINTS])
     residuals = np.array([results[point][1] for point in CONTROL_POINTS])

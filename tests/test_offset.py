@@ -179,5 +179,34 @@ class Figures(unittest.TestCase):
                          ["0p40", "0p55", "0p70", "0p85", "1p00", "1p15", "1p30"])
 
 
+
+class ChainOffsets(unittest.TestCase):
+    """Each point's search starts from the offset and latency its neighbour found."""
+
+    def test_neighbour_starts_the_next_search(self):
+        calls = []
+        found = {0.85: (-15e-12, 0.01e-15, 201e-12), 0.7: (-12e-12, -0.01e-15, 205e-12), 0.55: (-9e-12, 0.0, 199e-12)}
+
+        def fake(point, slope, directory, guess, latency):
+            calls.append((point, slope, guess, latency))
+            return found[point]
+
+        slopes = {0.85: 3e-4, 0.7: 2e-4, 0.55: 1e-4}
+        original = offset.point_offset
+        offset.point_offset = fake
+        try:
+            results = offset.chain_offsets((0.85, 0.7, 0.55), slopes, None)
+        finally:
+            offset.point_offset = original
+        self.assertEqual(calls[0], (0.85, 3e-4, 0.0, offset.LATENCY_GUESS))
+        self.assertEqual(calls[1], (0.7, 2e-4, -15e-12, 201e-12))
+        self.assertEqual(calls[2], (0.55, 1e-4, -12e-12, 205e-12))
+        self.assertEqual(results, {0.85: (-15e-12, 0.01e-15), 0.7: (-12e-12, -0.01e-15), 0.55: (-9e-12, 0.0)})
+
+    def test_chains_cover_every_point_once(self):
+        points = [point for chain in offset.CHAINS for point in chain]
+        self.assertEqual(sorted(points), sorted(offset.CONTROL_POINTS))
+
+
 if __name__ == "__main__":
     unittest.main()
