@@ -189,6 +189,15 @@ gives. The VCO bench prints the gain of its lock band from short runs; the loop 
 fits the gain and the varactor load at its lock point at every corner
 (fit_kvco_mhz_per_v, fit_cvar_pf).
 
+The pump's reference is half the supply across res_high_po_1p41 of 118 squares,
+mirrored ten times, and the filter's R is 54 squares of the same resistor, so Icp R
+over the supply is 5 x 54/118 = 2.288 at every corner. Bench pump_dc (the pump's DC
+sweep and the filter's R from the real part of its admittance at 1 and 10 MHz, about
+6 s of CPU) holds it to its own row, pump_current, within 5% of that: 2.283 (323.6 uA,
+12.70 kohm), 2.283 (256.3 uA, 15.23 kohm) and 2.289 (407.3 uA, 10.62 kohm) at tt,
+slow and fast (signoff sim, schematic, 2026-12-22). The pump-reference fault, the
+reference resistor drawn at half its length, gives 4.459 at slow.
+
 The table of results, with the run behind each figure, is in README.md.
 
 Power
@@ -661,108 +670,104 @@ Sign-off cost
 ``bash .ci/run`` prints its wall time and its CPU minutes (user and system time of
 every process that ``make test`` waited for), and the bench table prints the wall and
 CPU seconds of each bench run, read from the line that each bench prints as it ends.
-The CPU of one run depends on how loaded the machine is: the VCO bench at tt took
-408 s run alone and 1133 s inside sign-off, where eight bench runs of up to four
-ngspice processes each share eight cores. Figures below are from run O, the
-clean-clone CI run of this revision on the design machine (eight cores, nothing else
-running), which took 2089 s of wall time and 229.5 minutes of CPU.
+Every simulator of a build holds one of as many slots as the machine has processors
+(doc/design_notes.rst, 'Cost of sign-off, second pass'), so that the eight bench runs
+that sign-off starts at once no longer put up to thirty simulators on eight cores.
+
+Three clean-clone CI runs on the design machine (eight cores, nothing else running,
+an empty HOME, ../shared beside the clone), all 2026-12-22:
 
 .. list-table::
    :header-rows: 1
 
-   * - bench (CPU s, run O)
+   * - revision
+     - wall (s)
+     - CPU (minutes)
+     - verdict
+   * - ceca67b, the revision that the review measured (under ``/usr/bin/time``,
+       because its CI prints no CPU)
+     - 2188
+     - 258.3
+     - OPEN, faults 3 of 3
+   * - run O (bd3ac5d), model on measured blocks
+     - 2089
+     - 229.5
+     - OPEN, faults 3 of 3
+   * - run P, this revision
+     - 1125
+     - 122.9
+     - OPEN, faults 3 of 3
+
+Run P takes 47.6% of the CPU of ceca67b on the same machine. Its bench runs, from its
+bench table (the faults' reruns are not in that table; together they took 64 s of
+wall time in run P):
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench (CPU s, run P)
      - tt
      - slow
      - fast
      - the bench's fault reruns
    * - loop
-     - 1991
-     - 1288
-     - 1334
+     - 1253
+     - 759
+     - 789
      -
    * - vco
-     - 1133
-     - 1146
-     - 1223
+     - 608
+     - 623
+     - 625
      -
    * - model
-     - 413
-     - 489
-     - 431
-     - 1225 (pump_reference_half)
+     - 280
+     - 316
+     - 292
+     -
    * - offset
-     - 460
-     - 579
-     - 556
+     - 247
+     - 304
+     - 281
      -
    * - spur
-     - 163
-     - 182
-     - 238
+     - 120
+     - 132
+     - 127
      -
    * - power
-     - 283
+     - 171
      -
      -
      -
    * - vstore
-     - 143
-     - 138
-     - 128
+     - 72
+     - 74
+     - 95
      -
    * - logic
-     - 78
+     - 56
      -
      -
-     - 70 (logic_no_recount)
+     - logic_no_recount
    * - bank
      - 2
      - 2
-     - 3
-     - 7 (bank_bit_order)
+     - 2
+     - bank_bit_order
+   * - pump_dc
+     - 6
+     - 4
+     - 6
+     - pump_reference_half
 
-The revision before this one, whose CI printed no CPU, took 160.5 minutes of CPU for
-its clean-clone CI on the same machine with other simulations beside it, so the two
-totals were not measured under the same load, and neither is the half that the plan
-asks for. Run one at a time on the same machine at tt, bench by bench, the two
-revisions compare as follows (CPU s, each bench through ``signoff sim`` under
-``/usr/bin/time``, schematic):
-
-.. list-table::
-   :header-rows: 1
-
-   * - bench at tt
-     - before
-     - this revision
-   * - loop
-     - 1607
-     - 1060 to 1270
-   * - vco
-     - 500
-     - 408
-   * - model
-     - 72
-     - 260 to 384
-   * - offset
-     - 381
-     - 199
-   * - power
-     - 250
-     - 130
-   * - spur
-     - 191
-     - 119
-   * - vstore, logic
-     - 52, 47
-     - unchanged
-   * - fault reruns at tt (vco or bank, model, logic)
-     - 500, 72, 47
-     - 2, 260 to 384, 47
-
-At tt this is a quarter less, not half: the bank-bit-order fault's move to the bank
-bench and the shorter runs are largely spent again by the model bench, which now
-measures its blocks at the corner and runs twice at every corner because the pump
-fault reruns it. The plan's run table keeps about 70 minutes of the review machine's
-CPU for the layout's extracted loop (20), the quadrature runs (30), the noise bench
-(10) and the flow (10). On this machine's CI figures there is no such room yet, so
-the loop, VCO and model benches must come down further before those are added.
+The bench runs total 7246 s (120.8 minutes); the unit tests, the venv and sign-off's
+own work make up the rest. In run O the same benches inside sign-off cost two to three
+times their CPU alone (the VCO bench at tt 1133 s, against 408 s alone); in run P the
+VCO bench at tt took 608 s. The plan's run table keeps about 70 minutes of the review
+machine's CPU for the layout's extracted loop (20), the quadrature runs (30), the noise
+bench (10) and the flow (10). Against the half of ceca67b on this machine (129.2
+minutes), run P leaves 6.3 minutes, so those four must come with cuts of their own or
+on top of this budget; the loop bench (2801 s over three corners) is the largest item
+left, and the length of its whole-loop runs (hold, presets and the typical run) is
+set by what its rows measure.

@@ -708,3 +708,63 @@ back much of what the other levers saved. Inside sign-off the same runs cost two
 three times their CPU alone (the VCO bench 1133 s against 408 s at tt), because eight
 bench runs of up to four processes each share eight cores. Sign-off is not yet at half
 its cost.
+
+Cost of sign-off, second pass
+-----------------------------
+
+The revision that the review measured (ceca67b) was run again as a clean-clone CI on
+the design machine with nothing beside it (2026-12-22, ``/usr/bin/time`` around
+``bash .ci/run``, because that revision's CI does not print its CPU): exit 0,
+SIGNOFF OPEN, 2188 s of wall time, 258.3 minutes of CPU (user 15381 s, system
+120 s). The 160.5 minutes recorded for it in the first pass were taken with other
+simulations beside it and are not comparable. Half of 258.3 is 129.2 minutes.
+
+Where the CPU went. Run alone, the VCO bench at tt took 408 s; inside run O it took
+1133 s. A test on this machine gave the cause: one oscillator deck took 15.8 s alone,
+14.9 to 19.2 s with eight copies at once, and 21.9 s on average with twenty-four at
+once (wall 66 s). Sign-off runs eight bench runs at once and each bench ran up to
+four simulators of its own, so up to thirty simulators shared eight cores, and each
+paid for the others in cache and switching. Every simulator of a build now holds one
+of as many slots as the machine has processors (``sim.simulator_slot``, a locked file
+under build/slots for each, which the kernel frees however its holder ends); the loop
+bench, on the critical path, asks for a free slot ten times as often as the others.
+
+The pump-reference fault reran the whole model bench at every corner (1225 s in run
+O). It now reruns the new bench pump_dc, the pump's DC sweep and the filter's R from
+its admittance at 1 and 10 MHz (about 6 s), whose own row holds Icp R over the supply
+within 5% of the filter's derivation, 5 x 54/118 = 2.288: 2.283, 2.283 and 2.289 at
+tt, slow and fast, and 4.459 at slow with the fault.
+
+The loop fit's short runs and its placing run start from the search's warm-up
+instead of a second 40 ns warm-up in the fit's band, and the transistor passes take
+their slow nodes from the placing run (47 s a corner). At slow and fast, run alone:
+fitted lock point within 0.1 mV, lock-point difference 0.07 to 0.26 mV at slow and
+1.50 to 1.48 mV at fast, hold within 0.13 ps, settling run within 0.15 ps. The offset
+bench searches its seven points in two chains outward from mid control, each starting
+from its neighbour's offset and latency: 23 runs instead of 26 at slow, every point
+within 0.07 ps.
+
+Levers tried and not taken:
+
+- Band ends in chains, one run stepping through eight adjacent codes at one vctrl,
+  2 ns of settling after each switch. The bank's switched plates settle over tens of
+  ns after a code change: band 12, reached from 11 by three bits at once, read 36 to
+  49 MHz high at tt, and the others 1 to 7 MHz off.
+- One run a code with vctrl stepped from 0.4 to 1.3 V and 2 ns of settling after the
+  step: the bottoms are those of the single runs, the tops 1.2 MHz off at tt and
+  2.5 MHz at fast, against a 0.5 MHz tolerance, and the bench's CPU did not fall
+  (426 s against 408 s at tt).
+- The band ends extrapolated from three 1 ns windows by Aitken's rule before the
+  frequency settles: within 0.3 MHz at slow but 6.7 to 58.7 MHz off at fast, read
+  from run O's own waveforms.
+
+With these, the clean-clone CI of this revision (run P of README.md, alone on the
+design machine) took 1125 s of wall time and 122.9 minutes of CPU, 47.6% of the 258.3
+minutes of ceca67b on the same machine, with every row at every corner as before:
+the loop bench's figures moved by up to 0.15 ps (hold 9.02, 13.64 and 7.26 ps and
+settling run 5.33, 16.64 and 8.55 ps at tt, slow and fast; typical run 9.91 ps against
+9.89; agreement 13.47% against 13.60%; lock-point difference 0.07, 0.26 and 1.48 mV),
+the offset's fast figure from 9.93 to 9.91 ps, and every other row's figure of run O
+repeated to the printed digit. The
+bench table is in doc/datasheet.rst, 'Sign-off cost'.
+

@@ -33,52 +33,57 @@ Each figure names the run that made it. "schematic" is the hand-written netlist 
 kit's transistors with estimated wire loads; "model" is a run with behavioural parts.
 No figure here comes from an extraction, because no block is drawn yet.
 
-Run O is the clean-clone CI run of this revision (`bash .ci/run` with an empty HOME,
-on the design machine, 2026-12-22): SIGNOFF OPEN, 2089 s of wall time and 229.5
-minutes of CPU, faults 3 of 3 caught. Run H is the divider and qbuf benches at each
+Run P is the clean-clone CI run of this revision (`bash .ci/run` with an empty HOME,
+on the design machine with nothing beside it, 2026-12-22): SIGNOFF OPEN, 18 of 31
+items of the specification table passed, faults 3 of 3 caught, 1125 s of wall time and
+122.9 minutes of CPU. Run O is the clean-clone CI run of the revision before
+(2026-12-22, 229.5 minutes of CPU); the model's rows, the bench model's figures, the
+vco, spur, power and store figures of run P are those of run O to the printed digit,
+and the table names run P for them. Run H is the divider and qbuf benches at each
 corner in a CI run of an earlier revision (2026-12-21); `make blocks` now runs them
 outside CI, and their cells have not changed since, but the top's enable has. Run J
 is `signoff sim` of the vstore and logic benches on 2026-12-21 for the store's block
-figures, which run O repeats where it prints them. The limit column is the
+figures, which run P repeats where it prints them. The limit column is the
 specification's, except the rows marked as the project's own design targets.
 
 | figure | tt | slow | fast | limit | run, source |
 |---|---|---|---|---|---|
-| lowest frequency, every band (GHz) | 3.7203 | 3.5764 | 3.8360 | at most 3.9 | O, schematic |
-| highest frequency, every band (GHz) | 4.3523 | 4.2181 | 4.4301 | at least 4.1 | O, schematic |
-| smallest band overlap (% of 4 GHz) | 1.607 | 1.050 | 1.511 | at least 0.8 | O, schematic |
-| smallest bank step between adjacent codes, fraction of the nominal step | 0.875 | 0.786 | 0.969 | at least 0.5 (own) | O, schematic |
-| band by the logic's search at store code 20, its Kvco (MHz/V) and varactor load (pF) | 7, 138.0, 0.645 | 4, 166.0, 0.523 | 10, 106.1, 0.720 | | O, schematic oscillator with the top's loads |
-| fitted and transistor 4 GHz points apart (mV) | 0.09 | 0.07 | 1.50 | at most 5 (own) | O, schematic |
-| reference spur (dBc) | -82.52 | -82.17 | -82.82 | at most -45 | O, schematic pfd, pump and filter with the measured Kvco |
-| worst static phase offset, 0.4 to 1.3 V (ps) | 7.55, unmet | 19.92, unmet | 9.93, unmet | at most 3 (own) | O, schematic pfd and pump |
-| power of the IP in lock (mW) | 32.83 | | | at most 45 | O, schematic, logic not simulated |
-| typical loop, largest error over its last 8 cycles (ps) | 9.89 (within 10 ps from cycle 11, ended at cycle 18) | | | at most 10 | O, schematic whole loop |
-| model against the typical loop, largest difference (% of the start error) | 13.6 | | | at most 20 | O, model fitted at tt against schematic |
-| largest phase error over ten cycles started in lock (ps) | 9.07 | 13.77, unmet | 7.25 | at most 10 | O, schematic whole loop |
-| oscillator cycles in those ten cycles, correction sign | 320, 1 | 320, 1 | 320, 1 | 320, 1 | O, schematic whole loop |
-| settling run, largest error over its last 8 of 120 cycles (ps) | 5.45 | 16.50, unmet | 8.41 | at most 10 | O, model oscillator and first divide-by-16, schematic pfd, pump, filter and last divide-by-2 |
-| store kickback onto vctrl a decision (fC) | 0.0037 | 0.0039 | 0.0070 | at most 0.1 (own) | O, schematic |
+| lowest frequency, every band (GHz) | 3.7203 | 3.5764 | 3.8360 | at most 3.9 | P, schematic |
+| highest frequency, every band (GHz) | 4.3523 | 4.2181 | 4.4301 | at least 4.1 | P, schematic |
+| smallest band overlap (% of 4 GHz) | 1.607 | 1.050 | 1.511 | at least 0.8 | P, schematic |
+| smallest bank step between adjacent codes, fraction of the nominal step | 0.875 | 0.786 | 0.969 | at least 0.5 (own) | P, schematic |
+| band by the logic's search at store code 20, its Kvco (MHz/V) and varactor load (pF) | 7, 138.0, 0.645 | 4, 165.5, 0.522 | 10, 106.0, 0.720 | | P, schematic oscillator with the top's loads |
+| fitted and transistor 4 GHz points apart (mV) | 0.07 | 0.26 | 1.48 | at most 5 (own) | P, schematic |
+| reference spur (dBc) | -82.52 | -82.17 | -82.82 | at most -45 | P, schematic pfd, pump and filter with the measured Kvco |
+| pump current times the filter's R over the supply | 2.283 | 2.283 | 2.289 | 2.17 to 2.40 (own) | P, schematic pump and filter |
+| worst static phase offset, 0.4 to 1.3 V (ps) | 7.55, unmet | 19.92, unmet | 9.91, unmet | at most 3 (own) | P, schematic pfd and pump |
+| power of the IP in lock (mW) | 32.83 | | | at most 45 | P, schematic, logic not simulated |
+| typical loop, largest error over its last 8 cycles (ps) | 9.91 (within 10 ps from cycle 11, ended at cycle 18) | | | at most 10 | P, schematic whole loop |
+| model against the typical loop, largest difference (% of the start error) | 13.5 | | | at most 20 | P, model fitted at tt against schematic |
+| largest phase error over ten cycles started in lock (ps) | 9.02 | 13.64, unmet | 7.26 | at most 10 | P, schematic whole loop |
+| oscillator cycles in those ten cycles, correction sign | 320, 1 | 320, 1 | 320, 1 | 320, 1 | P, schematic whole loop |
+| settling run, largest error over its last 8 of 120 cycles (ps) | 5.33 | 16.64, unmet | 8.55 | at most 10 | P, model oscillator and first divide-by-16, schematic pfd, pump, filter and last divide-by-2 |
+| store kickback onto vctrl a decision (fC) | 0.0037 | 0.0039 | 0.0070 | at most 0.1 (own) | P, schematic |
 | store DAC, code 0 and code 63 (V) | 0.351, 1.351 | 0.334, 1.283 | 0.368, 1.418 | | J, schematic |
-| logic bench: failed checks, no-band case, unknown outputs after reset | 1, 1, 0 | | | 0, 1, 0 | O, RTL around the model on typical figures |
-| divider landing released as the RTL releases it, worst (ns) | 1.53 | 1.84 | 1.39 | | O, schematic, in bench model |
-| oscillator and divider start from `en` (ns) | 30.4 | 48.6 | 24.4 | | O, schematic, in bench model |
-| cold start, band search included, to within 10 ps, worst of the sweep (us) | 5.77 | never within 10 ps, unmet | 5.52 | at most 8 (6 stretch) | O, model on blocks measured at the corner |
-| relock after a wake and after a dropout (us), band changes | 1.08, 1.08, 0, unmet | never within 10 ps, unmet, 0 | 0.76, 0.76, 0 | at most 1, 1, 0 | O, model on blocks measured at the corner |
-| closed-loop bandwidth, worst of the sweep (MHz), phase margin (deg) | 4.29, 61.5 | 5.22, 60.0 | 3.19, 57.5 | 2.5 to 5.5, at least 55 | O, model on blocks measured at the corner |
+| logic bench: failed checks, no-band case, unknown outputs after reset | 1, 1, 0 | | | 0, 1, 0 | P, RTL around the model on typical figures |
+| divider landing released as the RTL releases it, worst (ns) | 1.53 | 1.84 | 1.39 | | P, schematic, in bench model |
+| oscillator and divider start from `en` (ns) | 30.4 | 48.6 | 24.4 | | P, schematic, in bench model |
+| cold start, band search included, to within 10 ps, worst of the sweep (us) | 5.77 | never within 10 ps, unmet | 5.52 | at most 8 (6 stretch) | P, model on blocks measured at the corner |
+| relock after a wake and after a dropout (us), band changes | 1.08, 1.08, 0, unmet | never within 10 ps, unmet, 0 | 0.76, 0.76, 0 | at most 1, 1, 0 | P, model on blocks measured at the corner |
+| closed-loop bandwidth, worst of the sweep (MHz), phase margin (deg) | 4.29, 61.5 | 5.22, 60.0 | 3.19, 57.5 | 2.5 to 5.5, at least 55 | P, model on blocks measured at the corner |
 
 The whole transistor loop at tt, in band 7 by the logic's search, started 47.8 ps late
 on the loop's fast mode, is within 10 ps from cycle 11, and ends 8 cycles later at
-9.89 ps, with 556 s of CPU for its transient inside run O. The model, fitted at tt
-from the bench's own block runs and started the same way, stays within 13.6% of the
-start error of it over every pair (doc/lock_transient.png, drawn from run O's loop
+9.91 ps, with 369 s of CPU for its transient inside run P. The model, fitted at tt
+from the bench's own block runs and started the same way, stays within 13.5% of the
+start error of it over every pair (doc/lock_transient.png, drawn from run P's loop
 bench at tt with benches/plot_lock.py, as `make` draws it). The hold, count and sign
 rows hold at tt and fast.
 
 At slow every lock row misses for one cause, the static phase offset: the phase
 detector and pump leave 3.4 to 4.8 fC of net charge a cycle there, which holds the
-loop about -16 ps from the reference edge near the logic's band 4 (hold 13.77 ps,
-settle 16.50 ps, and no cold start or relock of the model within 10 ps). The offset
+loop about -16 ps from the reference edge near the logic's band 4 (hold 13.64 ps,
+settle 16.64 ps, and no cold start or relock of the model within 10 ps). The offset
 is the plan's design target for the lock rows, not a limit of the specification; it
 misses after five recorded attempts and waits for the trim of the plan. At tt the
 relocks miss by 84 ns because the divider is released on a reference edge with no
