@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from benchlib import measure, sim, top
+from benchlib import measure, sim
 from spur import charge_per_cycle, mismatch
 
 CONTROL_LOW = 0.4
@@ -14,8 +14,6 @@ CONTROL_MID = 0.85
 SWEEP_STEP = 0.025
 SOURCE_OHMS = 100
 PROCESSES = 2
-# the pump current on which the loop filter's derivation rests
-ICP_DESIGN = top.FILTER_TT["icp"]
 # the filter's R from the real part of its admittance at two frequencies, below the
 # resistor's own parasitic corner
 FILTER_FREQUENCIES = (1e6, 10e6)
@@ -367,15 +365,15 @@ def read_complex(path):
 
 
 def currents(dc):
-    """Control voltages in the range, the up current, the mismatch in %, and the up current
-    and the pump's supply current at mid control."""
+    """The up/dn mismatch in % over the control range, and the up current and the pump's
+    supply current at mid control."""
     sweep = [name for name in dc if name.startswith("v")][0]
     vctrl, up, percent = mismatch(dc[sweep], dc["i(valone)"], dc["i(vboth)"], CONTROL_LOW, CONTROL_HIGH)
     if vctrl.size < round((CONTROL_HIGH - CONTROL_LOW) / SWEEP_STEP) + 1:
         raise measure.MeasureError(f"only {vctrl.size} points in the control range")
     icp = float(np.interp(CONTROL_MID, vctrl, up))
     supply = -float(np.interp(CONTROL_MID, dc[sweep], dc["i(vdd_alone)"]))
-    return vctrl, up, percent, icp, supply
+    return percent, icp, supply
 
 
 def series_resistance(omegas, conductances):
@@ -410,7 +408,7 @@ def main_dc():
     Icp R, which the filter's derivation holds to a fixed share of the supply."""
     corner = sim.corner()
     directory = sim.workdir()
-    _, _, percent, icp, supply = currents(run_dc(directory))
+    percent, icp, supply = currents(run_dc(directory))
     resistance = run_filter(directory)
     print(f"source of the figures below: schematic (transistors, pump with its own reference, "
           f"DC sweep of vctrl; filter R from its admittance at 1 and 10 MHz), corner {corner['name']}")
@@ -437,7 +435,7 @@ def main():
         dc, charges = dc.result(), charge_low.result() + charge_high.result()
         start_low, start_high, loop = start_low.result(), start_high.result(), loop.result()
 
-    _, _, percent, icp, supply = currents(dc)
+    percent, icp, supply = currents(dc)
     charge = np.array(charges)
     margins = [margin for _, margin in loop]
 

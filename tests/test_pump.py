@@ -6,7 +6,7 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "benches"))
 import pump  # noqa: E402
-from benchlib import measure  # noqa: E402
+from benchlib import measure, top  # noqa: E402
 
 PFD = """.subckt pfd ref div clr up upb dn dnb win vdd vss
 xffu ref vdd rstn vss vss vdd vdd qu sky130_fd_sc_hd__dfrtp_1
@@ -167,17 +167,18 @@ class Currents(unittest.TestCase):
         return {"v-sweep": vctrl, "i(valone)": -up, "i(vboth)": -(up - dn), "i(vdd_alone)": -up - 50e-6}
 
     def test_known_current_and_mismatch(self):
-        _, _, percent, icp, supply = pump.currents(self.sweep(300.0, 297.0))
+        percent, icp, supply = pump.currents(self.sweep(300.0, 297.0))
         self.assertAlmostEqual(icp * 1e6, 300.0, places=6)
         self.assertAlmostEqual(supply * 1e6, 350.0, places=6)
         # (up - dn) / mean: 3 / 298.5, positive when up is the larger
         self.assertAlmostEqual(float(percent.max()), 100 * 3 / 298.5, places=6)
-        _, _, percent, _, _ = pump.currents(self.sweep(297.0, 300.0))
+        percent, _, _ = pump.currents(self.sweep(297.0, 300.0))
         self.assertAlmostEqual(float(percent.min()), -100 * 3 / 298.5, places=6)
 
     def test_doubled_reference_shows(self):
-        _, _, _, icp, _ = pump.currents(self.sweep(2 * pump.ICP_DESIGN * 1e6, 2 * pump.ICP_DESIGN * 1e6))
-        self.assertAlmostEqual(icp / pump.ICP_DESIGN, 2.0, places=6)
+        design = top.FILTER_TT["icp"]
+        _, icp, _ = pump.currents(self.sweep(2 * design * 1e6, 2 * design * 1e6))
+        self.assertAlmostEqual(icp / design, 2.0, places=6)
 
     def test_short_sweep_fails(self):
         with self.assertRaises(measure.MeasureError):
