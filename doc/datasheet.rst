@@ -693,13 +693,21 @@ an empty HOME, ../shared beside the clone), all 2026-12-22:
      - 2089
      - 229.5
      - OPEN, faults 3 of 3
-   * - run P, this revision
+   * - run P (736d6f2)
      - 1125
      - 122.9
      - OPEN, faults 3 of 3
+   * - run Q (d35aea8), this revision, whose bench code differs from run P's only in
+       how pump.py returns the same currents
+     - 1252
+     - 136.9
+     - OPEN, faults 3 of 3
 
-Run P takes 47.6% of the CPU of ceca67b on the same machine. Its bench runs, from its
-bench table (the faults' reruns are not in that table; together they took 64 s of
+Run P took 47.6% of the CPU of ceca67b on the same machine and run Q 53.0%, with every
+figure the same as run P's; the loop bench alone cost 3159 s in run Q against 2801 s
+in run P. Two runs of the same work on this machine differ by about 11%, so the half
+that the plan asks for is met in one of them and missed by 7.7 minutes in the other,
+and ceca67b was measured once. Run P's bench runs, from its bench table (the faults' reruns are not in that table; together they took 64 s of
 wall time in run P):
 
 .. list-table::
@@ -767,7 +775,7 @@ times their CPU alone (the VCO bench at tt 1133 s, against 408 s alone); in run 
 VCO bench at tt took 608 s. The plan's run table keeps about 70 minutes of the review
 machine's CPU for the layout's extracted loop (20), the quadrature runs (30), the noise
 bench (10) and the flow (10). Against the half of ceca67b on this machine (129.2
-minutes), run P leaves 6.3 minutes, so those four must come with cuts of their own or
-on top of this budget; the loop bench (2801 s over three corners) is the largest item
+minutes), run P leaves 6.3 minutes and run Q none, so those four must come with cuts
+of their own and the present benches must come down further; the loop bench (2801 s over three corners) is the largest item
 left, and the length of its whole-loop runs (hold, presets and the typical run) is
 set by what its rows measure.

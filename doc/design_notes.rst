@@ -766,5 +766,9 @@ settling run 5.33, 16.64 and 8.55 ps at tt, slow and fast; typical run 9.91 ps a
 9.89; agreement 13.47% against 13.60%; lock-point difference 0.07, 0.26 and 1.48 mV),
 the offset's fast figure from 9.93 to 9.91 ps, and every other row's figure of run O
 repeated to the printed digit. The
-bench table is in doc/datasheet.rst, 'Sign-off cost'.
+bench table is in doc/datasheet.rst, 'Sign-off cost'. A second clean-clone CI (run Q,
+on d35aea8, whose benches differ from run P's only in how pump.py returns the same
+currents) gave every figure of run P but took 136.9 minutes of CPU, 53.0% of ceca67b:
+the loop bench cost 3159 s against 2801 s. Two runs of the same work differ by about
+11% on this machine, so sign-off is at about half its cost, not safely under it.
 
