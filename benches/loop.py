@@ -448,10 +448,9 @@ def main():
     # every run of this bench is on sign-off's critical path: the typical run the longest,
     # and the serial chains of search, fit, presets and hold at every corner the next
     sim.critical = True
-    # KLU takes about a tenth off the oscillator decks, with the same frequencies to a few Hz;
-    # the behavioural settling deck keeps the default solver, because its divided edges
-    # move by up to 2 ps with the solver's rounding
-    vco.OPTIONS = ("klu",)
+    # the oscillator decks use KLU (benchlib.vco.OPTIONS); the behavioural settling deck
+    # keeps the default solver, because its divided edges move by up to 2 ps with the
+    # solver's rounding
     # the model's block runs and the fit share the three slots with the transistor runs
     sim.run = slotted(sim.run)
     with concurrent.futures.ThreadPoolExecutor(4) as pool:

@@ -72,7 +72,8 @@ xpump up upb dn dnb hold tie pumped pumped vdd 0 pump
 vamm pumped forced 0
 vforce forced 0 {vctrl}
 
-.options method=trap
+* KLU: the same phase error and charge to 0.1 fs and 0.1 aC as the default solver
+.options method=trap klu
 .control
 set num_threads=1
 set wr_singlescale

@@ -772,3 +772,52 @@ currents) gave every figure of run P but took 136.9 minutes of CPU, 53.0% of cec
 the loop bench cost 3159 s against 2801 s. Two runs of the same work differ by about
 11% on this machine, so sign-off is at about half its cost, not safely under it.
 
+
+Cost of sign-off, third pass
+----------------------------
+
+Where the difference between runs P and Q came from. The same whole-loop hold deck
+(run Q's, tt) took 190 s of CPU alone on the design machine one morning, 178 to 201 s
+with eight copies at once an hour later, and 146 to 172 s with eight copies at once
+(two waves of eight, 16 decks) another half hour later; a 40 ns whole-loop pass took
+75 s alone and 77 s with eight copies. Eight simulators on eight cores therefore cost
+no more than one, and the host's own speed moves by about 20% over an hour. Inside
+run Q the same hold deck took 297 s. A clean-clone CI of the same work can thus cost
+10 to 20% more or less from one hour to the next, and a comparison of two revisions
+is fair only when they run one after the other.
+
+Where a deck's CPU goes. ngspice's ``rusage all`` on a 12.5 ns whole-loop pass: 8.0 s
+of subcircuit and parameter expansion and 3.4 s of parsing (153,664 lines once
+expanded), then 22.5 s of transient, 17 s of it loading the matrix, that is,
+evaluating the transistors. An oscillator deck spends 1.2 s of its 20 s on set-up.
+Folding many runs into one simulator therefore saves little, except for the
+whole-loop decks, of which the loop bench runs five or six a corner.
+
+Levers taken, each shown at one corner to leave every figure of the bench unchanged:
+
+- KLU for every oscillator deck (``benchlib.vco.OPTIONS``), which the loop bench
+  already used: the VCO bench at tt took 519 s of CPU alone against 590 s with the
+  default solver, run one after the other, with every band end, the lock band's
+  points, the Kvco and the running figures the same to the printed digit. The model
+  bench's tank runs and the spur bench's oscillator runs use the same decks.
+- KLU in the offset bench's deck, which the model bench's switching-charge runs also
+  use: 10.8 s against 11.8 s for one run, the same phase error to 0.1 fs and charge
+  to 0.1 aC; the offset bench at slow gave all 13 of its figures as in run Q.
+- KLU in the model bench's oscillator-start and divider-landing decks (about 9 and
+  7% less CPU, start waveforms within 0.3 mV and landing edges within 0.1 mV) and in
+  the spur bench's lock decks (about a tenth less CPU, vctrl within 1 nV): the model
+  bench at fast and the spur bench at tt gave all 47 and 8 of their figures as in run
+  Q.
+
+Levers tried and not taken:
+
+- The oscillator decks without the divider chain behind the preamplifiers: the band
+  end moved by 2.1 MHz and the deck took longer, not shorter.
+- The oscillator deck's largest step at 10 ps instead of 5 ps (7.2 MHz off), or left
+  to ngspice (4.5 MHz off and twice the CPU); reltol 1e-3 instead of 1e-4 moved the
+  frequency by 0.05 MHz and saved nothing, because the largest step sets the points.
+- The offset deck's largest step at 20 ps (half the CPU, but the phase error moved by
+  0.16 ps and the charge by 0.16 fC, about 0.5 ps of offset).
+- One measured cycle instead of two in the offset deck: the charge of the first
+  measured cycle differs from the second's by up to 0.05 fC at 0.4 V (run Q's decks),
+  above the search's 0.02 fC end, and the steadiness check would lose its second edge.

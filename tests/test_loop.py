@@ -497,15 +497,15 @@ class Solver(unittest.TestCase):
             deck = top.transistor_deck(VDD, 7, 0.7, 0.02, 20e-9)
         self.assertIn(".options method=trap reltol=1e-4 klu\n", deck)
 
-    def test_oscillator_options_only_when_asked(self):
+    def test_oscillator_solves_with_klu(self):
         cells = {"varactor", "bank", "coil", "preamp", "qbuf", "pi_load", "spine", "bias", "div2_cml", "cml2cmos",
                  "div2_tspc"}
         with mock.patch.dict(os.environ, {**DECK_FILES, "SIGNOFF_VDD": "1.8"}):
-            plain = loop.vco.deck(7, 0.7, "point", cells)
-            with mock.patch.object(loop.vco, "OPTIONS", ("klu",)):
-                solved = loop.vco.deck(7, 0.7, "point", cells)
-        self.assertIn(".options method=trap reltol=1e-4\n", plain)
+            solved = loop.vco.deck(7, 0.7, "point", cells)
+            with mock.patch.object(loop.vco, "OPTIONS", ()):
+                plain = loop.vco.deck(7, 0.7, "point", cells)
         self.assertIn(".options method=trap reltol=1e-4 klu\n", solved)
+        self.assertIn(".options method=trap reltol=1e-4\n", plain)
 
 
 class Hold(unittest.TestCase):

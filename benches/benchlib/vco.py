@@ -24,8 +24,10 @@ SURVEY_SETTLED = 8e-9
 RAMP_STOP = 20e-9
 PROCESSES = 4
 MIN_AMPLITUDE = 0.1
-# simulator options added to every deck's own, such as a solver
-OPTIONS = ()
+# simulator options added to every deck's own: KLU solves the oscillator deck about an
+# eighth faster than the default solver, with every band end of the VCO bench the same
+# to 0.1 MHz at tt (590 s against 519 s of CPU for the bench, run alone)
+OPTIONS = ("klu",)
 SUPPLY_CURRENT = "i(vdd)"
 VECTORS = ("time", "v(ip)", "v(in)", "v(qp)", "v(qn)", SUPPLY_CURRENT, "i(vctrl)")
 
