@@ -674,8 +674,9 @@ Every simulator of a build holds one of as many slots as the machine has process
 (doc/design_notes.rst, 'Cost of sign-off, second pass'), so that the eight bench runs
 that sign-off starts at once no longer put up to thirty simulators on eight cores.
 
-Three clean-clone CI runs on the design machine (eight cores, nothing else running,
-an empty HOME, ../shared beside the clone), all 2026-12-22:
+Clean-clone CI runs on the design machine (eight cores, nothing else running, an empty
+HOME, ../shared beside the clone), all 2026-12-22. The reviewed revision was run twice,
+the second time directly after run R, so that R and it ran side by side:
 
 .. list-table::
    :header-rows: 1
@@ -685,7 +686,7 @@ an empty HOME, ../shared beside the clone), all 2026-12-22:
      - CPU (minutes)
      - verdict
    * - ceca67b, the revision that the review measured (under ``/usr/bin/time``,
-       because its CI prints no CPU)
+       because its CI prints no CPU), first run
      - 2188
      - 258.3
      - OPEN, faults 3 of 3
@@ -697,64 +698,74 @@ an empty HOME, ../shared beside the clone), all 2026-12-22:
      - 1125
      - 122.9
      - OPEN, faults 3 of 3
-   * - run Q (d35aea8), this revision, whose bench code differs from run P's only in
-       how pump.py returns the same currents
+   * - run Q (d35aea8), whose bench code differs from run P's only in how pump.py
+       returns the same currents
      - 1252
      - 136.9
      - OPEN, faults 3 of 3
+   * - run R (f88c26b), KLU in the oscillator, offset, start, landing and spur lock decks
+     - 1255
+     - 130.5
+     - OPEN, faults 3 of 3
+   * - ceca67b again, directly after run R
+     - 2372
+     - 277.1
+     - OPEN, faults 3 of 3
 
-Run P took 47.6% of the CPU of ceca67b on the same machine and run Q 53.0%, with every
-figure the same as run P's; the loop bench alone cost 3159 s in run Q against 2801 s
-in run P. Two runs of the same work on this machine differ by about 11%, so the half
-that the plan asks for is met in one of them and missed by 7.7 minutes in the other,
-and ceca67b was measured once. Run P's bench runs, from its bench table (the faults' reruns are not in that table; together they took 64 s of
-wall time in run P):
+Side by side, run R took 47.1% of the CPU of ceca67b (130.5 against 277.1 minutes).
+The same revision cost 258.3 and 277.1 minutes in two runs on the same machine, and
+the same hold deck 146 to 201 s from one hour to the next (doc/design_notes.rst, 'Cost
+of sign-off, third pass'), so a single run moves by about 10%: against the first
+measure of ceca67b run R is 50.5%, and runs P and Q are 47.6% and 53.0% of it. Every
+figure of runs Q and R is run P's to the printed digit. Run R's bench runs, from its
+bench table (the faults' reruns are not in that table; together they took 66 s of
+wall time):
 
 .. list-table::
    :header-rows: 1
 
-   * - bench (CPU s, run P)
+   * - bench (CPU s, run R)
      - tt
      - slow
      - fast
      - the bench's fault reruns
    * - loop
-     - 1253
-     - 759
-     - 789
+     - 1389
+     - 882
+     - 895
      -
    * - vco
-     - 608
-     - 623
-     - 625
+     - 619
+     - 598
+     - 603
      -
    * - model
-     - 280
-     - 316
-     - 292
+     - 313
+     - 358
+     - 300
      -
    * - offset
-     - 247
-     - 304
-     - 281
+     - 271
+     - 286
+     - 263
      -
    * - spur
-     - 120
-     - 132
-     - 127
+     - 111
+     - 122
+     - 142
      -
    * - power
-     - 171
+     - 203
      -
      -
      -
    * - vstore
-     - 72
-     - 74
-     - 95
+     - 92
+     - 78
+     - 80
      -
    * - logic
-     - 56
+     - 67
      -
      -
      - logic_no_recount
@@ -764,18 +775,22 @@ wall time in run P):
      - 2
      - bank_bit_order
    * - pump_dc
-     - 6
-     - 4
+     - 5
+     - 5
      - 6
      - pump_reference_half
 
-The bench runs total 7246 s (120.8 minutes); the unit tests, the venv and sign-off's
-own work make up the rest. In run O the same benches inside sign-off cost two to three
-times their CPU alone (the VCO bench at tt 1133 s, against 408 s alone); in run P the
-VCO bench at tt took 608 s. The plan's run table keeps about 70 minutes of the review
-machine's CPU for the layout's extracted loop (20), the quadrature runs (30), the noise
-bench (10) and the flow (10). Against the half of ceca67b on this machine (129.2
-minutes), run P leaves 6.3 minutes and run Q none, so those four must come with cuts
-of their own and the present benches must come down further; the loop bench (2801 s over three corners) is the largest item
-left, and the length of its whole-loop runs (hold, presets and the typical run) is
-set by what its rows measure.
+The bench runs total 7695 s (128.2 minutes); the unit tests, the venv and sign-off's
+own work make up the rest. Alone, the VCO bench at tt took 467 to 519 s of CPU with
+KLU, and 555 s beside four whole-loop hold decks: the oscillator decks slow down next
+to the whole-loop decks, not for the count of simulators (28 mixed decks cost 1130 to
+1240 s of CPU at four, six or eight at once). The plan's run table keeps about 70
+minutes of the review machine's CPU for the layout's extracted loop (20), the
+quadrature runs (30), the noise bench (10) and the flow (10). Against the half of
+ceca67b measured beside run R (138.6 minutes), run R leaves 8.1 minutes, so those four
+must come with cuts of their own. The next lever measured but not yet built: the
+model bench already finds the static phase offset at the control points around its
+lock points from bench offset's deck to within 0.08 ps of bench offset's own search
+(runs Q and R, every corner); taking the remaining control points there as well and
+the static-offset row from it would leave the offset bench out of sign-off (820 s of
+CPU in run R) for about 140 s more in the model bench.

@@ -821,3 +821,12 @@ Levers tried and not taken:
 - One measured cycle instead of two in the offset deck: the charge of the first
   measured cycle differs from the second's by up to 0.05 fC at 0.4 V (run Q's decks),
   above the search's 0.02 fC end, and the steadiness check would lose its second edge.
+
+With these, the clean-clone CI of f88c26b (run R of README.md, alone on the design
+machine) gave every figure of runs P and Q to the printed digit in 1255 s and 130.5
+minutes of CPU. The reviewed revision, ceca67b, run as a clean-clone CI directly after
+it, took 2372 s and 277.1 minutes (258.3 in its first run), so run R took 47.1% of it
+side by side. Inside run R the VCO bench still cost 598 to 619 s a corner, against
+467 to 519 s alone: its decks slow down beside the whole-loop decks of the loop bench
+(555 s with four hold decks beside it), while 28 mixed decks cost the same at four,
+six or eight at once, so fewer simulator slots would not help.

@@ -36,9 +36,13 @@ No figure here comes from an extraction, because no block is drawn yet.
 Run P is the clean-clone CI run of 736d6f2 (`bash .ci/run` with an empty HOME,
 on the design machine with nothing beside it, 2026-12-22): SIGNOFF OPEN, 18 of 31
 items of the specification table passed, faults 3 of 3 caught, 1125 s of wall time and
-122.9 minutes of CPU. Run Q, the clean-clone CI of the last code change (d35aea8, how
+122.9 minutes of CPU. Run Q, the clean-clone CI of d35aea8 (how
 pump.py returns the same currents), gave the same verdict and every figure of run P,
-in 1252 s and 136.9 minutes of CPU. Run O is the clean-clone CI run of the revision before
+in 1252 s and 136.9 minutes of CPU. Run R, the clean-clone CI of f88c26b (the same
+benches with the KLU solver in more of their decks), gave the same verdict and every
+figure of run P, in 1255 s and 130.5 minutes of CPU; the reviewed revision ceca67b,
+run the same way directly after it, took 277.1 minutes (doc/datasheet.rst, 'Sign-off
+cost'). Run O is the clean-clone CI run of the revision before
 (2026-12-22, 229.5 minutes of CPU); the model's rows, the bench model's figures, the
 vco, spur, power and store figures of run P are those of run O to the printed digit,
 and the table names run P for them. Run H is the divider and qbuf benches at each
