@@ -783,14 +783,14 @@ wall time):
 The bench runs total 7695 s (128.2 minutes); the unit tests, the venv and sign-off's
 own work make up the rest. Alone, the VCO bench at tt took 467 to 519 s of CPU with
 KLU, and 555 s beside four whole-loop hold decks: the oscillator decks slow down next
-to the whole-loop decks, not for the count of simulators (28 mixed decks cost 1130 to
-1240 s of CPU at four, six or eight at once). The plan's run table keeps about 70
+to the whole-loop decks, not for the count of simulators (four hold decks and sixteen
+oscillator decks together cost 1106 to 1214 s of CPU at four, six or eight at once). The plan's run table keeps about 70
 minutes of the review machine's CPU for the layout's extracted loop (20), the
 quadrature runs (30), the noise bench (10) and the flow (10). Against the half of
 ceca67b measured beside run R (138.6 minutes), run R leaves 8.1 minutes, so those four
 must come with cuts of their own. The next lever measured but not yet built: the
 model bench already finds the static phase offset at the control points around its
 lock points from bench offset's deck to within 0.08 ps of bench offset's own search
-(runs Q and R, every corner); taking the remaining control points there as well and
+(run Q, every corner); taking the remaining control points there as well and
 the static-offset row from it would leave the offset bench out of sign-off (820 s of
 CPU in run R) for about 140 s more in the model bench.

@@ -828,5 +828,7 @@ minutes of CPU. The reviewed revision, ceca67b, run as a clean-clone CI directly
 it, took 2372 s and 277.1 minutes (258.3 in its first run), so run R took 47.1% of it
 side by side. Inside run R the VCO bench still cost 598 to 619 s a corner, against
 467 to 519 s alone: its decks slow down beside the whole-loop decks of the loop bench
-(555 s with four hold decks beside it), while 28 mixed decks cost the same at four,
-six or eight at once, so fewer simulator slots would not help.
+(555 s with four hold decks beside it), while four hold decks and sixteen oscillator
+decks together cost 1106 to 1214 s at four, six or eight at once, so fewer simulator
+slots would not help. The same test's eight offset decks ended within about 2 s each
+and are not counted.
