@@ -7,9 +7,9 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 from benchlib import measure, sim  # noqa: E402
-from benchlib.top import (PRESET, SUPPLIES, T_REF, first_divided_edge, phase_errors,  # noqa: E402
-                          pump_running, transistor_run, warm_up)
-from loop import fit_oscillator  # noqa: E402
+from benchlib.top import (SUPPLIES, T_REF, first_divided_edge, phase_errors, pump_running,  # noqa: E402
+                          transistor_run, warm_up)
+from loop import GUESS_KVCO, band_search  # noqa: E402
 
 # supply of each block group in caiq_pll
 BLOCKS = {
@@ -41,18 +41,14 @@ def main():
     corner = sim.corner()
     vdd = corner["vdd"]
     directory = sim.workdir()
-    preset = PRESET.get(corner["name"])
-    if preset is None:
-        fit = fit_oscillator(directory)
-        preset = {"band": fit["band"], "vctrl": fit["vlock"], "kvco": fit["kvco"]}
 
-    # the lock run starts from the warm-up's slow nodes, vctrl step and first divided edge;
-    # the open-loop passes that trim the preset to 4 GHz for the loop bench moved the total
-    # by 0.02 mW at tt, and are left out
-    band, vctrl = preset["band"], preset["vctrl"]
+    # the band that the logic's search ends on, at the search's first guess of its lock
+    # point; the IP's power moves by far less than a row's margin over that guess's error
+    search = band_search(directory, vdd)
+    band, vctrl = search["band"], round(search["guess"], 4)
     slow, jump = warm_up(directory, vdd, band, vctrl, "pre")
     edge = first_divided_edge(sim.read_vectors(directory / "pre_warm" / "waves.txt"), vdd)
-    start = {"vctrl": vctrl, "jump": jump, "edge": edge, "kvco": preset["kvco"],
+    start = {"vctrl": vctrl, "jump": jump, "edge": edge, "kvco": GUESS_KVCO,
              "start": {**slow, **pump_running(directory, vdd, vctrl, "pre_pump")}}
     currents = [f"i(v{name})" for name in SUPPLIES]
     first_ref, waves = transistor_run(directory, vdd, band, start, 0.0, CYCLES, "lock", extra=currents)
@@ -61,7 +57,8 @@ def main():
     power = {name: average_power(waves["time"], waves[f"i(v{name})"], vdd, first_ref + (CYCLES - 1) * T_REF,
                                  first_ref + CYCLES * T_REF) for name in SUPPLIES}
     print(f"source of the figures below: schematic (whole ip on transistors in lock, corner {corner['name']}, "
-          f"logic not simulated)")
+          f"band {band} by the logic's search at {search['volts']:.4f} V, vctrl {vctrl:.4f} V, logic not simulated)")
+    print(f"search_band = {band}")
     for name in SUPPLIES:
         label = name.replace("vdd_", "").replace("vccd", "digital")
         print(f"{label}_ma = {power[name] / vdd * 1e3:.4f}")

@@ -1,3 +1,5 @@
+import contextlib
+import io
 import math
 import pathlib
 import sys
@@ -57,8 +59,11 @@ class Design(unittest.TestCase):
             loop_design.design(KVCO, 5e-12, 12.7e3, 3.8e6)
 
     def test_command_needs_filter_values(self):
-        with self.assertRaises(SystemExit):
+        # the parser's usage message is kept out of the test log
+        message = io.StringIO()
+        with self.assertRaises(SystemExit), contextlib.redirect_stderr(message):
             loop_design.main(["--kvco-mhz", "125", "--cvar-pf", "0.8", "--icp-ua", "330"])
+        self.assertIn("--icp-ua needs --c1-pf and --c2-pf", message.getvalue())
 
 
 

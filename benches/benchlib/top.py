@@ -12,10 +12,6 @@ F_TARGET = 4.0e9
 T_REF = 8e-9
 EDGE = 100e-12
 
-# band and first vctrl of the power bench's locked run at tt: the oscillator deck and the
-# open-loop passes at tt both put 4 GHz at 0.898 V in band 8, near mid control
-PRESET = {"tt": {"band": 8, "vctrl": 0.90, "kvco": 1.35e8}}
-
 # transistor runs: oscillator start-up, divider release, first paired edges
 RELEASE = 10e-9
 SETTLE_START_ERROR = 50e-12
