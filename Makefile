@@ -4,7 +4,7 @@ PYTHON := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOOP_TT := build/signoff/caiq.sim.loop/spec/loop/tt
 
-.PHONY: all loop test unit signoff tuning qstart blocks crossings clean
+.PHONY: all loop test unit signoff tuning noise qstart blocks crossings clean
 
 all: loop
 
@@ -30,6 +30,10 @@ loop: $(VENV)/ready
 tuning: $(VENV)/ready
 	signoff sim signoff/caiq.toml vco --corner tt
 	$(PYTHON) benches/plot_tuning.py build/signoff/caiq.sim.vco/spec/vco/tt doc/tuning.png
+
+noise: $(VENV)/ready
+	signoff sim signoff/caiq.toml noise --corner slow
+	$(PYTHON) benches/plot_noise.py build/signoff/caiq.sim.noise/spec/noise/slow doc/phase_noise.png
 
 # start-up sequence sweep, 18 oscillator runs a corner; longer than CI's aim, so its
 # results are recorded in doc/datasheet.rst
