@@ -196,15 +196,21 @@ sweep and the filter's R from the real part of its admittance at 1 and 10 MHz, a
 6 s of CPU) holds it to its own row, pump_current, within 5% of that: 2.283 (323.6 uA,
 12.70 kohm), 2.283 (256.3 uA, 15.23 kohm) and 2.289 (407.3 uA, 10.62 kohm) at tt,
 slow and fast (signoff sim, schematic, 2026-12-22). The pump-reference fault, the
-reference resistor drawn at half its length, gives 4.459 at slow.
+reference resistor drawn at half its length, gave 4.459 at slow there. It is aimed at
+the model bench's bandwidth row, so that a circuit fault is caught by the model fitted
+from the blocks: under it the model bench gives 8.18, 9.24 and 7.63 MHz at tt, slow and
+fast (``signoff run signoff/caiq.toml --only faults``, 2026-12-22, 12.2 CPU-minutes for
+the three reruns).
 
 The table of results, with the run behind each figure, is in README.md.
 
 Power
 -----
 
-Supply currents of the whole IP in lock at tt, from the power bench of run I
-(schematic, band 8, logic not simulated; README.md names the runs).
+Supply currents of the whole IP in lock at tt, from the power bench of run S
+(schematic, band 7 by the logic's search at store code 20 and vctrl at the search's
+first guess of its lock point, logic not simulated; README.md names the runs). The
+bench took 195.5 s of CPU.
 
 .. list-table::
    :header-rows: 1
@@ -220,10 +226,10 @@ Supply currents of the whole IP in lock at tt, from the power bench of run I
      - 1.05
    * - vdd_cml
      - two CML dividers and the dummy
-     - 2.99
+     - 3.00
    * - vdd_buf
      - four buffers
-     - 8.56
+     - 8.57
    * - vdd_cp
      - pump
      - 0.53
@@ -235,10 +241,122 @@ Supply currents of the whole IP in lock at tt, from the power bench of run I
      - 0.15
    * - total
      - 
-     - 18.2 (32.82 mW)
+     - 18.25 (32.85 mW)
    * - vdd_lane
      - sixteen pi_load copies, not counted
      - 3.06 (5.5 mW)
+
+Quadrature
+----------
+
+Bench quad runs the QVCO with its coils, bank and varactors and every load that the
+top puts on the tanks (pre-amplifiers with the divider and its dummy, the four buffers
+with their spines and pi_load inputs, the wire estimates), in the band and at the vctrl
+where the logic's search puts the loop at the corner. Each run is one fixed-seed
+mismatch sample at one tank mismatch, 24 ns long, started near the running amplitude
+and in quadrature, and measured over its last 3 ns. The error of an output pair is the
+mean Q-minus-I crossing delay as a phase, less 90 degrees, positive when I leads by more
+than 90 degrees. It is taken for rising and falling crossings, east and west, and the
+worst with its sign is the figure, because the lanes sample on both edges. The band
+and vctrl come from a table in the bench, found with the loop bench's search and fit on
+2026-12-22, and a run whose frequency lies more than 0.5% from 4 GHz fails, so that a
+change to the tuning curve cannot pass with a stale table. At tt, halving the time step
+moved the figure by at most 0.010 degrees and doubling the run by at most 0.079.
+
+Bench quad_formula runs the same deck with tank mismatch and no device mismatch, and
+measures the specification's terms from the core: the fundamental phasors of each
+tank's voltage and of the drain current of its cross-coupled devices give Ign (in phase)
+and Igc (in quadrature), R is V/Ign, C follows from the reactive balance with the coil's
+L, and delta-omega from each tank's own L and C. budget/quadrature.py holds the formula,
+theta = (Ign/Igc)^2 R C delta-omega ("Design of a 2.5 GHz quadrature LC VCO with an I/Q
+mismatch compensator", section II).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure (run S, schematic core)
+     - tt
+     - slow
+     - fast
+   * - worst error at the buffer outputs, 20 runs (deg)
+     - 5.28
+     - 5.16
+     - 5.01
+   * - error at the tanks, tank mismatch alone (deg)
+     - 2.42
+     - 1.79
+     - 2.25
+   * - Igc/Ign
+     - 0.398
+     - 0.342
+     - 0.424
+   * - R (ohm), C (pF)
+     - 367, 1.090
+     - 318, 1.088
+     - 402, 1.090
+   * - formula (deg), simulated over formula
+     - 7.84, 0.31
+     - 6.75, 0.27
+     - 8.13, 0.28
+
+The row misses at every corner (doc/design_notes.rst, 'Quadrature error, four
+attempts'). The formula's sign agrees with the simulation at every point, but it
+overstates this series-coupled core's error about 3.5 times, and the simulated error
+hardly follows the coupling devices' width as the formula would. These figures are from
+the schematic core; the extracted core is not built.
+
+Noise budget
+------------
+
+The integrated jitter is an estimate from simulated sensitivities and device noise, not
+a simulation of noise: ngspice has no periodic noise analysis and its devices are silent
+in transient. Bench noise measures the loop at its own corner from bench model's block
+runs (band by the logic's search, lock point, Kvco, Icp, R, C1 and C2 with the
+varactors' load, the in-lock pulse). Each source has its own .noise run at its bias
+point: the pump in lock with up and dn on, its spectrum folded at the reference's
+harmonics by the in-lock pulse; the filter resistor with the pump open; each divider
+stage and one buffer with its spine and lanes at their switching bias, as edge jitter.
+The oscillator's phase noise comes from budget/oscillator.py: 24 charge kicks of 0.1 fC
+over two parallel transients against a kick-free run give the impulse sensitivity
+(half kicks give the same to 0.1%), and .noise at 16 bias points of the cycle, with the
+tank nodes held at their values, gives the noise current into the tank. Each source is
+shaped by the loop's transfer and integrated from 10 kHz to 62.5 MHz. The reference is
+taken as noiseless and left out. The phase detector's own edge noise, and the bias
+block's noise where it reaches the dividers and buffers, are not counted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - source (run S, slow, schematic core, estimate)
+     - jitter (ps rms)
+     - share of the variance (%)
+   * - pump, in-lock pulse
+     - 0.458
+     - 78.8
+   * - oscillator in the loop
+     - 0.184
+     - 12.7
+   * - divider stages
+     - 0.106
+     - 4.2
+   * - filter resistor
+     - 0.088
+     - 2.9
+   * - quadrature buffer
+     - 0.060
+     - 1.4
+   * - total
+     - 0.516
+     - 
+
+The loop there is band 4 at 0.626 V, 182.5 MHz/V, 258.1 uA, 15.23 kohm, 21.81 pF and
+1.34 pF, with a bandwidth of 5.08 MHz. Weighting the pump's noise by the duty alone, as
+for a current that is white far beyond the reference, gives 1.23 ps for the pump, an
+upper bound that the bench prints beside it. The free-running oscillator is estimated at
+-105.8 dBc/Hz at 1 MHz, against -119.8 dBc/Hz from Leeson's formula with its measured
+loaded Q of 8.3 and noise factor of 3.1: 88% of its white term and nearly all of its
+flicker term come from the bias block's noise, which the tails copy 50 to 1 with no
+filter on their gate (doc/phase_noise.png). The bench took 413.7 s of CPU.
 
 Start-up sequence
 -----------------
@@ -794,3 +912,10 @@ lock points from bench offset's deck to within 0.08 ps of bench offset's own sea
 (run Q, every corner); taking the remaining control points there as well and
 the static-offset row from it would leave the offset bench out of sign-off (820 s of
 CPU in run R) for about 140 s more in the model bench.
+
+This revision adds to sign-off bench quad (1589 s of CPU over its 60 runs in run S, 26.5
+minutes against the plan's 20), bench quad_formula (six runs, 205 s, which the stretch
+row quadrature_tanks brings into sign-off), bench noise at slow (414 s, against 10
+minutes) and the model bench's three reruns under the pump-reference fault (733 s,
+against 11 minutes), about 49 minutes in all. The power bench now runs the logic's band
+search before its lock run, in 195.5 s against run R's 203 s.

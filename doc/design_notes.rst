@@ -275,6 +275,63 @@ Quadrature sequence
    and at every corner (bench qstart), because the I tank's coupling devices are
    driven straight from the Q tank and the Q tank's are crossed.
 
+Quadrature error, four attempts
+   Bench quad (``signoff sim signoff/caiq.toml quad --corner tt,slow,fast``, schematic,
+   2026-12-22, 10 mismatch samples at each tank mismatch of -0.005 and +0.005) gives a
+   worst I-to-Q error of 5.28, 5.16 and 5.01 degrees at tt, slow and fast, against the
+   specification's 3 degrees. Two parts add. The tanks alone, with tank mismatch and
+   no device mismatch, are 2.42, 1.79 and 2.25 degrees from quadrature (bench
+   quad_formula), against the plan's 1.0 degree, because the coupling is much weaker
+   than the plan took it to be. The coupling devices' width was taken as Igc/Ign of
+   1.5, but the measured quadrature part of the pairs' current is 0.34 to 0.42 of the
+   in-phase part. Device mismatch in the buffers then moves the rising and falling
+   crossings of each output apart (duty-cycle distortion from the offset), with a
+   sigma of 1.2, 1.9 and 0.9 degrees, where the plan allowed 1.0 degree as a worst
+   case and counted only the I-to-Q skew. Each attempt below is one change to this
+   revision, run at tt in the bench's first form (10 ns runs measured from 7 ns, whose
+   tanks-alone figure is 2.32 degrees against 2.42 in the kept 24 ns form), with the
+   corner's search band and vctrl of bench quad and its frequency check opened for the
+   attempts that move the tuning curve. None is kept.
+
+   1. Coupling devices at half their count (4 nmos and 8 pmos units a side): Igc/Ign
+      rose to 0.52, but the tanks' error went to 2.50 degrees, and the oscillator ran
+      at 4.29 GHz, because the coupling gates are a large part of the other tank's
+      capacitance.
+   2. Coupling devices at 1.4 times their count (13 and 22): Igc/Ign 0.33, tanks'
+      error 2.24 degrees at 3.83 GHz. In this series-coupled core the tanks' error
+      hardly follows the coupling devices' width, unlike the formula, whose ratio of
+      simulated to predicted error moved from 0.30 to 0.69 and 0.21.
+   3. Tail current 20% higher (60 fingers): amplitude 1.20 V against 1.09 V, tanks'
+      error 2.11 degrees and 2.27 at the buffer outputs without device mismatch, for
+      about 0.9 mW more.
+   4. Buffer input pairs and output pairs at twice their area: over the 20 runs the
+      worst error rose from 4.98 to 6.72 degrees (buffer part 1.3 to 4.3 degrees),
+      because the larger pairs slow the first stage's edges, so the same offset moves
+      the crossings further.
+
+   The row stays listed as unmet in signoff/pending with its figure. Neither part can
+   be closed by sizing today's core: the tanks' term needs a coupling that rises with
+   device ratio (for example coupling devices in parallel with the cross-coupled
+   pairs, or a stronger tail switching), and the buffer term needs edges that the
+   offset cannot move (a faster first stage or an offset trim). The core should change
+   before it is drawn.
+
+Oscillator noise from the bias
+   The noise budget (bench noise, run S of README.md, slow) puts the free-running
+   oscillator at -105.8 dBc/Hz at 1 MHz, 14 dB above Leeson's estimate from its loaded
+   Q and power, with a 1/f^3 corner near 2 MHz. The bias block's noise makes 88% of the
+   white term and nearly all of the flicker term: the tails copy the bias block's
+   50 uA diode about 50 to 1 with no filter on their gate, and the coupling devices
+   steer that tail noise into a phase shift. The loop's 5 MHz bandwidth suppresses most
+   of it, and the jitter estimate of 0.516 ps is 79% pump, so nothing is changed yet;
+   an RC filter on the tails' gate is the fix when the core changes for quadrature.
+
+Kicks placed with the target period
+   The impulse-sensitivity runs first placed their 24 kicks with the 4 GHz period. At
+   the loop's lock point at slow the oscillator runs at 3.991 GHz, and over 26 ns of
+   kicks that 0.2% left 87 to 103 degrees of the cycle without a kick, so the bench
+   failed. The kicks are now placed with the period of the warm-up run's last 10 ns.
+
 Loop
 ----
 

@@ -84,8 +84,10 @@ in signoff/pending.
      - high
      - Coupling of Igc/Ign of 1.3 or more, 8 um2 buffer input pairs, worst-of-20
        allocation with margin.
-     - Bench qbuf prints the buffer delay and load. The quadrature bench is not
-       built yet.
+     - Bench qbuf prints the buffer delay and load. Benches quad (the row, 10 samples
+       at each tank mismatch and corner) and quad_formula (tank mismatch alone, beside
+       the formula) in run S of README.md: the row misses, with Igc/Ign measured at
+       0.34 to 0.42 rather than 1.3, and listed in signoff/pending.
    * - R10
      - The power budget left out the Q tank's matched load and the real buffer loads.
      - medium
@@ -318,3 +320,70 @@ yet, and the table says so.
      - The oscillator's tail current must hold within about 20% over the crossings.
        Not built yet.
      - Listed in signoff/pending as case_bias_passives_high.
+
+A review of the measured model and the offset trim plan, which read a clean-clone CI run
+and the typical transistor run's waveforms, added R27 to R32. It also found that the
+power bench preset band 8 at tt while the logic's search locks in band 7 (the bench now
+runs the search and measures in its band, 32.85 mW in run S of README.md), and that a
+unit test printed an argument parser's usage message into CI's log (the test now
+captures it and checks its text). R28, R29 and R31 wait for the offset trim, which is
+not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R27
+     - No circuit fault moved a row of the model: the pump-reference fault had been
+       aimed at pump_dc's own row to save CPU.
+     - high
+     - The pump-reference fault is aimed at the model bench's bandwidth row again;
+       pump_current stays as a row of the project's own.
+     - ``signoff run signoff/caiq.toml --only faults`` (2026-12-22): faults 3 of 3, the
+       model bench under the fault giving 8.18, 9.24 and 7.63 MHz at tt, slow and fast,
+       12.2 CPU-minutes for the three reruns.
+   * - R28
+     - A park or dropout before the trim's first settling would keep a part-walked
+       trim code, and relock at slow would take up to 1.56 us.
+     - high
+     - cal_done is set only at the trim's first reversal. Not built yet: the trim is
+       the next design change but one.
+     - Listed in signoff/pending with the trim; model cases at slow that park and drop
+       the reference at first lock are to come with it.
+   * - R29
+     - Built last, the trim would change what the extracted loop, the noise budget and
+       the flow had measured, and no lock row at slow can stand without it.
+     - high
+     - The trim comes after the release, store, search, dropout and start-up repairs
+       and before the layout. Not built yet.
+     - The lock rows at slow, which stand in signoff/pending with the static offset as
+       their cause.
+   * - R30
+     - Drawing the core before the quadrature and noise figures were known could fix
+       a core whose coupling or noise fails.
+     - medium
+     - The quadrature bench and the noise budget were built on the schematic core
+       first.
+     - Benches quad, quad_formula and noise (run S): the quadrature row misses at every
+       corner (5.28, 5.16 and 5.01 degrees), with the tanks' coupling at Igc/Ign of 0.34
+       to 0.42 and the buffers' offsets as its causes, so the core must change before it
+       is drawn; the jitter estimate is 0.516 ps at slow.
+   * - R31
+     - A delay on dn's turn-off moves the offset one way only, and its step follows gate
+       delay.
+     - medium
+     - The trim is a signed current into vctrl mirrored from the pump's reference, a step
+       of Icp/8000. Not built yet.
+     - To come: the offset bench with the trim settled, and the spur at the trim's
+       largest code.
+   * - R32
+     - The run table's budget did not hold against measured costs.
+     - medium
+     - The run table is rebased on measured CPU; each new bench states its own.
+     - CI prints the CPU of every bench run and of the whole; doc/datasheet.rst 'Sign-off
+       cost' gives the quad, quad_formula, noise and fault reruns' CPU from run S.

@@ -24,8 +24,9 @@ loop closed; the benches drive the top's `vset` through the store's resistance.
 The logic is synthesisable SystemVerilog under `rtl/`, and `model/` holds a real-number
 model of every analog block in SystemVerilog; the logic bench and the model bench close
 one around the other in Icarus, the second with the model fitted at each corner. The
-noise budget, the logic's OpenROAD flow and the layout are not built yet (see
-`signoff/pending`).
+noise budget in `budget/` estimates the integrated jitter from .noise runs of the blocks
+and the oscillator's impulse sensitivity. The logic's OpenROAD flow and the layout are
+not built yet (see `signoff/pending`).
 
 ## Results
 
@@ -49,7 +50,10 @@ and the table names run P for them. Run H is the divider and qbuf benches at eac
 corner in a CI run of an earlier revision (2026-12-21); `make blocks` now runs them
 outside CI, and their cells have not changed since, but the top's enable has. Run J
 is `signoff sim` of the vstore and logic benches on 2026-12-21 for the store's block
-figures, which run P repeats where it prints them. The limit column is the
+figures, which run P repeats where it prints them. Run S is `signoff sim` of this
+revision's quad, quad_formula and noise benches at their corners, and of its power
+bench at tt, on 2026-12-22; its faults were run by `signoff run signoff/caiq.toml
+--only faults` the same day (3 of 3 caught). The limit column is the
 specification's, except the rows marked as the project's own design targets.
 
 | figure | tt | slow | fast | limit | run, source |
@@ -63,7 +67,11 @@ specification's, except the rows marked as the project's own design targets.
 | reference spur (dBc) | -82.52 | -82.17 | -82.82 | at most -45 | P, schematic pfd, pump and filter with the measured Kvco |
 | pump current times the filter's R over the supply | 2.283 | 2.283 | 2.289 | 2.17 to 2.40 (own) | P, schematic pump and filter |
 | worst static phase offset, 0.4 to 1.3 V (ps) | 7.55, unmet | 19.92, unmet | 9.91, unmet | at most 3 (own) | P, schematic pfd and pump |
-| power of the IP in lock (mW) | 32.83 | | | at most 45 | P, schematic, logic not simulated |
+| power of the IP in lock (mW) | 32.85 (band 7 by the search) | | | at most 45 | S, schematic, logic not simulated |
+| I-to-Q error at the buffer outputs, worst of 10 samples at each tank mismatch of +-0.5% (deg) | 5.28, unmet | 5.16, unmet | 5.01, unmet | at most 3 | S, schematic core (not yet extracted) |
+| I-to-Q error at the tanks, tank mismatch alone (deg), measured Igc/Ign, formula's figure (deg) | 2.42, 0.40, 7.84 | 1.79, 0.34, 6.75 | 2.25, 0.42, 8.13 | 1.0 (own, stretch) | S, schematic core |
+| integrated jitter, 10 kHz to 62.5 MHz (ps rms), estimate | | 0.516 | | at most 1.5 (1.2 stretch) | S, schematic core, estimate from .noise and the impulse sensitivity |
+| free-running oscillator phase noise at 1 MHz (dBc/Hz), estimate and Leeson's | | -105.8, -119.8 | | | S, schematic core, estimate |
 | typical loop, largest error over its last 8 cycles (ps) | 9.91 (within 10 ps from cycle 11, ended at cycle 18) | | | at most 10 | P, schematic whole loop |
 | model against the typical loop, largest difference (% of the start error) | 13.5 | | | at most 20 | P, model fitted at tt against schematic |
 | largest phase error over ten cycles started in lock (ps) | 9.02 | 13.64, unmet | 7.26 | at most 10 | P, schematic whole loop |
@@ -96,8 +104,17 @@ relocks miss by 84 ns because the divider is released on a reference edge with n
 retime, so its first edge lands up to 1.53 ns late; the retimed release is the next
 design change. The logic bench runs 20 cases, and one misses: with the reference
 stopping in lock, dn drains the filter for about 20 ns before the reference watch can
-hold the pump. Jitter, quadrature and the flow's rows have no bench yet and stand in
-`signoff/pending`. The power row counts the IP's supplies, not the lane loads
+hold the pump. The flow's rows have no bench yet and stand in `signoff/pending`.
+
+The quadrature row misses at every corner by about 2 degrees. The tanks alone, with
+0.5% of tank mismatch, are 1.8 to 2.4 degrees from quadrature, because the series
+coupling gives an effective Igc/Ign of only 0.34 to 0.42, and the buffers' offsets move
+each output's rising and falling crossings apart by a further 0.9 to 1.9 degrees sigma.
+Four recorded attempts on the coupling devices, the tail and the buffers did not close
+it (doc/design_notes.rst), so the core must change before it is drawn. The integrated
+jitter at slow is an estimate of 0.516 ps, 79% of it from the pump's in-lock noise; the
+oscillator's own phase noise is set by the bias block's noise through the tails
+(doc/phase_noise.png, drawn from run S's noise bench with `make noise`). The power row counts the IP's supplies, not the lane loads
 (5.5 mW) or the logic, which is not yet simulated with the transistors. The
 crossings are in doc/datasheet.rst.
 
@@ -121,6 +138,7 @@ matplotlib, which `make` installs into `.venv` from `requirements.txt`.
 | `make blocks` | the block benches that no limit row uses (pfd, pump, divider, qbuf) at every corner through `signoff sim`, outside CI, recorded in this table |
 | `make qstart` | the oscillator's start-up sequence sweep at every corner, recorded in the datasheet |
 | `make tuning` | the VCO bench at tt and `doc/tuning.png` |
+| `make noise` | the noise bench at slow and `doc/phase_noise.png` |
 | `make crossings` | each block's shortest bench at the crossings of `benches/crossings.toml` (slow and cold, fast and hot at low supply, passives against transistors), recorded in the datasheet |
 
 `bash .ci/run` installs what is missing, runs `make test` and prints its wall time and
