@@ -260,7 +260,9 @@ than 90 degrees. It is taken for rising and falling crossings, east and west, an
 worst with its sign is the figure, because the lanes sample on both edges. The band
 and vctrl come from a table in the bench, found with the loop bench's search and fit on
 2026-12-22, and a run whose frequency lies more than 0.5% from 4 GHz fails, so that a
-change to the tuning curve cannot pass with a stale table. At tt, halving the time step
+change to the tuning curve cannot pass with a stale table. Sign-off runs a row's
+mismatch samples at tt alone, so the project's own row quadrature_corners holds the same
+figure to the same limit from the same bench at slow and fast. At tt, halving the time step
 moved the figure by at most 0.010 degrees and doubling the run by at most 0.079.
 
 Bench quad_formula runs the same deck with tank mismatch and no device mismatch, and
@@ -914,8 +916,18 @@ the static-offset row from it would leave the offset bench out of sign-off (820 
 CPU in run R) for about 140 s more in the model bench.
 
 This revision adds to sign-off bench quad (1589 s of CPU over its 60 runs in run S, 26.5
-minutes against the plan's 20), bench quad_formula (six runs, 205 s, which the stretch
+minutes against the plan's 20, of which the row quadrature_corners brings in the 40 runs
+at slow and fast), bench quad_formula (six runs, 205 s, which the stretch
 row quadrature_tanks brings into sign-off), bench noise at slow (414 s, against 10
 minutes) and the model bench's three reruns under the pump-reference fault (733 s,
 against 11 minutes), about 49 minutes in all. The power bench now runs the logic's band
 search before its lock run, in 195.5 s against run R's 203 s.
+
+Run T, the clean-clone CI of c241e5d (this revision before the row quadrature_corners,
+so with the quadrature samples at tt alone), took 1399 s of wall time and 137.7 minutes
+of CPU, with 122.0 minutes in the bench runs: loop 1088, 678 and 737 s at tt, slow and
+fast, vco 491, 458 and 442 s, model 227, 253 and 254 s, noise 381 s at slow, power 259 s,
+and the 20 quad runs at tt 21 to 35 s each. Its verdict was SIGNOFF OPEN, 19 of 31 items
+of the specification table and faults 3 of 3. Its jitter, power, quadrature figures at
+tt and the tanks' errors and Igc/Ign at every corner, compared one by one, were run S's
+to the printed digit.

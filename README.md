@@ -53,7 +53,9 @@ is `signoff sim` of the vstore and logic benches on 2026-12-21 for the store's b
 figures, which run P repeats where it prints them. Run S is `signoff sim` of this
 revision's quad, quad_formula and noise benches at their corners, and of its power
 bench at tt, on 2026-12-22; its faults were run by `signoff run signoff/caiq.toml
---only faults` the same day (3 of 3 caught). The limit column is the
+--only faults` the same day (3 of 3 caught). Run T, the clean-clone CI of c241e5d,
+gave the same figures where they were compared, in 1399 s and 137.7 minutes of CPU
+(doc/datasheet.rst, 'Sign-off cost'). The limit column is the
 specification's, except the rows marked as the project's own design targets.
 
 | figure | tt | slow | fast | limit | run, source |
