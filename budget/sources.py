@@ -37,6 +37,26 @@ MECHANISMS = ("_thermal", "_1overf")
 # cells whose output inverter is run alone, its input held at its own threshold
 INVERTER_CELLS = ("cml2cmos", "div2_tspc")
 
+# the divided clock's and the tank's loads, as in the top, for the chain and edge decks
+LOADS = """* the phase detector as div_clk's load, cleared, with the top's wires
+vref ref_src 0 0
+rref ref_src ref_clk 50
+vclr clr_src 0 {vdd}
+rclr clr_src clr {ohms}
+xpfd ref_clk div_clk clr up upb dn dnb win vdd 0 pfd
+cw_div div_clk 0 14f
+cw_ref ref_clk 0 24f
+cw_up up 0 4f
+cw_dn dn 0 4f
+
+* one quadrature buffer with its spine and lanes
+xbuf_e_i ip in ck_e_i_p ck_e_i_n en nb_buf vdd 0 qbuf
+xspine_e_i ck_e_i_p ck_e_i_n e_i_1p e_i_1n e_i_2p e_i_2n e_i_3p e_i_3n e_i_4p e_i_4n 0 spine
+{lanes}
+cw_ip ip 0 7f
+cw_in in 0 7f
+"""
+
 PUMP_DECK = """pump in lock, up and dn both on
 {preamble}
 vdd vdd 0 {vdd}
@@ -106,24 +126,7 @@ xtspc_b d500m div_rst div4_clk vdd 0 hold_b div2_tspc_open
 xtspc_c div4_clk div_rst div_clk vdd 0 hold_c div2_tspc_open
 {holds}
 
-* the phase detector as div_clk's load, cleared, with the top's wires
-vref ref_src 0 0
-rref ref_src ref_clk 50
-vclr clr_src 0 {vdd}
-rclr clr_src clr {ohms}
-xpfd ref_clk div_clk clr up upb dn dnb win vdd 0 pfd
-cw_div div_clk 0 14f
-cw_ref ref_clk 0 24f
-cw_up up 0 4f
-cw_dn dn 0 4f
-
-* one quadrature buffer with its spine and lanes
-xbuf_e_i ip in ck_e_i_p ck_e_i_n en nb_buf vdd 0 qbuf
-xspine_e_i ck_e_i_p ck_e_i_n e_i_1p e_i_1n e_i_2p e_i_2n e_i_3p e_i_3n e_i_4p e_i_4n 0 spine
-{lanes}
-cw_ip ip 0 7f
-cw_in in 0 7f
-.control
+""" + LOADS + """.control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
@@ -155,22 +158,7 @@ xtspc_a d1g div_rst d500m vdd 0 div2_tspc
 xtspc_b d500m div_rst div4_clk vdd 0 div2_tspc
 xtspc_c div4_clk div_rst div_clk vdd 0 div2_tspc
 
-vref ref_src 0 0
-rref ref_src ref_clk 50
-vclr clr_src 0 {vdd}
-rclr clr_src clr {ohms}
-xpfd ref_clk div_clk clr up upb dn dnb win vdd 0 pfd
-cw_div div_clk 0 14f
-cw_ref ref_clk 0 24f
-cw_up up 0 4f
-cw_dn dn 0 4f
-
-xbuf_e_i ip in ck_e_i_p ck_e_i_n en nb_buf vdd 0 qbuf
-xspine_e_i ck_e_i_p ck_e_i_n e_i_1p e_i_1n e_i_2p e_i_2n e_i_3p e_i_3n e_i_4p e_i_4n 0 spine
-{lanes}
-cw_ip ip 0 7f
-cw_in in 0 7f
-.options method=trap
+""" + LOADS + """.options method=trap
 .control
 set num_threads=1
 set wr_singlescale
