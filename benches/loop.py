@@ -224,9 +224,26 @@ def logic_search(count):
     return low
 
 
-def band_search(directory, vdd):
+def forced_band(arguments):
+    """The band of '--band N' among the bench's arguments, or None without it."""
+    arguments = list(arguments)
+    if not arguments:
+        return None
+    if len(arguments) != 2 or arguments[0] != "--band":
+        raise measure.MeasureError(f"the loop bench takes '--band N' or nothing, not {arguments}")
+    try:
+        band = int(arguments[1])
+    except ValueError as error:
+        raise measure.MeasureError(f"band {arguments[1]!r} is not a whole number") from error
+    if not 0 <= band <= 15:
+        raise measure.MeasureError(f"band {band} is not a band code")
+    return band
+
+
+def band_search(directory, vdd, forced=None):
     """The logic's search on the oscillator with the top's loads, vctrl at the store's
-    levels; the band, its frequency at the search code and a first guess of its lock point."""
+    levels; the band, its frequency at the search code and a first guess of its lock point.
+    A forced band replaces the search's own, which is still run and reported."""
     work = directory / "search"
     cells = vco.netlist_cells()
     volts = store_volts(model.SEARCH_CODE, vdd)
@@ -239,13 +256,14 @@ def band_search(directory, vdd):
             frequency[band, code] = vco.figures(vectors)["f_hz"]
         return frequency[band, code]
 
-    band = logic_search(lambda band, code: model.window_count(hz(band, code)))
+    searched = logic_search(lambda band, code: model.window_count(hz(band, code)))
+    band = searched if forced is None else forced
     below = hz(band, model.SEARCH_CODE)
     guess = volts + (F_TARGET - below) / GUESS_KVCO
     guess = min(max(guess, vco.CONTROL_LOW - FIT_SPAN[0]), vco.CONTROL_HIGH - FIT_SPAN[-1])
     counts = {key: model.window_count(value) for key, value in frequency.items()}
-    return {"band": band, "volts": volts, "frequency": below, "guess": guess, "counts": counts,
-            "running": start}
+    return {"band": band, "searched": searched, "volts": volts, "frequency": below, "guess": guess,
+            "counts": counts, "running": start}
 
 
 def settled_cycle(errors, limit=SETTLED_LIMIT):
@@ -440,7 +458,8 @@ def model_step(directory, fitted, band, offset, counter, full):
     return errors, preset, fit
 
 
-def main():
+def main(arguments=()):
+    forced = forced_band(arguments)
     corner = sim.corner()
     vdd = corner["vdd"]
     directory = sim.workdir().resolve()
@@ -455,10 +474,11 @@ def main():
     sim.run = slotted(sim.run)
     with concurrent.futures.ThreadPoolExecutor(4) as pool:
         fitted = pool.submit(model.fit_parameters, directory / "model", corner, for_step=True) if typical else None
-        search = band_search(directory, vdd)
+        search = band_search(directory, vdd, forced)
         band = search["band"]
         print(f"# search: div4_clk counts {sorted(search['counts'].items())} against "
-              f"{model.window_count(F_TARGET)}, band {band} at {search['frequency'] / 1e9:.5f} GHz")
+              f"{model.window_count(F_TARGET)}, band {search['searched']}; the loop in band {band} at "
+              f"{search['frequency'] / 1e9:.5f} GHz on the search code")
         fit = fit_oscillator(directory, band, search["guess"], running=search["running"])
         start = preset_passes(directory, vdd, band, fit["vlock"], fit["kvco"], "pre", running=fit["running"])
         full = step = None
@@ -485,11 +505,14 @@ def main():
             np.savetxt(directory / "model_errors.txt", model_errors)
             agreement, worst_pair = agreement_pct(full_errors, model_errors)
 
+    chosen = "by the logic's search"
+    if forced is not None:
+        chosen = f"given to the bench (the search ends on {search['searched']})"
     print(f"source of the figures below: schematic (oscillator with the top's loads and the loop's "
-          f"step settings, band {band} by the logic's search, corner {corner['name']}; whole loop on "
+          f"step settings, band {band} {chosen}, corner {corner['name']}; whole loop on "
           f"transistors, open loop with the filter at rest)")
     print(f"search_vctrl_v = {search['volts']:.4f}")
-    print(f"search_band = {band}")
+    print(f"search_band = {search['searched']}")
     print(f"fit_band = {fit['band']}")
     print(f"fit_vlock_v = {fit['vlock']:.4f}")
     print(f"fit_coarse_vlock_v = {fit['coarse_vlock']:.4f}")
@@ -534,7 +557,7 @@ def main():
 
 if __name__ == "__main__":
     try:
-        main()
+        main(sys.argv[1:])
     except (sim.SimError, measure.MeasureError, OSError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)

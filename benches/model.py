@@ -12,6 +12,7 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 from benchlib import measure, sim, top, vco  # noqa: E402
+import divider as divider_bench  # noqa: E402
 import logic  # noqa: E402
 import loop_design  # noqa: E402
 import offset  # noqa: E402
@@ -47,19 +48,23 @@ BIAS_ENABLE = 20e-9
 BIAS_FRACTION = 0.9
 PFD_CYCLES = 3
 
-# divider landing: releases at phases over the chain's 1 GHz input
+# divider landing: releases at phases over one oscillator cycle, the period on which the
+# release restarts the chain. Reference edges before the first release run the chain in
+# each high phase, as in operation, while the clock couplings settle; at slow the first
+# release at 20 ns without them gave no compared edge
 LANDING_PHASES = 8
-DIVIDER_PHASE_CYCLES = 4
-LANDING_RELEASE = 9e-9
-LANDING_AFTER = T_REF + 3e-9
-# the releases follow each other in one run, each a whole number of the chain's input
-# periods and one phase step after the last; the chain is reset between them
+DIVIDER_PHASE_CYCLES = 1
+LANDING_WARM_EDGES = 3
+LANDING_RELEASE = 28e-9
+LANDING_AFTER = T_REF + 1.5e-9
+# the releases follow each other in one run, each a whole number of oscillator periods and
+# one phase step after the last; the chain is held between them
 LANDING_SPACING = 13e-9
 LANDING_ARM = 1e-9
-LANDING_WINDOW = 2.5e-9
+LANDING_WINDOW = 1.5e-9
 TANK_OHMS = 100
-LANDING_BLOCKS = ("xbias", "xpre_i", "xdiv_a", "xdiv_b", "xconvert", "xtspc_a", "xtspc_b", "xtspc_c",
-                  "cw_ip", "cw_in", "cw_div", "cw_ref")
+LANDING_BLOCKS = ("xbias", "xpre_i", "xpre_q", "xrelease", "xdiv_a", "xdiv_b", "xconvert", "xtspc_a", "xtspc_b",
+                  "xtspc_c", "xretime", "cw_ip", "cw_in", "cw_qp", "cw_qn", "cw_div", "cw_ref")
 
 # oscillator and divider start from en, the bias running from its operating point; a
 # microsecond of it in the transient would cost 200,000 steps at the oscillator's step
@@ -80,7 +85,7 @@ UNMEASURED_FOR_STEP = {"t_osc": 0.0, "cmp_offset": 0.0}
 
 STORE_CODE_TIE = 35
 # the store's code that the band search ties vctrl to
-SEARCH_CODE = 20
+SEARCH_CODE = 22
 TIE_STEP = 0.04
 
 # allowances that no run of this bench measures: the comparator's decision time, the
@@ -94,8 +99,10 @@ HEADROOM = 0.2
 OFFSET_GUESS = 0.0
 REFINE = 2e-12
 
-# the sweep over target offsets across one band step and phases of the divider's release
+# the sweep over target offsets across one band step, each at every counter phase (a
+# fraction of a div4_clk period) with the divider's release at the two phases in turn
 SWEEP_OFFSETS = 16
+COUNTER_PHASES = 8
 SWEEP_PHASES = (0.0, 0.5)
 # cold starts beyond the band step, each at release phase 0; the nominal target last
 COLD_TARGETS = (0.985, 1.015, 1.0)
@@ -103,8 +110,12 @@ COLD_TARGETS = (0.985, 1.015, 1.0)
 STORE_FRACTIONS = (0.05, 0.95)
 # the specification's bandwidth row
 BANDWIDTH_RANGE = (2.5e6, 5.5e6)
+# the loop's design centre, whose Icp R Kvco the lock points are judged against
+CENTRE_ICP = 324e-6
+CENTRE_R = 12.70e3
+CENTRE_KVCO = 128e6
 SIMULATORS = 3
-SWEEP_RUNS = 2
+SWEEP_RUNS = 6
 SLOTS = threading.Semaphore(SIMULATORS)
 
 # the model's oscillator and filter step: the divider places its edges inside a step, and
@@ -239,11 +250,16 @@ LANDING_DECK = """model bench divider landing
 ven_bias en_bias 0 {vdd}
 ven en 0 {vdd}
 
-* i tank drive through the tank's real part
+* i and q tank drives through the tanks' real part, q a quarter cycle late; the q
+* pre-amplifier clocks the release
 vip ip_src 0 sin({vcm:.4f} {swing:.4f} {hz:g} 0 0 0)
 vin in_src 0 sin({vcm:.4f} {minus:.4f} {hz:g} 0 0 0)
 rip ip_src ip {tank_ohms}
 rin in_src in {tank_ohms}
+vqp qp_src 0 sin({vcm:.4f} {swing:.4f} {hz:g} {quarter:.6e} 0 0)
+vqn qn_src 0 sin({vcm:.4f} {minus:.4f} {hz:g} {quarter:.6e} 0 0)
+rqp qp_src qp {tank_ohms}
+rqn qn_src qn {tank_ohms}
 
 * a reference edge at each release, with the top's edges and source impedance
 vref ref_src 0 pwl({reference})
@@ -253,7 +269,7 @@ rref ref_src ref_clk 50
 * cleared once its first divided edge has come
 varm arm_src 0 pwl({arm})
 rarm arm_src arm {control_ohms}
-xrelease ref_clk vccd arm 0 0 vccd vccd released sky130_fd_sc_hd__dfrtp_1
+xrelease_ff ref_clk vccd arm 0 0 vccd vccd released sky130_fd_sc_hd__dfrtp_1
 xrelease_inv released 0 0 vccd vccd div_rst sky130_fd_sc_hd__inv_2
 cw_rst div_rst 0 10f
 
@@ -426,6 +442,20 @@ def search_band(table, search_volts, target=F_TARGET):
     return len(table) - 1
 
 
+def search_ends(table, search_volts, target=F_TARGET):
+    """Every band that the search can end on at the search reference over the counter's
+    phases: a window counts floor(x) or floor(x) + 1 edges for x edges' worth of time, so
+    the band's own count can stay at the target's while x is short of one more, and the
+    band above it can count past the target once x is above it. The last band is reached
+    without a count of its own."""
+    edges = [np.interp(search_volts, CONTROL_POINTS, row) * WINDOW_CYCLES * T_REF / DIV4_RATIO
+             for row in table]
+    limit = window_count(target)
+    last = len(edges) - 1
+    return [band for band, x in enumerate(edges)
+            if (x < limit + 1 or band == last) and (band == 0 or edges[band - 1] > limit)]
+
+
 def final_band(bands, time):
     """Band code in use at time, from the log's band changes."""
     earlier = [code for at, code in bands if at <= time]
@@ -552,11 +582,11 @@ def predicted_span(table, search_volts, targets):
     """Lowest and highest lock vctrl that the fitted table predicts for the targets."""
     points = []
     for target in targets:
-        band = search_band(table, search_volts, target)
-        try:
-            points.append(lock_point(CONTROL_POINTS, table[band], target)[0])
-        except ModelError:
-            continue
+        for band in search_ends(table, search_volts, target):
+            try:
+                points.append(lock_point(CONTROL_POINTS, table[band], target)[0])
+            except ModelError:
+                continue
     if not points:
         raise ModelError("no target locks in the fitted table")
     return min(points), max(points)
@@ -620,8 +650,10 @@ def static_offsets(directory, points, up, dn):
 
 def comparator_offset(directory, vdd, code, taps):
     """The store comparator's input offset at code, as the model's cmp_offset: the
-    comparator answers vctrl + cmp_offset > vset."""
-    return -limited(vstore.run_offset, code, taps[code], directory, vdd)
+    comparator answers vctrl + cmp_offset > vset - store_step / 2, its reference being
+    the string's midpoint below the code."""
+    below = taps[code] - vstore.midpoint_reference(taps, code)
+    return -(limited(vstore.run_offset, code, taps[code], directory, vdd, below) + below)
 
 
 def oscillator_start(directory, vdd, band, vctrl, cells, nb_vco):
@@ -926,16 +958,10 @@ def pwl_points(points):
 
 
 def landing_deck(vdd, vcm, swing, releases, name, edge=top.EDGE):
-    reference, arm = [(0.0, 0.0)], [(0.0, 0.0)]
-    for release in releases:
-        reference += [(release - edge / 2, 0.0), (release + edge / 2, vdd),
-                      (release + T_REF / 2 - edge / 2, vdd), (release + T_REF / 2 + edge / 2, 0.0)]
-        cleared = release + T_REF + LANDING_WINDOW
-        arm += [(release - LANDING_ARM, 0.0), (release - LANDING_ARM + edge, vdd),
-                (cleared, vdd), (cleared + edge, 0.0)]
+    reference, arm = divider_bench.release_waves(releases, vdd, LANDING_WARM_EDGES, edge, LANDING_ARM, LANDING_WINDOW)
     return LANDING_DECK.format(
         preamble=sim.preamble(), supplies=top.supplies(vdd), vdd=vdd, vcm=vcm, swing=swing, minus=-swing,
-        hz=F_TARGET, tank_ohms=TANK_OHMS, reference=pwl_points(reference), arm=pwl_points(arm),
+        hz=F_TARGET, quarter=0.25 / F_TARGET, tank_ohms=TANK_OHMS, reference=pwl_points(reference), arm=pwl_points(arm),
         control_ohms=SOURCE_OHMS, lines="\n".join(top_lines(LANDING_BLOCKS)), step=1 / (50 * F_TARGET),
         stop=releases[-1] + LANDING_AFTER, name=name)
 
@@ -961,9 +987,9 @@ def landing_error(t, ref, div, release, vdd, period=T_REF):
 def divider_release(errors, hz=F_TARGET, retime=DIVIDER_PHASE_CYCLES, period=T_REF):
     """The model's divider parameters from the landing errors over release phases.
 
-    The chain's input clock runs free, so the first edge waits for its next cycle: the
-    landing is a sawtooth over one retime period of the oscillator. The model's sawtooth
-    is placed to end on the measured worst."""
+    The release restarts the chain on the next oscillator cycle after the reference edge,
+    so the landing is a sawtooth over one retime period of the oscillator. The model's
+    sawtooth is placed to end on the measured worst."""
     errors = np.asarray(errors, float)
     if errors.size < 2 or not np.all(np.isfinite(errors)):
         raise ModelError("the divider's landing needs two or more finite errors")
@@ -1183,10 +1209,11 @@ def fit_parameters(directory, corner, for_step=False):
               "t_cmp": T_CMP}
     parameters = directory / f"model_{corner['name']}.txt"
     parameters.write_text(parameter_text(values, table, blocks["pump"], qnet, divider))
-    fit = {"band": band, "vlock": vlock, "kvco": kvco, "icp": icp, "r_filter": blocks["r_filter"],
-           "c1": blocks["c1"], "c2": c2, "c_var": c_var, "i_leak": i_leak, "bandwidth": formula,
-           "phase_margin": margin, "values": values, "blocks": blocks, "targets": targets, "offsets": offsets,
-           "qnet": qnet, "divider": divider, "t_osc": t_osc, "cmp_offset": cmp_offset, "code": code}
+    fit = {"band": band, "table": table, "search_volts": search_volts, "vlock": vlock, "kvco": kvco, "icp": icp,
+           "r_filter": blocks["r_filter"], "c1": blocks["c1"], "c2": c2, "c_var": c_var, "i_leak": i_leak,
+           "bandwidth": formula, "phase_margin": margin, "values": values, "blocks": blocks, "targets": targets,
+           "offsets": offsets, "qnet": qnet, "divider": divider, "t_osc": t_osc, "cmp_offset": cmp_offset,
+           "code": code}
     return parameters, fit
 
 
@@ -1198,6 +1225,22 @@ def loop_figures(fit, band, vctrl, kvco):
     c2 = blocks["c2_mim"] + float(np.interp(vctrl, CONTROL_POINTS, blocks["load"]))
     loop = (kvco, icp, blocks["r_filter"], blocks["c1"], c2)
     return loop_design.bandwidth(*loop), loop_design.phase_margin(*loop)
+
+
+def loop_gain_ratio(fit, vctrl, kvco):
+    """Icp R Kvco of the loop locked at vctrl with gain kvco over the design centre's."""
+    up, dn = fit["blocks"]["pump"]
+    icp = float(np.interp(vctrl, CONTROL_POINTS, (up + dn) / 2))
+    return icp * fit["blocks"]["r_filter"] * kvco / (CENTRE_ICP * CENTRE_R * CENTRE_KVCO)
+
+
+def gain_extremes(points):
+    """The lowest and highest loop gain ratio of (name, ratio) points, each with its point."""
+    if not points:
+        raise ModelError("no lock point to judge the loop gain at")
+    if not all(math.isfinite(ratio) and ratio > 0 for _, ratio in points):
+        raise ModelError(f"a loop gain ratio is not positive: {points}")
+    return min(points, key=lambda point: point[1]), max(points, key=lambda point: point[1])
 
 
 def edge_distance(bandwidth, limits=BANDWIDTH_RANGE):
@@ -1216,11 +1259,21 @@ def worst_loop(points):
 
 
 def cold_arguments(cases):
-    """Plusargs of cold starts at (target, phase) cases."""
+    """Plusargs of cold starts at (target, release phase) or (target, release phase,
+    counter phase) cases."""
     arguments = []
-    for k, (target, phase) in enumerate(cases):
+    for k, case in enumerate(cases):
+        target, phase = case[:2]
         arguments += [f"+cold{k}={target:.9e}", f"+phase{k}={phase:.6f}"]
+        if len(case) > 2:
+            arguments.append(f"+counter{k}={case[2]:.6f}")
     return arguments
+
+
+def sweep_cases(targets, counters=COUNTER_PHASES, phases=SWEEP_PHASES):
+    """(target, release phase, counter phase) of the sweep: every target at every counter
+    phase, the release phases taken in turn."""
+    return [(target, phases[k % len(phases)], k / counters) for k in range(counters) for target in targets]
 
 
 def run_model(directory, parameters, name, arguments):
@@ -1256,7 +1309,7 @@ def main():
 
     # model runs: the named cold starts and relocks, and the sweep in parts
     nominal = [(F_TARGET * ratio, 0.0) for ratio in COLD_TARGETS]
-    sweep = [(target, phase) for phase in SWEEP_PHASES for target in fit["targets"]]
+    sweep = sweep_cases(fit["targets"])
     parts = [sweep[k::SWEEP_RUNS] for k in range(SWEEP_RUNS)]
     fractions = [f"+fraction{k}={fraction}" for k, fraction in enumerate(STORE_FRACTIONS)]
     with concurrent.futures.ThreadPoolExecutor(SIMULATORS) as pool:
@@ -1270,8 +1323,12 @@ def main():
     cold, pairs, bands, _ = case_results(text, nominal)
     nominal_name = f"cold_{len(nominal) - 1}"
     searched = final_band(bands, cold[nominal_name]["stop"])
-    if searched != band:
-        raise ModelError(f"the model's search ended on band {searched}, the fitted table gives {band}")
+    ends = search_ends(fit["table"], fit["search_volts"])
+    if searched not in ends:
+        raise ModelError(f"the model's search ended on band {searched}, the fitted table gives {ends}")
+    # the cases of each run up to every case, since a search's count phases follow from the
+    # run's whole history and a case run alone can end on another band
+    runs = {case: nominal[:k + 1] for k, case in enumerate(nominal)}
     swept = {}
     for part, part_text in zip(parts, part_texts):
         results, _, _, _ = case_results(part_text, part)
@@ -1279,6 +1336,7 @@ def main():
             raise ModelError(f"a sweep run gave {len(results)} cold starts for {len(part)}")
         for k, case in enumerate(part):
             swept[case] = results[f"cold_{k}"]
+            runs[case] = part[:k + 1]
     everything = list(cold.values()) + list(swept.values())
 
     wake = worst_relock_time(text, "wake")
@@ -1291,13 +1349,15 @@ def main():
     changes = band_changes(bands, min(start for start, _ in relocks), max(stop for _, stop in relocks))
 
     # the loop at every lock point that the cold starts reach
-    points = []
+    points, loop_gains = [], []
     for case, result in list(zip(nominal, cold.values())) + list(swept.items()):
         code, volts, gain = result["lock"]
         points.append((case,) + loop_figures(fit, code, volts, gain))
+        loop_gains.append(((case, code, volts, gain), loop_gain_ratio(fit, volts, gain)))
     (worst_case, worst_bandwidth, _), (_, _, worst_margin) = worst_loop(points)
+    lowest_gain, highest_gain = gain_extremes(loop_gains)
     modulation = [fraction * worst_bandwidth for fraction in MODULATION]
-    pm_text = run_model(directory, parameters, "tb_model_modulation", cold_arguments([worst_case]) +
+    pm_text = run_model(directory, parameters, "tb_model_modulation", cold_arguments(runs[worst_case]) +
                         [f"+pm{k}={hz:.6e}" for k, hz in enumerate(modulation)])
     _, pm_pairs, _, windows = parse_log(pm_text)
     if len(windows) != len(modulation):
@@ -1357,18 +1417,32 @@ def main():
     print(f"fit_divider_delay_ns = {divider['div_delay'] * 1e9:.4f}")
     print(f"fit_cmp_offset_mv = {fit['cmp_offset'] * 1e3:.3f}")
     print(f"source of the figures below: model (parameters {parameters.name}, RTL closed around it); cold starts "
-          f"at {len(fit['targets'])} targets across one band step and {len(SWEEP_PHASES)} phases of the "
-          f"divider's release, and at {', '.join(f'{ratio:g}' for ratio in COLD_TARGETS)} of "
+          f"at {len(fit['targets'])} targets across one band step, each at {COUNTER_PHASES} phases of the "
+          f"band counter's windows (the reference moved by k/{COUNTER_PHASES} of a div4_clk period before every "
+          f"window) and the divider's release at {' and '.join(f'{phase:g}' for phase in SWEEP_PHASES)} of its "
+          f"retime period in turn, and at {', '.join(f'{ratio:g}' for ratio in COLD_TARGETS)} of "
           f"{F_TARGET / 1e9:g} GHz; relocks with the lock point at "
           f"{' and '.join(f'{fraction:g}' for fraction in STORE_FRACTIONS)} of a store step, each released at "
           f"both ends of the divider's landing sawtooth; oscillator and filter step {OSC_STEP * 1e12:g} ps")
     for fraction, volts, code, steps in placed:
         print(f"lock point at {volts:.4f} V: code {code} held, vctrl {steps:.3f} of a step above it")
-    for case, result in list(zip(nominal, cold.values())) + list(swept.items()):
+    for case, result in zip(nominal, cold.values()):
         if not result["settled"]:
             print(f"not within {LOCK_LIMIT * 1e12:.0f} ps: cold start at {case[0] / 1e9:.5f} GHz, phase "
                   f"{case[1]:g}, settled at {result['error'] * 1e12:.2f} ps in band {result['lock'][0]}, "
                   f"counted as the case limit of {COLD_LIMIT * 1e6:g} us")
+    outside = [result for result in swept.values() if not result["settled"]]
+    if outside:
+        errors = [result["error"] * 1e12 for result in outside]
+        print(f"not within {LOCK_LIMIT * 1e12:.0f} ps: {len(outside)} of the sweep's {len(swept)} cold starts, "
+              f"settled at {min(errors):.2f} to {max(errors):.2f} ps in bands "
+              f"{', '.join(str(band) for band in sorted({result['lock'][0] for result in outside}))}, "
+              f"each counted as the case limit of {COLD_LIMIT * 1e6:g} us")
+    for band in sorted({result["lock"][0] for result in everything}):
+        volts = [result["lock"][1] for result in everything if result["lock"][0] == band]
+        ratios = [ratio for (_, code, _, _), ratio in loop_gains if code == band]
+        print(f"band {band}: {len(volts)} cold starts, lock vctrl {min(volts):.4f} to {max(volts):.4f} V, "
+              f"loop gain {min(ratios):.3f} to {max(ratios):.3f} of the design centre")
     if unsettled:
         print(f"not within {LOCK_LIMIT * 1e12:.0f} ps: {len(unsettled)} relocks ({', '.join(unsettled)}), counted "
               f"as the case limit of {RELOCK_LIMIT * 1e6:g} us")
@@ -1390,6 +1464,16 @@ def main():
     print(f"bandwidth_modulated_mhz = {measured / 1e6:.3f}")
     print(f"bandwidth_worst_target_ghz = {worst_case[0] / 1e9:.5f}")
     print(f"phase_margin_deg = {worst_margin:.2f}")
+    print(f"source of the figures below: model lock points of every cold start above; loop gain is the "
+          f"measured pump current at the lock vctrl times the measured filter R times the model's Kvco there, "
+          f"over the design centre's {CENTRE_ICP * 1e6:g} uA x {CENTRE_R / 1e3:.2f} kohm x "
+          f"{CENTRE_KVCO / 1e6:g} MHz/V")
+    for name, ((case, code, volts, gain), ratio) in (("min", lowest_gain), ("max", highest_gain)):
+        print(f"loop_gain_{name}_ratio = {ratio:.4f}")
+        print(f"loop_gain_{name}_band = {code}")
+        print(f"loop_gain_{name}_vctrl_v = {volts:.4f}")
+        print(f"loop_gain_{name}_kvco_mhz_per_v = {gain / 1e6:.2f}")
+        print(f"loop_gain_{name}_target_ghz = {case[0] / 1e9:.5f}")
     if abs(measured / worst_bandwidth - 1) > BANDWIDTH_AGREEMENT:
         raise ModelError(f"the modulated bandwidth is {(measured / worst_bandwidth - 1) * 100:+.1f}% "
                          f"from the formula's")

@@ -91,7 +91,7 @@ def edge_sources(directory, waves, vdd):
     at the output, with each stage's rms edge jitter."""
     edges = sources.stage_edges(waves, vdd)
     divider, buffer, jitters = [], None, {}
-    for name, _, owners in sources.stage_outputs():
+    for name, _, owners, _ in sources.stage_outputs():
         frequency, output, referred, devices = sources.read_noise(directory / f"{name}_noise.txt")
         slope, swing = edges[name]
         own = sources.edge_density(frequency, sources.owned(devices, owners), output, referred, swing / slope)
@@ -158,15 +158,17 @@ def main():
           f"model's block runs at the corner (.op of pump and store, .ac of filter and passives, two oscillator "
           f"runs in band {model.CALIBRATION_BAND} with the top's loads, pfd and bias transients) with the band "
           f"of the logic's search. Sources are .noise runs at their bias points: the pump in lock with up and "
-          f"dn on and vctrl at the lock point, the filter with the pump open, the divider stages and one "
-          f"quadrature buffer with its spine and lanes at their switching bias, each loaded by its next stage, "
-          f"with edges from a "
-          f"{loop.F_OUT / 1e9:g} GHz drive of the chain and buffer; the oscillator is budget/oscillator.py "
+          f"dn on and vctrl at the lock point, the filter with the pump open, the divider stages that time "
+          f"div_clk (pre-amplifier, two CML stages, the DC converter's mirror node and two inverters, the "
+          f"retiming flip-flop's output) and one quadrature buffer with its spine and lanes at their switching "
+          f"bias, each loaded by its next stage, with edges from a {loop.F_OUT / 1e9:g} GHz drive of both "
+          f"tanks into the chain as the top wires it; the oscillator is budget/oscillator.py "
           f"(impulse sensitivity from charge kicks and .noise of its devices). Every figure is an estimate from "
           f"simulated sensitivities and device noise on the schematic, not from a noiseless transient")
     print("the reference is taken as noiseless and is excluded from the total")
-    print("not counted: the bias block's noise, which reaches the stages as common mode, and the phase "
-          "detector's own edge noise, which has no run")
+    print("not counted: the bias block's noise, which reaches the stages as common mode, the phase "
+          "detector's own edge noise, which has no run, the retiming flip-flop's state node, which has no "
+          "static bias, and the counters, whose output is sampled a 1 GHz cycle after it changes")
     print(f"loop_band = {measured['band']}")
     print(f"loop_vlock_v = {measured['vlock']:.4f}")
     print(f"loop_kvco_mhz_per_v = {fitted.kvco / 1e6:.2f}")

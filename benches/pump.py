@@ -1,4 +1,5 @@
-"""Charge pump bench: up/dn matching over the control range, switching charge, and the replica amplifier."""
+"""Charge pump bench: up/dn matching over the control range, switching charge, start-up, and the
+reference and replica amplifiers."""
 import concurrent.futures
 import re
 import sys
@@ -34,10 +35,12 @@ RAMP = 100e-9
 START_STOP = 6e-6
 START_STEP = 1e-9
 MATCH_PCT = 0.3
+START_PCT = 2
 LOOP_POINTS = (0.4, 0.85, 1.3)
 BREAK_HENRY = 1e9
 BREAK_FARAD = 1e3
 REPLICA_NODE = "rm"
+REFERENCE_NODE = "nr"
 
 # nets of the phase detector's output stages, from its flip-flop outputs to the pump;
 # an output stage may also have nets of its own that nothing else touches
@@ -270,6 +273,36 @@ def settle_time(t, up, dn, limit_pct, start=0.0):
     return t[index] + fraction * (t[index + 1] - t[index]) - start
 
 
+def start_time(t, currents, limit_pct):
+    """First time after which every current stays within limit_pct of its own value at the
+    end of the run, the latest over the currents.
+
+    The end of the run stands for the final current only when the currents have held
+    there for at least the second half of the run, so a later start fails."""
+    t = np.asarray(t, float)
+    if t.size < 2 or not currents:
+        raise measure.MeasureError("no waveforms")
+    latest = t[0]
+    for current in currents:
+        current = np.asarray(current, float)
+        if current.size != t.size or not np.all(np.isfinite(current)):
+            raise measure.MeasureError("waveforms are unequal or not finite")
+        final = current[-1]
+        if not final > 0:
+            raise measure.MeasureError(f"a source carries {final * 1e6:.3g} uA at the end of the run")
+        percent = 100 * np.abs(current - final) / final
+        outside = np.nonzero(percent > limit_pct)[0]
+        if outside.size == 0:
+            continue
+        index = outside[-1]
+        a, b = percent[index], percent[index + 1]
+        crossing = t[index] + (a - limit_pct) / (a - b) * (t[index + 1] - t[index])
+        latest = max(latest, crossing)
+    if latest - t[0] > (t[-1] - t[0]) / 2:
+        raise measure.MeasureError(f"the sources settle only at {latest * 1e9:.4g} ns, in the second half of the run")
+    return latest - t[0]
+
+
 def phase_margin(frequency, loop_gain):
     """Unity-gain frequency and phase margin (deg) of a loop gain T, negative feedback taken as T > 0.
 
@@ -326,17 +359,15 @@ def run_start(name, vctrl, directory):
     sim.run(deck, name, directory)
     vectors = sim.read_vectors(directory / f"{name}.txt")
     up = -vectors["i(valone)"]
-    dn = up + vectors["i(vboth)"]
-    return settle_time(vectors["time"], up, dn, MATCH_PCT)
+    return vectors["time"], up, up + vectors["i(vboth)"]
 
 
-def run_loop(directory):
-    name = "loop"
+def run_loop(directory, node=REPLICA_NODE, name="loop"):
     netlist = open(sim.env("SIGNOFF_NETLIST"), errors="replace").read()
     text = "".join(LOOP_POINT.format(k=k, vctrl=v, henry=BREAK_HENRY, farad=BREAK_FARAD)
                    for k, v in enumerate(LOOP_POINTS))
     vectors = " ".join(f"v(replica{k}) v(rsense{k})" for k in range(len(LOOP_POINTS)))
-    deck = LOOP_DECK.format(preamble=sim.preamble(), opened=opened_pump(netlist), ohms=SOURCE_OHMS,
+    deck = LOOP_DECK.format(preamble=sim.preamble(), opened=opened_pump(netlist, node), ohms=SOURCE_OHMS,
                             points=text, name=name, vectors=vectors)
     sim.run(deck, name, directory)
     data = read_complex(directory / f"{name}.txt")
@@ -421,6 +452,26 @@ def main_dc():
     print(f"mismatch_max_pct = {percent.max():.3g}")
 
 
+def start_source():
+    return (f"start-up from the beginning of a {RAMP * 1e9:g} ns supply ramp to both sources within "
+            f"{START_PCT}% of their currents at {START_STOP * 1e6:g} us, vctrl {CONTROL_LOW:g} and {CONTROL_HIGH:g} V")
+
+
+def main_start():
+    """Bench pump_start: the two start-up runs alone, for the start-up row."""
+    corner = sim.corner()
+    directory = sim.workdir()
+    with concurrent.futures.ThreadPoolExecutor(max_workers=PROCESSES) as pool:
+        low = pool.submit(run_start, "start_low", CONTROL_LOW, directory)
+        high = pool.submit(run_start, "start_high", CONTROL_HIGH, directory)
+        start_low, start_high = (start_time(t, [up, dn], START_PCT) for t, up, dn in (low.result(), high.result()))
+    print(f"source of the figures below: schematic (transistors, pump alone), corner {corner['name']}; "
+          + start_source())
+    print(f"pump_start_ns_low = {start_low * 1e9:.4g}")
+    print(f"pump_start_ns_high = {start_high * 1e9:.4g}")
+    print(f"pump_start_ns = {max(start_low, start_high) * 1e9:.4g}")
+
+
 def main():
     corner = sim.corner()
     directory = sim.workdir()
@@ -432,32 +483,44 @@ def main():
         start_low = pool.submit(run_start, "start_low", CONTROL_LOW, directory)
         start_high = pool.submit(run_start, "start_high", CONTROL_HIGH, directory)
         loop = pool.submit(run_loop, directory)
+        reference_loop = pool.submit(run_loop, directory, REFERENCE_NODE, "loop_reference")
         dc, charges = dc.result(), charge_low.result() + charge_high.result()
-        start_low, start_high, loop = start_low.result(), start_high.result(), loop.result()
+        waves_low, waves_high = start_low.result(), start_high.result()
+        loop, reference_loop = loop.result(), reference_loop.result()
+
+    start_low, start_high = (start_time(t, [up, dn], START_PCT) for t, up, dn in (waves_low, waves_high))
+    match_low, match_high = (settle_time(t, up, dn, MATCH_PCT) for t, up, dn in (waves_low, waves_high))
 
     percent, icp, supply = currents(dc)
     charge = np.array(charges)
     margins = [margin for _, margin in loop]
+    reference_margins = [margin for _, margin in reference_loop]
 
-    print(f"source of the figures below: schematic (transistors), corner {corner['name']}")
+    print(f"source of the figures below: schematic (transistors), corner {corner['name']}; " + start_source())
     print("switching charge (fC) at vctrl " + ", ".join(
         f"{v:g} V: {q * 1e15:.3g}" for v, q in zip(CHARGE_POINTS, charges)))
     print("amplifier loop at vctrl " + ", ".join(
         f"{v:g} V: {f / 1e6:.3g} MHz, {m:.3g} deg" for v, (f, m) in zip(LOOP_POINTS, loop)))
+    print("reference amplifier loop at vctrl " + ", ".join(
+        f"{v:g} V: {f / 1e6:.3g} MHz, {m:.3g} deg" for v, (f, m) in zip(LOOP_POINTS, reference_loop)))
     print(f"icp_ua = {icp * 1e6:.4g}")
     print(f"pump_supply_ua = {supply * 1e6:.4g}")
     print(f"mismatch_min_pct = {percent.min():.3g}")
     print(f"mismatch_max_pct = {percent.max():.3g}")
     print(f"switch_charge_fc_max = {abs(measure.worst(charge)) * 1e15:.3g}")
     print(f"switch_offset_ps_max = {abs(measure.worst(charge)) / icp * 1e12:.3g}")
-    print(f"amp_start_ns_low = {start_low * 1e9:.4g}")
-    print(f"amp_start_ns_high = {start_high * 1e9:.4g}")
+    print(f"pump_start_ns_low = {start_low * 1e9:.4g}")
+    print(f"pump_start_ns_high = {start_high * 1e9:.4g}")
+    print(f"pump_start_ns = {max(start_low, start_high) * 1e9:.4g}")
+    print(f"amp_start_ns_low = {match_low * 1e9:.4g}")
+    print(f"amp_start_ns_high = {match_high * 1e9:.4g}")
     print(f"amp_phase_margin_deg = {min(margins):.3g}")
+    print(f"ref_phase_margin_deg = {min(reference_margins):.3g}")
 
 
 if __name__ == "__main__":
     try:
-        main_dc() if sys.argv[1:] == ["--dc"] else main()
+        {"--dc": main_dc, "--start": main_start}.get(" ".join(sys.argv[1:]), main)()
     except (sim.SimError, measure.MeasureError) as error:
         print(error, file=sys.stderr)
         sys.exit(1)

@@ -1,4 +1,5 @@
-"""vctrl store bench: the string DAC's levels and resistance, the comparator's offset, decision time and kickback."""
+"""vctrl store bench: the string DAC's levels and resistance, the comparator's offset, decision time and
+kickback, and the code that the logic's conversion holds over a sweep of vctrl."""
 import concurrent.futures
 import sys
 
@@ -18,7 +19,8 @@ PERIOD = 8e-9
 EDGE = 100e-12
 SAMPLE_LEAD = 100e-12
 
-# offset: a staircase of vctrl about vset, one level a decision, at a faster clock
+# offset: a staircase of vctrl about the comparator's reference, half a step below vset,
+# one level a decision, at a faster clock
 OFFSET_CODES = (0, MID_CODE, 63)
 OFFSET_PERIOD = 4e-9
 OFFSET_SPAN = 2e-3
@@ -30,6 +32,33 @@ OFFSET_STEP = 50e-12
 OVERDRIVE = 1e-3
 DECISION_CYCLES = 4
 DECISION_STEP = 50e-12
+
+# held code: the logic's six-step conversion at every point of the sweep, one run for each
+# step with a decision for every point still open
+HELD_FIRST = 30
+HELD_STEPS = 4
+HELD_FRACTIONS = (0.05, 0.3, 0.44, 0.47, 0.53, 0.56, 0.7, 0.95)
+HELD_BITS = 6
+# A decision with vctrl half a step or more from its reference is taken as the sign of
+# the difference and not simulated, which leaves 32 of the 192. Half a step is 7.5 mV at
+# slow, against an offset that the offset runs bound to 2 mV and the 3 to 4 mV by which
+# a decision 28 ns after a jump of 31 codes is still off at slow.
+HELD_MARGIN = 0.5
+# as the logic: the code applied 3.5 reference cycles before the comparator's clock
+# rises, that clock high for one cycle, and the next code 1.5 cycles after the rise
+HELD_SETTLE = 3.5 * PERIOD
+HELD_CLOCK_HIGH = PERIOD
+HELD_AFTER = 1.5 * PERIOD
+# Each trial code follows its conversion's previous code, which stands for one whole
+# decision of the logic (6 cycles), because the string is still recovering from that
+# change when the trial code arrives. A jump of 2 codes leaves the reference 0.4 to
+# 0.6 mV off 28 ns later at slow.
+HELD_BEFORE = 6 * PERIOD
+HELD_SLOT = HELD_AFTER + HELD_BEFORE + HELD_SETTLE
+# the code that the tie holds through the band search, before the first conversion
+HELD_START = 20
+HELD_SAMPLE = 4e-9
+HELD_STEP = 2e-9
 
 # kickback: vctrl held by the filter and a MIM plate for the varactors' load (about
 # 0.8 pF), as with the pump's output open; the first cycle only sets the latch and is
@@ -124,6 +153,12 @@ xfilter vctrl 0 filter
 xvaractor vctrl 0 sky130_fd_pr__cap_mim_m3_1 w={side:g} l={side:g}
 """
 
+# the pump's tie switch, open, on vset as in the top
+OPEN_TIE = """
+xtn vset 0 vctrl 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtp vset vdd vctrl vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+"""
+
 
 def code_sources(code):
     """Code inputs through a source resistance; code is a number, or a function giving each bit's source value."""
@@ -141,6 +176,60 @@ def drive(code):
 
 def clock(period):
     return CLOCK.format(delay=period / 2, edge=EDGE, width=period / 2 - EDGE, period=period)
+
+
+def midpoint_reference(levels, code):
+    """The level halfway between code and the code below it, where the comparator should
+    switch; below code 0 the first step is taken again."""
+    levels = np.asarray(levels, float)
+    if levels.size != CODES or not np.all(np.isfinite(levels)) or not 0 <= code < CODES:
+        raise measure.MeasureError(f"need {CODES} finite levels and a code within them, got {levels.size} and {code}")
+    below = levels[code - 1] if code else 2 * levels[0] - levels[1]
+    if not below < levels[code]:
+        raise measure.MeasureError(f"levels do not rise at code {code}")
+    return 0.5 * (below + levels[code])
+
+
+def sweep_points(levels, first=HELD_FIRST, steps=HELD_STEPS, fractions=HELD_FRACTIONS):
+    """vctrl at each fraction of every step from code first upwards, in rising order."""
+    levels = np.asarray(levels, float)
+    if levels.size != CODES or not 0 <= first or first + steps >= CODES:
+        raise measure.MeasureError(f"a sweep of {steps} steps from code {first} needs {CODES} levels")
+    return np.array([levels[code] + fraction * (levels[code + 1] - levels[code])
+                     for code in range(first, first + steps) for fraction in fractions])
+
+
+def successive_approximation(decide, count, bits=HELD_BITS):
+    """Codes held by the logic's conversion for count inputs at once.
+
+    decide takes one trial code for each input and returns whether the comparator found
+    vctrl above that code's reference; a trial bit stays set where it did."""
+    result = np.zeros(count, int)
+    for bit in reversed(range(bits)):
+        trial = result | (1 << bit)
+        answers = np.asarray(decide(trial))
+        if answers.shape != (count,) or answers.dtype != bool:
+            raise measure.MeasureError(f"expected {count} decisions, got {answers.shape} of {answers.dtype}")
+        result = np.where(answers, trial, result)
+    return result
+
+
+def held_error(vctrl, held, levels):
+    """Worst distance from vctrl to the level of its held code, signed, in steps of the
+    levels' mean step, and that step in volts."""
+    vctrl = np.asarray(vctrl, float)
+    held = np.asarray(held)
+    levels = np.asarray(levels, float)
+    if levels.size != CODES or not np.all(np.isfinite(levels)):
+        raise measure.MeasureError(f"need {CODES} finite levels")
+    if vctrl.size == 0 or vctrl.shape != held.shape or not np.all(np.isfinite(vctrl)):
+        raise measure.MeasureError("need one held code for every finite vctrl")
+    if held.dtype.kind not in "iu" or np.any((held < 0) | (held >= CODES)):
+        raise measure.MeasureError(f"held codes outside 0 to {CODES - 1}: {held}")
+    step = (levels[-1] - levels[0]) / (CODES - 1)
+    if not step > 0:
+        raise measure.MeasureError("levels do not rise")
+    return float(measure.worst((vctrl - levels[held]) / step)), float(step)
 
 
 def dac_levels(levels):
@@ -292,9 +381,10 @@ def run_dac(directory):
             "supply_off": sim.measures(log, ["supply_off"])["supply_off"]}
 
 
-def run_offset(code, vset, directory, vdd):
+def run_offset(code, vset, directory, vdd, below=0.0):
+    """vctrl - vset at which the comparator switches, from a staircase about vset - below."""
     name = f"offset_{code}"
-    levels = vset + np.linspace(-OFFSET_SPAN, OFFSET_SPAN, OFFSET_LEVELS)
+    levels = vset - below + np.linspace(-OFFSET_SPAN, OFFSET_SPAN, OFFSET_LEVELS)
     # each level from the middle of the low phase before its decision
     points = [f"0 {levels[0]:.7f}"]
     for index, level in enumerate(levels[1:], start=1):
@@ -314,6 +404,7 @@ def run_offset(code, vset, directory, vdd):
 
 
 def run_decision(vset, offset, directory, vdd):
+    """offset is vctrl - vset at the switching point."""
     name = "decision"
     centre = vset + offset
     levels = [centre + (OVERDRIVE if cycle % 2 == 0 else -OVERDRIVE) for cycle in range(DECISION_CYCLES + 1)]
@@ -332,9 +423,9 @@ def run_decision(vset, offset, directory, vdd):
     return decision_delays(data["time"][start], data["v(clk)"][start], data["v(cmp)"][start], vdd, PERIOD)
 
 
-def run_kick(sign, vset, directory, vdd):
+def run_kick(sign, reference, directory, vdd):
     name = f"kick_{'high' if sign > 0 else 'low'}"
-    held = vset + sign * KICK_OFFSET
+    held = reference + sign * KICK_OFFSET
     stop = (KICK_CYCLES + 1) * PERIOD
     deck = TRAN_DECK.format(title="kickback", preamble=sim.preamble(), drive=drive(MID_CODE), clock=clock(PERIOD),
                             vctrl=HELD_VCTRL.format(side=VARACTOR_SIDE_UM), block=BLOCK,
@@ -356,6 +447,88 @@ def run_kick(sign, vset, directory, vdd):
                for rise, following in zip(counted[:-1], counted[1:]))
     power = mean_power(t, data["i(vdd)"], vdd, counted[0] - SAMPLE_LEAD, counted[-1] - SAMPLE_LEAD)
     return charges, peak, power
+
+
+def step_source(times, values):
+    """pwl text of a source that starts at values[0] and steps to each later value at its time."""
+    if len(times) != len(values) - 1 or list(times) != sorted(times):
+        raise measure.MeasureError(f"{len(values)} values need {len(values) - 1} rising times, got {list(times)}")
+    points = [f"0 {values[0]}"]
+    for at, before, after in zip(times, values[:-1], values[1:]):
+        points.append(f"{at:.6g} {before} {at + EDGE:.6g} {after}")
+    return f"pwl({' '.join(points)})"
+
+
+def held_schedule(previous, codes):
+    """Times and values of the code and vctrl sources for decisions at the comparator's
+    rising clock edges, one every HELD_SLOT from HELD_SLOT on. Decision k has its previous
+    code from HELD_SETTLE + HELD_BEFORE and its own code from HELD_SETTLE before its edge;
+    vctrl steps with the previous code."""
+    count = len(codes)
+    if count == 0 or len(previous) != count:
+        raise measure.MeasureError("need a previous code for every trial code")
+    edges = HELD_SLOT * (1 + np.arange(count))
+    code_values = [value for pair in zip(previous, codes) for value in pair]
+    code_times = [time for edge in edges for time in (edge - HELD_SETTLE - HELD_BEFORE, edge - HELD_SETTLE)][1:]
+    vctrl_times = list(edges[:-1] + HELD_AFTER)
+    return edges, code_times, code_values, vctrl_times
+
+
+def run_round(previous, codes, vctrl, name, directory, vdd):
+    """One decision for each trial code and vctrl, in order, each after its previous code."""
+    edges, code_times, code_values, vctrl_times = held_schedule(previous, codes)
+
+    def bit(index):
+        return step_source(code_times, ["{vdd}" if (code >> index) & 1 else "0" for code in code_values])
+
+    source = (f"vctrl_s sctrl 0 {step_source(vctrl_times, [f'{v:.7f}' for v in vctrl])}\n"
+              f"rctrl sctrl vctrl {SOURCE_OHMS}" + OPEN_TIE)
+    clock_line = CLOCK.format(delay=HELD_SLOT - EDGE / 2, edge=EDGE, width=HELD_CLOCK_HIGH - EDGE,
+                              period=HELD_SLOT)
+    stop = edges[-1] + HELD_SAMPLE + 1e-9
+    deck = TRAN_DECK.format(title="held code", preamble=sim.preamble(), drive=drive(bit), clock=clock_line,
+                            vctrl=source, block=BLOCK, ic="", step=HELD_STEP, stop=stop, name=name,
+                            vectors="v(clk) v(cmp)")
+    sim.run(deck, name, directory)
+    data = sim.read_vectors(directory / f"{name}.txt")
+    found, bits = decisions(data["time"], data["v(clk)"], data["v(cmp)"], vdd, HELD_SAMPLE)
+    if found.size != len(codes) or np.any(np.abs(found - edges) > 1e-9):
+        raise measure.MeasureError(f"{name}: {found.size} clock edges for {len(codes)} decisions")
+    return bits
+
+
+def open_decisions(vctrl, references, step, margin=HELD_MARGIN):
+    """Which decisions have vctrl less than margin steps from their reference."""
+    vctrl = np.asarray(vctrl, float)
+    references = np.asarray(references, float)
+    if vctrl.shape != references.shape or not np.all(np.isfinite(vctrl)) or not np.all(np.isfinite(references)):
+        raise measure.MeasureError("need a finite reference for every finite vctrl")
+    if not step > 0:
+        raise measure.MeasureError(f"step {step} is not positive")
+    return np.abs(vctrl - references) < margin * step
+
+
+def run_held(levels, directory, vdd):
+    """Codes held by the conversion at every point of the sweep, and the number of
+    decisions simulated."""
+    vctrl = sweep_points(levels)
+    references = np.array([midpoint_reference(levels, code) for code in range(CODES)])
+    step = (levels[-1] - levels[0]) / (CODES - 1)
+    previous = np.full(vctrl.size, HELD_START)
+    simulated = []
+
+    def decide(codes):
+        nonlocal previous
+        answers = vctrl > references[codes]
+        near = open_decisions(vctrl, references[codes], step, HELD_MARGIN)
+        if near.any():
+            answers[near] = run_round(previous[near], codes[near], vctrl[near], f"held_{len(simulated)}",
+                                       directory, vdd)
+        simulated.append(int(near.sum()))
+        previous = codes
+        return answers
+
+    return vctrl, successive_approximation(decide, vctrl.size), sum(simulated)
 
 
 def run_settle(low, high, directory, vdd):
@@ -391,23 +564,35 @@ def main():
     low, high, step = dac_levels(levels)
     resistance = source_resistance(dac["drawn"], dac["pushed"], PROBE_AMPS)
 
+    references = {code: midpoint_reference(levels, code) for code in OFFSET_CODES}
+
     with concurrent.futures.ThreadPoolExecutor(max_workers=PROCESSES) as pool:
-        offsets = {code: pool.submit(run_offset, code, levels[code], directory, vdd) for code in OFFSET_CODES}
-        kicks = [pool.submit(run_kick, sign, levels[MID_CODE], directory, vdd) for sign in (1, -1)]
+        held = pool.submit(run_held, levels, directory, vdd)
+        switching = {code: pool.submit(run_offset, code, levels[code], directory, vdd, levels[code] - reference)
+                     for code, reference in references.items()}
+        kicks = [pool.submit(run_kick, sign, references[MID_CODE], directory, vdd) for sign in (1, -1)]
         settle = pool.submit(run_settle, low, high, directory, vdd)
-        offsets = {code: future.result() for code, future in offsets.items()}
-        decision = pool.submit(run_decision, levels[MID_CODE], offsets[MID_CODE], directory, vdd).result()
+        switching = {code: future.result() for code, future in switching.items()}
+        decision = pool.submit(run_decision, levels[MID_CODE], switching[MID_CODE], directory, vdd).result()
         kicks = [future.result() for future in kicks]
         settle = settle.result()
+        vctrl, codes, simulated = held.result()
+
+    offsets = {code: levels[code] + switching[code] - references[code] for code in OFFSET_CODES}
+    error, store_step = held_error(vctrl, codes, levels)
 
     charges = np.concatenate([charge for charge, _, _ in kicks])
     peak = max(peak for _, peak, _ in kicks)
     power = max(power for _, _, power in kicks)
 
     print(f"source of the figures below: schematic (transistors), corner {corner['name']}")
-    print("comparator offset (mV) at code " + ", ".join(
+    print(f"held codes, the logic's conversion at vctrl from code {HELD_FIRST} to {HELD_FIRST + HELD_STEPS} at "
+          f"{', '.join(f'{fraction:g}' for fraction in HELD_FRACTIONS)} of each step, {simulated} decisions "
+          f"simulated and those {HELD_MARGIN:g} step or more from their reference taken as its sign: "
+          + " ".join(str(code) for code in codes))
+    print("comparator offset (mV) against the midpoint below each code, at code " + ", ".join(
         f"{code}: {offset * 1e3:.3g}" for code, offset in offsets.items()))
-    print("kickback (fC) at clock events, vctrl above then below vset: " + ", ".join(
+    print("kickback (fC) at clock events, vctrl above then below the reference: " + ", ".join(
         f"{charge * 1e15:.3g}" for charge in charges))
     print(f"largest charge excursion within a clock cycle, returned before its end (fC): {peak * 1e15:.3g}")
     print(f"supply with en low (uA): {dac['supply_off'] * 1e6:.3g}")
@@ -416,6 +601,8 @@ def main():
     print(f"dac_step_worst_lsb = {step:.4f}")
     print(f"dac_resistance_kohm = {resistance / 1e3:.4g}")
     print(f"dac_settle_ns = {settle * 1e9:.4g}")
+    print(f"held_error_steps = {abs(error):.4f}")
+    print(f"store_step_mv = {store_step * 1e3:.4g}")
     print(f"comparator_offset_mv = {abs(measure.worst(list(offsets.values()))) * 1e3:.3g}")
     print(f"decision_time_ps = {decision * 1e12:.4g}")
     print(f"kickback_fc = {abs(measure.worst(charges)) * 1e15:.3g}")

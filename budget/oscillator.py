@@ -47,6 +47,11 @@ FLICKER_HZ = 1e5
 # the operating point and open at 100 kHz and above, so that the operating point is the
 # running one while the device noise still finds its own paths
 FEED_HENRY = 10.0
+# the divider sits in reset at the noise deck's operating points (div_rst high, as before
+# its release), and each of them starts from that state. Started from zero, a third of them
+# failed gmin stepping and went on to source stepping, and the two decks took twice as long
+# at slow
+CML_SWING = 0.55
 GRID = 720
 OFFSET_HZ = 1e6
 
@@ -410,6 +415,19 @@ def isf_runs(band, vctrl, cells, running, probes, period):
     return runs, slots, stop, fine
 
 
+def reset_guess(vdd, lines):
+    """A .nodeset of the divider's reset state for the top's lines: the release's reset high,
+    both CML stages' outputs at 0 and the converter's output low."""
+    low = vdd - CML_SWING
+    levels = {"div_rst_p": vdd, "div_rst_n": low, "d2g_p": low, "d2g_n": vdd, "d1g_p": low, "d1g_n": vdd,
+              "d1g": 0.0, "div_hold": vdd}
+    nets = {word for line in lines for word in line.split()[1:]}
+    missing = sorted(set(levels) - nets)
+    if missing:
+        raise NoiseError(f"the top has no divider nets {missing}")
+    return ".nodeset " + " ".join(f"v({net})={level:.4f}" for net, level in levels.items())
+
+
 def noise_deck(band, vctrl, vdd, cells, holds, feeds, signs, frequency, points):
     """The oscillator with its tank nodes held by sources and its core's internal nodes fed
     through FEED_HENRY, the held i port's differential current as v(port), and one .noise
@@ -451,6 +469,7 @@ vctrl vctrl 0 {vctrl}
 {chr(10).join(body)}
 bport port 0 v = 0.5*(i(vhold_ip) - i(vhold_in))
 vnoise_in noise_in 0 0 ac 1
+{reset_guess(vdd, lines)}
 
 * the i coil alone
 xprobe_coil probe_p probe_n probe_ct 0 coil side=1

@@ -20,34 +20,44 @@ EDGE_STOP = 26e-9
 EDGE_FROM = 9e-9
 EDGE_STEP = 2.5e-12
 
-# the divider chain as it runs in the top, each stage with the net of its own output
-# edge and the instance whose devices are counted there
+# the divider chain as the top wires it, each stage with the nets of its own edge, the
+# instance whose devices are counted there and the edge that the next stage takes. The
+# converter's mirror node and first inverter are stages of their own, since an opened
+# inverter's gate is held still and passes none of the noise before it. The counters are
+# left out: they only choose which d1g edge the retiming flip-flop takes, and div_count
+# changes after one d1g edge and is sampled on the next, so their noise never reaches
+# div_clk while the flip-flop's setup is met
 DIVIDER_STAGES = (
-    ("preamp", ("pre_i_p", "pre_i_n"), "xpre_i"),
-    ("cml_a", ("d2g_p", "d2g_n"), "xdiv_a"),
-    ("cml_b", ("d1g_p", "d1g_n"), "xdiv_b"),
-    ("cml2cmos", ("d1g",), "xconvert"),
-    ("tspc_a", ("d500m",), "xtspc_a"),
-    ("tspc_b", ("div4_clk",), "xtspc_b"),
-    ("tspc_c", ("div_clk",), "xtspc_c"),
+    ("preamp", ("pre_i_p", "pre_i_n"), "xpre_i", "both"),
+    ("cml_a", ("d2g_p", "d2g_n"), "xdiv_a", "both"),
+    ("cml_b", ("d1g_p", "d1g_n"), "xdiv_b", "both"),
+    ("convert_pair", ("xconvert.stage",), "xconvert", "rise"),
+    ("convert_first", ("xconvert.stage_n",), "xconvert", "fall"),
+    ("convert_out", ("d1g",), "xconvert", "rise"),
+    ("retime", ("div_clk",), "xretime", "rise"),
 )
-BUFFER_STAGE = ("qbuf", ("e_i_4p", "e_i_4n"), ("xbuf_e_i", "xspine_e_i"))
+BUFFER_STAGE = ("qbuf", ("e_i_4p", "e_i_4n"), ("xbuf_e_i", "xspine_e_i"), "both")
 # a resistor's own mechanisms; a transistor's are vectors under its name
 MECHANISMS = ("_thermal", "_1overf")
-# cells whose output inverter is run alone, its input held at its own threshold
-INVERTER_CELLS = ("cml2cmos", "div2_tspc")
+# inverters that are run alone, each held at its own threshold, by cell and output node.
+# The retiming flip-flop's state node has no static bias: it is discharged through its
+# clocked stack on the timed edge, so only its output inverter is counted
+OPENED_CELLS = {"cml2cmos_dc": ("stage_n", "out"), "dff_tspc": ("out",)}
 
 # the divided clock's and the tank's loads, as in the top, for the chain and edge decks
-LOADS = """* the phase detector as div_clk's load, cleared, with the top's wires
+LOADS = """* the phase detector as div_clk's load, cleared and not held, with the top's wires
 vref ref_src 0 0
 rref ref_src ref_clk 50
 vclr clr_src 0 {vdd}
 rclr clr_src clr {ohms}
-xpfd ref_clk div_clk clr up upb dn dnb win vdd 0 pfd
+vhold hold_src 0 0
+rhold hold_src hold {ohms}
+xpfd ref_clk div_clk clr hold up upb dn dnb win pump_hold vdd 0 pfd_hold
 cw_div div_clk 0 14f
 cw_ref ref_clk 0 24f
 cw_up up 0 4f
 cw_dn dn 0 4f
+cw_pump_hold pump_hold 0 4f
 
 * one quadrature buffer with its spine and lanes
 xbuf_e_i ip in ck_e_i_p ck_e_i_n en nb_buf vdd 0 qbuf
@@ -55,6 +65,22 @@ xspine_e_i ck_e_i_p ck_e_i_n e_i_1p e_i_1n e_i_2p e_i_2n e_i_3p e_i_3n e_i_4p e_
 {lanes}
 cw_ip ip 0 7f
 cw_in in 0 7f
+"""
+
+# the chain as the top wires it; the q pre-amplifier clocks the release, which holds the
+# reset pairs released with div_rst and ref_clk low
+CHAIN = """xpre_i ip in pre_i_p pre_i_n en nb_pre vdd 0 preamp
+xpre_q qp qn pre_q_p pre_q_n en nb_pre vdd 0 preamp
+vrst rst_src 0 0
+rrst rst_src div_rst {ohms}
+xrelease ref_clk div_rst pre_q_n pre_q_p div_rst_p div_rst_n div_hold en nb_div vdd vdd 0 div_release
+xdiv_a pre_i_p pre_i_n div_rst_p div_rst_n d2g_p d2g_n en nb_div vdd 0 div2_cml_rst
+xdiv_b d2g_n d2g_p div_rst_p div_rst_n d1g_p d1g_n en nb_div vdd 0 div2_cml_srst
+xconvert d1g_p d1g_n d1g en nb_div vdd 0 cml2cmos_dc{suffix}
+xtspc_a d1g div_hold d500m vdd 0 div2_tspc
+xtspc_b d500m div_hold div4_clk vdd 0 div2_tspc_set
+xtspc_c div4_clk div_hold div_count vdd 0 div2_tspc_set
+xretime d1g div_count div_hold div_clk vdd 0 dff_tspc{suffix}
 """
 
 PUMP_DECK = """pump in lock, up and dn both on
@@ -105,27 +131,20 @@ vdd vdd 0 {vdd}
 ven en 0 {vdd}
 xbias en nb_vco nb_pre nb_div nb_buf vdd 0 bias
 
-* the tank at its common level through its real part
+* both tanks at their common level through their real part
 vip ip_src 0 {vcm:.4f}
 vin in_src 0 {vcm:.4f}
 rip ip_src ip {tank_ohms}
 rin in_src in {tank_ohms}
+vqp qp_src 0 {vcm:.4f}
+vqn qn_src 0 {vcm:.4f}
+rqp qp_src qp {tank_ohms}
+rqn qn_src qn {tank_ohms}
 {injections}
 
-* preamp and CML stages sit balanced, every differential output at its crossing
-xpre_i ip in pre_i_p pre_i_n en nb_pre vdd 0 preamp
-xdiv_a pre_i_p pre_i_n d2g_p d2g_n en nb_div vdd 0 div2_cml
-xdiv_b d2g_p d2g_n d1g_p d1g_n en nb_div vdd 0 div2_cml
-
-* each CMOS stage's output inverter held at its threshold by its own output
-vrst rst_src 0 0
-rrst rst_src div_rst {ohms}
-xconvert d1g_p d1g_n d1g vdd 0 hold_convert cml2cmos_open
-xtspc_a d1g div_rst d500m vdd 0 hold_a div2_tspc_open
-xtspc_b d500m div_rst div4_clk vdd 0 hold_b div2_tspc_open
-xtspc_c div4_clk div_rst div_clk vdd 0 hold_c div2_tspc_open
-{holds}
-
+* the pre-amplifiers and CML stages sit balanced, every differential output at its
+* crossing; each opened inverter is held at its own threshold
+{chain}
 """ + LOADS + """.control
 set num_threads=1
 set wr_singlescale
@@ -142,22 +161,17 @@ vdd vdd 0 {vdd}
 ven en 0 {vdd}
 xbias en nb_vco nb_pre nb_div nb_buf vdd 0 bias
 
-* tank drive through the tank's real part
+* tank drives through the tanks' real part, q a quarter cycle late
 vip ip_src 0 sin({vcm:.4f} {amplitude:.4f} {hz:g} 0 0 0)
 vin in_src 0 sin({vcm:.4f} {minus:.4f} {hz:g} 0 0 0)
 rip ip_src ip {tank_ohms}
 rin in_src in {tank_ohms}
+vqp qp_src 0 sin({vcm:.4f} {amplitude:.4f} {hz:g} {quarter:.6e} 0 0)
+vqn qn_src 0 sin({vcm:.4f} {minus:.4f} {hz:g} {quarter:.6e} 0 0)
+rqp qp_src qp {tank_ohms}
+rqn qn_src qn {tank_ohms}
 
-xpre_i ip in pre_i_p pre_i_n en nb_pre vdd 0 preamp
-xdiv_a pre_i_p pre_i_n d2g_p d2g_n en nb_div vdd 0 div2_cml
-xdiv_b d2g_p d2g_n d1g_p d1g_n en nb_div vdd 0 div2_cml
-vrst rst_src 0 0
-rrst rst_src div_rst {ohms}
-xconvert d1g_p d1g_n d1g vdd 0 cml2cmos
-xtspc_a d1g div_rst d500m vdd 0 div2_tspc
-xtspc_b d500m div_rst div4_clk vdd 0 div2_tspc
-xtspc_c div4_clk div_rst div_clk vdd 0 div2_tspc
-
+{chain}
 """ + LOADS + """.options method=trap
 .control
 set num_threads=1
@@ -189,36 +203,36 @@ def lane_lines():
 
 
 def stage_outputs():
-    return [(name, nets, (owners,) if isinstance(owners, str) else owners)
-            for name, nets, owners in DIVIDER_STAGES + (BUFFER_STAGE,)]
+    return [(name, nets, (owners,) if isinstance(owners, str) else owners, edge)
+            for name, nets, owners, edge in DIVIDER_STAGES + (BUFFER_STAGE,)]
+
+
+def chain_lines(opened):
+    return CHAIN.format(suffix="_open" if opened else "", ohms=SOURCE_OHMS)
 
 
 def chain_deck(preamble, netlist_text, vdd, vcm):
-    opened = "\n".join(opened_output(netlist_text, cell) for cell in INVERTER_CELLS)
-    holds = []
-    for hold, output in (("hold_convert", "d1g"), ("hold_a", "d500m"), ("hold_b", "div4_clk"),
-                         ("hold_c", "div_clk")):
-        holds.append(f"l{hold} {output} {hold} {HOLD_HENRY:g}\nc{hold} {hold} 0 {STILL_FARAD:g}")
+    opened = "\n".join(opened_cell(netlist_text, cell, outputs) for cell, outputs in OPENED_CELLS.items())
     injections, analyses = [], []
-    for index, (name, nets, _) in enumerate(stage_outputs()):
+    for index, (name, nets, _, _) in enumerate(stage_outputs()):
         # a current into each output gives the node's impedance, which the edge's window needs
         ground = nets[1] if len(nets) == 2 else "0"
         injections.append(f"iinj_{name} {ground} {nets[0]} dc 0 ac 1")
         analyses.append(f"noise v({', '.join(nets)}) iinj_{name} {SWEEP} 1\n"
                         f"setplot noise{2 * index + 1}\nwrdata {name}_noise.txt all")
     return CHAIN_DECK.format(preamble=preamble, opened=opened, vdd=vdd, vcm=vcm, tank_ohms=TANK_OHMS,
-                             ohms=SOURCE_OHMS, holds="\n".join(holds), lanes=lane_lines(),
+                             ohms=SOURCE_OHMS, chain=chain_lines(True), lanes=lane_lines(),
                              injections="\n".join(injections), analyses="\n".join(analyses))
 
 
 def edge_vectors():
-    return " ".join(f"v({net})" for _, nets, _ in stage_outputs() for net in nets)
+    return " ".join(f"v({net})" for _, nets, _, _ in stage_outputs() for net in nets)
 
 
 def edge_deck(preamble, vdd, vcm, amplitude, hz):
     return EDGE_DECK.format(preamble=preamble, vdd=vdd, vcm=vcm, amplitude=amplitude, minus=-amplitude, hz=hz,
-                            tank_ohms=TANK_OHMS, ohms=SOURCE_OHMS, lanes=lane_lines(), step=EDGE_STEP,
-                            stop=EDGE_STOP, vectors=edge_vectors())
+                            quarter=0.25 / hz, tank_ohms=TANK_OHMS, ohms=SOURCE_OHMS, chain=chain_lines(False),
+                            lanes=lane_lines(), step=EDGE_STEP, stop=EDGE_STOP, vectors=edge_vectors())
 
 
 def subckt_lines(text, name):
@@ -238,26 +252,35 @@ def subckt_lines(text, name):
     raise SourceError(f"subcircuit {name} not found in the netlist")
 
 
-def opened_output(text, name, output="out", port="hold"):
-    """Subcircuit NAME_open: NAME with the gates of the transistors that drive port output
-    moved to a new last port, so that a deck can hold that inverter at its threshold."""
+def opened_cell(text, name, outputs=("out",)):
+    """Subcircuit NAME_open: NAME with the gates of the transistors that drive each of
+    outputs moved to a node of their own, held at the node's DC level through HOLD_HENRY
+    and at AC ground by STILL_FARAD, so that each inverter sits at its own threshold and
+    only its own devices' noise reaches its output. The node that drove the moved gates
+    keeps their load."""
     header, body = subckt_lines(text, name)
     ports = header.split()[2:]
-    if output not in ports:
-        raise SourceError(f"{name} has no port {output}")
-    moved = 0
-    lines = []
-    for line in body:
-        fields = line.split()
-        nets = [field for field in fields[1:] if "=" not in field]
-        # a kit transistor: drain gate source bulk model
-        if len(nets) == 5 and "fet" in nets[4] and nets[0] == output:
-            fields[2] = port
-            moved += 1
-        lines.append(" ".join(fields))
-    if moved < 2:
-        raise SourceError(f"{name}: {moved} transistors drive {output}, not an inverter")
-    return "\n".join([f".subckt {name}_open {' '.join(ports + [port])}"] + lines + [".ends"])
+    if "vss" not in ports:
+        raise SourceError(f"{name} has no port vss")
+    lines = [line.split() for line in body]
+    loads = []
+    for output in outputs:
+        moved = 0
+        for fields in lines:
+            nets = [field for field in fields[1:] if "=" not in field]
+            # a kit transistor: drain gate source bulk model
+            if len(nets) == 5 and "fet" in nets[4] and nets[0] == output:
+                # a copy with drain and source tied keeps the gate's load on the node
+                # that drove it, and carries no current
+                loads.append([f"{fields[0]}_load", fields[3], fields[2], fields[3]] + fields[4:])
+                fields[2] = f"hold_{output}"
+                moved += 1
+        if moved < 2:
+            raise SourceError(f"{name}: {moved} transistors drive {output}, not an inverter")
+    holds = [f"lhold_{output} {output} hold_{output} {HOLD_HENRY:g}\n"
+             f"chold_{output} hold_{output} vss {STILL_FARAD:g}" for output in outputs]
+    return "\n".join([f".subckt {name}_open {' '.join(ports)}"] + [" ".join(fields) for fields in lines + loads]
+                     + holds + [".ends"])
 
 
 # .noise output
@@ -480,18 +503,18 @@ def edge_slope(t, v, level, start, edge="rise"):
 
 
 def stage_edges(waves, vdd, start=EDGE_FROM):
-    """Slope and swing of each stage's output edge: a differential stage through zero on
-    both edges, a CMOS stage through vdd / 2 on the rising edge that the next stage takes."""
+    """Slope and swing of each stage's output edge: a differential stage through zero, a
+    CMOS stage through vdd / 2, each on the edge that the next stage takes."""
     edges = {}
-    for name, nets, _ in stage_outputs():
+    for name, nets, _, edge in stage_outputs():
         missing = [net for net in nets if f"v({net})" not in waves]
         if missing:
             raise SourceError(f"edge run has no {missing}")
         if len(nets) == 2:
             v = waves[f"v({nets[0]})"] - waves[f"v({nets[1]})"]
-            edges[name] = edge_slope(waves["time"], v, 0.0, start, "both")
+            edges[name] = edge_slope(waves["time"], v, 0.0, start, edge)
         else:
-            edges[name] = edge_slope(waves["time"], waves[f"v({nets[0]})"], vdd / 2, start, "rise")
+            edges[name] = edge_slope(waves["time"], waves[f"v({nets[0]})"], vdd / 2, start, edge)
     return edges
 
 

@@ -11,8 +11,8 @@
 xbias en_bias nb_vco nb_pre nb_div nb_buf vdd_bias vss bias
 
 * phase detector, pump, filter
-xpfd ref_clk div_clk clr up upb dn dnb win vccd vss pfd
-xpump up upb dn dnb hold tie vset vctrl vdd_cp vss pump
+xpfd ref_clk div_clk clr hold up upb dn dnb win pump_hold vccd vss pfd_hold
+xpump up upb dn dnb pump_hold tie vset vctrl vdd_cp vss pump
 xfilter vctrl vss filter
 
 * oscillator and coils
@@ -20,18 +20,21 @@ xqvco ip in qp qn vctrl band0 band1 band2 band3 en nb_vco vdd_vco vss qvco
 xcoil_i ip in ct_i vss coil side=1
 xcoil_q qp qn ct_q vss coil side=-1
 
-* divider pre-amplifiers, the q one into a matched dummy
+* divider pre-amplifiers; the q one clocks the release, whose clock input matches div_a's
 xpre_i ip in pre_i_p pre_i_n en nb_pre vdd_pre vss preamp
 xpre_q qp qn pre_q_p pre_q_n en nb_pre vdd_pre vss preamp
-xdummy pre_q_p pre_q_n dummy_p dummy_n en nb_div vdd_cml vss div2_cml
 
-* divide by 32
-xdiv_a pre_i_p pre_i_n d2g_p d2g_n en nb_div vdd_cml vss div2_cml
-xdiv_b d2g_p d2g_n d1g_p d1g_n en nb_div vdd_cml vss div2_cml
-xconvert d1g_p d1g_n d1g vccd vss cml2cmos
-xtspc_a d1g div_rst d500m vccd vss div2_tspc
-xtspc_b d500m div_rst div4_clk vccd vss div2_tspc
-xtspc_c div4_clk div_rst div_clk vccd vss div2_tspc
+* divide by 32, restarted on the reference edge that releases div_rst and retimed at 4 GHz.
+* div_b clocks on div_a's rising output, the tspc stages start from 0, 1 and 1 and div_clk
+* stands high in reset, so the first rise of div_clk lands on the next reference edge
+xrelease ref_clk div_rst pre_q_n pre_q_p div_rst_p div_rst_n div_hold en nb_div vdd_cml vccd vss div_release
+xdiv_a pre_i_p pre_i_n div_rst_p div_rst_n d2g_p d2g_n en nb_div vdd_cml vss div2_cml_rst
+xdiv_b d2g_n d2g_p div_rst_p div_rst_n d1g_p d1g_n en nb_div vdd_cml vss div2_cml_srst
+xconvert d1g_p d1g_n d1g en nb_div vccd vss cml2cmos_dc
+xtspc_a d1g div_hold d500m vccd vss div2_tspc
+xtspc_b d500m div_hold div4_clk vccd vss div2_tspc_set
+xtspc_c div4_clk div_hold div_count vccd vss div2_tspc_set
+xretime d1g div_count div_hold div_clk vccd vss dff_tspc
 
 * quadrature buffers
 xbuf_e_i ip in ck_e_i_p ck_e_i_n en nb_buf vdd_buf vss qbuf
@@ -75,4 +78,5 @@ cw_ref ref_clk vss 24f
 * pump outputs to the pump, 30 um
 cw_up up vss 4f
 cw_dn dn vss 4f
+cw_pump_hold pump_hold vss 4f
 .ends caiq_pll

@@ -4,7 +4,7 @@
 xhb hold vss vss vdd vdd holdb sky130_fd_sc_hd__inv_1
 xtb tie vss vss vdd vdd tieb sky130_fd_sc_hd__inv_1
 
-* amplifier tails from a resistor string, about 1 uA
+* amplifier tails from a resistor string, about 1 uA, but 0.1 uA at ss and -40 C
 xmbp pbt pbt vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrb pbt nbt vss sky130_fd_pr__res_high_po_0p35 l=40
 xmbn nbt nbt vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -21,6 +21,28 @@ xma5 ta nbt vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4
 xcgp vdd gp sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xmref nr gp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=4 ad=5.8 as=8.7 pd=42.32 ps=63.48
 xrref nr vss vss sky130_fd_pr__res_high_po_1p41 l=118
+
+* second tail for the reference amplifier, a tenth of the reference mirrored back,
+* because the string's tail alone slewed gp for 20 us at ss and -40 C
+xmt nt gp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmtd nt nt vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xma6 ta nt vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* start-up
+* kick pulls gp down from the supply while the sense pfet, a fifth of the reference,
+* carries less than the nfet chain, and lets go at a fifth to two fifths of the final
+* current. The chain's gates sit on vdd, which keeps it within 1.0 to 3.1 uA over the
+* corners. It must stay well under the sense current in lock: one l=8 device (6.7 uA at
+* ss and -40 C) held the reference 12% high. One l=20 device broke the zero-supply
+* operating point at -40 C, so the chain is four l=8 devices.
+xks ks gp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xkn1 ks vdd k1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xkn2 k1 vdd k2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xkn3 k2 vdd k3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xkn4 k3 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xki1 kick ks vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xki2 kick ks vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xkick gp kick vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * sources, ten times the reference
 xmup ps gp vdd vdd sky130_fd_pr__pfet_01v8 w=400 l=1 nf=40 ad=58 as=61 pd=419 ps=440

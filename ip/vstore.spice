@@ -12,120 +12,237 @@ xsn bot en vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=20.
 * The levels are a fraction of the supply, vdd * (22 + code) / 113, because the IP has no
 * reference. The store only compares vctrl with its own codes, so the supply's 5%
 * tolerance moves each level by 5% (43 mV at mid range) and costs nothing else.
-* 250 ohm units, 28 kohm in all, draw 64 uA at tt.
-xr0 bot s1 vss sky130_fd_pr__res_high_po_5p73 l=3.1
-xr1 s1 s2 vss sky130_fd_pr__res_high_po_5p73 l=3.1
-xr2 s2 s3 vss sky130_fd_pr__res_high_po_5p73 l=3.1
-xr3 s3 s4 vss sky130_fd_pr__res_high_po_5p73 l=3.1
-xr4 s4 s5 vss sky130_fd_pr__res_high_po_5p73 l=3.1
-xr5 s5 s6 vss sky130_fd_pr__res_high_po_5p73 l=3.1
-xr6 s6 s7 vss sky130_fd_pr__res_high_po_5p73 l=3.1
-xr7 s7 s8 vss sky130_fd_pr__res_high_po_5p73 l=3.1
-xr8 s8 s9 vss sky130_fd_pr__res_high_po_5p73 l=3.1
-xr9 s9 s10 vss sky130_fd_pr__res_high_po_5p73 l=3.1
-xr10 s10 s11 vss sky130_fd_pr__res_high_po_5p73 l=3.1
-xr11 s11 s12 vss sky130_fd_pr__res_high_po_5p73 l=3.1
-xr12 s12 s13 vss sky130_fd_pr__res_high_po_5p73 l=3.1
-xr13 s13 s14 vss sky130_fd_pr__res_high_po_5p73 l=3.1
-xr14 s14 s15 vss sky130_fd_pr__res_high_po_5p73 l=3.1
-xr15 s15 s16 vss sky130_fd_pr__res_high_po_5p73 l=3.1
-xr16 s16 s17 vss sky130_fd_pr__res_high_po_5p73 l=3.1
-xr17 s17 s18 vss sky130_fd_pr__res_high_po_5p73 l=3.1
-xr18 s18 s19 vss sky130_fd_pr__res_high_po_5p73 l=3.1
-xr19 s19 s20 vss sky130_fd_pr__res_high_po_5p73 l=3.1
-xr20 s20 s21 vss sky130_fd_pr__res_high_po_5p73 l=3.1
-xr21 s21 t0 vss sky130_fd_pr__res_high_po_5p73 l=3.1
-xr22 t0 t1 vss sky130_fd_pr__res_high_po_5p73 l=3.1
-xr23 t1 t2 vss sky130_fd_pr__res_high_po_5p73 l=3.1
-xr24 t2 t3 vss sky130_fd_pr__res_high_po_5p73 l=3.1
-xr25 t3 t4 vss sky130_fd_pr__res_high_po_5p73 l=3.1
-xr26 t4 t5 vss sky130_fd_pr__res_high_po_5p73 l=3.1
-xr27 t5 t6 vss sky130_fd_pr__res_high_po_5p73 l=3.1
-xr28 t6 t7 vss sky130_fd_pr__res_high_po_5p73 l=3.1
-xr29 t7 t8 vss sky130_fd_pr__res_high_po_5p73 l=3.1
-xr30 t8 t9 vss sky130_fd_pr__res_high_po_5p73 l=3.1
-xr31 t9 t10 vss sky130_fd_pr__res_high_po_5p73 l=3.1
-xr32 t10 t11 vss sky130_fd_pr__res_high_po_5p73 l=3.1
-xr33 t11 t12 vss sky130_fd_pr__res_high_po_5p73 l=3.1
-xr34 t12 t13 vss sky130_fd_pr__res_high_po_5p73 l=3.1
-xr35 t13 t14 vss sky130_fd_pr__res_high_po_5p73 l=3.1
-xr36 t14 t15 vss sky130_fd_pr__res_high_po_5p73 l=3.1
-xr37 t15 t16 vss sky130_fd_pr__res_high_po_5p73 l=3.1
-xr38 t16 t17 vss sky130_fd_pr__res_high_po_5p73 l=3.1
-xr39 t17 t18 vss sky130_fd_pr__res_high_po_5p73 l=3.1
-xr40 t18 t19 vss sky130_fd_pr__res_high_po_5p73 l=3.1
-xr41 t19 t20 vss sky130_fd_pr__res_high_po_5p73 l=3.1
-xr42 t20 t21 vss sky130_fd_pr__res_high_po_5p73 l=3.1
-xr43 t21 t22 vss sky130_fd_pr__res_high_po_5p73 l=3.1
-xr44 t22 t23 vss sky130_fd_pr__res_high_po_5p73 l=3.1
-xr45 t23 t24 vss sky130_fd_pr__res_high_po_5p73 l=3.1
-xr46 t24 t25 vss sky130_fd_pr__res_high_po_5p73 l=3.1
-xr47 t25 t26 vss sky130_fd_pr__res_high_po_5p73 l=3.1
-xr48 t26 t27 vss sky130_fd_pr__res_high_po_5p73 l=3.1
-xr49 t27 t28 vss sky130_fd_pr__res_high_po_5p73 l=3.1
-xr50 t28 t29 vss sky130_fd_pr__res_high_po_5p73 l=3.1
-xr51 t29 t30 vss sky130_fd_pr__res_high_po_5p73 l=3.1
-xr52 t30 t31 vss sky130_fd_pr__res_high_po_5p73 l=3.1
-xr53 t31 t32 vss sky130_fd_pr__res_high_po_5p73 l=3.1
-xr54 t32 t33 vss sky130_fd_pr__res_high_po_5p73 l=3.1
-xr55 t33 t34 vss sky130_fd_pr__res_high_po_5p73 l=3.1
-xr56 t34 t35 vss sky130_fd_pr__res_high_po_5p73 l=3.1
-xr57 t35 t36 vss sky130_fd_pr__res_high_po_5p73 l=3.1
-xr58 t36 t37 vss sky130_fd_pr__res_high_po_5p73 l=3.1
-xr59 t37 t38 vss sky130_fd_pr__res_high_po_5p73 l=3.1
-xr60 t38 t39 vss sky130_fd_pr__res_high_po_5p73 l=3.1
-xr61 t39 t40 vss sky130_fd_pr__res_high_po_5p73 l=3.1
-xr62 t40 t41 vss sky130_fd_pr__res_high_po_5p73 l=3.1
-xr63 t41 t42 vss sky130_fd_pr__res_high_po_5p73 l=3.1
-xr64 t42 t43 vss sky130_fd_pr__res_high_po_5p73 l=3.1
-xr65 t43 t44 vss sky130_fd_pr__res_high_po_5p73 l=3.1
-xr66 t44 t45 vss sky130_fd_pr__res_high_po_5p73 l=3.1
-xr67 t45 t46 vss sky130_fd_pr__res_high_po_5p73 l=3.1
-xr68 t46 t47 vss sky130_fd_pr__res_high_po_5p73 l=3.1
-xr69 t47 t48 vss sky130_fd_pr__res_high_po_5p73 l=3.1
-xr70 t48 t49 vss sky130_fd_pr__res_high_po_5p73 l=3.1
-xr71 t49 t50 vss sky130_fd_pr__res_high_po_5p73 l=3.1
-xr72 t50 t51 vss sky130_fd_pr__res_high_po_5p73 l=3.1
-xr73 t51 t52 vss sky130_fd_pr__res_high_po_5p73 l=3.1
-xr74 t52 t53 vss sky130_fd_pr__res_high_po_5p73 l=3.1
-xr75 t53 t54 vss sky130_fd_pr__res_high_po_5p73 l=3.1
-xr76 t54 t55 vss sky130_fd_pr__res_high_po_5p73 l=3.1
-xr77 t55 t56 vss sky130_fd_pr__res_high_po_5p73 l=3.1
-xr78 t56 t57 vss sky130_fd_pr__res_high_po_5p73 l=3.1
-xr79 t57 t58 vss sky130_fd_pr__res_high_po_5p73 l=3.1
-xr80 t58 t59 vss sky130_fd_pr__res_high_po_5p73 l=3.1
-xr81 t59 t60 vss sky130_fd_pr__res_high_po_5p73 l=3.1
-xr82 t60 t61 vss sky130_fd_pr__res_high_po_5p73 l=3.1
-xr83 t61 t62 vss sky130_fd_pr__res_high_po_5p73 l=3.1
-xr84 t62 t63 vss sky130_fd_pr__res_high_po_5p73 l=3.1
-xr85 t63 u1 vss sky130_fd_pr__res_high_po_5p73 l=3.1
-xr86 u1 u2 vss sky130_fd_pr__res_high_po_5p73 l=3.1
-xr87 u2 u3 vss sky130_fd_pr__res_high_po_5p73 l=3.1
-xr88 u3 u4 vss sky130_fd_pr__res_high_po_5p73 l=3.1
-xr89 u4 u5 vss sky130_fd_pr__res_high_po_5p73 l=3.1
-xr90 u5 u6 vss sky130_fd_pr__res_high_po_5p73 l=3.1
-xr91 u6 u7 vss sky130_fd_pr__res_high_po_5p73 l=3.1
-xr92 u7 u8 vss sky130_fd_pr__res_high_po_5p73 l=3.1
-xr93 u8 u9 vss sky130_fd_pr__res_high_po_5p73 l=3.1
-xr94 u9 u10 vss sky130_fd_pr__res_high_po_5p73 l=3.1
-xr95 u10 u11 vss sky130_fd_pr__res_high_po_5p73 l=3.1
-xr96 u11 u12 vss sky130_fd_pr__res_high_po_5p73 l=3.1
-xr97 u12 u13 vss sky130_fd_pr__res_high_po_5p73 l=3.1
-xr98 u13 u14 vss sky130_fd_pr__res_high_po_5p73 l=3.1
-xr99 u14 u15 vss sky130_fd_pr__res_high_po_5p73 l=3.1
-xr100 u15 u16 vss sky130_fd_pr__res_high_po_5p73 l=3.1
-xr101 u16 u17 vss sky130_fd_pr__res_high_po_5p73 l=3.1
-xr102 u17 u18 vss sky130_fd_pr__res_high_po_5p73 l=3.1
-xr103 u18 u19 vss sky130_fd_pr__res_high_po_5p73 l=3.1
-xr104 u19 u20 vss sky130_fd_pr__res_high_po_5p73 l=3.1
-xr105 u20 u21 vss sky130_fd_pr__res_high_po_5p73 l=3.1
-xr106 u21 u22 vss sky130_fd_pr__res_high_po_5p73 l=3.1
-xr107 u22 u23 vss sky130_fd_pr__res_high_po_5p73 l=3.1
-xr108 u23 u24 vss sky130_fd_pr__res_high_po_5p73 l=3.1
-xr109 u24 u25 vss sky130_fd_pr__res_high_po_5p73 l=3.1
-xr110 u25 u26 vss sky130_fd_pr__res_high_po_5p73 l=3.1
-xr111 u26 u27 vss sky130_fd_pr__res_high_po_5p73 l=3.1
-xr112 u27 top vss sky130_fd_pr__res_high_po_5p73 l=3.1
+* Each unit is two equal halves, and the midpoint below tap k (h0 to h63) is the
+* comparator's reference for code k, half a step below vset, so that conversion and
+* tracking hold the code nearest vctrl. Only the ratio of equal halves sets it.
+* Halves of 0.91 um keep the unit at the old 3.1 um unit's 250 ohm (the contact heads are
+* about 59 ohm of each half), 28 kohm in all, 64 uA at tt.
+xr0a bot m0 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr0b m0 s1 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr1a s1 m1 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr1b m1 s2 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr2a s2 m2 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr2b m2 s3 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr3a s3 m3 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr3b m3 s4 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr4a s4 m4 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr4b m4 s5 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr5a s5 m5 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr5b m5 s6 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr6a s6 m6 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr6b m6 s7 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr7a s7 m7 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr7b m7 s8 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr8a s8 m8 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr8b m8 s9 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr9a s9 m9 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr9b m9 s10 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr10a s10 m10 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr10b m10 s11 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr11a s11 m11 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr11b m11 s12 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr12a s12 m12 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr12b m12 s13 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr13a s13 m13 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr13b m13 s14 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr14a s14 m14 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr14b m14 s15 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr15a s15 m15 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr15b m15 s16 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr16a s16 m16 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr16b m16 s17 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr17a s17 m17 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr17b m17 s18 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr18a s18 m18 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr18b m18 s19 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr19a s19 m19 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr19b m19 s20 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr20a s20 m20 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr20b m20 s21 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr21a s21 h0 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr21b h0 t0 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr22a t0 h1 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr22b h1 t1 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr23a t1 h2 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr23b h2 t2 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr24a t2 h3 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr24b h3 t3 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr25a t3 h4 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr25b h4 t4 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr26a t4 h5 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr26b h5 t5 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr27a t5 h6 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr27b h6 t6 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr28a t6 h7 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr28b h7 t7 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr29a t7 h8 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr29b h8 t8 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr30a t8 h9 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr30b h9 t9 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr31a t9 h10 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr31b h10 t10 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr32a t10 h11 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr32b h11 t11 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr33a t11 h12 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr33b h12 t12 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr34a t12 h13 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr34b h13 t13 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr35a t13 h14 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr35b h14 t14 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr36a t14 h15 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr36b h15 t15 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr37a t15 h16 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr37b h16 t16 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr38a t16 h17 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr38b h17 t17 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr39a t17 h18 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr39b h18 t18 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr40a t18 h19 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr40b h19 t19 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr41a t19 h20 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr41b h20 t20 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr42a t20 h21 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr42b h21 t21 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr43a t21 h22 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr43b h22 t22 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr44a t22 h23 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr44b h23 t23 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr45a t23 h24 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr45b h24 t24 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr46a t24 h25 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr46b h25 t25 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr47a t25 h26 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr47b h26 t26 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr48a t26 h27 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr48b h27 t27 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr49a t27 h28 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr49b h28 t28 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr50a t28 h29 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr50b h29 t29 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr51a t29 h30 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr51b h30 t30 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr52a t30 h31 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr52b h31 t31 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr53a t31 h32 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr53b h32 t32 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr54a t32 h33 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr54b h33 t33 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr55a t33 h34 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr55b h34 t34 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr56a t34 h35 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr56b h35 t35 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr57a t35 h36 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr57b h36 t36 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr58a t36 h37 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr58b h37 t37 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr59a t37 h38 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr59b h38 t38 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr60a t38 h39 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr60b h39 t39 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr61a t39 h40 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr61b h40 t40 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr62a t40 h41 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr62b h41 t41 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr63a t41 h42 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr63b h42 t42 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr64a t42 h43 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr64b h43 t43 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr65a t43 h44 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr65b h44 t44 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr66a t44 h45 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr66b h45 t45 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr67a t45 h46 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr67b h46 t46 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr68a t46 h47 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr68b h47 t47 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr69a t47 h48 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr69b h48 t48 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr70a t48 h49 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr70b h49 t49 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr71a t49 h50 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr71b h50 t50 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr72a t50 h51 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr72b h51 t51 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr73a t51 h52 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr73b h52 t52 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr74a t52 h53 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr74b h53 t53 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr75a t53 h54 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr75b h54 t54 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr76a t54 h55 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr76b h55 t55 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr77a t55 h56 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr77b h56 t56 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr78a t56 h57 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr78b h57 t57 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr79a t57 h58 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr79b h58 t58 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr80a t58 h59 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr80b h59 t59 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr81a t59 h60 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr81b h60 t60 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr82a t60 h61 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr82b h61 t61 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr83a t61 h62 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr83b h62 t62 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr84a t62 h63 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr84b h63 t63 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr85a t63 m85 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr85b m85 u1 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr86a u1 m86 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr86b m86 u2 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr87a u2 m87 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr87b m87 u3 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr88a u3 m88 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr88b m88 u4 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr89a u4 m89 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr89b m89 u5 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr90a u5 m90 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr90b m90 u6 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr91a u6 m91 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr91b m91 u7 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr92a u7 m92 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr92b m92 u8 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr93a u8 m93 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr93b m93 u9 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr94a u9 m94 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr94b m94 u10 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr95a u10 m95 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr95b m95 u11 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr96a u11 m96 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr96b m96 u12 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr97a u12 m97 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr97b m97 u13 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr98a u13 m98 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr98b m98 u14 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr99a u14 m99 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr99b m99 u15 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr100a u15 m100 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr100b m100 u16 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr101a u16 m101 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr101b m101 u17 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr102a u17 m102 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr102b m102 u18 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr103a u18 m103 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr103b m103 u19 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr104a u19 m104 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr104b m104 u20 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr105a u20 m105 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr105b m105 u21 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr106a u21 m106 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr106b m106 u22 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr107a u22 m107 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr107b m107 u23 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr108a u23 m108 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr108b m108 u24 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr109a u24 m109 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr109b m109 u25 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr110a u25 m110 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr110b m110 u26 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr111a u26 m111 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr111b m111 u27 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr112a u27 m112 vss sky130_fd_pr__res_high_po_5p73 l=0.91
+xr112b m112 top vss sky130_fd_pr__res_high_po_5p73 l=0.91
 
 * one-hot decoders, fine from code[2:0] and coarse from code[5:3]
 xci0 code0 vss vss vdd vdd codeb0 sky130_fd_sc_hd__inv_1
@@ -317,6 +434,158 @@ xwp6 row6 gb6 vset vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 p
 xwn7 row7 g7 vset vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xwp7 row7 gb7 vset vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
+* reference taps onto eight rows and vref, near minimum because vref carries only the
+* pre-amplifier's gate
+* Their capacitance, charged through the string at every code change, slows vset and
+* vref. The string's time constant is about 5.6 ns with these (tt) and was 6.5 ns at twice
+* the widths, against the 28 ns that the logic allows between a code and its decision.
+* Single devices (n below mid range, p above) settle faster still but leave the
+* latch's kickback on vref, up to 0.64 mV of offset against 0.15 mV.
+xhn0 h0 f0 hrow0 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhp0 h0 fb0 hrow0 vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xhn1 h1 f1 hrow0 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhp1 h1 fb1 hrow0 vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xhn2 h2 f2 hrow0 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhp2 h2 fb2 hrow0 vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xhn3 h3 f3 hrow0 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhp3 h3 fb3 hrow0 vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xhn4 h4 f4 hrow0 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhp4 h4 fb4 hrow0 vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xhn5 h5 f5 hrow0 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhp5 h5 fb5 hrow0 vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xhn6 h6 f6 hrow0 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhp6 h6 fb6 hrow0 vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xhn7 h7 f7 hrow0 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhp7 h7 fb7 hrow0 vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xhn8 h8 f0 hrow1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhp8 h8 fb0 hrow1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xhn9 h9 f1 hrow1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhp9 h9 fb1 hrow1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xhn10 h10 f2 hrow1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhp10 h10 fb2 hrow1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xhn11 h11 f3 hrow1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhp11 h11 fb3 hrow1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xhn12 h12 f4 hrow1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhp12 h12 fb4 hrow1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xhn13 h13 f5 hrow1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhp13 h13 fb5 hrow1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xhn14 h14 f6 hrow1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhp14 h14 fb6 hrow1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xhn15 h15 f7 hrow1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhp15 h15 fb7 hrow1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xhn16 h16 f0 hrow2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhp16 h16 fb0 hrow2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xhn17 h17 f1 hrow2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhp17 h17 fb1 hrow2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xhn18 h18 f2 hrow2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhp18 h18 fb2 hrow2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xhn19 h19 f3 hrow2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhp19 h19 fb3 hrow2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xhn20 h20 f4 hrow2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhp20 h20 fb4 hrow2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xhn21 h21 f5 hrow2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhp21 h21 fb5 hrow2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xhn22 h22 f6 hrow2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhp22 h22 fb6 hrow2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xhn23 h23 f7 hrow2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhp23 h23 fb7 hrow2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xhn24 h24 f0 hrow3 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhp24 h24 fb0 hrow3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xhn25 h25 f1 hrow3 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhp25 h25 fb1 hrow3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xhn26 h26 f2 hrow3 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhp26 h26 fb2 hrow3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xhn27 h27 f3 hrow3 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhp27 h27 fb3 hrow3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xhn28 h28 f4 hrow3 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhp28 h28 fb4 hrow3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xhn29 h29 f5 hrow3 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhp29 h29 fb5 hrow3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xhn30 h30 f6 hrow3 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhp30 h30 fb6 hrow3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xhn31 h31 f7 hrow3 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhp31 h31 fb7 hrow3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xhn32 h32 f0 hrow4 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhp32 h32 fb0 hrow4 vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xhn33 h33 f1 hrow4 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhp33 h33 fb1 hrow4 vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xhn34 h34 f2 hrow4 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhp34 h34 fb2 hrow4 vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xhn35 h35 f3 hrow4 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhp35 h35 fb3 hrow4 vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xhn36 h36 f4 hrow4 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhp36 h36 fb4 hrow4 vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xhn37 h37 f5 hrow4 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhp37 h37 fb5 hrow4 vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xhn38 h38 f6 hrow4 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhp38 h38 fb6 hrow4 vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xhn39 h39 f7 hrow4 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhp39 h39 fb7 hrow4 vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xhn40 h40 f0 hrow5 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhp40 h40 fb0 hrow5 vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xhn41 h41 f1 hrow5 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhp41 h41 fb1 hrow5 vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xhn42 h42 f2 hrow5 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhp42 h42 fb2 hrow5 vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xhn43 h43 f3 hrow5 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhp43 h43 fb3 hrow5 vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xhn44 h44 f4 hrow5 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhp44 h44 fb4 hrow5 vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xhn45 h45 f5 hrow5 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhp45 h45 fb5 hrow5 vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xhn46 h46 f6 hrow5 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhp46 h46 fb6 hrow5 vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xhn47 h47 f7 hrow5 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhp47 h47 fb7 hrow5 vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xhn48 h48 f0 hrow6 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhp48 h48 fb0 hrow6 vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xhn49 h49 f1 hrow6 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhp49 h49 fb1 hrow6 vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xhn50 h50 f2 hrow6 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhp50 h50 fb2 hrow6 vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xhn51 h51 f3 hrow6 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhp51 h51 fb3 hrow6 vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xhn52 h52 f4 hrow6 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhp52 h52 fb4 hrow6 vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xhn53 h53 f5 hrow6 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhp53 h53 fb5 hrow6 vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xhn54 h54 f6 hrow6 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhp54 h54 fb6 hrow6 vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xhn55 h55 f7 hrow6 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhp55 h55 fb7 hrow6 vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xhn56 h56 f0 hrow7 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhp56 h56 fb0 hrow7 vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xhn57 h57 f1 hrow7 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhp57 h57 fb1 hrow7 vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xhn58 h58 f2 hrow7 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhp58 h58 fb2 hrow7 vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xhn59 h59 f3 hrow7 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhp59 h59 fb3 hrow7 vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xhn60 h60 f4 hrow7 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhp60 h60 fb4 hrow7 vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xhn61 h61 f5 hrow7 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhp61 h61 fb5 hrow7 vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xhn62 h62 f6 hrow7 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhp62 h62 fb6 hrow7 vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xhn63 h63 f7 hrow7 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhp63 h63 fb7 hrow7 vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xvn0 hrow0 g0 vref vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xvp0 hrow0 gb0 vref vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xvn1 hrow1 g1 vref vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xvp1 hrow1 gb1 vref vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xvn2 hrow2 g2 vref vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xvp2 hrow2 gb2 vref vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xvn3 hrow3 g3 vref vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xvp3 hrow3 gb3 vref vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xvn4 hrow4 g4 vref vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xvp4 hrow4 gb4 vref vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xvn5 hrow5 g5 vref vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xvp5 hrow5 gb5 vref vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xvn6 hrow6 g6 vref vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xvp6 hrow6 gb6 vref vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xvn7 hrow7 g7 vref vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xvp7 hrow7 gb7 vref vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
 * bias, 4.4 to 6.8 uA over the corners
 xbs bs enb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xbr bs nb vss sky130_fd_pr__res_high_po_0p35 l=200
@@ -328,7 +597,7 @@ xbo nb enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps
 * and the loads drop only about 0.17 V so that its drains stay clear of 1.35 V with
 * vdd at 1.71 V.
 xpa pa vctrl pt vss sky130_fd_pr__nfet_03v3_nvt w=5 l=0.8 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xpb pb vset pt vss sky130_fd_pr__nfet_03v3_nvt w=5 l=0.8 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xpb pb vref pt vss sky130_fd_pr__nfet_03v3_nvt w=5 l=0.8 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xpt pt nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xla vdd pa vss sky130_fd_pr__res_high_po_0p35 l=60
 xlb vdd pb vss sky130_fd_pr__res_high_po_0p35 l=60
@@ -337,7 +606,7 @@ xlb vdd pb vss sky130_fd_pr__res_high_po_0p35 l=60
 xk1 clk vss vss vdd vdd clkb sky130_fd_sc_hd__inv_1
 xk2 clkb vss vss vdd vdd ck sky130_fd_sc_hd__inv_2
 
-* latch, on falls when vctrl > vset (pa below pb)
+* latch, on falls when vctrl > vref (pa below pb)
 * The input pair is small to keep the kickback charge small.
 xl0 lt ck vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xl1 da pb lt vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58

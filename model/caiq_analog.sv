@@ -23,16 +23,16 @@ module caiq_analog (
   real phase_error;
   integer pfd_pairs;
 
-  logic bias_ok, osc_ok, up, dn;
+  logic bias_ok, osc_ok, up, dn, fast_hold;
   real vc1, vset, pump_current, tie_conductance, tie_source, phase, phase_time, first_rise;
   integer tick;
 
   caiq_bias u_bias (.en_bias, .en_vco, .bias_ok, .osc_ok);
 
-  caiq_pfd u_pfd (.ref_clk, .div_clk, .clr, .up, .dn, .win, .phase_error, .pairs(pfd_pairs));
+  caiq_pfd u_pfd (.ref_clk, .div_clk, .clr, .up, .dn, .win, .fast_hold, .phase_error, .pairs(pfd_pairs));
 
-  caiq_pump u_pump (.up, .dn, .hold, .tie, .bias_ok, .vctrl, .vset, .current(pump_current),
-                    .conductance(tie_conductance), .source(tie_source));
+  caiq_pump u_pump (.up, .dn, .hold(hold || fast_hold), .tie, .bias_ok, .vctrl, .vset,
+                    .current(pump_current), .conductance(tie_conductance), .source(tie_source));
 
   caiq_filter u_filter (.current(pump_current), .conductance(tie_conductance), .source(tie_source),
                         .vctrl, .vc1);

@@ -2,12 +2,14 @@
 
 // Divide by 32 counted on the oscillator's phase, with the 250 MHz tap (div4_clk) one
 // stage earlier. After div_rst falls the chain waits for the next whole div_retime_cycles
-// of the oscillator (4 for the free-running 1 GHz input of the TSPC stages), and the
-// first div_clk rising edge follows div_first_cycles later plus the chain's delay
-// div_delay, so the first edge's landing is a sawtooth over one retime period. The
-// model bench sets all three from the landing that the transistor chain shows. Edges
-// fall inside a step where the phase crosses a count, and are scheduled there, so they
-// keep sub-ps precision.
+// of the oscillator (1 for the built release, which restarts the whole chain on the next
+// 4 GHz cycle after the reference edge), and the first div_clk rising edge follows
+// div_first_cycles later plus the chain's delay div_delay, so the first edge's landing is
+// a sawtooth over one retime period. The model bench sets all three from the landing that
+// the transistor chain shows. While div_rst is high the transistor chain also runs in each
+// high phase of ref_clk; the phase detector is cleared and the logic's divided-clock flops
+// are held then, so the model holds the chain instead. Edges fall inside a step where the
+// phase crosses a count, and are scheduled there, so they keep sub-ps precision.
 module caiq_divider (
   input  logic   div_rst,
   input  real    frequency,

@@ -1,8 +1,8 @@
 `timescale 1ps/1fs
 
 // string DAC vset = store_zero + code store_step, and a clocked comparator that
-// decides on the rising store_clk whether vctrl + cmp_offset is above vset and shows
-// it t_cmp later; without the bias it reads 0
+// decides on the rising store_clk whether vctrl + cmp_offset is above vset less half a
+// step and shows it t_cmp later; without the bias it reads 0
 module caiq_store (
   input  logic [5:0] code,
   input  logic       store_clk,
@@ -32,6 +32,6 @@ module caiq_store (
   always @(code) set_level();
 
   always @(posedge store_clk)
-    cmp <= #(delay(decision_time)) bias_ok && vctrl + offset > vset;
+    cmp <= #(delay(decision_time)) bias_ok && vctrl + offset > vset - volts_per_code / 2;
 
 endmodule

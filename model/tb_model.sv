@@ -143,7 +143,7 @@ module tb_model;
   endtask
 
   initial begin
-    real modulation[$], bandwidth, level;
+    real modulation[$], bandwidth, level, window_edges;
 
     // cold start, vctrl tied to code 35 (0.906 V)
     en_bias = 1;
@@ -158,7 +158,10 @@ module tb_model;
     count_window();
     div_rst <= 1;
     $display("div4_clk rising edges in 128 reference cycles: %0d", div4_count);
-    if (div4_count != $rtoi(dut.f_vco * 128 * PERIOD / 16.0))
+    // the divided edges start within the landing error of the window's first reference
+    // edge, so either whole count next to the fractional one is right
+    window_edges = dut.f_vco * 128 * PERIOD / 16.0;
+    if (div4_count != $rtoi(window_edges) && div4_count != $rtoi(window_edges) + 1)
       $fatal(1, "tb_model: %0d div4_clk edges at %.5f GHz", div4_count, dut.f_vco / 1e9);
     foreach (store_codes[i]) begin
       store_code = store_codes[i];

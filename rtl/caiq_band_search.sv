@@ -7,7 +7,7 @@ module caiq_band_search #(
     parameter int COLLECT_CYCLES = 16,
     parameter int TARGET_COUNT = 256,
     parameter int RECOUNT_MARGIN = 1,
-    parameter logic [5:0] SEARCH_CODE = 6'd20,
+    parameter logic [5:0] SEARCH_CODE = 6'd22,
     parameter logic [5:0] LOW_CODE = 6'd3,
     parameter logic [5:0] HIGH_CODE = 6'd60
 ) (

@@ -1,5 +1,5 @@
 module caiq_logic #(
-    parameter logic [5:0] SEARCH_CODE = 6'd20,
+    parameter logic [5:0] SEARCH_CODE = 6'd22,
     parameter int BIAS_CYCLES = 24,
     parameter int VCO_CYCLES = 24,
     parameter int WAKE_CYCLES = 8

@@ -47,9 +47,9 @@ module caiq_ref_watch #(
             end else if (armed && since != '1)
                 since <= since + 1'b1;
 
-            // a missed edge ties vctrl at once as well, because dn has already run for
-            // the whole wait; release only once the reference is back and the sequencer
-            // holds the loop itself
+            // a missed edge ties vctrl at once as well, to return the charge that dn took
+            // before the phase detector's fast hold; release only once the reference is
+            // back and the sequencer holds the loop itself
             if (miss_now) begin
                 hold <= 1'b1;
                 tie <= 1'b1;

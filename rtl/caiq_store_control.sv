@@ -1,7 +1,7 @@
 module caiq_store_control #(
     parameter int SETTLE_CYCLES = 3,
     parameter int TRACK_CYCLES = 16,
-    parameter logic [5:0] SEARCH_CODE = 6'd20
+    parameter logic [5:0] SEARCH_CODE = 6'd22
 ) (
     input  logic       clk,
     input  logic       rst_n,

@@ -242,6 +242,19 @@ class Groups(unittest.TestCase):
         self.assertIn("xqvco.taili", osc.fed_nodes(devices))
         self.assertNotIn("ip", osc.fed_nodes(devices))
 
+    def test_reset_guess_of_the_top(self):
+        lines, _ = osc.vco.top_loads()
+        guess = osc.reset_guess(1.8, lines).split()
+        self.assertEqual(guess[0], ".nodeset")
+        levels = dict(item[2:].split(")=") for item in guess[1:])
+        # the release's reset high and both CML stages' outputs at 0, one swing apart
+        self.assertEqual(float(levels["div_rst_p"]), 1.8)
+        self.assertAlmostEqual(float(levels["d2g_p"]), 1.25, places=6)
+        self.assertAlmostEqual(float(levels["d1g_n"]) - float(levels["d1g_p"]), 0.55, places=6)
+        self.assertEqual(float(levels["d1g"]), 0.0)
+        with self.assertRaises(osc.NoiseError):
+            osc.reset_guess(1.8, [line for line in lines if "d1g_p" not in line])
+
     def test_qvco_without_transistors_fails(self):
         with self.assertRaises(osc.NoiseError):
             osc.qvco_devices(".subckt other a b\n.ends\n")

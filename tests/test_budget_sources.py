@@ -193,21 +193,108 @@ xp2 out mid vdd vdd sky130_fd_pr__pfet_01v8
 + w=1 l=0.15
 xn2 out mid vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
 .ends
+.subckt nognd a out vdd gnd
+xp out a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
+xn out a gnd gnd sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
+.ends
 """
 
     def test_output_inverter_gets_its_own_input(self):
-        text = sources.opened_output(self.NETLIST, "inv2")
-        lines = text.splitlines()
-        self.assertEqual(lines[0], ".subckt inv2_open a out vdd vss hold")
-        self.assertIn("xp2 out hold vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15", lines)
-        self.assertIn("xn2 out hold vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15", lines)
+        lines = sources.opened_cell(self.NETLIST, "inv2").splitlines()
+        self.assertEqual(lines[0], ".subckt inv2_open a out vdd vss")
+        self.assertIn("xp2 out hold_out vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15", lines)
+        self.assertIn("xn2 out hold_out vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15", lines)
         self.assertIn("xp mid a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15", lines)
+        # the moved gates still load mid, through copies that carry no current
+        self.assertIn("xp2_load vdd mid vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15", lines)
+        self.assertIn("xn2_load vss mid vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15", lines)
+        self.assertIn("lhold_out out hold_out 1e+09", lines)
+        self.assertIn("chold_out hold_out vss 1e-06", lines)
 
-    def test_no_inverter_or_cell_fails(self):
+    def test_two_inverters_each_held_by_their_own_output(self):
+        lines = sources.opened_cell(self.NETLIST, "inv2", ("mid", "out")).splitlines()
+        self.assertIn("xp mid hold_mid vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15", lines)
+        self.assertIn("xn2 out hold_out vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15", lines)
+        self.assertIn("lhold_mid mid hold_mid 1e+09", lines)
+        self.assertEqual(lines[-1], ".ends")
+
+    def test_no_inverter_cell_or_ground_fails(self):
         with self.assertRaises(sources.SourceError):
-            sources.opened_output(self.NETLIST, "inv2", output="a")
+            sources.opened_cell(self.NETLIST, "inv2", ("a",))
         with self.assertRaises(sources.SourceError):
-            sources.opened_output(self.NETLIST, "nand2")
+            sources.opened_cell(self.NETLIST, "inv2", ("out", "vdd"))
+        with self.assertRaises(sources.SourceError):
+            sources.opened_cell(self.NETLIST, "nand2")
+        with self.assertRaises(sources.SourceError):
+            sources.opened_cell(self.NETLIST, "nognd")
+
+
+class Chain(unittest.TestCase):
+    SUPPLIES = {"vdd_cml": "vdd", "vdd_pre": "vdd", "vccd": "vdd", "vss": "0"}
+    CHAIN = ("xpre_i", "xpre_q", "xrelease", "xdiv_a", "xdiv_b", "xconvert", "xtspc_a", "xtspc_b", "xtspc_c",
+             "xretime", "xpfd")
+
+    def top_lines(self):
+        text = (ROOT / "ip" / "caiq_pll.spice").read_text().replace("\n+", " ")
+        found = {}
+        for line in text.splitlines():
+            words = line.split()
+            if words and words[0] in self.CHAIN:
+                found[words[0]] = [self.SUPPLIES.get(word, word) for word in words]
+        self.assertEqual(sorted(found), sorted(self.CHAIN))
+        return found
+
+    def deck_lines(self, deck):
+        return {line.split()[0]: line.split() for line in deck.splitlines()
+                if line.split() and line.split()[0] in self.CHAIN}
+
+    def test_decks_wire_the_chain_as_the_top(self):
+        netlist = "\n".join((ROOT / "ip" / f"{cell}.spice").read_text() for cell in sources.OPENED_CELLS)
+        top = self.top_lines()
+        for deck, suffix in ((sources.chain_deck("", netlist, 1.8, 0.9), "_open"),
+                             (sources.edge_deck("", 1.8, 0.9, 0.35, 4e9), "")):
+            lines = self.deck_lines(deck)
+            self.assertEqual(sorted(lines), sorted(self.CHAIN))
+            for name, words in top.items():
+                cell = words[-1] + (suffix if words[-1] in sources.OPENED_CELLS else "")
+                self.assertEqual(lines[name], words[:-1] + [cell], name)
+
+    def test_every_stage_is_probed(self):
+        netlist = "\n".join((ROOT / "ip" / f"{cell}.spice").read_text() for cell in sources.OPENED_CELLS)
+        deck = sources.chain_deck("", netlist, 1.8, 0.9)
+        self.assertIn("iinj_convert_pair 0 xconvert.stage dc 0 ac 1", deck)
+        self.assertIn("noise v(d1g_p, d1g_n) iinj_cml_b", deck)
+        self.assertIn(".subckt cml2cmos_dc_open inp inn out en nbias vdd vss", deck)
+        self.assertIn("xp1 stage_n hold_stage_n vdd vdd", deck)
+        self.assertIn("xp6 out hold_out vdd vdd", deck)
+        vectors = sources.edge_vectors().split()
+        self.assertIn("v(xconvert.stage_n)", vectors)
+        self.assertIn("v(div_clk)", vectors)
+        self.assertNotIn("v(d500m)", vectors)
+
+
+class StageEdges(unittest.TestCase):
+    def test_each_stage_on_the_edge_its_next_stage_takes(self):
+        # single-ended nets rise in 100 ps and fall in 300 ps, 0 to 1.8 V at 1 GHz
+        t = np.arange(0, 30e-9, 2e-12)
+        phase = t % 1e-9
+        ramp = np.clip(np.where(phase < 100e-12, phase / 100e-12, 1 - (phase - 400e-12) / 300e-12), 0, 1)
+        waves = {"time": t}
+        for _, nets, _, _ in sources.stage_outputs():
+            if len(nets) == 2:
+                waves[f"v({nets[0]})"] = 0.2 * np.sin(2 * math.pi * 2e9 * t)
+                waves[f"v({nets[1]})"] = -0.2 * np.sin(2 * math.pi * 2e9 * t)
+            else:
+                waves[f"v({nets[0]})"] = 1.8 * ramp
+        edges = sources.stage_edges(waves, 1.8)
+        self.assertAlmostEqual(edges["convert_out"][0] / (1.8 / 100e-12), 1.0, delta=0.01)
+        self.assertAlmostEqual(edges["retime"][0] / (1.8 / 100e-12), 1.0, delta=0.01)
+        self.assertAlmostEqual(edges["convert_first"][0] / (1.8 / 300e-12), 1.0, delta=0.01)
+        self.assertAlmostEqual(edges["cml_b"][0] / (2 * math.pi * 2e9 * 0.4), 1.0, delta=0.01)
+        self.assertAlmostEqual(edges["cml_b"][1], 0.8, delta=0.01)
+        del waves["v(xconvert.stage_n)"]
+        with self.assertRaises(sources.SourceError):
+            sources.stage_edges(waves, 1.8)
 
 
 if __name__ == "__main__":

@@ -23,55 +23,79 @@ def rst_wave(t, releases, hold):
     return level
 
 
-class Latency(unittest.TestCase):
-    def setUp(self):
-        self.t = np.arange(0, 40e-9, 1e-12)
+class Landing(unittest.TestCase):
+    t = np.arange(0, 40e-9, 1e-12)
 
-    def test_known_delays(self):
-        # div rises 0.7 ns after the first release and 1.3 ns after the second
-        rst = rst_wave(self.t, [5e-9, 20e-9], 6e-9)
+    def waves(self, release, first_compared, early=None):
+        """Reference pulses from release on; divided rises at early, and from first_compared
+        one period apart."""
+        ref = np.zeros_like(self.t)
+        for edge in release + divider.T_REF * np.arange(3):
+            ref[(self.t >= edge) & (self.t < edge + divider.T_REF / 2)] = VDD
         div = np.zeros_like(self.t)
-        div[(self.t >= 5.7e-9) & (self.t < 10e-9)] = VDD
-        div[(self.t >= 21.3e-9) & (self.t < 25e-9)] = VDD
-        latencies = divider.release_latencies(self.t, rst, div, VDD)
-        self.assertTrue(np.allclose(latencies, [0.7e-9, 1.3e-9], atol=2e-12))
+        rises = list(first_compared + divider.T_REF * np.arange(2)) + ([early] if early else [])
+        for rise in rises:
+            div[(self.t >= rise) & (self.t < rise + 2e-9)] = VDD
+        return ref, div
+
+    def test_late_and_early_edges_keep_their_sign(self):
+        for landing in (0.12e-9, -0.2e-9):
+            ref, div = self.waves(5e-9, 13e-9 + landing)
+            error = divider.landing_error(self.t, ref, div, 5e-9, VDD, offset=0.0)
+            self.assertAlmostEqual(error * 1e9, landing * 1e9, delta=0.002)
+
+    def test_edge_inside_the_clear_is_not_compared(self):
+        # a rise 1 ns after the release comes before the falling reference edge that lifts the clear
+        ref, div = self.waves(5e-9, 13.1e-9, early=6e-9)
+        self.assertAlmostEqual(divider.landing_error(self.t, ref, div, 5e-9, VDD, offset=0.0) * 1e9, 0.1,
+                               delta=0.002)
+
+    def test_offset_is_taken_off(self):
+        ref, div = self.waves(5e-9, 13.3e-9)
+        error = divider.landing_error(self.t, ref, div, 5e-9, VDD, offset=0.25e-9)
+        self.assertAlmostEqual(error * 1e9, 0.05, delta=0.002)
+
+    def test_missing_edges_fail(self):
+        ref, div = self.waves(5e-9, 13e-9)
+        with self.assertRaises(measure.MeasureError):
+            divider.landing_error(self.t, ref, np.zeros_like(self.t), 5e-9, VDD)
+        with self.assertRaises(measure.MeasureError):
+            divider.landing_error(self.t, np.zeros_like(self.t), div, 5e-9, VDD)
+        # no reference edge at the release
+        with self.assertRaises(measure.MeasureError):
+            divider.landing_error(self.t, ref, div, 9e-9, VDD)
+
+    def test_edge_a_half_period_off_fails(self):
+        ref, div = self.waves(5e-9, 17.5e-9)
+        with self.assertRaises(measure.MeasureError):
+            divider.landing_error(self.t, ref, div, 5e-9, VDD, offset=0.0)
 
     def test_summary_in_both_orders(self):
-        rst = rst_wave(self.t, [5e-9, 20e-9], 6e-9)
-        early_first = np.zeros_like(self.t)
-        early_first[(self.t >= 5.4e-9) & (self.t < 9e-9)] = VDD
-        early_first[(self.t >= 20.8e-9) & (self.t < 24e-9)] = VDD
-        late_first = np.zeros_like(self.t)
-        late_first[(self.t >= 5.8e-9) & (self.t < 9e-9)] = VDD
-        late_first[(self.t >= 20.4e-9) & (self.t < 24e-9)] = VDD
-        for div in (early_first, late_first):
-            latencies = divider.release_latencies(self.t, rst, div, VDD)
-            middle, low, high, spread = divider.latency_summary(latencies)
-            self.assertAlmostEqual(middle * 1e9, 0.6, places=2)
-            self.assertAlmostEqual(low * 1e9, 0.4, places=2)
-            self.assertAlmostEqual(high * 1e9, 0.8, places=2)
-            self.assertAlmostEqual(spread * 1e9, 0.4, places=2)
+        errors = [0.05e-9, -0.21e-9, 0.18e-9]
+        for order in (errors, errors[::-1]):
+            worst, low, high, spread = divider.landing_summary(order)
+            self.assertAlmostEqual(worst * 1e9, 0.21)
+            self.assertAlmostEqual(low * 1e9, -0.21)
+            self.assertAlmostEqual(high * 1e9, 0.18)
+            self.assertAlmostEqual(spread * 1e9, 0.39)
 
-    def test_edge_before_release_is_not_counted(self):
-        rst = rst_wave(self.t, [5e-9], 6e-9)
-        div = np.zeros_like(self.t)
-        div[(self.t >= 3e-9) & (self.t < 4e-9)] = VDD
-        div[(self.t >= 6e-9) & (self.t < 8e-9)] = VDD
-        self.assertAlmostEqual(divider.release_latencies(self.t, rst, div, VDD)[0] * 1e9, 1.0, places=2)
-
-    def test_no_edge_fails(self):
-        rst = rst_wave(self.t, [5e-9], 6e-9)
-        with self.assertRaises(measure.MeasureError):
-            divider.release_latencies(self.t, rst, np.zeros_like(self.t), VDD)
-
-    def test_garbled_latencies_fail(self):
-        for bad in ([], [0.5e-9, np.nan], [-1e-9, 0.5e-9]):
+    def test_garbled_errors_fail(self):
+        for bad in ([], [0.1e-9], [0.1e-9, np.nan]):
             with self.assertRaises(measure.MeasureError):
-                divider.latency_summary(bad)
+                divider.landing_summary(bad)
 
-    def test_rst_never_falls_fails(self):
-        with self.assertRaises(measure.MeasureError):
-            divider.release_latencies(self.t, np.full_like(self.t, VDD), square(self.t, 125e6, 0), VDD)
+    def test_releases_cover_the_retime_period(self):
+        releases = np.array(divider.landing_releases())
+        period = 1 / (divider.NOMINAL_GHZ * 1e9)
+        self.assertGreaterEqual(releases.size, 16)
+        phases = np.sort(np.mod(releases - releases[0] + 1e-15, period))
+        self.assertTrue(np.allclose(np.diff(phases), period / releases.size, atol=1e-15))
+        # and every quarter of the 1 GHz stage
+        quarters = set(np.floor(np.mod(releases - releases[0] + 1e-15, 4 * period) / period).astype(int))
+        self.assertEqual(quarters, {0, 1, 2, 3})
+        # each release cleared before the next is armed
+        cleared = releases[:-1] + divider.T_REF + divider.LANDING_WINDOW
+        self.assertTrue(np.all(cleared < releases[1:] - divider.LANDING_ARM))
 
 
 class Ratio(unittest.TestCase):
@@ -148,18 +172,6 @@ class Analog(unittest.TestCase):
         t = np.arange(0, 2e-9, 1e-12)
         with self.assertRaises(measure.MeasureError):
             divider.phasor(t, np.sin(2 * np.pi * 4e9 * t), 4e9, 1e-9, 40)
-
-
-class Deck(unittest.TestCase):
-    def test_rst_expression_levels(self):
-        expression = divider.rst_source(VDD, [10e-9], 2.5e-9)
-
-        def level(time):
-            return eval(expression.replace("tanh", "np.tanh"), {"np": np, "time": time})
-        self.assertAlmostEqual(level(5e-9), VDD, places=6)
-        self.assertAlmostEqual(level(11e-9), 0.0, places=6)
-        self.assertAlmostEqual(level(14e-9), VDD, places=6)
-        self.assertAlmostEqual(level(10e-9), VDD / 2, places=6)
 
 
 if __name__ == "__main__":

@@ -233,7 +233,7 @@ class Search(unittest.TestCase):
 
         def count(band, code):
             asked.append((band, code))
-            if code != 20:
+            if code != model.SEARCH_CODE:
                 return model.window_count(end_hz)
             return model.window_count(top_hz * (1 - 0.012) ** band)
         return count, asked
@@ -266,6 +266,19 @@ class Search(unittest.TestCase):
         count, _ = self.counts(5.0e9, end_hz=4.05e9)
         with self.assertRaises(measure.MeasureError):
             loop.logic_search(count)
+
+
+class ForcedBand(unittest.TestCase):
+    def test_band_or_none(self):
+        self.assertIsNone(loop.forced_band([]))
+        self.assertEqual(loop.forced_band(["--band", "5"]), 5)
+        self.assertEqual(loop.forced_band(["--band", "12"]), 12)
+
+    def test_garbled_fails(self):
+        for arguments in (["--band"], ["--band", "five"], ["--band", "16"], ["--band", "-1"], ["5"],
+                          ["--bands", "5"], ["--band", "5", "6"]):
+            with self.assertRaises(measure.MeasureError):
+                loop.forced_band(arguments)
 
 
 class Agreement(unittest.TestCase):
@@ -498,8 +511,8 @@ class Solver(unittest.TestCase):
         self.assertIn(".options method=trap reltol=1e-4 klu\n", deck)
 
     def test_oscillator_solves_with_klu(self):
-        cells = {"varactor", "bank", "coil", "preamp", "qbuf", "pi_load", "spine", "bias", "div2_cml", "cml2cmos",
-                 "div2_tspc"}
+        cells = {"varactor", "bank", "coil", "preamp", "qbuf", "pi_load", "spine", "bias", "div_release",
+                 "div2_cml_rst", "div2_cml_srst", "cml2cmos_dc", "div2_tspc", "div2_tspc_set", "dff_tspc"}
         with mock.patch.dict(os.environ, {**DECK_FILES, "SIGNOFF_VDD": "1.8"}):
             solved = loop.vco.deck(7, 0.7, "point", cells)
             with mock.patch.object(loop.vco, "OPTIONS", ()):

@@ -2,6 +2,7 @@ import math
 import pathlib
 import sys
 import unittest
+from unittest import mock
 
 import numpy as np
 
@@ -103,6 +104,19 @@ class LockPoint(unittest.TestCase):
         self.assertEqual(model.search_band(table, 0.67), 3)
         table = np.array([[4.02e9 + 50e6 * (3 - code)] * len(POINTS) for code in range(16)])
         self.assertEqual(model.search_band(table, 0.67), 4)
+
+    def test_search_ends_over_counter_phases(self):
+        # band 3 at 0.2% above the target counts 256 or 257, so 4 can end it too
+        table = np.array([[4.008e9 + 50e6 * (3 - code)] * len(POINTS) for code in range(16)])
+        self.assertEqual(model.search_ends(table, 0.67), [3, 4])
+        self.assertEqual(model.search_band(table, 0.67), 3)
+        # 0.5% above is always one count high, and 0.1% below never is
+        table = np.array([[4.02e9 + 50e6 * (3 - code)] * len(POINTS) for code in range(16)])
+        self.assertEqual(model.search_ends(table, 0.67), [4])
+        table = np.array([[3.996e9 + 50e6 * (3 - code)] * len(POINTS) for code in range(16)])
+        self.assertEqual(model.search_ends(table, 0.67), [3])
+        # every band above the target ends on the last
+        self.assertEqual(model.search_ends(table + 1e9, 0.67), [15])
 
     def test_final_band(self):
         bands = [(1e-6, 7), (2e-6, 3), (3e-6, 5)]
@@ -374,25 +388,27 @@ class DividerRelease(unittest.TestCase):
         return wait + divider["div_first_cycles"] / hz + divider["div_delay"] - model.T_REF
 
     def test_sawtooth_ends_on_the_worst(self):
-        measured = 1.52 * NS - 0.125 * NS * np.arange(8)
+        measured = 0.16 * NS - 0.03 * NS * np.arange(8)
         divider = model.divider_release(measured)
-        self.assertEqual(divider["div_retime_cycles"], 4)
+        self.assertEqual(divider["div_retime_cycles"], 1)
+        self.assertEqual(divider["div_first_cycles"], 31)
         self.assertGreaterEqual(divider["div_delay"], 0)
         self.assertLess(divider["div_delay"], 1 / model.F_TARGET)
         landing = self.landings(divider, np.linspace(0.001, 0.999, 50))
-        self.assertAlmostEqual(landing.max(), 1.52 * NS, delta=25e-12)
-        self.assertAlmostEqual(landing.min(), 0.52 * NS, delta=25e-12)
+        self.assertAlmostEqual(landing.max(), 0.16 * NS, delta=10e-12)
+        self.assertAlmostEqual(landing.min(), -0.09 * NS, delta=10e-12)
 
     def test_early_worst_in_either_order(self):
-        measured = -0.9 * NS + 0.1 * NS * np.arange(8)
+        measured = -0.2 * NS + 0.025 * NS * np.arange(8)
         for order in (measured, measured[::-1]):
             divider = model.divider_release(order)
             landing = self.landings(divider, np.linspace(0.001, 0.999, 50))
-            self.assertAlmostEqual(landing.min(), -0.9 * NS, delta=25e-12)
+            self.assertAlmostEqual(landing.min(), -0.2 * NS, delta=10e-12)
+            self.assertAlmostEqual(landing.max(), 0.05 * NS, delta=10e-12)
 
     def test_spread_beyond_the_period_or_garbled_fails(self):
         with self.assertRaises(measure.MeasureError):
-            model.divider_release([0.2 * NS, 1.6 * NS])
+            model.divider_release([0.0, 0.3 * NS])
         with self.assertRaises(measure.MeasureError):
             model.divider_release([1 * NS])
         with self.assertRaises(measure.MeasureError):
@@ -485,6 +501,54 @@ class Sweep(unittest.TestCase):
             model.worst_loop([])
 
 
+class LoopGain(unittest.TestCase):
+    def fit(self, icp, r):
+        up = np.full(len(POINTS), icp)
+        return {"blocks": {"pump": (up, up), "r_filter": r}}
+
+    def test_design_centre_is_one(self):
+        self.assertAlmostEqual(model.loop_gain_ratio(self.fit(324e-6, 12.70e3), 0.7, 128e6), 1.0, places=9)
+        self.assertAlmostEqual(model.loop_gain_ratio(self.fit(324e-6, 25.4e3), 0.7, 64e6), 1.0, places=9)
+        self.assertAlmostEqual(model.loop_gain_ratio(self.fit(162e-6, 12.70e3), 0.7, 128e6), 0.5, places=9)
+
+    def test_pump_current_at_the_lock_point(self):
+        fit = self.fit(324e-6, 12.70e3)
+        up = np.linspace(300e-6, 360e-6, len(POINTS))
+        fit["blocks"]["pump"] = (up, up)
+        self.assertAlmostEqual(model.loop_gain_ratio(fit, POINTS[-1], 128e6), 360 / 324, places=9)
+        self.assertAlmostEqual(model.loop_gain_ratio(fit, POINTS[0], 128e6), 300 / 324, places=9)
+
+    def test_extremes_in_both_orders(self):
+        points = [("a", 1.1), ("b", 0.7), ("c", 1.4)]
+        for order in (points, points[::-1]):
+            low, high = model.gain_extremes(order)
+            self.assertEqual(low, ("b", 0.7))
+            self.assertEqual(high, ("c", 1.4))
+
+    def test_empty_or_garbled_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            model.gain_extremes([])
+        with self.assertRaises(measure.MeasureError):
+            model.gain_extremes([("a", 1.0), ("b", math.nan)])
+        with self.assertRaises(measure.MeasureError):
+            model.gain_extremes([("a", -0.5)])
+
+
+class SweepCases(unittest.TestCase):
+    def test_every_target_at_every_counter_phase(self):
+        cases = model.sweep_cases([3.99e9, 4.01e9], counters=8, phases=(0.0, 0.5))
+        self.assertEqual(len(cases), 16)
+        self.assertEqual(sorted({case[2] for case in cases}), [k / 8 for k in range(8)])
+        self.assertEqual({case[1] for case in cases if case[2] == 0.125}, {0.5})
+        self.assertEqual({case[1] for case in cases if case[2] == 0.25}, {0.0})
+        self.assertEqual(sorted(case[0] for case in cases if case[2] == 0.5), [3.99e9, 4.01e9])
+
+    def test_arguments(self):
+        arguments = model.cold_arguments([(4.0e9, 0.0), (3.99e9, 0.5, 0.375)])
+        self.assertEqual(arguments, ["+cold0=4.000000000e+09", "+phase0=0.000000",
+                                     "+cold1=3.990000000e+09", "+phase1=0.500000", "+counter1=0.375000"])
+
+
 class Results(unittest.TestCase):
     text = ("case cold_0 0.0\nend cold_0 1e-6   settled\nlock cold_0 7 0.696 1.37e8\n"
             "case wake_f0_0 2e-6\nend wake_f0_0 3e-6 unsettled\nlock wake_f0_0 7 0.70 1.38e8\n"
@@ -534,6 +598,22 @@ class StoreTaps(unittest.TestCase):
         vectors = {"i(vtie)": np.array([1e-6, 2e-6])}
         with self.assertRaises(measure.MeasureError):
             model.store_taps(vectors)
+
+
+class ComparatorOffset(unittest.TestCase):
+    def test_offset_against_the_midpoint_below(self):
+        taps = 0.35 + np.arange(64) * 0.016
+        for switching, expected in ((-0.008 + 0.3e-3, -0.3e-3), (-0.008 - 0.3e-3, 0.3e-3)):
+            with mock.patch.object(model.vstore, "run_offset", return_value=switching) as run:
+                self.assertAlmostEqual(model.comparator_offset(pathlib.Path("."), 1.8, 30, taps), expected)
+            self.assertAlmostEqual(run.call_args.args[4], 0.008)
+
+    def test_garbled_taps_fail(self):
+        taps = 0.35 + np.arange(64) * 0.016
+        taps[29] = np.nan
+        with mock.patch.object(model.vstore, "run_offset", return_value=-0.008):
+            with self.assertRaises(measure.MeasureError):
+                model.comparator_offset(pathlib.Path("."), 1.8, 30, taps)
 
 
 class Kicks(unittest.TestCase):

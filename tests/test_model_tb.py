@@ -50,9 +50,7 @@ class ModelTestbench(unittest.TestCase):
         fatal = re.findall(r"FATAL: .*?: (.*)$", self.log, re.MULTILINE)
         self.assertTrue(set(fatal) <= {"tb_model: FAIL"}, fatal)
 
-    @unittest.expectedFailure
     def test_landing(self):
-        # the model's divider still releases on the designed 2 GHz retime, which is not built
         self.assertTrue(self.compiled, self.compile_log)
         self.assertNotIn(LANDING, self.failures())
         self.assertIn("tb_model: PASS", self.log)

@@ -101,6 +101,49 @@ class Spectra(unittest.TestCase):
         with self.assertRaises(SystemExit):
             plot_noise.read_spectra(self.path.with_name("absent.txt"))
 
+    def test_stage_jitter_of_a_known_node(self):
+        # 1e-22 A^2/Hz into 1 kohm and 5 fF at every stage, far faster than any edge
+        folder = pathlib.Path(self.folder.name)
+        r, c, current = 1e3, 5e-15, 1e-22
+        pole = 1 / (2 * math.pi * r * c)
+        impedance = r / np.sqrt(1 + (FREQUENCY / pole) ** 2)
+        t = np.arange(0, 30e-9, 2e-12)
+        phase = t % 1e-9
+        ramp = np.clip(np.where(phase < 100e-12, phase / 100e-12, 1 - (phase - 400e-12) / 300e-12), 0, 1)
+        waves = {"time": t}
+        for name, nets, owners, _ in sources.stage_outputs():
+            write_noise(folder / f"{name}_noise.txt", f"onoise.m.{owners[0]}.xm.msky130_fd_pr__nfet_01v8",
+                        current * impedance ** 2, impedance)
+            if len(nets) == 2:
+                waves[f"v({nets[0]})"] = 0.2 * np.sin(2 * math.pi * 2e9 * t)
+                waves[f"v({nets[1]})"] = -0.2 * np.sin(2 * math.pi * 2e9 * t)
+            else:
+                waves[f"v({nets[0]})"] = 1.8 * ramp
+        dividers, buffer, jitters = noise.edge_sources(folder, waves, 1.8)
+        self.assertEqual(list(jitters), [stage[0] for stage in sources.DIVIDER_STAGES] + ["qbuf"])
+
+        def expected(slope, swing, low=FREQUENCY[0]):
+            cutoff = slope / (2 * swing)
+            band = pole * (math.atan(cutoff / pole) - math.atan(low / pole))
+            return r * math.sqrt(current * band) / slope
+
+        # the converter's first inverter takes the 300 ps fall, its output the 100 ps rise
+        self.assertAlmostEqual(jitters["convert_first"][1] * 300e-12 / 1.8, 1.0, delta=0.01)
+        for name in ("convert_first", "convert_out", "cml_b"):
+            sigma, slope, swing = jitters[name]
+            self.assertAlmostEqual(sigma / expected(slope, swing), 1.0, delta=0.03, msg=name)
+        # every divider stage is sampled at the reference: its band above half the
+        # reference folds flat, and the node's own noise adds at 1 MHz
+        phase = 0.0
+        for name, _, _, _ in sources.DIVIDER_STAGES:
+            _, slope, swing = jitters[name]
+            folded = expected(slope, swing, loop.F_REF / 2) ** 2 * 2 / loop.F_REF
+            phase += (2 * math.pi * loop.F_REF) ** 2 * (folded + current * r ** 2 / slope ** 2)
+        self.assertAlmostEqual(float(dividers(1e6)) / phase, 1.0, delta=0.02)
+        (folder / "retime_noise.txt").unlink()
+        with self.assertRaises(sources.SourceError):
+            noise.edge_sources(folder, waves, 1.8)
+
     def test_edges_need_every_output(self):
         waves = {"time": np.arange(0, 1e-9, 1e-12), "v(pre_i_p)": np.zeros(1000)}
         with self.assertRaises(sources.SourceError):

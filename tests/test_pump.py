@@ -117,6 +117,52 @@ class Settle(unittest.TestCase):
             pump.settle_time(self.t[:-1], self.up, self.up, 0.3)
 
 
+class Start(unittest.TestCase):
+    def setUp(self):
+        self.t = np.linspace(0, 2e-6, 4001)
+
+    def rise(self, tau, final=300e-6):
+        return final * (1 - np.exp(-self.t / tau))
+
+    def test_known_time_is_the_later_source(self):
+        # within 2% once exp(-t / tau) <= 0.02, at tau ln 50: 391 and 782 ns
+        fast, slow = self.rise(100e-9), self.rise(200e-9, 280e-6)
+        expected = 200e-9 * np.log(50)
+        for currents in ([fast, slow], [slow, fast]):
+            self.assertAlmostEqual(pump.start_time(self.t, currents, 2) / expected, 1.0, delta=0.005)
+        self.assertAlmostEqual(pump.start_time(self.t, [fast], 2) / (100e-9 * np.log(50)), 1.0, delta=0.005)
+        self.assertAlmostEqual(pump.start_time(self.t, [slow], 4) / (200e-9 * np.log(25)), 1.0, delta=0.005)
+
+    def test_overshoot_counts(self):
+        # 26% over, decaying with 200 ns from 300 ns: back within 2% at 300 + 200 ln 13 ns
+        up = self.rise(20e-9)
+        dn = np.where(self.t < 300e-9, 0.0, 300e-6 * (1 + 0.26 * np.exp(-(self.t - 300e-9) / 200e-9)))
+        expected = 300e-9 + 200e-9 * np.log(13)
+        for currents in ([up, dn], [dn, up]):
+            self.assertAlmostEqual(pump.start_time(self.t, currents, 2) / expected, 1.0, delta=0.005)
+
+    def test_late_start_fails(self):
+        late = np.where(self.t < 1.2e-6, 0.0, 300e-6)
+        with self.assertRaises(measure.MeasureError):
+            pump.start_time(self.t, [self.rise(100e-9), late], 2)
+
+    def test_dead_source_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            pump.start_time(self.t, [self.rise(100e-9), np.zeros_like(self.t)], 2)
+        with self.assertRaises(measure.MeasureError):
+            pump.start_time(self.t, [-self.rise(100e-9)], 2)
+
+    def test_garbled_fails(self):
+        broken = self.rise(100e-9)
+        broken[7] = np.nan
+        with self.assertRaises(measure.MeasureError):
+            pump.start_time(self.t, [self.rise(100e-9), broken], 2)
+        with self.assertRaises(measure.MeasureError):
+            pump.start_time(self.t, [self.rise(100e-9)[:-1]], 2)
+        with self.assertRaises(measure.MeasureError):
+            pump.start_time(self.t, [], 2)
+
+
 class Margin(unittest.TestCase):
     def setUp(self):
         self.f = np.logspace(3, 9, 601)

@@ -119,17 +119,19 @@ class TopLoads(unittest.TestCase):
         lines, called = vco.top_loads()
         names = {line.split()[0] for line in lines}
         self.assertFalse(names & set(vco.LOOP_ONLY))
-        self.assertTrue({"xqvco", "xpre_i", "xpre_q", "xdummy", "xdiv_a", "xtspc_c", "xbias",
+        self.assertTrue({"xqvco", "xpre_i", "xpre_q", "xrelease", "xdiv_a", "xtspc_c", "xbias",
                          "xspine_w_q", "xlane_w_q_4", "cw_vctrl", "cw_ip"} <= names)
-        self.assertTrue({"qvco", "preamp", "div2_cml", "cml2cmos", "div2_tspc", "qbuf", "spine",
-                         "pi_load", "bias", "coil"} <= called)
+        self.assertTrue({"qvco", "preamp", "div_release", "div2_cml_rst", "div2_cml_srst", "cml2cmos_dc",
+                         "div2_tspc", "div2_tspc_set", "dff_tspc", "qbuf", "spine", "pi_load", "bias",
+                         "coil"} <= called)
         self.assertFalse({"pfd", "pump", "filter"} & called)
         self.assertFalse(any(" vss" in line for line in lines))
         self.assertIn("xbias en_bias nb_vco nb_pre nb_div nb_buf vdd_bias 0 bias", lines)
 
     def test_cells_outside_the_netlist(self):
         self.assertEqual(vco.outside_netlist({"qbuf", "pi_load", "preamp", "coil", "varactor", "bank"}),
-                         ["bias", "cml2cmos", "div2_cml", "div2_tspc", "spine"])
+                         ["bias", "cml2cmos_dc", "dff_tspc", "div2_cml_rst", "div2_cml_srst", "div2_tspc",
+                          "div2_tspc_set", "div_release", "spine"])
 
     def test_oscillator_supply_named_for_its_current(self):
         lines = vco.supplies(1.8).splitlines()

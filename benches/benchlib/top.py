@@ -44,6 +44,7 @@ SETTLED = 7.5e-9
 # output gate shares at release is inside the preset; the phase detector stays
 # cleared until just before the first reference edge
 HOLD_RELEASE = 1e-9
+EDGE_AFTER = 1e-9
 
 
 # longest transient the loop bench allows, inside its sign-off time limit
@@ -306,11 +307,14 @@ def preset_passes(directory, vdd, band, vctrl, kvco, tag, running=None):
         jump = start_up(directory, vdd, band, vctrl, tag)
     window = (SETTLED, RELEASE + 2.5e-9)
     drift = None
+    # the retimed release puts the first divided edge a reference period or more after
+    # div_rst falls, past the window, so every pass after the first runs on to it
+    first_edge = None
     points = []
     steps = []
     for attempt in range(7):
         name = f"{tag}_preset{attempt}"
-        stop = WARM_UP if drift is None else window[1]
+        stop = WARM_UP if drift is None else max(window[1], first_edge + EDGE_AFTER)
         pinned = {**start, **pump_running(directory, vdd, vctrl, f"{name}_pump")}
         sim.run(transistor_deck(vdd, band, vctrl, jump, stop, start=pinned), name, directory / name)
         waves = sim.read_vectors(directory / name / "waves.txt")
@@ -318,6 +322,7 @@ def preset_passes(directory, vdd, band, vctrl, kvco, tag, running=None):
             drift = settling_drift(waves, kvco, window, (WARM_UP - DRIFT_WINDOW, WARM_UP))
         frequency = oscillator(waves, *window)
         edge = first_divided_edge(waves, vdd)
+        first_edge = edge if first_edge is None else first_edge
         inside = (waves["time"] >= window[0]) & (waves["time"] <= window[1])
         offset = np.mean(waves["v(vctrl)"][inside] - waves["v(xpll.xfilter.n1)"][inside])
         points.append((vctrl + offset, frequency))

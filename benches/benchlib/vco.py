@@ -32,7 +32,7 @@ SUPPLY_CURRENT = "i(vdd)"
 VECTORS = ("time", "v(ip)", "v(in)", "v(qp)", "v(qn)", SUPPLY_CURRENT, "i(vctrl)")
 
 # blocks of the top that hang on vctrl or the phase detector and do not load the tanks
-LOOP_ONLY = ("xpfd", "xpump", "xfilter", "cw_ref", "cw_up", "cw_dn")
+LOOP_ONLY = ("xpfd", "xpump", "xfilter", "cw_ref", "cw_up", "cw_dn", "cw_pump_hold")
 
 # divider release; the chain runs during every oscillator run, as in the loop
 DIVIDER_RELEASE = 1e-9
@@ -70,7 +70,8 @@ def top_loads(text=None):
         if words[0].lower().startswith("x"):
             called.add(next(word for word in reversed(words) if "=" not in word))
         lines.append(" ".join("0" if word == "vss" else word for word in words))
-    missing = set(LOOP_ONLY) - dropped
+    # a wire load may come and go with its net; the loop's blocks must be there
+    missing = {name for name in LOOP_ONLY if name.startswith("x")} - dropped
     if missing or "qvco" not in called:
         raise measure.MeasureError(f"caiq_pll has changed: {sorted(missing)} not found or no qvco")
     return lines, called

@@ -2,7 +2,7 @@
 
 module tb_logic;
     localparam real NOMINAL_HZ = 4.0e9;
-    localparam real SEARCH_VOLTS = 0.35 + 20.0 / 63.0;
+    localparam real SEARCH_VOLTS = 0.35 + 22.0 / 63.0;
     localparam real STORE_STEP = 1.0 / 63.0;
     // simulated-time limit of the whole bench
     localparam real LIMIT_PS = 600.0e6;
@@ -59,14 +59,34 @@ module tb_logic;
         end
     endtask
 
+    // fast holds and the widest net dn pulse of each case; only a reference that stops
+    // with the loop closed may raise the fast hold
+    int holds_before = 0;
+    bit holds_allowed = 1'b0;
+    real widest_dn = 0.0;
+
+    always @(analog.pfd_pairs)
+        if (analog.pfd_pairs > 0 && -analog.phase_error > widest_dn)
+            widest_dn = -analog.phase_error;
+
+    function automatic int case_holds;
+        return analog.u_pfd.fast_holds - holds_before;
+    endfunction
+
     task automatic begin_case(input string name);
         case_name = name;
         case_failures = 0;
+        holds_before = analog.u_pfd.fast_holds;
+        holds_allowed = 1'b0;
+        widest_dn = 0.0;
         $display("case %s", name);
         $fflush();
     endtask
 
     task automatic end_case;
+        check(holds_allowed || case_holds() == 0,
+              $sformatf("%0d fast holds with the reference running", case_holds()));
+        $display("widest net dn pulse %0.0f ps, %0d fast holds", widest_dn * 1e12, case_holds());
         $display("case %s: %s at %0.1f us", case_name, case_failures == 0 ? "pass" : "FAIL",
                  $realtime / 1e6);
         $fflush();
@@ -234,6 +254,9 @@ module tb_logic;
         if (reached) begin
             check($realtime - start < 8.0e6,
                   $sformatf("cold start took %0.2f us", ($realtime - start) / 1e6));
+            // a band up to one count (1/256) above the target can count as the target
+            if (want > 0 && band == want - 1 && tuning(want - 1, SEARCH_VOLTS) < target_hz * 257.0 / 256.0)
+                want = want - 1;
             lock_checks(target_hz, want);
             reg_read(4'd3, code_reg);
             check(code_reg == {4'd0, band}, "CODE does not read the band in use");
@@ -381,16 +404,21 @@ module tb_logic;
         int starts, code;
         begin_case("reference stopping in lock");
         settle_in_lock();
+        holds_allowed = 1'b1;
+        holds_before = analog.u_pfd.fast_holds;
         starts = search_starts;
         code = dut.held_code;
         held_volts = analog.vctrl;
         drop = 40;
         cycles(6);
+        check(case_holds() == 1, $sformatf("%0d fast holds at the first missed edge", case_holds()));
         check(hold === 1'b1 && clr === 1'b1 && tie === 1'b1 && lor === 1'b1 && lock === 1'b0,
               "loss of reference not held, tied and flagged");
         check(store_code == code, "vctrl not tied to the tracked code");
         // the relock starts from vctrl within half a step of the tracked code
         cycles(33);
+        $display("vctrl %0.4f V at the return, tracked code %0d (%0.4f V), %0.4f V at the loss",
+                 analog.vctrl, code, vset(code), held_volts);
         check(analog.vctrl > vset(code) - 0.5 * STORE_STEP && analog.vctrl < vset(code) + 0.5 * STORE_STEP,
               $sformatf("vctrl %0.4f V at the return, tracked code %0d (%0.4f V), %0.4f V at the loss",
                         analog.vctrl, code, vset(code), held_volts));
@@ -423,6 +451,7 @@ module tb_logic;
         park_and_wake(reached);
         wait_for(CONVERTING, 1000.0, reached);
         check(reached, "no conversion after the relock");
+        holds_allowed = 1'b1;
         drop = 30;
         cycles(6);
         check(tie === 1'b1 && store_code == code, "vctrl not tied to the held code in a conversion");
@@ -487,12 +516,21 @@ module tb_logic;
 
     task automatic landing_sweep;
         bit reached;
-        real nominal, landing;
+        real nominal, nominal_first, delay_now, landing;
         begin_case("divided edge over its landing range");
         settle_in_lock();
         nominal = analog.u_divider.chain_delay;
+        nominal_first = analog.u_divider.first;
         for (int offset = -250; offset <= 250; offset += 125) begin
-            analog.u_divider.chain_delay = nominal + offset * 1e-12;
+            // a negative chain delay would schedule edges before their cause, so an early
+            // landing takes one 4 GHz cycle off the count and adds it to the delay
+            delay_now = nominal + offset * 1e-12;
+            analog.u_divider.first = nominal_first;
+            if (delay_now < 0.0) begin
+                analog.u_divider.first = nominal_first - 1.0;
+                delay_now = delay_now + 250e-12;
+            end
+            analog.u_divider.chain_delay = delay_now;
             park = 1'b1;
             cycles(50);
             park = 1'b0;
@@ -505,6 +543,7 @@ module tb_logic;
             check(reached, $sformatf("no relock at landing offset %0d ps", offset));
         end
         analog.u_divider.chain_delay = nominal;
+        analog.u_divider.first = nominal_first;
         park_and_wake(reached);
         end_case();
     endtask

@@ -170,11 +170,29 @@ module tb_model_figures;
             analog.u_oscillator.phase += ($floor(now_phase / retime) + release_at) * retime - now_phase;
         end
 
+    // a count window meets div4_clk at any phase in a real search, but here each window's
+    // phase follows from the last; the reference is moved earlier by counter_shift of a
+    // div4_clk period before every window, half at each of two edges to keep the reference
+    // low for 2 ns or more
+    real counter_shift = 0.0;
+
+    always @(posedge ref_clk)
+        if (counter_shift > 0.0 && dut.search.phase == 2'd1 && dut.search.timer == 8'd0
+                && analog.u_oscillator.frequency > 0.0) begin : shift_window
+            real shift;
+            shift = counter_shift * 16.0 / analog.u_oscillator.frequency / 2.0;
+            repeat (2) begin
+                @(negedge ref_clk);
+                base -= shift;
+            end
+        end
+
     // the oscillator is stopped in reset, so its phase at the divider's first release,
     // and with it the band counter's phase, is set here as a fraction of the chain's period
-    task automatic cold_start(real target, real fraction, string name);
+    task automatic cold_start(real target, real fraction, real counter, string name);
         rst_n = 1'b0;
         park = 1'b0;
+        counter_shift = counter;
         set_period(32.0 / target);
         cycles(4);
         analog.u_oscillator.phase = fraction * get("div_retime_cycles");
@@ -182,6 +200,7 @@ module tb_model_figures;
         rst_n = 1'b1;
         begin_case(name, now());
         end_case(COLD_LIMIT_US);
+        counter_shift = 0.0;
     endtask
 
     // moves the lock point to fraction of a store step above the code below it, by the
@@ -271,7 +290,7 @@ module tb_model_figures;
     end
 
     initial begin
-        real pm_hz, target, fraction;
+        real pm_hz, target, fraction, counter;
         string parameters;
 
         if (!$value$plusargs("params=%s", parameters))
@@ -282,7 +301,8 @@ module tb_model_figures;
         for (int k = 0; ; k++) begin
             if (!$value$plusargs($sformatf("cold%0d=%%f", k), target)) break;
             if (!$value$plusargs($sformatf("phase%0d=%%f", k), fraction)) fraction = 0.0;
-            cold_start(target, fraction, $sformatf("cold_%0d", k));
+            if (!$value$plusargs($sformatf("counter%0d=%%f", k), counter)) counter = 0.0;
+            cold_start(target, fraction, counter, $sformatf("cold_%0d", k));
         end
 
         // relocks with the lock point at each +fractionK of a store step

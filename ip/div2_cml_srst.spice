@@ -1,27 +1,26 @@
-.subckt div2_cml clk clkb outp outn en nbias vdd vss
-* The dummy load on the Q tank's pre-amplifier is one more div2_cml, enabled with the divider and
-* its outputs left open. Held off by en instead, it would raise that input load by 0.9 fF a side.
+.subckt div2_cml_srst clk clkb rstp rstn outp outn en nbias vdd vss
+* the CML divide-by-2 with a reset pair that holds the slave's output at 0, for a stage whose clock
+* stands high in reset, so that the master follows and the slave holds; after rstp falls
+* the output first rises on the first falling clock.
 
 * enable
 xpe enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xne enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xsw nbias en tail_gate vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xoff tail_gate enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* local filter, so tail kickback at twice the clock stays off the shared nbias line
 xcf tail_gate vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 
-* the clock is ac coupled onto about 0.6 vdd so the three-high latch keeps its headroom
+* clock coupling
 xrtop vdd clock_cm vss sky130_fd_pr__res_high_po_0p35 l=22
 xrbot clock_cm bias_foot vss sky130_fd_pr__res_high_po_0p35 l=36
 xfoot bias_foot en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcp clk ck sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 xcn clkb ckb sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-xrcp clock_cm ck vss sky130_fd_pr__res_high_po_0p35 l=30
-xrcn clock_cm ckb vss sky130_fd_pr__res_high_po_0p35 l=30
-
-* 0.5 mA a latch into 1.1 kohm puts the free-running output near 2.2 GHz at tt (1.8 slow, 2.6 fast).
-* Wide low-vt pairs steer fully on the previous stage's swing, which keeps the latch pair from
-* running free at its own frequency while clocked.
+* this stage's clock stops while the chain is held, and the coupling capacitors keep the
+* held level; a short resistor lets that offset die within a nanosecond of the release
+* (0.3 pF with about 3.7 kohm), where 27 kohm moved the divided edge 45 ps over 30 ns
+xrcp clock_cm ck vss sky130_fd_pr__res_high_po_0p35 l=4
+xrcn clock_cm ckb vss sky130_fd_pr__res_high_po_0p35 l=4
 
 * master, transparent while clk is high
 xtm tail_m tail_gate vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.5
@@ -45,7 +44,13 @@ xhs2 outp outn hold_s vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4 ad=2.32 a
 xrs1 vdd outp vss sky130_fd_pr__res_high_po_2p85 l=8
 xrs2 vdd outn vss sky130_fd_pr__res_high_po_2p85 l=8
 
-* wire estimates at 0.1 fF/um: 30 um of latch cross wiring, 20 um from coupling cap to pairs
+* reset, 0.8 mA: more than the latch's 0.5 mA, so it wins against the hold pair
+xtr reset_s tail_gate vss vss sky130_fd_pr__nfet_01v8 w=64 l=0.5 nf=16 ad=9.28 as=11.1 pd=68.6 ps=82.4
+xr_on outp rstp reset_s vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
+xr_off vdd rstn reset_s vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
+* matching drain on outn, always off
+xr_match outn vss vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
 cwm1 master_p vss 3f
 cwm2 master_n vss 3f
 cws1 outp vss 3f
