@@ -12,23 +12,24 @@ sys.path.insert(0, str(ROOT))
 from benchlib import measure, sim, vco  # noqa: E402
 from budget import quadrature  # noqa: E402
 
-# the loop's band and 4 GHz point at each corner, found on 2026-12-22 on the schematic
-# (tank mismatch 0, no device mismatch) by loop.band_search and loop.fit_oscillator. The
-# running values of the slow nodes, the bias nets and the tanks' common modes (i, q),
-# and the tanks' amplitude, are the last 4 ns of 40 ns runs of this bench's deck at that
-# point, at tank mismatch -0.005, 0 and 0.005 where they move with it (split). A run whose
+# the loop's band and 4 GHz point at each corner, from the loop bench's search and
+# transistor 4 GHz point on 2026-12-23 (bank of step 0.8, search code 22). The starting
+# values of the slow nodes, the bias nets and the tanks' common modes (i, q), and the
+# tanks' amplitude, are the last 4 ns of 40 ns runs of this bench's deck on 2026-12-22,
+# with the bias and bank of then, at tank mismatch -0.005, 0 and 0.005 where they move
+# with it (split); they only set where each run starts. A run whose
 # frequency lies more than 0.5% from 4 GHz fails, so that a change to the oscillator's
 # curve or to the search's band cannot pass with a stale row here
 LOCK = {
-    "tt": {"band": 7, "vctrl": 0.7131, "amplitude": 1.072,
+    "tt": {"band": 7, "vctrl": 0.7671, "amplitude": 1.072,
            "running": {"xqvco.gate": 0.8427, "nb_vco": 0.8427, "nb_buf": 0.8427, "nb_pre": 0.8427, "nb_div": 0.8428},
            "split": {"xqvco.taili": (0.3079, 0.3004, 0.2918), "xqvco.tailq": (0.2917, 0.3004, 0.3078),
                      "i": (1.0515, 1.0406, 1.0289), "q": (1.0288, 1.0406, 1.0515)}},
-    "slow": {"band": 4, "vctrl": 0.6756, "amplitude": 0.774,
+    "slow": {"band": 3, "vctrl": 0.7454, "amplitude": 0.774,
              "running": {"xqvco.gate": 0.8338, "nb_vco": 0.8337, "nb_buf": 0.8338, "nb_pre": 0.8338, "nb_div": 0.8338},
              "split": {"xqvco.taili": (0.2060, 0.2037, 0.2013), "xqvco.tailq": (0.2012, 0.2036, 0.2060),
                        "i": (0.9663, 0.9663, 0.9662), "q": (0.9662, 0.9663, 0.9664)}},
-    "fast": {"band": 10, "vctrl": 0.6898, "amplitude": 1.187,
+    "fast": {"band": 10, "vctrl": 0.6227, "amplitude": 1.187,
              "running": {"xqvco.gate": 0.8433, "nb_vco": 0.8433, "nb_buf": 0.8433, "nb_pre": 0.8433, "nb_div": 0.8433},
              "split": {"xqvco.taili": (0.4393, 0.4324, 0.4247), "xqvco.tailq": (0.4246, 0.4323, 0.4392),
                        "i": (1.1674, 1.1589, 1.1497), "q": (1.1497, 1.1589, 1.1673)}},

@@ -25,6 +25,10 @@ Blocks
      - two kit dfrtp_1 flip-flops reset through and2, dlygate4sd2 and nor2; ``win``
        from up XOR dn against a dlygate4sd3 delay, captured on the falling reference
        edge
+   * - dropout hold
+     - ip/pfd_hold.spice
+     - wraps the phase detector; once the net dn pulse (dn high with up low) outlasts a
+       dlygate4sd3, the pump's hold rises until up does, ORed with the logic's ``hold``
    * - charge pump
      - ip/pump.spice
      - current steering into vctrl or a 5 pF dummy node held at vctrl by a
@@ -32,18 +36,22 @@ Blocks
        charge within the cycle; reference of vdd/2 across res_high_po_1p41, mirrored ten
        times; an always-on replica at an eighth of the sources and a rail-to-rail
        amplifier set the dn sources so that up and dn match at vctrl; ``hold``
-       opens a gate at the output, ``tie`` joins vctrl to the store's ``vset``
+       opens a gate at the output, ``tie`` joins vctrl to the store's ``vset``; the
+       reference amplifier has a second tail from the reference and a start-up that
+       pulls the sources' gate down until the reference runs
    * - vctrl store
      - ip/vstore.spice
-     - 6-bit res_high_po string DAC from 0.35 to 1.35 V giving ``vset``, and a clocked
-       comparator of vctrl against ``vset`` behind a pre-amplifier, for the band
-       search reference, the conversion after lock and the hold through park
+     - 6-bit res_high_po string DAC from 0.35 to 1.35 V giving ``vset``, each unit in
+       two halves, and a clocked comparator of vctrl against the midpoint half a step
+       below ``vset`` behind a pre-amplifier, so that the conversion after lock holds
+       the nearest code; also the band search reference and the hold through park
    * - loop filter
      - ip/filter.spice
      - R of res_high_po_1p41, C1 and the MIM part of C2 of cap_mim_m3_1
    * - bias
      - ip/bias.spice
-     - beta multiplier with start-up and four 50 uA diode outputs
+     - resistorless reference (a 16:1 nfet pair into a self-cascode) with start-up,
+       lvt mirrors and four 50 uA diode outputs
    * - oscillator
      - ip/qvco.spice
      - two tanks, each a low-Vt complementary cross-coupled pair with series coupling
@@ -53,25 +61,35 @@ Blocks
      - pfet_01v8 in n-well, well, source and drain on vctrl
    * - band bank
      - ip/bank.spice
-     - binary cap_mim_m3_1 bank, LSB 4.72 x 4.72 um, nfet switches, plates biased
-       through res_high_po
+     - binary cap_mim_m3_1 bank, LSB 4.27 x 4.27 um, nfet switches, plates biased
+       through res_high_po, and an always-on pair of 5.6 x 5.6 um MIMs
    * - coil
      - ip/coil.spice
      - centre-tapped pi model, 1.5 nH differential, Q from the corner's coil_q, L
        scaled by the corner's tank_mismatch
    * - pre-amplifier
      - ip/preamp.spice
-     - AC-coupled CML stage; the I one drives the divider, the Q one a running dummy
-       divider
-   * - CML divider
-     - ip/div2_cml.spice
-     - master-slave latch pair, 0.5 mA a latch
+     - AC-coupled CML stage; the I one drives the divider, the Q one the release's
+       retiming latches, whose clock inputs match the first divider's
+   * - divider release
+     - ip/div_release.spice
+     - holds the chain while ``div_rst`` is high and ``ref_clk`` low, so the chain
+       restarts on the reference edge, and times the CML stages' reset to a 4 GHz edge
+       through three CML latches on the Q pre-amplifier
+   * - CML dividers
+     - ip/div2_cml_rst.spice, ip/div2_cml_srst.spice
+     - master-slave latch pairs, 0.5 mA a latch, with a reset pair on the master (first
+       stage) or on the slave (second stage, whose clock stands high in reset)
    * - converter
-     - ip/cml2cmos.spice
-     - 1 GHz CML to rail-to-rail
-   * - TSPC divider
-     - ip/div2_tspc.spice
-     - divide by 2 with reset; three in series give div4_clk (250 MHz) and div_clk
+     - ip/cml2cmos_dc.spice
+     - DC-coupled 1 GHz CML to rail-to-rail
+   * - TSPC dividers
+     - ip/div2_tspc.spice, ip/div2_tspc_set.spice
+     - divide by 2 with reset or set; three in series, starting from 0, 1 and 1, count
+       div4_clk (250 MHz) and the 125 MHz count
+   * - retiming flip-flop
+     - ip/dff_tspc.spice
+     - TSPC flip-flop with set on the 1 GHz clock; gives div_clk, high in reset
    * - buffer
      - ip/qbuf.spice
      - two CML stages, low-Vt 8 um2 input pair, 2.1 mA
@@ -502,11 +520,16 @@ project's offset row.
      - 1.153
      - 1.360
      - 1.266
-   * - oscillator current (mA) and I-to-Q phase (deg) at the lock band
+   * - oscillator current (mA) and I-to-Q phase (deg) at the lock band, beta multiplier
      - 2.90, 87.0
      - 5.21, 90.0
      - 2.88, 82.2
      - 4.20, 90.0
+   * - the same with the resistorless bias (2026-12-23)
+     - 4.13, 90.08
+     - 4.93, 90.00
+     - 5.08, 89.99
+     - 4.10, 90.00
    * - worst static phase offset (ps), and its range over 0.4 to 1.3 V
      - +19.4 (-5.5 to +19.4)
      - -28.1 (-28.1 to -10.1)
@@ -522,6 +545,11 @@ project's offset row.
      - 1.30, 1.14, 69.4
      - 2.82, 2.24, 78.7
      - 1.78, 1.49, 73.3
+   * - pump start with the reference's start-up (ns), pump_dc.icp_r_over_vdd (2026-12-23)
+     - 410, 2.259
+     - 417, 2.286
+     - 323, 2.295
+     - 479, 2.276
    * - phase detector in lock, up and dn at vdd/2 (ns); ``win`` aligned, at 1 ns
      - 0.38, 0.75; 0, 1
      - 0.27, 0.54; 0, 1
@@ -541,19 +569,23 @@ project's offset row.
 The tuning rows hold at every crossing. The static phase offset misses its 3 ps
 target at each of them, as at the corners, and worst at fast and hot with low supply
 (-28.1 ps at 0.4 V) and at slow and cold (+19.4 ps at 0.4 V; +33.3 ps on 2026-12-20
-with the mirror-loaded buffer at 4 and 8 uA). At slow and cold the pump bench failed:
-neither the up nor the dn source carried current by the end of its 6 us start-up run
-(on 2026-12-20, with the 4 and 8 uA buffer, 197% of mismatch was left then). A longer
-start-up deck of the pump alone at that crossing (vctrl 0.4 V, 20 us, outside the
-benches) found the pump running at 233 uA by 19.9 us with the folded buffer and still
-off with the eight-fold mirror-loaded one. The sources' gate gp, held by its 5 pF
-capacitor and pulled down by the reference amplifier, was still at 1.24 V after
-1 us, so the start-up must be mended. Each of these cases is listed in
-signoff/pending. With resistors high the
-beta multiplier's current falls, so the oscillator draws 2.9 mA instead of about
-4.6 mA, its swing drops to 0.81 to 0.85 V and its I-to-Q phase to 82 degrees (ff) and
-87 degrees (slow and cold) with matched tanks. That case is listed in signoff/pending too, because the bias does
-not yet track its resistor corner.
+with the mirror-loaded buffer at 4 and 8 uA). Each of these cases is listed in
+signoff/pending.
+
+Two crossings broke blocks that the corners passed, and both are mended (2026-12-23,
+``signoff sim benches/crossings.toml`` of bench vco and bench pump, schematic). With
+resistors high the beta multiplier's current fell, so the oscillator drew 2.9 mA
+instead of about 4.6 mA and its I-to-Q phase read 82 and 87 degrees with matched tanks.
+The resistorless reference now holds the oscillator at 3.96 to 5.09 mA over the three
+corners and four crossings, within 0.09 degrees of quadrature (rows
+vco_quadrature_crossings and vco_current_crossings of benches/crossings.toml; the vco
+runs used a copy of the tree whose top left out the dropout hold's 4 fF wire load, and
+the bank before its last change). At slow and
+cold the pump's reference amplifier, on a 0.26 uA tail, took about 20 us to pull the
+sources' 5 pF gate down, so bench pump failed; with a second tail and a start-up, both
+sources are within 2% of their current 268 to 586 ns after the supply ramp starts at
+every corner and crossing. The row pump_start holds it at 1 us at the three corners in
+sign-off. The other rows of this table were not run again.
 
 Logic
 -----
@@ -630,13 +662,16 @@ Each closing releases div_rst just after a rising reference edge, and then relea
 still holds both phase detector outputs low. Lock rises after 64 consecutive cycles
 with ``win`` low and falls after 4 wide cycles within any 16 (LOL, sticky). Both
 counters run only with the loop closed, and lock is low whenever the loop is open.
-After each lock six successive-approximation steps find the store code just below
-vctrl, and while the loop stays locked one decision every 16 cycles moves it by at most
+After each lock six successive-approximation steps find the store code nearest
+vctrl (the comparator answers against a tap half a step below ``vset``), and while the loop stays locked one decision every 16 cycles moves it by at most
 one step. Park holds the pump, clears the phase detector and ties vctrl to that code,
 then stops the oscillator, divider and buffers with the band kept. The reference watch
 flags a missed edge when more than 3 div4_clk periods pass without a reference edge,
 and holds the pump, clears the phase detector and ties vctrl at once from the div4_clk
-side. After 7 div4_clk periods it flags loss of reference. When the reference returns,
+side. Before that, the phase detector holds the pump itself (ip/pfd_hold.spice) once
+the net dn pulse outlasts a dlygate4sd3, 0.95, 1.24 and 1.48 ns after the divided edge
+at fast, tt and slow (bench dropout), so dn takes 134 to 173 fC from the filter, 0.43
+to 0.59 of a store step. After 7 div4_clk periods it flags loss of reference. When the reference returns,
 and at a wake, the loop relocks with the codes kept only if cal_done is set, which reset,
 recal and every search clear; otherwise the search runs again.
 
@@ -647,11 +682,11 @@ above the top and below the bottom, a target 0.05% short of the top, park and re
 loss at every search step, a ten-cycle dropout in step 2 and a missed edge in step 4,
 the reference stopping in lock and in a conversion, lock through park and wake with LOL
 low, loss of lock, the divided edge over its landing range at release, band override,
-recal, and disable. In its run of 2026-12-21 (model) 19 cases passed. The case of the
-reference stopping in lock fails: about 20 ns pass before the watch can know that an
-edge is missing, dn drains the filter meanwhile, and 40 cycles later vctrl is still
-11 mV under the tracked code (see doc/design_notes.rst). The reset test finds no
-output unknown after reset.
+recal, and disable. All 20 pass (run W of README.md, model); with the fast hold the case
+of the reference stopping in lock ends 1.7 mV under the tracked code, against 11 mV
+before it. The reset test finds no output unknown after reset. The search reference is
+store code 22, and the model's oscillator table is the vco bench's at tt with the
+changed bank.
 
 Real-number model
 -----------------
@@ -679,23 +714,25 @@ short schematic runs, so the model runs on what the blocks do there:
 - two 14 ns oscillator runs in band 8 with the top's loads, which calibrate the tank;
 - the net switching charge of the phase detector and pump with the top's edge shapes
   (the offset bench's deck) at the control points that bracket the lock points;
-- the landing of the first divided edge when the pre-amplifier and divider chain is
-  released as the RTL releases it, on a reference edge with no retime, at eight
-  oscillator phases;
+- the landing of the first divided edge when the pre-amplifier, the release and the
+  divider chain are released as the RTL releases them, through a kit flip-flop on a
+  reference edge, at eight oscillator phases;
 - the start of the oscillator and divider from ``en`` with the bias running, to the
   first correctly divided div4_clk, with charge kicks of thermal-noise size (fixed
   seed) as the tanks' only disturbance;
 - short transients of the bias and the phase detector.
 
 It then closes the RTL around the model in Icarus (benches/logic/tb_model_figures.sv):
-cold starts at 16 target offsets across one band step and at two release phases, and
+cold starts at 16 target offsets across one band step at 8 counter phases, and
 at 4.0 GHz and +-1.5%; wakes after a park and dropouts with the reference stopping in
 lock, at park entry and during the store's conversion, each released at both ends of
 the measured landing and with the lock point at 0.05 and 0.95 of a store step; and a
 phase-modulation run at the worst lock point of the sweep. The cold-start figure is the
 worst of all cold starts, the relock figures the worst of their cases, and the
-bandwidth and phase-margin figures the worst over the lock points that the sweep
-reaches, with the smallest and largest bandwidth printed beside them. A case that
+bandwidth, phase-margin and loop-gain figures the worst over the lock points that the
+sweep reaches, with the smallest and largest bandwidth printed beside them. The loop
+gain is Icp R Kvco at each lock point over the design centre's (324 uA, 12.70 kohm,
+128 MHz/V), held by rows of the project's own within 0.67 to 1.45. A case that
 never comes within 10 ps is printed at its case limit (20 us cold, 3 us relock) and
 named as unsettled. Still taken as allowances, and named in the bench's output: the
 comparator's decision time (1 ns), the ``win`` threshold (0.5 ns), the pump's

@@ -59,6 +59,58 @@ Dummy divider input
    A dummy div2_cml with en low loads the Q pre-amplifier 0.9 fF a side more than the
    running divider loads the I one. The dummy runs, and matches within 0.02 fF.
 
+The retimed release (ip/div_release.spice with div2_cml_rst, div2_cml_srst, cml2cmos_dc,
+div2_tspc_set and dff_tspc) restarts the chain on the reference edge and retimes it at
+4 GHz. The entries below are from bench divider's landing run over 16 release phases
+(schematic, 2026-12-23); the kept design lands within 0.144, 0.211 and 0.224 ns at tt,
+slow and fast.
+
+Converter drifting in the hold
+   With the CML stages held between reference high phases, the AC-coupled converter's
+   input stood still for 4 ns, drifted to its threshold at fast and toggled once after
+   the release, so every landing came a count early (-1.16 to -0.93 ns). The converter
+   is now DC-coupled (cml2cmos_dc).
+
+DC converter in triode
+   The first DC converter (4 um pair, 3 um mirror) set its mirror node at 0.72 V over a
+   0.69 V tail at fast, switched only 0.26 V off balance and gave 75 ps pulses, so the
+   first count was lost (+0.79 to +1.01 ns at fast). An 8 um pair and mirror switch
+   within 25 mV of balance at every corner.
+
+Slave left free under a standing clock
+   Clocking div_b from div_a's inverted output, to take out 0.25 ns, leaves div_b's
+   clock high in reset. With only its master held, the first four releases at slow
+   landed 0.36 to 0.59 ns late. Holding both stages' slaves pulled div_a's outputs to
+   0.48 V and stalled the chain for 5 ns after each release, so only div_b holds its
+   slave (div2_cml_srst).
+
+Ripple stages moving the landing
+   With div_clk taken from the third ripple stage, the middle of the landing moved from
+   0.149 ns at tt to 0.435 ns at slow, about 0.15 ns of it from the ripple and 0.1 ns
+   from the AC-coupled converter. A flip-flop on the 1 GHz clock now retimes div_clk,
+   and the middles are -0.107, -0.027 and +0.095 ns at fast, tt and slow.
+
+Early edge from the retiming flip-flop
+   The retiming flip-flop gave a div_clk rise about 1 ns after every release, 7 ns
+   before the counted one. A set input holds div_clk high in reset, so the first rise
+   after a release is the compared one.
+
+Divided edge drifting after the release
+   The second CML stage's clock stops while the chain is held, and its 0.3 pF coupling
+   capacitors keep the held level through 27 kohm to the bias, an 8 ns time constant.
+   After a release the divided edge then moved 28, 12.5 and 4.3 ps late over its first
+   three periods (45 ps in all) with the oscillator steady at 4.000 GHz, and the loop
+   bench's run started in lock read 50.9, 51.7 and 41.8 ps at tt, slow and fast, with
+   the model 105.8% from the typical run (run V of README.md). Bench divider's landing
+   run holds the chain only about 1.8 ns before each release and did not show it. The
+   stage's coupling resistors are now 3.7 kohm, and the offset dies within about a
+   nanosecond of the release.
+
+Logic's flip-flop in the landing
+   The kit flip-flop that drops div_rst adds 0.195, 0.258 and 0.363 ns at fast, tt and
+   slow. While div_rst is high the chain is now held only while ref_clk is low, so it
+   restarts on the reference edge itself and that delay stays out of the landing.
+
 Phase detector, pump and bias
 -----------------------------
 
@@ -210,10 +262,80 @@ Source nodes at the steering edges
    at every corner, and switch gates that cross where ps and ns need not move, are the
    next to try.
 
+Reference start at ss and -40 C
+   The string that biases the pump's amplifier tails puts the supply less two
+   thresholds across its resistor, so at ss, 1.71 V and -40 C it carries 0.11 uA
+   (1.09 uA at tt) and the reference amplifier's tail was 0.26 uA. That tail slewed the
+   7.5 pF on gp down from the supply for about 20 us, and neither source carried
+   current by the end of bench pump's 6 us run (R25). The amplifier now has a second
+   tail mirrored from a tenth of the reference (2.8 to 4.6 uA), and a start-up nfet pulls
+   gp down until a pfet sensing a fifth of the reference outruns a chain of long nfets
+   (1.0 to 3.1 uA). Both sources are within 2% of their final current 268 to 586 ns
+   after the start of a 100 ns supply ramp at the three corners and four crossings
+   (410 ns at slow and cold, bench pump, schematic, 2026-12-23), with 84 to 87 degrees
+   of phase margin in the reference loop; pump_dc.icp_r_over_vdd and the offset at tt
+   (7.55 ps) are unchanged. A single l=8 sink held the reference 12% high, a single
+   l=20 device broke the zero-supply operating point at -40 C, and a w=0.42 l=2 kick
+   left dn at 927 ns at slow, so four l=8 devices and a w=1 l=1 kick are kept. The same
+   string still starves the replica amplifier (0.27 and 0.10 uA tails) and the dummy
+   buffer (2.7 and 1.7 uA against 39 and 22 uA at tt) at ss and -40 C, which may be
+   part of case_offset_slow_cold; biasing them from the reference would move the
+   static phase offset at every corner, and is left to the offset trim.
+
+Bias current with resistors high
+   The beta multiplier's current went as about the inverse square of its res_high_po
+   resistor and fell when cold: at -40 C with resistors high each output gave 30 to
+   32 uA instead of 50.7 uA, the oscillator drew 2.9 mA and its I-to-Q phase read 87.0
+   and 82.2 degrees (R26). The supply moved it a further 13% at 1.71 V, because xm2 sat
+   in triode under the standard pfet's diode. The reference is now resistorless, a 16:1
+   nfet pair near weak inversion into a self-cascode whose 1:2 ratio cancels the
+   temperature slope, with lvt mirrors for headroom. The tail copy stays within -2% and
+   +8% of tt over the corners and crossings, and bench vco reads 3.96 to 5.09 mA and
+   89.99 to 90.08 degrees (schematic, 2026-12-23). Sensing ng for the start-up left the
+   kick on and the current 6% off, so the start-up senses the self-cascode gate; with
+   the kick on pg alone a half-size core took 0.6 us at slow, so xs4 also lifts ng, and
+   the bias starts in 29 ns at slow (39 ns before).
+
+Noise of the resistorless bias
+   The new reference's white noise into the tails is about three times the old one's:
+   the bias block's share of the oscillator's white term is 36.7 of 38.6 against 12.45
+   of 14.53, and the oscillator reads -105.2 against -106.4 dBc/Hz at 1 MHz at slow
+   (oscnoise, schematic, 2026-12-23, an estimate from simulated sensitivities and
+   device noise). Kept as a trade for the current over the crossings; a filter on the
+   tail gate is the next step. Its power-down leakage is 231 nA at ff and 125 C (0.26 nA
+   before), from the lvt pfets.
+
 Store
 -----
 
 Figures are from bench vstore at tt, slow and fast (schematic, 2026-12-21).
+
+Store floor code
+   The comparator answered against vset, so conversion and tracking held the code below
+   vctrl, up to a whole step (15.9 mV) low (R24). Each string unit is now two equal
+   halves, and a second mux gives the pre-amplifier the midpoint below the code, exactly
+   half a step down at every corner. The held code is the nearest: worst error 0.47,
+   0.53 and 0.47 of a step at tt, slow and fast (bench vstore, schematic, 2026-12-23).
+   At slow the 28 ns that the logic allows from code to decision leaves the reference
+   0.4 to 0.6 mV off after a conversion's two-code steps, which is the 0.03 over half a
+   step there.
+
+Reference mux slowing the string
+   Complementary reference taps of n w=1 and p w=2 with rows of w=4 and 8 raised the
+   string's time constant at tt from 4.5 to 6.5 ns, and after a 31-code jump the
+   reference was still 2.6 mV off 28 ns later (0.41 mV before). Near-minimum switches
+   (taps 0.42 and 0.84, rows 1 and 2) give about 5.6 ns and 1.0 mV.
+
+Single-device reference taps
+   Single-device taps (n for codes 0 to 31, p above) let the latch's kickback move the
+   lighter reference node, and the comparator's offset rose to 0.40 mV at code 0 and
+   0.64 mV at code 31 (0.14 to 0.15 mV with complementary taps). Complementary
+   near-minimum taps are kept.
+
+Held-code runs settled too briefly
+   The first held-code runs gave each code 6 ns, and the reference was still 39 mV off
+   4 ns after a 0-to-32 jump. The bench now keeps the logic's own timing, 28 ns from
+   code to decision with the previous code standing 48 ns.
 
 Hysteresis from the set-reset latch
    With a kit nand2 latch on the comparator's outputs, the comparator answered
@@ -513,8 +635,44 @@ Band of the loop bench at slow
    at 0.68 V and 174 MHz/V, while the loop bench's halving search over the codes at
    mid control lands on band 5 at 1.04 V and 52.6 MHz/V. Both are legal lock points,
    but the second is far slower. The loop bench keeps the search that the logic will
-   make, so the band search's placement against the varactor's flat top is still to
-   be reviewed.
+   make; the search's placement is in 'Search reference on the varactor's flat top'.
+
+Search reference on the varactor's flat top
+   With search code 20 the band search could end in band 5 at slow and lock at 0.96 V,
+   where Kvco is about 88 MHz/V (0.55 of the design centre's loop gain), and at fast
+   band 10 could lock one count below the reference at 0.55 V (0.66). The lock span is
+   one band step plus one count, about 0.37 V at slow, while the varactor's steep part
+   moves about 0.4 V from slow to fast (0.2 V of it the tank's common mode), so no
+   search code suited both: slow allowed codes 11 to 18 and fast 21 to 40 (run U's
+   tables, 64 targets, every band the count can end on). The bank's bits are now 0.80
+   of their capacitance, with an always-on pair of MIMs of about 32 fF in their place,
+   and the search code is 22. Over 16 target offsets at 8 counter phases the model
+   bench keeps Icp R Kvco at 0.82 to 1.32 of the design centre at slow, 1.04 to 1.15 at
+   tt and 0.81 to 1.03 at fast (run V of README.md). On transistors the loop bench's
+   search at fast ends in band 10 at 0.576 V and 85.1 MHz/V, 0.70 of the centre,
+   because its lock points sit about 55 mV from the model's tables, so fast has little
+   margin there; code 23 would centre it and is not tried.
+
+Modulation run on another band
+   The model bench reran its worst cold start alone to measure the bandwidth, and at
+   fast that run ended in band 11 instead of band 10 (3.910 against the formula's
+   3.133 MHz), because the count phases depend on everything the run did before the
+   case. The modulation run now replays every case of that run up to the worst one
+   (3.142 MHz).
+
+First divided edge past the preset window
+   The loop bench's open-loop passes ran to 12.5 ns, 2.5 ns after div_rst falls, which
+   held the old release's first divided edge (0.6 to 1.55 ns after it). The retimed
+   release's first edge comes about 14 ns after div_rst falls in those decks, so every
+   pass after the first failed with no divided edge (bench loop at slow, run V). The
+   passes after the first now run to 1 ns past the first pass's edge.
+
+Landing sweep with a negative chain delay
+   The logic bench sweeps the model divider's chain delay 250 ps either side of its
+   nominal. With the built release's nominal of 0.107 ns the early end was negative,
+   the model scheduled edges before their cause and the case ran into the 600 us
+   watchdog. An early landing now takes one 4 GHz cycle off the count and adds it to
+   the delay.
 
 Typical run cut off by the run time-out
    The first sign-off run of the 68-cycle typical loop ended when ngspice reached the
@@ -579,8 +737,15 @@ Filter drained before the missed-edge hold
    settling C1 through R and the tie (about 0.4 us) vctrl was still 11 mV under the
    tracked code when the reference came back after 40 cycles (case 'reference stopping
    in lock', a listed miss). The watch now ties vctrl at the first missed edge as well
-   as at loss of reference. A shorter detection (dn still high a quarter cycle after
-   the divided edge) or a tie onto C1 itself would close the rest; neither is built.
+   as at loss of reference. The phase detector now holds the pump itself
+   (ip/pfd_hold.spice): once the net dn pulse (dn high with up low) outlasts a
+   dlygate4sd3, the pump's hold rises, 0.95, 1.24 and 1.48 ns after the divided edge at
+   fast, tt and slow. The net pulse is watched, not dn's width, because the in-lock dn
+   pulse is 0.45 to 0.89 ns wide with the reset delay. The charge lost before the hold
+   is 134 to 173 fC, 0.43 to 0.59 of a store step (bench dropout, schematic,
+   2026-12-23), and the logic bench's case ends 1.7 mV under the tracked code.
+   The hold releases as soon as up rises, so a misfire with the reference present
+   cannot hold the loop; the logic's clr clears the phase detector about 20 ns later.
 
 Pump current held through a long pulse
    The model's pump took its dn current at the vctrl of each edge and kept it for the
@@ -639,8 +804,9 @@ Band predicted from the count
    the band from the window count and checks it against the model's search.
 
 Divider release, two trials
-   Neither trial is kept in this revision, and the top still releases the three TSPC
-   stages on a 1 GHz phase (spread 0.93 ns, run H). Both were run on bench divider
+   Neither trial was kept; the third, a restart on the reference edge itself with a
+   4 GHz retime and a retiming flip-flop after the DC converter, is the built release
+   (section Divider). The two trials were run on bench divider
    with its landing error over 17 release phases across 1 ns (schematic, 2026-12-21).
 
    1. A reset on the second CML stage's output, an inverter so that the last TSPC

@@ -200,20 +200,23 @@ R16, R18 and R19.
      - high
      - The logic tracks vctrl with the store's comparator while locked, and the first
        missed edge holds the pump and clears the phase detector.
-     - The logic-bench cases of the reference stopping in lock and in a conversion.
-       The first misses: dn drains the filter for about 20 ns before the watch holds
-       the pump (listed in signoff/pending). The model bench's dropouts, on measured
-       blocks, relock within 1.08 us at tt and 0.76 us at fast and never come within
-       10 ps at slow (run O, listed).
+     - The logic-bench cases of the reference stopping in lock and in a conversion,
+       both passing since the phase detector holds the pump itself on a wide net dn
+       pulse (ip/pfd_hold.spice). Bench dropout at every corner: the hold 0.95 to
+       1.48 ns after the divided edge, 0.43 to 0.59 of a store step lost, none in
+       lock (rows dropout_step, dropout_threshold, dropout_in_lock). The model
+       bench's dropouts relock at tt and fast within the row and never come within
+       10 ps at slow, for the static phase offset (run W of README.md, listed).
    * - R16
      - The divider's release latency spreads by 0.93 ns with the oscillator phase and
        moves over corners, so realignment within 0.2 ns cannot hold.
      - high
      - The release is timed at 2 GHz or finer with one fixed offset, landing within
        0.25 ns at every corner and release phase.
-     - Not built into the top yet. Releases retimed at 2 GHz and at 4 GHz, tried on
-       bench divider outside the top, landed within 0.34 and 0.30 ns at worst, against
-       0.25 ns (doc/design_notes.rst). Listed in signoff/pending.
+     - Bench divider's row divider_landing: the built release (ip/div_release.spice,
+       a restart on the reference edge and a 4 GHz retime) over 16 release phases,
+       with div_rst from a kit flip-flop, lands within 0.140, 0.218 and 0.222 ns at
+       tt, slow and fast with no offset (run W of README.md).
    * - R17
      - At slow the phase detector pulses for 0.9 ns in lock, so 0.5% of mismatch is
        4.5 ps of offset.
@@ -269,57 +272,65 @@ yet, and the table says so.
        the top releases it on a reference edge with no retime, and its first edge
        lands 0.6 to 1.55 ns late at slow.
      - high
-     - Until the retimed release is built, the model takes the landing that the
-       divider shows at its corner. The retimed release is not built yet.
-     - Bench model releases the transistor pre-amplifier and divider chain as the RTL
-       does at eight oscillator phases a corner and fits the model's divider to the
-       worst landing (1.53, 1.84 and 1.39 ns at tt, slow and fast). model/tb_model.sv
-       runs with the unit tests, and its landing check stays a listed miss.
+     - The model takes the landing that the built release shows at its corner.
+     - Bench model releases the transistor pre-amplifier, release and divider chain as
+       the RTL does at eight oscillator phases a corner and fits the model's divider
+       to them (run W of README.md). model/tb_model.sv's landing check passes with the
+       unit tests on the built release's figures.
    * - R22
      - The top had one ``en`` for bias, oscillator, dividers and buffers, while the
        sequencer keeps en_bias through a park, and the model allowed the oscillator
        50 ns to start with no bench behind it.
      - high
      - The top takes ``en_bias`` and ``en`` apart. The model takes the measured start.
-       The sequencer's wake wait is not yet set from it.
+       The sequencer releases the divider 96 ns after ``en`` (the wake wait of 64 ns
+       and the 32 ns of alignment), 1.74 times the start at slow; the wait alone is
+       1.16 times it.
      - Bench model's start deck (bias running, ``en`` rising) measures the time to a
-       correctly divided div4_clk at its corner: 30.4, 48.6 and 24.4 ns at tt, slow
-       and fast.
+       correctly divided div4_clk at its corner (39.7, 55.2 and 31.9 ns at tt, slow
+       and fast in run W of README.md). Not run at the
+       crossings: at slow and cold a hand run with the old bias found no divided
+       div4_clk within 200 ns (listed in signoff/pending).
    * - R23
      - At slow the search ends on a count edge and can leave the loop in band 5 on the
        varactor's flat top, and the loop bench preset band 5 where the model judged
        band 4.
      - high
      - The loop bench picks its band by the logic's rule from the store's search
-       code, as the model does. Placing the search reference so that every band ends
-       on the varactor's steep part is not built yet.
-     - Bench loop searches at the store's code 20 (bands 7, 4 and 10 at tt, slow and
-       fast). Bench model sweeps cold starts over 16 target offsets across a band
-       step and two counter phases, and the bandwidth and phase-margin rows take the
-       worst lock point of the sweep.
+       code, as the model does. The bank's step is 0.8 of what it was, with a fixed
+       part, and the search code is 22, so every band the search can end on locks
+       with Icp R Kvco within 0.67 to 1.45 of the design centre.
+     - Bench model sweeps cold starts over 16 target offsets at 8 counter phases, and
+       the bandwidth, phase-margin, loop_gain_low and loop_gain_high rows take the
+       worst of the sweep at every corner (run W of README.md). Bench loop reruns
+       hold and settle in the search's band at every corner; at fast that band gives
+       0.70 of the centre on transistors.
    * - R24
      - The store holds the floor code, up to a whole step under vctrl, and the model's
        lock points never sat at the worst place in a step.
      - medium
-     - The model bench relocks with the lock point at 0.05 and 0.95 of a store step.
-       The comparator's half-step reference (nearest code) is not built yet.
-     - Bench model's wake and dropout cases at both fractions at every corner; the
-       relock rows take the worst.
+     - The comparator answers against a tap half a step below ``vset``, so the
+       conversion holds the nearest code. The model bench relocks with the lock point
+       at 0.05 and 0.95 of a store step.
+     - Bench vstore's row store_nearest: the code that the six-step conversion holds
+       over 4 steps of vctrl at every corner, within 0.55 of a step (run W of
+       README.md). Bench model's wake and dropout cases at both fractions.
    * - R25
      - At slow and cold the pump's sources carry no current for 19.9 us, because the
        reference amplifier's 1 uA tail slews the sources' 5 pF gate.
      - high
-     - The pump's reference must start within 1 us at every corner and crossing. Not
-       built yet.
-     - Listed in signoff/pending as case_pump_start_slow_cold.
+     - A second amplifier tail from the reference and a start-up that pulls the
+       sources' gate down until the reference runs.
+     - Row pump_start at every corner (run W of README.md), and bench pump at the four
+       crossings on 2026-12-23: 268 to 586 ns, 410 ns at slow and cold.
    * - R26
      - With resistors high the beta multiplier's current falls, the oscillator draws
        2.9 mA instead of about 4.6 mA and its I-to-Q phase reads 82 and 87 degrees with
        matched tanks.
      - high
-     - The oscillator's tail current must hold within about 20% over the crossings.
-       Not built yet.
-     - Listed in signoff/pending as case_bias_passives_high.
+     - A resistorless reference (a 16:1 pair into a self-cascode) sets the bias.
+     - Bench vco at the three corners and four crossings on 2026-12-23: 3.96 to
+       5.09 mA and 89.99 to 90.08 degrees (rows of benches/crossings.toml).
 
 A review of the measured model and the offset trim plan, which read a clean-clone CI run
 and the typical transistor run's waveforms, added R27 to R32. It also found that the

@@ -1,9 +1,10 @@
 module caiq_sequencer #(
     parameter int BIAS_CYCLES = 24,
     parameter int VCO_CYCLES = 24,
-    // en_vco rises as the wake begins. The wait covers the oscillator's and divider's
-    // start from en with the bias running, 48.6 ns at slow (bench model, fit_osc_start_ns),
-    // 1.32 times over, and ALIGN_CYCLES more pass before the divider's release
+    // en_vco rises as the wake begins. The oscillator's and divider's start from en with
+    // the bias running is 55.2 ns at slow (bench model, fit_osc_start_ns); the divider is
+    // released after WAKE_CYCLES and ALIGN_CYCLES, 96 ns, 1.74 times over (the wait alone
+    // is 1.16 times over)
     parameter int WAKE_CYCLES = 8,
     parameter int ALIGN_CYCLES = 4,
     parameter int PARK_CYCLES = 4,

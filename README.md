@@ -6,13 +6,14 @@ quadrature LC VCO gives four phases, and four CML buffers carry them to the half
 phase interpolators of eight 8 Gb/s lanes. The supply is 1.8 V +-5% over -40 to 125 C.
 
 ```
-ref_clk ──► pfd ──up/dn──► pump ──► filter ──────── vctrl ─────────────┐
-             ▲  win, clr     ▲ hold, tie ◄── vstore (vset, cmp)        ▼
-div_clk ─────┘                                            qvco (I tank, Q tank) ◄── band[3:0]
-   ▲                                                       │ coils outside
-   └─ tspc /2 /2 /2 ◄─ cml2cmos ◄─ cml /2 /2 ◄─ preamp ◄── I ──► qbuf east, qbuf west ──► spine, 4 pi_load each
-        │ div4_clk (250 MHz)              dummy /2 ◄─ preamp ◄── Q ──► qbuf east, qbuf west ──► spine, 4 pi_load each
-bias: beta multiplier with start-up ──► nb_vco, nb_pre, nb_div, nb_buf
+ref_clk ──► pfd_hold ──up/dn, hold──► pump ──► filter ─────── vctrl ───────────┐
+   │         ▲  win, clr                ▲ hold, tie ◄── vstore (vset, cmp)     ▼
+   │ div_clk ┘                                            qvco (I tank, Q tank) ◄── band[3:0]
+   │    ▲                                                  │ coils outside
+   │    └─ retime ◄─ tspc /2 /2 /2 ◄─ cml2cmos_dc ◄─ cml /2 /2 ◄─ preamp ◄── I ──► qbuf east, qbuf west ──► spine, 4 pi_load each
+   │         │ div4_clk (250 MHz)                     ▲ reset
+   └──────────────────────────────────► div_release ──┘ (div_rst) ◄─ preamp ◄── Q ──► qbuf east, qbuf west ──► spine, 4 pi_load each
+bias: resistorless self-cascode reference with start-up ──► nb_vco, nb_pre, nb_div, nb_buf
 ```
 
 Every analog block is a hand-written ngspice subcircuit under `ip/`, one block a file.
@@ -34,91 +35,75 @@ Each figure names the run that made it. "schematic" is the hand-written netlist 
 kit's transistors with estimated wire loads; "model" is a run with behavioural parts.
 No figure here comes from an extraction, because no block is drawn yet.
 
-Run P is the clean-clone CI run of 736d6f2 (`bash .ci/run` with an empty HOME,
-on the design machine with nothing beside it, 2026-12-22): SIGNOFF OPEN, 18 of 31
-items of the specification table passed, faults 3 of 3 caught, 1125 s of wall time and
-122.9 minutes of CPU. Run Q, the clean-clone CI of d35aea8 (how
-pump.py returns the same currents), gave the same verdict and every figure of run P,
-in 1252 s and 136.9 minutes of CPU. Run R, the clean-clone CI of f88c26b (the same
-benches with the KLU solver in more of their decks), gave the same verdict and every
-figure of run P, in 1255 s and 130.5 minutes of CPU; the reviewed revision ceca67b,
-run the same way directly after it, took 277.1 minutes (doc/datasheet.rst, 'Sign-off
-cost'). Run O is the clean-clone CI run of the revision before
-(2026-12-22, 229.5 minutes of CPU); the model's rows, the bench model's figures, the
-vco, spur, power and store figures of run P are those of run O to the printed digit,
-and the table names run P for them. Run H is the divider and qbuf benches at each
-corner in a CI run of an earlier revision (2026-12-21); `make blocks` now runs them
-outside CI, and their cells have not changed since, but the top's enable has. Run J
-is `signoff sim` of the vstore and logic benches on 2026-12-21 for the store's block
-figures, which run P repeats where it prints them. Run S is `signoff sim` of this
-revision's quad, quad_formula and noise benches at their corners, and of its power
-bench at tt, on 2026-12-22; its faults were run by `signoff run signoff/caiq.toml
---only faults` the same day (3 of 3 caught). Run T, the clean-clone CI of c241e5d,
-gave the same figures where they were compared, in 1399 s and 137.7 minutes of CPU
-(doc/datasheet.rst, 'Sign-off cost'). The limit column is the
-specification's, except the rows marked as the project's own design targets.
+Run W is the clean-clone CI run of d5ba08c (`bash .ci/run` with an empty HOME and
+../shared beside it, 2026-12-23), the revision with the retimed release, the nearest
+store code, the search at code 22 on the changed bank, the dropout hold, the pump's
+start-up and the resistorless bias; its verdict, wall time and CPU are in
+doc/datasheet.rst ('Sign-off cost'). Run V is `signoff sim` of the model, loop, logic,
+power, spur and divider benches on the same circuits during their integration
+(2026-12-23), where named. The runs of earlier revisions (O to U) are in
+doc/datasheet.rst. The limit column is the specification's, except the rows marked as
+the project's own design targets.
 
 | figure | tt | slow | fast | limit | run, source |
 |---|---|---|---|---|---|
-| lowest frequency, every band (GHz) | 3.7203 | 3.5764 | 3.8360 | at most 3.9 | P, schematic |
-| highest frequency, every band (GHz) | 4.3523 | 4.2181 | 4.4301 | at least 4.1 | P, schematic |
-| smallest band overlap (% of 4 GHz) | 1.607 | 1.050 | 1.511 | at least 0.8 | P, schematic |
-| smallest bank step between adjacent codes, fraction of the nominal step | 0.875 | 0.786 | 0.969 | at least 0.5 (own) | P, schematic |
-| band by the logic's search at store code 20, its Kvco (MHz/V) and varactor load (pF) | 7, 138.0, 0.645 | 4, 165.5, 0.522 | 10, 106.0, 0.720 | | P, schematic oscillator with the top's loads |
-| fitted and transistor 4 GHz points apart (mV) | 0.07 | 0.26 | 1.48 | at most 5 (own) | P, schematic |
-| reference spur (dBc) | -82.52 | -82.17 | -82.82 | at most -45 | P, schematic pfd, pump and filter with the measured Kvco |
-| pump current times the filter's R over the supply | 2.283 | 2.283 | 2.289 | 2.17 to 2.40 (own) | P, schematic pump and filter |
-| worst static phase offset, 0.4 to 1.3 V (ps) | 7.55, unmet | 19.92, unmet | 9.91, unmet | at most 3 (own) | P, schematic pfd and pump |
-| power of the IP in lock (mW) | 32.85 (band 7 by the search) | | | at most 45 | S, schematic, logic not simulated |
-| I-to-Q error at the buffer outputs, worst of 10 samples at each tank mismatch of +-0.5% (deg) | 5.28, unmet | 5.16, unmet | 5.01, unmet | at most 3 | S, schematic core (not yet extracted) |
-| I-to-Q error at the tanks, tank mismatch alone (deg), measured Igc/Ign, formula's figure (deg) | 2.42, 0.40, 7.84 | 1.79, 0.34, 6.75 | 2.25, 0.42, 8.13 | 1.0 (own, stretch) | S, schematic core |
-| integrated jitter, 10 kHz to 62.5 MHz (ps rms), estimate | | 0.516 | | at most 1.5 (1.2 stretch) | S, schematic core, estimate from .noise and the impulse sensitivity |
-| free-running oscillator phase noise at 1 MHz (dBc/Hz), estimate and Leeson's | | -105.8, -119.8 | | | S, schematic core, estimate |
-| typical loop, largest error over its last 8 cycles (ps) | 9.91 (within 10 ps from cycle 11, ended at cycle 18) | | | at most 10 | P, schematic whole loop |
-| model against the typical loop, largest difference (% of the start error) | 13.5 | | | at most 20 | P, model fitted at tt against schematic |
-| largest phase error over ten cycles started in lock (ps) | 9.02 | 13.64, unmet | 7.26 | at most 10 | P, schematic whole loop |
-| oscillator cycles in those ten cycles, correction sign | 320, 1 | 320, 1 | 320, 1 | 320, 1 | P, schematic whole loop |
-| settling run, largest error over its last 8 of 120 cycles (ps) | 5.33 | 16.64, unmet | 8.55 | at most 10 | P, model oscillator and first divide-by-16, schematic pfd, pump, filter and last divide-by-2 |
-| store kickback onto vctrl a decision (fC) | 0.0037 | 0.0039 | 0.0070 | at most 0.1 (own) | P, schematic |
-| store DAC, code 0 and code 63 (V) | 0.351, 1.351 | 0.334, 1.283 | 0.368, 1.418 | | J, schematic |
-| logic bench: failed checks, no-band case, unknown outputs after reset | 1, 1, 0 | | | 0, 1, 0 | P, RTL around the model on typical figures |
-| divider landing released as the RTL releases it, worst (ns) | 1.53 | 1.84 | 1.39 | | P, schematic, in bench model |
-| oscillator and divider start from `en` (ns) | 30.4 | 48.6 | 24.4 | | P, schematic, in bench model |
-| cold start, band search included, to within 10 ps, worst of the sweep (us) | 5.77 | never within 10 ps, unmet | 5.52 | at most 8 (6 stretch) | P, model on blocks measured at the corner |
-| relock after a wake and after a dropout (us), band changes | 1.08, 1.08, 0, unmet | never within 10 ps, unmet, 0 | 0.76, 0.76, 0 | at most 1, 1, 0 | P, model on blocks measured at the corner |
-| closed-loop bandwidth, worst of the sweep (MHz), phase margin (deg) | 4.29, 61.5 | 5.22, 60.0 | 3.19, 57.5 | 2.5 to 5.5, at least 55 | P, model on blocks measured at the corner |
+| lowest frequency, every band (GHz) | 3.7590 | 3.6162 | 3.8667 | at most 3.9 | W, schematic |
+| highest frequency, every band (GHz) | 4.2846 | 4.1362 | 4.3590 | at least 4.1 | W, schematic |
+| smallest band overlap (% of 4 GHz) | 1.785 | 1.140 | 1.691 | at least 0.8 | W, schematic |
+| smallest bank step between adjacent codes, fraction of the nominal step | 0.867 | 0.766 | 0.975 | at least 0.5 (own) | W, schematic |
+| band by the logic's search at store code 22, its Kvco (MHz/V) | 7, 139.2 | 3, 145.0 | 10, 98.0 | | W, schematic oscillator with the top's loads |
+| fitted and transistor 4 GHz points apart (mV) | 0.03 | 0.42 | 1.41 | at most 5 (own) | W, schematic |
+| reference spur (dBc) | -82.6 | -82.25 | -83.07 | at most -45 | W, schematic pfd, pump and filter with the measured Kvco |
+| pump current times the filter's R over the supply | 2.286 | 2.285 | 2.291 | 2.17 to 2.40 (own) | W, schematic pump and filter |
+| pump start from a supply ramp (ns) | 389 | 586 | 268 | at most 1000 (own) | W, schematic pump |
+| worst static phase offset, 0.4 to 1.3 V (ps) | 7.55, unmet | 19.9, unmet | 9.91, unmet | at most 3 (own) | W, schematic pfd and pump |
+| divider's first compared edge after a release, worst of 16 phases (ns) | 0.140 | 0.218 | 0.222 | at most 0.25 (own) | W, schematic release and divider |
+| store: distance from vctrl to the held code, worst (steps) | 0.47 | 0.53 | 0.47 | at most 0.55 (own) | W, schematic store |
+| store kickback onto vctrl a decision (fC) | 0.0039 | 0.0041 | 0.0115 | at most 0.1 (own) | W, schematic |
+| dropout: vctrl step before the fast hold (store steps), hold after the divided edge (ns) | 0.578, 1.24 | 0.429, 1.48 | 0.588, 0.95 | at most 0.75 (own) | W, schematic pfd_hold, pump and filter |
+| power of the IP in lock (mW) | 36.57 (band 7 by the search) | | | at most 45 | W, schematic, logic not simulated |
+| I-to-Q error at the buffer outputs, worst of 10 samples at each tank mismatch of +-0.5% (deg) | 4.58, unmet | not measured (stale 4 GHz point, now re-found) | -3.91, unmet | at most 3 | W, schematic core (not yet extracted) |
+| integrated jitter, 10 kHz to 62.5 MHz (ps rms), estimate | | 0.520 | | at most 1.5 (1.2 stretch) | W, schematic core, estimate from .noise and the impulse sensitivity |
+| free-running oscillator phase noise at 1 MHz (dBc/Hz), estimate and Leeson's | | -105.6, -120.6 | | | W, schematic core, estimate |
+| typical loop, largest error over its last 8 cycles (ps) | 12.24, unmet | | | at most 10 | W, schematic whole loop |
+| model against the typical loop, largest difference (% of the start error) | 38.95, unmet | | | at most 20 | W, model fitted at tt against schematic |
+| largest phase error over ten cycles started in lock (ps), correction sign | 12.18, unmet, -1, unmet | 14.95, unmet, 1 | 8.24, 1 | at most 10, 1 | W, schematic whole loop |
+| settling run, largest error over its last 8 of 120 cycles (ps) | 4.44 | 16.09, unmet | 9.23 | at most 10 | W, model oscillator and first divide-by-16, schematic pfd, pump, filter and last divide-by-2 |
+| logic bench: failed checks, no-band case, unknown outputs after reset | 0, 1, 0 | | | 0, 1, 0 | W, RTL around the model on typical figures |
+| divider landing in bench model, least and worst (ns) | -0.157, 0.062 | -0.056, 0.163 | -0.227, -0.008 | | W, schematic, in bench model |
+| oscillator and divider start from `en` (ns) | 39.7 | 55.2 | 31.9 | | W, schematic, in bench model |
+| cold start, band search included, to within 10 ps, worst of the sweep (us) | 5.53 | never within 10 ps, unmet | 5.32 | at most 8 (6 stretch) | W, model on blocks measured at the corner |
+| relock after a wake and after a dropout (us), band changes | 0.556, 0.524, 0 | never within 10 ps, unmet, 0 | 0.532, 0.540, 0 | at most 1, 1, 0 | W, model on blocks measured at the corner |
+| closed-loop bandwidth, worst of the sweep (MHz), phase margin (deg) | 4.33, 61.4 | 4.93, 60.6 | 3.20, 57.6 | 2.5 to 5.5, at least 55 | W, model on blocks measured at the corner |
+| loop gain Icp R Kvco over the design centre's, least and most over the sweep | 1.04, 1.15 | 0.88, 1.32 | 0.81, 1.03 | 0.67 to 1.45 (own) | W, model on blocks measured at the corner |
 
-The whole transistor loop at tt, in band 7 by the logic's search, started 47.8 ps late
-on the loop's fast mode, is within 10 ps from cycle 11, and ends 8 cycles later at
-9.91 ps, with 369 s of CPU for its transient inside run P. The model, fitted at tt
-from the bench's own block runs and started the same way, stays within 13.5% of the
-start error of it over every pair (doc/lock_transient.png, drawn from run P's loop
-bench at tt with benches/plot_lock.py, as `make` draws it). The hold, count and sign
-rows hold at tt and fast.
+The relock rows are met at tt and fast: the retimed release lands the first compared
+edge within 0.25 ns, so a wake relocks in 0.53 to 0.56 us where it took 1.08 us. At
+slow every lock row misses for one cause, the static phase offset of the phase
+detector and pump, which holds the loop about -15 ps from the reference edge (model
+bench, -15.2 ps at its lock point) and which the trim of the plan is to remove. At tt
+the whole transistor loop now settles about 12 ps from the reference edge, where its
+hold run stayed within 9.02 ps before (run P), so the typical, hold and sign rows there
+miss by about 2 ps
+and the model, fitted with the offset bench's switching charge, differs from it by
+more than 20% (signoff/pending, caiq:spec:model_agreement); the move has not been isolated between the retimed divided
+edge (its flip-flop's edge and the release's loads) and the dropout hold's gates on the
+phase detector's outputs, and the offset bench does not yet run either. The search
+places every end band within 0.81 to 1.32 of the design loop gain in the model; on
+transistors the search's band at fast gives 0.70 (98.0 MHz/V at 0.623 V), so fast has
+the least margin.
 
-At slow every lock row misses for one cause, the static phase offset: the phase
-detector and pump leave 3.4 to 4.8 fC of net charge a cycle there, which holds the
-loop about -16 ps from the reference edge near the logic's band 4 (hold 13.64 ps,
-settle 16.64 ps, and no cold start or relock of the model within 10 ps). The offset
-is the plan's design target for the lock rows, not a limit of the specification; it
-misses after five recorded attempts and waits for the trim of the plan. At tt the
-relocks miss by 84 ns because the divider is released on a reference edge with no
-retime, so its first edge lands up to 1.53 ns late; the retimed release is the next
-design change. The logic bench runs 20 cases, and one misses: with the reference
-stopping in lock, dn drains the filter for about 20 ns before the reference watch can
-hold the pump. The flow's rows have no bench yet and stand in `signoff/pending`.
-
-The quadrature row misses at every corner by about 2 degrees. The tanks alone, with
-0.5% of tank mismatch, are 1.8 to 2.4 degrees from quadrature, because the series
-coupling gives an effective Igc/Ign of only 0.34 to 0.42, and the buffers' offsets move
-each output's rising and falling crossings apart by a further 0.9 to 1.9 degrees sigma.
-Four recorded attempts on the coupling devices, the tail and the buffers did not close
-it (doc/design_notes.rst), so the core must change before it is drawn. The integrated
-jitter at slow is an estimate of 0.516 ps, 79% of it from the pump's in-lock noise; the
-oscillator's own phase noise is set by the bias block's noise through the tails
-(doc/phase_noise.png, drawn from run S's noise bench with `make noise`). The power row counts the IP's supplies, not the lane loads
-(5.5 mW) or the logic, which is not yet simulated with the transistors. The
-crossings are in doc/datasheet.rst.
+The quadrature row misses at every corner. The tanks alone, with 0.5% of tank mismatch,
+are 1.9 to 2.5 degrees from quadrature (run W at tt and fast, run V at slow), because the series coupling gives an
+effective Igc/Ign of only 0.34 to 0.42, and the buffers' offsets move each output's
+rising and falling crossings apart by a further 0.9 to 1.9 degrees sigma. Four recorded
+attempts did not close it (doc/design_notes.rst), so the core must change before it is
+drawn. The integrated jitter at slow is an estimate of 0.520 ps, 73% of it from the
+pump's in-lock noise and 18% from the oscillator, whose phase noise is set by the bias
+block's noise through the tails (doc/phase_noise.png, drawn from bench noise at slow on
+this revision's circuits with `benches/plot_noise.py`). The power row counts the IP's
+supplies, not the lane loads (5.5 mW) or the logic; the release adds about 3.8 mW on
+vdd_cml. The crossings are in doc/datasheet.rst.
 
 ## Sign-off
 
