@@ -228,7 +228,10 @@ Power
 Supply currents of the whole IP in lock at tt, from the power bench of run S
 (schematic, band 7 by the logic's search at store code 20 and vctrl at the search's
 first guess of its lock point, logic not simulated; README.md names the runs). The
-bench took 195.5 s of CPU.
+bench took 195.5 s of CPU. With the retimed release, the search at code 22 and the
+resistorless bias (run V, 2026-12-23) the total is 36.57 mW: vdd_cml draws 5.06 mA,
+about 2.1 mA more for the release's latches and reset pairs, the oscillator 4.58 mA,
+the buffers 8.44 mA and the bias 0.25 mA.
 
 .. list-table::
    :header-rows: 1
@@ -397,7 +400,7 @@ Loop bench
 The loop bench (benches/loop.py) measures phase error as the div_clk edge minus the
 ref_clk edge at the phase detector's pins, each at vdd/2, so a positive error means
 the divided clock is late. It first finds its band as the logic does: vctrl at the
-store's code 20 (vdd x 42/113), four halving steps over the codes with the
+store's code 22 (vdd x 44/113), four halving steps over the codes with the
 oscillator and the top's loads, each band's div4_clk count over a 128-cycle window
 against the target's, ending on the highest-frequency band whose count is not above
 the target's, with the end band counted once more. It then fits the tuning curve of
@@ -467,7 +470,7 @@ every corner.
    * - full_filter_offset_mv
      - the fast-mode move of both filter nodes at the start of the typical run
    * - search_band
-     - the band that the logic's search gives at the store's code 20
+     - the band that the logic's search gives at the store's code 22
    * - agreement_pct
      - the largest difference between the model's and the typical run's phase errors,
        pair by pair over the typical run, as a percentage of the typical run's start
@@ -649,7 +652,7 @@ drive its signals from sources, and it has not been through the OpenROAD flow.
 
 After reset the sequencer enables the bias, waits 24 reference cycles, enables the
 oscillator, divider and buffers, waits 24 more, and runs the band search with vctrl tied
-to store code 20 (about 0.67 V at 1.8 V). Each of the four binary steps waits 4 cycles
+to store code 22 (about 0.70 V at 1.8 V). Each of the four binary steps waits 4 cycles
 and counts div4_clk over 128 reference cycles (256 at 4.0 GHz). The search ends on the
 highest-frequency band whose count is not above 256. A search that ends on code 0 or 15
 counts that band again with vctrl tied to code 60 or code 3, the ends of the control
@@ -741,55 +744,55 @@ headroom (0.2 V), and the switching charge held flat beyond the measured points.
 .. list-table::
    :header-rows: 1
 
-   * - figure (run O, model on blocks measured as schematics at the corner)
+   * - figure (run W, model on blocks measured as schematics at the corner)
      - tt
      - slow
      - fast
      - limit
    * - band, 4 GHz point (V), Kvco (MHz/V) after the model's search
-     - 7, 0.697, 132
-     - 4, 0.626, 182
-     - 10, 0.748, 118
+     - 7, 0.758, 140
+     - 3, 0.678, 172
+     - 10, 0.671, 99
      -
-   * - Icp (uA), R (kohm), C1 (pF), C2 with the varactors (pF)
-     - 325, 12.70, 19.49, 1.32
-     - 258, 15.23, 21.81, 1.34
-     - 407, 10.62, 17.28, 1.31
+   * - Icp (uA), R (kohm), C1 (pF)
+     - 325, 12.70, 19.49
+     - 258, 15.23, 21.81
+     - 408, 10.62, 17.28
      -
-   * - divider landing when released as the RTL releases it, least and worst (ns)
-     - 0.65, 1.53
-     - 0.97, 1.84
-     - 0.51, 1.39
+   * - divider landing with the built release, least and most (ns)
+     - -0.157, 0.062
+     - -0.056, 0.163
+     - -0.227, -0.008
      -
    * - oscillator and divider start from ``en`` (ns)
-     - 30.4
-     - 48.6
-     - 24.4
+     - 39.7
+     - 55.2
+     - 31.9
      -
-   * - comparator offset (mV)
-     - 0.35
-     - 0.10
-     - 0.61
+   * - comparator offset against its half-step reference (mV)
+     - -0.139
+     - -0.129
+     - -0.142
      -
    * - settled error at the lock point (ps)
-     - -5.6
-     - -16.3
-     - -7.9
+     - -4.3
+     - -15.2
+     - -5.1
      -
    * - cold start to within 10 ps, worst of the sweep (us)
-     - 5.77
+     - 5.53
      - not within 10 ps
-     - 5.52
+     - 5.32
      - at most 8 (6 stretch)
    * - relock after a wake, worst case (us)
-     - 1.08
+     - 0.556
      - not within 10 ps
-     - 0.76
+     - 0.532
      - at most 1
    * - relock after a dropout, worst case (us)
-     - 1.08
+     - 0.524
      - not within 10 ps
-     - 0.76
+     - 0.540
      - at most 1
    * - band changes in those relocks
      - 0
@@ -798,28 +801,30 @@ headroom (0.2 V), and the switching charge held flat beyond the measured points.
      - 0
    * - closed-loop bandwidth over the sweep, least and most, and modulated at the
        worst point (MHz)
-     - 4.01, 4.29, 4.31
-     - 2.99, 5.22, 5.24
-     - 3.19, 3.98, 3.19
+     - 3.93, 4.33, 4.36
+     - 3.28, 4.93, 4.95
+     - 3.20, 3.95, 3.22
      - 2.5 to 5.5
    * - phase margin, worst of the sweep (deg)
-     - 61.5
-     - 60.0
-     - 57.5
+     - 61.4
+     - 60.6
+     - 57.6
      - at least 55
+   * - loop gain over the design centre's, least and most over the sweep
+     - 1.04, 1.15
+     - 0.88, 1.32
+     - 0.81, 1.03
+     - 0.67 to 1.45 (own)
 
-Run O is the clean-clone CI run of this revision (``bash .ci/run``). At slow the
-switching charge that the offset deck measures (3.4 to 4.8 fC over 0.55 to 1.0 V) holds
-the model 16.3 ps from the reference edge at its lock point, where bench offset gives
--16.28 ps, so no cold start or relock comes within 10 ps there. At tt the relocks miss
-by 84 ns, because the divider as built lands up to 1.53 ns late and the oscillator
-takes 30 ns to start. The relock rows need the retimed release, and every lock row at
-slow needs the static phase offset trim.
+Run W is the clean-clone CI run of d5ba08c (README.md). At slow the switching charge
+that the offset deck measures holds the model 15.2 ps from the reference edge at its
+lock point, so no cold start or relock comes within 10 ps there; every lock row at slow
+needs the static phase offset trim. At tt and fast the retimed release lands the first
+compared edge within 0.25 ns, and the relocks take 0.52 to 0.56 us, against 1.08 and
+0.76 us in run O.
 
-model/tb_model.sv runs with the unit tests. Its landing check fails (the worst first
-divided edge over 16 release phases of the model's own 2 GHz retime lands 251.7 ps
-early against 0.25 ns), and the unit test keeps it as a listed miss until the retimed
-release is built.
+model/tb_model.sv runs with the unit tests, and its landing check passes on the built
+release's figures (model/nominal_tt.txt).
 
 Sign-off cost
 -------------
@@ -868,6 +873,25 @@ the second time directly after run R, so that R and it ran side by side:
      - 2372
      - 277.1
      - OPEN, faults 3 of 3
+   * - run T (c241e5d), quad, quad_formula and noise in sign-off
+     - 1399
+     - 137.7
+     - OPEN, faults 3 of 3
+   * - run U (3bfa8b7), quadrature row at slow and fast
+     - 1324
+     - 147.6
+     - OPEN, faults 3 of 3
+   * - run W (d5ba08c), the release, store, search, dropout and start-up repairs
+       (2026-12-23)
+     - sign-off 1876, the rest not recorded
+     - not recorded
+     - FAIL: three rows at tt not yet listed
+
+The repairs add bench divider (125 to 179 CPU-s a corner), bench dropout (about 52 s),
+the pump's start-up runs (about 10 s) and the store's held-code runs (bench vstore from
+55 to 81 s to 148 to 186 s a corner), and the model bench's sweep of 8 counter phases
+(about 1.1 to 1.25 times its CPU), all measured in the helpers' and integration runs of
+2026-12-23 rather than in a whole CI run.
 
 Side by side, run R took 47.1% of the CPU of ceca67b (130.5 against 277.1 minutes).
 The same revision cost 258.3 and 277.1 minutes in two runs on the same machine, and

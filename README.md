@@ -38,8 +38,12 @@ No figure here comes from an extraction, because no block is drawn yet.
 Run W is the clean-clone CI run of d5ba08c (`bash .ci/run` with an empty HOME and
 ../shared beside it, 2026-12-23), the revision with the retimed release, the nearest
 store code, the search at code 22 on the changed bank, the dropout hold, the pump's
-start-up and the resistorless bias; its verdict, wall time and CPU are in
-doc/datasheet.rst ('Sign-off cost'). Run V is `signoff sim` of the model, loop, logic,
+start-up and the resistorless bias. Its sign-off took 1876 s and ended SIGNOFF FAIL,
+25 of 40 items passed: three rows at tt that it missed (lock_typical, lock_hold_sign
+and model_agreement) were not yet listed in signoff/pending, and the quadrature benches
+at slow stopped on their stale 4 GHz point. Both are mended in the next revision, whose
+clean-clone CI is not recorded here; run W's wall time and CPU were not recorded,
+because its log was removed before its faults had run. Run V is `signoff sim` of the model, loop, logic,
 power, spur and divider benches on the same circuits during their integration
 (2026-12-23), where named. The runs of earlier revisions (O to U) are in
 doc/datasheet.rst. The limit column is the specification's, except the rows marked as
