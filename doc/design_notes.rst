@@ -391,6 +391,14 @@ Model abort at fast
    nfet_01v8 with 3 um fingers at l=0.15 aborts in the ff model at -40 C. The bank
    switches are single-finger w=6 units.
 
+Quadrature bench's stale 4 GHz point
+   The quadrature benches start at the band and vctrl of a table written from the
+   loop's 4 GHz point. After the bank's step changed, slow's entry (band 4, 0.676 V)
+   ran at 3.963 GHz, outside the benches' 0.5% guard, so every quad and quad_formula run
+   at slow stopped (run W). The table now takes the loop bench's transistor 4 GHz
+   points of run W (bands 7, 3 and 10 at 0.767, 0.745 and 0.623 V), and a quad_formula
+   run at slow then ran at 4.0007 GHz (run V). The guard did what it was written for.
+
 Quadrature sequence
    Two matched tanks can run in either sequence, and a Q-first kick does start the
    Q-leading one. It decays within 3.5 ns while I-leading grows, at codes 0, 7 and 15

@@ -44,8 +44,8 @@ and model_agreement) were not yet listed in signoff/pending, and the quadrature 
 at slow stopped on their stale 4 GHz point. Both are mended in the next revision, whose
 clean-clone CI is not recorded here; run W's wall time and CPU were not recorded,
 because its log was removed before its faults had run. Run V is `signoff sim` of the model, loop, logic,
-power, spur and divider benches on the same circuits during their integration
-(2026-12-23), where named. The runs of earlier revisions (O to U) are in
+power, spur, divider and quad_formula (slow, tank mismatch -0.005) benches during the
+integration of these circuits (2026-12-23), where named. The runs of earlier revisions (O to U) are in
 doc/datasheet.rst. The limit column is the specification's, except the rows marked as
 the project's own design targets.
 
