@@ -43,7 +43,7 @@ xpfd ref div clr hold up upb dn dnb win pump_hold vdd 0 pfd_hold
 cw_up up 0 4f
 cw_dn dn 0 4f
 cw_hold pump_hold 0 4f
-xpump up upb dn dnb pump_hold tie vctrl pumped vdd 0 pump
+xpump up upb dn dnb pump_hold tie vctrl pumped tref_pump vdd 0 pump
 
 * ammeter into the filter, positive into vctrl
 vamm pumped vctrl 0

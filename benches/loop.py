@@ -78,7 +78,7 @@ vtie tie 0 0
 xpfd ref_clk div_clk clr up upb dn dnb win vdd 0 pfd
 cw_up up 0 4f
 cw_dn dn 0 4f
-xpump up upb dn dnb hold tie vctrl vctrl vdd 0 pump
+xpump up upb dn dnb hold tie vctrl vctrl tref_pump vdd 0 pump
 xfilter vctrl 0 filter
 cw_vctrl vctrl 0 18f
 xosc vctrl clk_src 0 osc_div16 vdd={vdd} f0={fit["f0"]:.6e} v0={fit["v0"]:.6f} k1={fit["k1"]:.6e}

@@ -157,13 +157,13 @@ vcm cm 0 {vcm:.4f}
 vc vc 0 0.85
 
 * up alone and dn alone into vctrl
-xup hi lo lo hi lo lo lo nup vdd 0 pump
+xup hi lo lo hi lo lo lo nup tref_up vdd 0 pump
 vup vc nup 0
-xdn lo hi hi lo lo lo lo ndn vdd 0 pump
+xdn lo hi hi lo lo lo lo ndn tref_dn vdd 0 pump
 vdn vc ndn 0
 
 * loop open: pump held and untied, and the varactors of both tanks
-xheld lo hi lo hi hi lo lo nheld vdd 0 pump
+xheld lo hi lo hi hi lo lo nheld tref_held vdd 0 pump
 vheld vc nheld 0
 xvari cm cm nvar vdd 0 varactor
 xvarq cm cm nvar vdd 0 varactor
@@ -188,7 +188,7 @@ vc vc 0 0.85
 vsclk sclk 0 0
 xstore {code} vset nstore sclk scmp hi vdd 0 vstore
 vstore vc nstore 0
-xtie lo hi lo hi hi hi vset ntie vdd 0 pump
+xtie lo hi lo hi hi hi vset ntie tref_tie vdd 0 pump
 vtie vc ntie 0
 .options method=trap
 .control

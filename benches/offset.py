@@ -66,7 +66,7 @@ rclr sclr clr {ohms}
 xpfd ref_clk div_clk clr up upb dn dnb win vdd 0 pfd
 cw_up up 0 4f
 cw_dn dn 0 4f
-xpump up upb dn dnb hold tie pumped pumped vdd 0 pump
+xpump up upb dn dnb hold tie pumped pumped tref_pump vdd 0 pump
 
 * forced vctrl through an ammeter, positive out of the pump
 vamm pumped forced 0

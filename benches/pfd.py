@@ -32,7 +32,7 @@ xiref iref 0 0 vdd vdd ref sky130_fd_sc_hd__inv_2
 xidiv idiv 0 0 vdd vdd div sky130_fd_sc_hd__inv_2
 
 xpfd ref div clr up upb dn dnb win vdd 0 pfd
-xpump up upb dn dnb hold tie vctrl vctrl vdd 0 pump
+xpump up upb dn dnb hold tie vctrl vctrl tref_pump vdd 0 pump
 xfilter vctrl 0 filter
 
 .ic v(vctrl)={vctrl} v(xfilter.n1)={vctrl}

@@ -56,8 +56,8 @@ rhi vdd hi {ohms}
 rlo lo 0 {ohms}
 
 * one pump steers up alone into vctrl, the other up and dn together
-xalone hi lo lo hi lo lo nalone nalone vdd_alone 0 pump
-xboth hi lo hi lo lo lo nboth nboth vdd_both 0 pump
+xalone hi lo lo hi lo lo nalone nalone tref_alone vdd_alone 0 pump
+xboth hi lo hi lo lo lo nboth nboth tref_both vdd_both 0 pump
 vc vc 0 {mid}
 valone vc nalone 0
 vboth vc nboth 0
@@ -111,7 +111,7 @@ wrdata {name}.txt {vectors}
 
 CHARGE_POINT = """
 xdrive{k} q q up{k} upb{k} dn{k} dnb{k} vdd 0 drive
-xpump{k} up{k} upb{k} dn{k} dnb{k} lo lo out{k} out{k} vdd 0 pump
+xpump{k} up{k} upb{k} dn{k} dnb{k} lo lo out{k} out{k} tref{k} vdd 0 pump
 vout{k} out{k} vc{k} 0
 vc{k} vc{k} 0 {vctrl}
 """
@@ -125,8 +125,8 @@ rsupply supply vdd 1
 rhi vdd hi {ohms}
 rlo lo 0 {ohms}
 
-xalone hi lo lo hi lo lo nalone nalone vdd 0 pump
-xboth hi lo hi lo lo lo nboth nboth vdd 0 pump
+xalone hi lo lo hi lo lo nalone nalone tref_alone vdd 0 pump
+xboth hi lo hi lo lo lo nboth nboth tref_both vdd 0 pump
 vc vc 0 {vctrl}
 valone vc nalone 0
 vboth vc nboth 0
@@ -163,7 +163,7 @@ wrdata {name}.txt {vectors}
 # idle pump, both sources steered to the dummy; vctrl biased through a large inductor
 # so the filter stays on it, and the replica node fed back through the break
 LOOP_POINT = """
-xpump{k} lo hi lo hi lo lo vctrl{k} vctrl{k} vdd 0 rsense{k} replica{k} pump_open
+xpump{k} lo hi lo hi lo lo vctrl{k} vctrl{k} tref{k} vdd 0 rsense{k} replica{k} pump_open
 xfilter{k} vctrl{k} 0 filter
 lbias{k} vbias{k} vctrl{k} {henry:g}
 vbias{k} vbias{k} 0 {vctrl}

@@ -53,7 +53,7 @@ xiref iref 0 0 vdd vdd ref sky130_fd_sc_hd__inv_2
 xidiv idiv 0 0 vdd vdd div sky130_fd_sc_hd__inv_2
 
 xpfd ref div clr up upb dn dnb win vdd 0 pfd
-xpump up upb dn dnb hold tie pumped pumped vdd 0 pump
+xpump up upb dn dnb hold tie pumped pumped tref_pump vdd 0 pump
 vpumped pumped vctrl 0
 xfilter vctrl 0 filter
 
@@ -81,8 +81,8 @@ MISMATCH_DECK = """pump mismatch
 
 vdd vdd 0 {{vdd}}
 vhi hi 0 {{vdd}}
-xalone hi 0 0 hi 0 0 nalone nalone vdd 0 pump
-xboth hi 0 hi 0 0 0 nboth nboth vdd 0 pump
+xalone hi 0 0 hi 0 0 nalone nalone tref_alone vdd 0 pump
+xboth hi 0 hi 0 0 0 nboth nboth tref_both vdd 0 pump
 vc vc 0 {vctrl}
 valone vc nalone 0
 vboth vc nboth 0

@@ -88,7 +88,7 @@ PUMP_DECK = """pump in lock, up and dn both on
 vdd vdd 0 {vdd}
 rhi vdd hi {ohms}
 rlo lo 0 {ohms}
-xpump hi lo hi lo lo lo lo vctrl vdd 0 pump
+xpump hi lo hi lo lo lo lo vctrl tref_pump vdd 0 pump
 xfilter vctrl 0 filter
 * vctrl held at the lock point for the operating point alone
 lhold hold vctrl {henry:g}

@@ -12,7 +12,7 @@ xbias en_bias nb_vco nb_pre nb_div nb_buf vdd_bias vss bias
 
 * phase detector, pump, filter
 xpfd ref_clk div_clk clr hold up upb dn dnb win pump_hold vccd vss pfd_hold
-xpump up upb dn dnb pump_hold tie vset vctrl vdd_cp vss pump
+xpump up upb dn dnb pump_hold tie vset vctrl tref vdd_cp vss pump
 xfilter vctrl vss filter
 
 * oscillator and coils

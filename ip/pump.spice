@@ -1,4 +1,4 @@
-.subckt pump up upb dn dnb hold tie vset vctrl vdd vss
+.subckt pump up upb dn dnb hold tie vset vctrl gp vdd vss
 
 * control inverters
 xhb hold vss vss vdd vdd holdb sky130_fd_sc_hd__inv_1

@@ -27,7 +27,7 @@ xedly err vss vss vdd vdd errd sky130_fd_sc_hd__dlygate4sd3_1
 .ends
 """
 
-PUMP = """.subckt pump up upb dn dnb hold tie vset vctrl vdd vss
+PUMP = """.subckt pump up upb dn dnb hold tie vset vctrl gp vdd vss
 xrdn rn nd vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=4
 xan1 ana rm ant vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5
 xap1 apc rm apt vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5
@@ -64,7 +64,7 @@ class Driver(unittest.TestCase):
 class Opened(unittest.TestCase):
     def test_gates_moved(self):
         text = pump.opened_pump(PUMP)
-        self.assertIn(".subckt pump_open up upb dn dnb hold tie vset vctrl vdd vss rsense rm", text)
+        self.assertIn(".subckt pump_open up upb dn dnb hold tie vset vctrl gp vdd vss rsense rm", text)
         self.assertIn("xan1 ana rsense ant vss", text)
         self.assertIn("xap1 apc rsense apt vdd", text)
         # the capacitor and the drain-side devices stay on the replica node

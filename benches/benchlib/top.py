@@ -260,7 +260,7 @@ vdnb dnb 0 {vdd}
 vhold hold 0 0
 vtie tie 0 0
 vctrl vctrl 0 {vctrl:.6f}
-xpump up upb dn dnb hold tie vctrl vctrl vdd 0 pump
+xpump up upb dn dnb hold tie vctrl vctrl tref_pump vdd 0 pump
 .control
 op
 print all
