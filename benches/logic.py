@@ -59,6 +59,15 @@ def failed_cases(text):
     return re.findall(r"^case (.+): FAIL at ", text, re.MULTILINE)
 
 
+def case_counts(text):
+    """Cases that passed and cases run; every case that starts must end with a verdict."""
+    started = re.findall(r"^case ([^:\n]+)$", text, re.MULTILINE)
+    ended = re.findall(r"^case (.+): (pass|FAIL) at ", text, re.MULTILINE)
+    if not started or [name for name, _ in ended] != started:
+        raise LogicError(f"{len(started)} cases started, {len(ended)} ended with a verdict")
+    return sum(verdict == "pass" for _, verdict in ended), len(started)
+
+
 def model_sources():
     package = MODEL / "caiq_model_pkg.sv"
     if not package.exists():
@@ -106,8 +115,10 @@ def main():
     logic_log = simulate("tb_logic", [TESTBENCHES / "tb_logic.sv"] + rtl + model_sources(),
                          directory, [f"+params={PARAMETERS}"])
     figures = parse_logic(logic_log)
+    passed, cases = case_counts(logic_log)
     for case in failed_cases(logic_log):
         print(f"failed case: {case}")
+    print(f"{passed} of {cases} cases passed")
 
     print(SOURCE)
     print(f"failures = {figures['failures']}")

@@ -12,11 +12,13 @@ import threading
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-from benchlib import measure, sim, vco  # noqa: E402
+from benchlib import measure, sim, trimcode, vco  # noqa: E402
+import arbiter  # noqa: E402
 import logic  # noqa: E402
 import loop_design  # noqa: E402
 import model  # noqa: E402
-from benchlib.top import (DRIFT_WINDOW, F_TARGET, FILTER_TT, HOLD_CYCLES, HOLD_START_ERROR,  # noqa: E402
+import offset  # noqa: E402
+from benchlib.top import (DRIFT_WINDOW, F_TARGET, FILTER_TT, HOLD_CYCLES, HOLD_RELEASE, HOLD_START_ERROR,  # noqa: E402
                           SETTLE_START_ERROR, T_REF, analysis_seconds, control, phase_errors,
                           preset_passes, reference, store_volts, transistor_run)
 
@@ -57,12 +59,14 @@ CLOCK_PERIOD = T_REF / 2
 SETTLE_FIRST_REF = 8e-9
 
 
-def settle_deck(vdd, fit, stop, first_ref, clk_delay):
+def settle_deck(vdd, fit, stop, first_ref, clk_delay, trim=0):
     """PFD, pump and filter on transistors, the oscillator and the divider's first 16
-    behavioural, and the last divide-by-2 on transistors with the top's wire loads.
+    behavioural, and the last divide-by-2 and the retime flip-flop on transistors with
+    the top's wire loads.
 
     The 250 MHz clock first rises at clk_delay, the tspc reset falls in its high phase,
-    and the divided clock first rises one clock period later plus the stage's latency."""
+    the count rises one clock period later plus the stage's latency, and the divided
+    clock on the next 1 GHz edge plus the flip-flop's latency."""
     close = first_ref - 2e-9
     rst_fall = clk_delay + CLOCK_PERIOD / 4
     return f"""caiq settling run, oscillator and divider behavioural
@@ -75,16 +79,21 @@ cw_ref ref_clk 0 24f
 {control("hold", close, vdd)}
 {control("div_rst", rst_fall, vdd)}
 vtie tie 0 0
-xpfd ref_clk div_clk clr up upb dn dnb win vdd 0 pfd
+xpfd ref_clk div_clk clr hold up upb dn dnb win pump_hold vdd 0 pfd_hold
 cw_up up 0 4f
 cw_dn dn 0 4f
-xpump up upb dn dnb hold tie vctrl vctrl tref_pump vdd 0 pump
+cw_pump_hold pump_hold 0 4f
+xpump up upb dn dnb pump_hold tie vctrl vctrl tref_pump vdd 0 pump
 xfilter vctrl 0 filter
 cw_vctrl vctrl 0 18f
-xosc vctrl clk_src 0 osc_div16 vdd={vdd} f0={fit["f0"]:.6e} v0={fit["v0"]:.6f} k1={fit["k1"]:.6e}
+xarbiter ref_clk div_clk late vdd 0 arbiter
+{trimcode.instance("vctrl", "tref_pump", trim, hold="pump_hold")}
+xosc vctrl clk_src clk_fast_src 0 osc_div16 vdd={vdd} f0={fit["f0"]:.6e} v0={fit["v0"]:.6f} k1={fit["k1"]:.6e}
 + k2={fit["k2"]:.6e} cvar={fit["cvar"]:.4e} edge={clk_delay:.6e}
 xiclk clk_src 0 0 vdd vdd clk sky130_fd_sc_hd__inv_2
-xtspc clk div_rst div_clk vdd 0 div2_tspc
+xtspc clk div_rst count vdd 0 div2_tspc
+xifast clk_fast_src 0 0 vdd vdd clk_fast sky130_fd_sc_hd__inv_2
+xretime clk_fast count 0 div_clk vdd 0 dff_tspc
 cw_div div_clk 0 14f
 .ic v(vctrl)={fit["vlock"]:.6f} v(xosc.dev)=0
 .options method=trap reltol=1e-4
@@ -110,7 +119,8 @@ def hold_figures(waves, vdd, first_ref, kvco):
     before_first = ref[0] - 0.5e-9
     before_last = ref[HOLD_CYCLES] - 0.5e-9
     delta = np.interp(before_last, t, waves["v(vctrl)"]) - np.interp(before_first, t, waves["v(vctrl)"])
-    needed = np.sign(errors[0]) * np.sign(kvco)
+    # the second pair is the first with the divider's steady latency
+    needed = np.sign(errors[1]) * np.sign(kvco)
     sign = 1 if np.sign(delta) == needed and needed != 0 else -1
     return {
         "hold_error_ps": np.max(np.abs(errors)) * 1e12,
@@ -190,8 +200,10 @@ class CountedEnd:
         self.errors = np.zeros(0)
         self.planned = None
         self.first = concurrent.futures.Future()
+        self.first_ref = None
 
     def __call__(self, first_ref, waves):
+        self.first_ref = first_ref
         if waves is not None:
             self.errors = paired_errors(waves, self.vdd, first_ref, self.planned + 1)
             if not self.first.done():
@@ -365,19 +377,36 @@ def fit_oscillator(directory, band=None, guess=None, processes=3, running=None):
     return fit
 
 
-def settle_run(directory, vdd, fit, start_error=SETTLE_START_ERROR):
+def trim_code(directory, vctrl):
+    """The code that the offset trim settles on at vctrl, of the two it steps between the
+    one with the smaller offset, found by the offset bench's searches at this corner;
+    with the untrimmed offset and the offset at that code."""
+    directory.mkdir(parents=True, exist_ok=True)
+    volts, up, _ = offset.mismatch_sweep(directory)
+    slope = float(np.interp(vctrl, volts, up))
+    arbiter_offset = arbiter.nominal_offset(directory / "arbiter")
+    untrimmed, _, latency, _, _ = offset.point_offset(vctrl, slope, directory)
+    code = offset.settled_codes(untrimmed, arbiter_offset, offset.STEP_GUESS)[0] or 1
+    guess = untrimmed - code * offset.STEP_GUESS
+    codes, offsets, untrimmed, _, _, _ = offset.trimmed_offset(vctrl, slope, directory, code, guess, latency,
+                                                               arbiter_offset, {0: untrimmed})
+    pick = int(np.argmin(np.abs(offsets)))
+    return codes[pick], untrimmed, offsets[pick]
+
+
+def settle_run(directory, vdd, fit, start_error=SETTLE_START_ERROR, trim=0):
     """The settling run, placed by a short first run that measures the last stage's
     latency from its clock's source edge, so that the first divided edge falls
     start_error after the first reference edge at every corner."""
     first_ref = SETTLE_FIRST_REF
     guess = first_ref - CLOCK_PERIOD
-    sim.run(settle_deck(vdd, fit, guess + CLOCK_PERIOD + 1.5e-9, first_ref, guess), "latency",
+    sim.run(settle_deck(vdd, fit, guess + CLOCK_PERIOD + 1.5e-9, first_ref, guess, trim), "latency",
             directory / "settle")
     waves = sim.read_vectors(directory / "settle" / "waves.txt")
     latency = first_divided(waves, vdd, guess + CLOCK_PERIOD / 4) - (guess + CLOCK_PERIOD)
     clk_delay = first_ref + start_error - CLOCK_PERIOD - latency
     stop = first_ref + SETTLE_CYCLES * T_REF
-    sim.run(settle_deck(vdd, fit, stop, first_ref, clk_delay), "settle", directory / "settle")
+    sim.run(settle_deck(vdd, fit, stop, first_ref, clk_delay, trim), "settle", directory / "settle")
     waves = sim.read_vectors(directory / "settle" / "waves.txt")
     error, errors = settled_error(waves, vdd, first_ref)
     return error, errors, latency
@@ -442,16 +471,17 @@ def agreement_pct(transistor, modelled):
     return float(difference.max() / abs(transistor[0]) * 100), int(np.argmax(difference))
 
 
-def model_step(directory, fitted, band, offset, counter, full):
+def model_step(directory, fitted, band, offset, counter, full, trim=0):
     """The model fitted at this corner, run from the typical run's start: its band, filter
-    offset and first measured error, about the model's own lock point in that band."""
+    offset, trim code and first measured error, about the model's own lock point in that band."""
     parameters, fit = fitted.result()
     concurrent.futures.wait([counter.first, full], return_when=concurrent.futures.FIRST_COMPLETED)
     if not counter.first.done():
         full.result()
         raise measure.MeasureError("the typical run ended before its first pause")
     plusargs = [f"+params={pathlib.Path(parameters).resolve()}", f"+band={band}", f"+offset={offset:.9e}",
-                f"+start={counter.first.result():.9e}", f"+pairs={STEP_PAIRS}"]
+                f"+start={counter.first.result():.9e}", f"+pairs={STEP_PAIRS}", f"+trim={trim}",
+                f"+trim_lead={counter.first_ref - HOLD_RELEASE:.9e}"]
     with SLOTS:
         logic.simulate("tb_model_step", [STEP_TESTBENCH] + logic.model_sources(), directory, plusargs)
     errors, preset = step_log(directory / "tb_model_step.log")
@@ -480,19 +510,24 @@ def main(arguments=()):
               f"{model.window_count(F_TARGET)}, band {search['searched']}; the loop in band {band} at "
               f"{search['frequency'] / 1e9:.5f} GHz on the search code")
         fit = fit_oscillator(directory, band, search["guess"], running=search["running"])
+        trimmed = pool.submit(trim_code, directory / "trim", fit["vlock"])
         start = preset_passes(directory, vdd, band, fit["vlock"], fit["kvco"], "pre", running=fit["running"])
         full = step = None
+        trim, untrimmed, trimmed_offset = trimmed.result()
         if typical:
             c2 = FILTER_TT["c2_fixed"] + fit["cvar"]
             filter_offset = loop_design.fast_mode_preset(start["kvco"], FILTER_TT["icp"], FILTER_TT["r"],
                                                          FILTER_TT["c1"], c2, SETTLE_START_ERROR)
             counter = CountedEnd(vdd)
             full = pool.submit(slotted(transistor_run), directory, vdd, band, start, SETTLE_START_ERROR,
-                               FULL_CYCLES_MAX + 1, "full", filter_offset=filter_offset, pause=counter)
-            step = pool.submit(model_step, directory / "model", fitted, band, filter_offset, counter, full)
-        hold = pool.submit(transistor_run, directory, vdd, band, start, HOLD_START_ERROR, HOLD_CYCLES, "hold")
+                               FULL_CYCLES_MAX + 1, "full", filter_offset=filter_offset, pause=counter,
+                               trim=trim)
+            step = pool.submit(model_step, directory / "model", fitted, band, filter_offset, counter, full, trim)
+        hold = pool.submit(transistor_run, directory, vdd, band, start, HOLD_START_ERROR, HOLD_CYCLES, "hold",
+                           trim=trim, steady=True)
         offset = fit["vlock"] - start["vlock"]
-        settle_error, settle_errors, settle_latency = settle_run(directory, vdd, shifted(fit, start["vlock"]))
+        settle_error, settle_errors, settle_latency = settle_run(directory, vdd, shifted(fit, start["vlock"]),
+                                                                 trim=trim)
         hold_first, hold_waves = hold.result()
         figures = hold_figures(hold_waves, vdd, hold_first, fit["kvco"])
         if full is not None:
@@ -521,15 +556,21 @@ def main(arguments=()):
     print(f"transistor_vlock_v = {start['vlock']:.4f}")
     print(f"lock_point_offset_mv = {offset * 1e3:.2f}")
     print(f"lock_point_difference_mv = {abs(offset) * 1e3:.2f}")
+    print(f"source of the figures below: schematic (the offset bench's searches at the fitted lock "
+          f"point, {fit['vlock']:.4f} V); the hold, settling and typical runs hold the trim at this code")
+    print(f"trim_code = {trim}")
+    print(f"untrimmed_offset_ps = {untrimmed * 1e12:.3f}")
+    print(f"trimmed_offset_ps = {trimmed_offset * 1e12:.3f}")
     print(f"source of the figures below: model (oscillator and divider behavioural, fitted at "
           f"{corner['name']} and placed at the transistor lock point; pfd, pump, filter and the last "
-          f"divide-by-2 on transistors)")
+          f"divide-by-2 and retime flip-flop on transistors)")
     print(f"settle_error_ps = {settle_error:.3f}")
     print(f"settle_start_error_ps = {settle_errors[0] * 1e12:.2f}")
     print(f"settle_cycles = {settle_errors.size - 1}")
     print(f"settle_tspc_latency_ps = {settle_latency * 1e12:.1f}")
     print(f"source of the figures below: schematic (whole loop on transistors, band {band}, "
           f"corner {corner['name']})")
+    print(f"hold_first_edge_lag_ps = {start['lag'] * 1e12:.2f}")
     print(f"hold_error_ps = {figures['hold_error_ps']:.3f}")
     print(f"hold_vco_cycles = {figures['hold_vco_cycles']}")
     print(f"hold_vco_cycles_exact = {figures['hold_vco_cycles_exact']:.4f}")

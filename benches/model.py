@@ -80,8 +80,8 @@ KICK_SPACING = 1.3e-9
 KICK_SEED = 1
 
 # stand-ins for what a step run from a preset never reaches: the oscillator runs from the
-# start and the comparator never decides
-UNMEASURED_FOR_STEP = {"t_osc": 0.0, "cmp_offset": 0.0}
+# start, the comparator never decides and the trim's code is held, so the arbiter is not read
+UNMEASURED_FOR_STEP = {"t_osc": 0.0, "cmp_offset": 0.0, "arb_offset": 0.0}
 
 STORE_CODE_TIE = 35
 # the store's code that the band search ties vctrl to
@@ -108,6 +108,15 @@ SWEEP_PHASES = (0.0, 0.5)
 COLD_TARGETS = (0.985, 1.015, 1.0)
 # relocks with the lock point at these fractions of a store step above the held code
 STORE_FRACTIONS = (0.05, 0.95)
+# interruptions at first lock, inside the trim's first settling (the testbench's
+# FIRST_LOCK_CYCLES after lock)
+FIRST_LOCK = ("park", "dropout")
+FIRST_LOCK_CYCLES = 24
+# plausible ends of the arbiter's offset and the trim's step, beyond which a measurement is
+# taken as broken
+ARBITER_OFFSET_LIMIT = 50e-12
+TRIM_STEP_RANGE = (0.2e-12, 5e-12)
+ICP_RANGE = (50e-6, 1e-3)
 # the specification's bandwidth row
 BANDWIDTH_RANGE = (2.5e6, 5.5e6)
 # the loop's design centre, whose Icp R Kvco the lock points are judged against
@@ -533,7 +542,9 @@ def parameter_text(values, table, pump, qnet, divider):
     if unmeasured:
         lines.append(f"# not measured, for a step run from a preset alone: {', '.join(unmeasured)} are stand-ins")
     for name in ("t_bias", "t_osc", "t_reset", "vdd", "r_tie", "i_leak", "r_filter", "c1", "c2_mim",
-                 "c_var", "store_zero", "store_step", "cmp_offset", "t_cmp"):
+                 "c_var", "store_zero", "store_step", "cmp_offset", "t_cmp", "arb_offset", "i_trim_step"):
+        if values.get(name) is None:
+            raise ModelError(f"the model's {name} was not measured")
         lines.append(f"{name} {values[name]:.6e}")
     lines.append(f"t_win {T_WIN:g}")
     lines.append(f"pump_headroom {HEADROOM}")
@@ -656,6 +667,54 @@ def comparator_offset(directory, vdd, code, taps):
     return -(limited(vstore.run_offset, code, taps[code], directory, vdd, below) + below)
 
 
+def trim_parameters(offset, step):
+    """The model's arb_offset (s) and i_trim_step (A) from the arbiter bench's offset and the
+    trim bench's (step in seconds of offset, Icp); the step's current is step / T_REF x Icp."""
+    try:
+        offset = float(offset)
+        step, icp = (float(value) for value in step)
+    except (TypeError, ValueError) as error:
+        raise ModelError(f"the arbiter's offset {offset!r} or the trim's (step, Icp) {step!r} is garbled") from error
+    if not (math.isfinite(offset) and abs(offset) < ARBITER_OFFSET_LIMIT):
+        raise ModelError(f"the arbiter's offset {offset * 1e12:.3g} ps")
+    if not TRIM_STEP_RANGE[0] < step < TRIM_STEP_RANGE[1]:
+        raise ModelError(f"the trim's step {step * 1e12:.3g} ps")
+    if not ICP_RANGE[0] < icp < ICP_RANGE[1]:
+        raise ModelError(f"the trim bench's Icp {icp * 1e6:.3g} uA")
+    return offset, step * icp / T_REF
+
+
+def trim_step_current(directory):
+    """The trim's step current at the corner from its own bench's run, for a step run that
+    holds the trim at a code; the arbiter is left out."""
+    try:
+        import trim as trim_bench
+    except ImportError as error:
+        raise ModelError(f"the trim bench cannot be loaded: {error}") from error
+    (pathlib.Path(directory) / "trim").mkdir(parents=True, exist_ok=True)
+    step = limited(trim_bench.step_seconds, pathlib.Path(directory) / "trim")
+    _, i_trim_step = trim_parameters(0.0, step)
+    return {"arb_offset": None, "i_trim_step": i_trim_step}
+
+
+def trim_blocks(directory):
+    """The arbiter's offset and the trim's step at the corner, from their own benches' runs."""
+    try:
+        import arbiter as arbiter_bench
+        import trim as trim_bench
+    except ImportError as error:
+        raise ModelError(f"the arbiter or trim bench cannot be loaded: {error}") from error
+    directory = pathlib.Path(directory)
+    for name in ("arbiter", "trim"):
+        (directory / name).mkdir(parents=True, exist_ok=True)
+    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+        offset = pool.submit(limited, arbiter_bench.nominal_offset, directory / "arbiter")
+        step = pool.submit(limited, trim_bench.step_seconds, directory / "trim")
+        offset, step = offset.result(), step.result()
+    arb_offset, i_trim_step = trim_parameters(offset, step)
+    return {"arb_offset": arb_offset, "i_trim_step": i_trim_step, "step": float(step[0]), "icp": float(step[1])}
+
+
 def oscillator_start(directory, vdd, band, vctrl, cells, nb_vco):
     """Time from en to a correctly divided div4_clk with the bias running."""
     def run(early, name):
@@ -763,6 +822,67 @@ def parse_results(text):
         except (IndexError, ValueError) as error:
             raise ModelError(f"garbled model log line: {line.strip()!r}") from error
     return flags, locks, placed
+
+
+TRIM_LINE = re.compile(r"^(trim|cal|interrupt) (.*)$")
+
+
+def parse_trim(text):
+    """Trim codes, cal_done changes and interruptions from the 'trim T CODE', 'cal T 0|1' and
+    'interrupt NAME T CAL_DONE CODE' lines of the testbench's log."""
+    codes, cals, interrupts = [], [], {}
+    for line in text.splitlines():
+        match = TRIM_LINE.match(line.strip())
+        if not match:
+            continue
+        kind, rest = match.groups()
+        words = rest.split()
+        try:
+            if kind == "trim":
+                if len(words) != 2 or not -63 <= int(words[1]) <= 63:
+                    raise ValueError(line)
+                codes.append((float(words[0]), int(words[1])))
+            elif kind == "cal":
+                if len(words) != 2 or words[1] not in ("0", "1"):
+                    raise ValueError(line)
+                cals.append((float(words[0]), words[1] == "1"))
+            else:
+                if len(words) != 4 or words[2] not in ("0", "1"):
+                    raise ValueError(line)
+                interrupts[words[0]] = (float(words[1]), words[2] == "1", int(words[3]))
+        except (IndexError, ValueError) as error:
+            raise ModelError(f"garbled model log line: {line.strip()!r}") from error
+    return codes, cals, interrupts
+
+
+def code_at(codes, time):
+    """Trim code in use at time."""
+    earlier = [code for at, code in codes if at <= time]
+    if not earlier:
+        raise ModelError(f"no trim code before {time:g} s")
+    return earlier[-1]
+
+
+def first_reversal(codes, start):
+    """Time of the first trim step after start against the direction of the step before
+    it, that one also after start; None if the code has not reversed."""
+    last, direction = code_at(codes, start), 0
+    for at, code in codes:
+        if at <= start or code == last:
+            continue
+        step = 1 if code > last else -1
+        if direction and step != direction:
+            return at
+        last, direction = code, step
+    return None
+
+
+def calibrated_at(cals, start):
+    """Time at which cal_done first rises after start; None if it does not."""
+    for at, high in cals:
+        if at > start and high:
+            return at
+    return None
 
 
 def worst_relock_time(text, prefix):
@@ -1164,8 +1284,8 @@ def fit_parameters(directory, corner, for_step=False):
     Returns the file's path and the fitted loop.
 
     for_step leaves out what a phase step from a preset never uses: the divider's landing,
-    the oscillator's start and the comparator's offset. Their stand-ins are named in the
-    file and are None in the fit."""
+    the oscillator's start, the comparator's offset, and the arbiter's offset and trim step
+    (the code stays at 0). Their stand-ins are named in the file and are None in the fit."""
     directory = pathlib.Path(directory)
     vdd = corner["vdd"]
     blocks = measure_blocks(directory, vdd, landing=not for_step)
@@ -1190,15 +1310,21 @@ def fit_parameters(directory, corner, for_step=False):
     if not 0 <= code < top.STORE_CODES:
         raise ModelError(f"the lock point {vlock:.3f} V lies outside the store's codes")
     t_osc = cmp_offset = divider = None
+    trim = {"arb_offset": None, "i_trim_step": None}
     if for_step:
-        offsets = static_offsets(directory, points, up, dn)
+        with concurrent.futures.ThreadPoolExecutor(1) as pool:
+            trimmed = pool.submit(trim_step_current, directory)
+            offsets = static_offsets(directory, points, up, dn)
+            trim = trimmed.result()
     else:
-        with concurrent.futures.ThreadPoolExecutor(2) as pool:
+        with concurrent.futures.ThreadPoolExecutor(3) as pool:
             start = pool.submit(oscillator_start, directory, vdd, band, vlock, blocks["cells"], blocks["nb_vco"])
             comparator = pool.submit(comparator_offset, directory, vdd, code, blocks["taps"])
+            trimmed = pool.submit(trim_blocks, directory)
             offsets = static_offsets(directory, points, up, dn)
             t_osc = start.result()
             cmp_offset = comparator.result()
+            trim = trimmed.result()
         divider = divider_release(blocks["landings"])
     qnet = {v: switching_charge(offsets[v], v, up, dn, blocks["t_reset"]) for v in points}
 
@@ -1206,14 +1332,14 @@ def fit_parameters(directory, corner, for_step=False):
               "t_reset": blocks["t_reset"], "vdd": vdd, "r_tie": blocks["r_tie"], "i_leak": i_leak,
               "r_filter": blocks["r_filter"], "c1": blocks["c1"], "c2_mim": blocks["c2_mim"], "c_var": c_var,
               "store_zero": blocks["store_zero"], "store_step": blocks["store_step"], "cmp_offset": cmp_offset,
-              "t_cmp": T_CMP}
+              "t_cmp": T_CMP, "arb_offset": trim["arb_offset"], "i_trim_step": trim["i_trim_step"]}
     parameters = directory / f"model_{corner['name']}.txt"
     parameters.write_text(parameter_text(values, table, blocks["pump"], qnet, divider))
     fit = {"band": band, "table": table, "search_volts": search_volts, "vlock": vlock, "kvco": kvco, "icp": icp,
            "r_filter": blocks["r_filter"], "c1": blocks["c1"], "c2": c2, "c_var": c_var, "i_leak": i_leak,
            "bandwidth": formula, "phase_margin": margin, "values": values, "blocks": blocks, "targets": targets,
            "offsets": offsets, "qnet": qnet, "divider": divider, "t_osc": t_osc, "cmp_offset": cmp_offset,
-           "code": code}
+           "code": code, "trim": trim}
     return parameters, fit
 
 
@@ -1301,6 +1427,37 @@ def case_results(text, cases, prefix="cold"):
     return results, pairs, bands, windows
 
 
+def first_lock_results(text, kinds=FIRST_LOCK):
+    """Each park or dropout at first lock from its run's log: the trim code at the
+    interruption, which must come before the trim's first settling ends, the settling time
+    from the wake or the reference's return (the case limit if it never settles), the time
+    from then to cal_done, and whether cal_done rose before the trim's first reversal after
+    the interruption."""
+    named, pairs, _, _ = parse_log(text)
+    flags, _, _ = parse_results(text)
+    codes, cals, interrupts = parse_trim(text)
+    results = {}
+    for name, (start, stop) in named.items():
+        if not name.startswith("first_"):
+            continue
+        if name not in interrupts or name not in flags:
+            raise ModelError(f"case {name} has no interruption or end flag")
+        at, done, code = interrupts[name]
+        if done:
+            raise ModelError(f"{name} came after the trim's first settling had ended")
+        calibrated = calibrated_at(cals, at)
+        if calibrated is None:
+            raise ModelError(f"cal_done never rose after {name}")
+        reversal = first_reversal(codes, at)
+        results[name] = {"how": name.split("_")[1], "code": code,
+                         "time": settle_time(pairs, start, stop) if flags[name] else COLD_LIMIT,
+                         "calibrated": calibrated - start, "early": reversal is None or calibrated < reversal,
+                         "reversal": None if reversal is None else reversal - start}
+    if sorted(result["how"] for result in results.values()) != sorted(kinds):
+        raise ModelError(f"the first-lock run gave {sorted(results)} for {list(kinds)}")
+    return results
+
+
 def main():
     corner = sim.corner()
     directory = sim.workdir()
@@ -1312,12 +1469,15 @@ def main():
     sweep = sweep_cases(fit["targets"])
     parts = [sweep[k::SWEEP_RUNS] for k in range(SWEEP_RUNS)]
     fractions = [f"+fraction{k}={fraction}" for k, fraction in enumerate(STORE_FRACTIONS)]
+    interruptions = [f"+first_lock{k}={how}" for k, how in enumerate(FIRST_LOCK)]
     with concurrent.futures.ThreadPoolExecutor(SIMULATORS) as pool:
         main_run = pool.submit(run_model, directory, parameters, "tb_model_figures",
                                cold_arguments(nominal) + fractions)
+        first_run = pool.submit(run_model, directory, parameters, "tb_model_first_lock", interruptions)
         part_runs = [pool.submit(run_model, directory, parameters, f"tb_model_sweep{k}", cold_arguments(part))
                      for k, part in enumerate(parts)]
         text = main_run.result()
+        first_text = first_run.result()
         part_texts = [job.result() for job in part_runs]
 
     cold, pairs, bands, _ = case_results(text, nominal)
@@ -1330,14 +1490,19 @@ def main():
     # run's whole history and a case run alone can end on another band
     runs = {case: nominal[:k + 1] for k, case in enumerate(nominal)}
     swept = {}
+    codes, _, _ = parse_trim(text)
+    settled_codes = [code_at(codes, result["stop"]) for result in cold.values()]
     for part, part_text in zip(parts, part_texts):
         results, _, _, _ = case_results(part_text, part)
         if len(results) != len(part):
             raise ModelError(f"a sweep run gave {len(results)} cold starts for {len(part)}")
+        part_codes, _, _ = parse_trim(part_text)
         for k, case in enumerate(part):
             swept[case] = results[f"cold_{k}"]
             runs[case] = part[:k + 1]
+            settled_codes.append(code_at(part_codes, results[f"cold_{k}"]["stop"]))
     everything = list(cold.values()) + list(swept.values())
+    first = first_lock_results(first_text)
 
     wake = worst_relock_time(text, "wake")
     dropout = worst_relock_time(text, "dropout")
@@ -1373,6 +1538,11 @@ def main():
     lock_volts = placed[0][1]
     offset_points = sorted(fit["offsets"])
     transistor_offset = float(np.interp(lock_volts, offset_points, [fit["offsets"][v] for v in offset_points]))
+    # the trim's code shifts the model's settled error from the transistors' untrimmed offset
+    model_code = code_at(codes, first_relock)
+    up, dn = blocks["pump"]
+    model_step = fit["trim"]["i_trim_step"] * T_REF / float(np.interp(lock_volts, CONTROL_POINTS, (up + dn) / 2))
+    trimmed_offset = transistor_offset - model_code * model_step
 
     f_low, f_high = blocks["runs"][0][0], blocks["runs"][1][0]
     divider = fit["divider"]
@@ -1389,7 +1559,8 @@ def main():
           f"reset between releases; oscillator and divider start from en in band {band} at {vlock:.3f} V with "
           f"the bias at its operating point and charge kicks of the tanks' thermal-noise size every "
           f"{KICK_SPACING * 1e9:g} ns, run until {START_PERIODS} div4_clk periods after its first rise; "
-          f"comparator offset at code {fit['code']}; "
+          f"comparator offset at code {fit['code']}; the arbiter's offset from bench arbiter's search on the "
+          f"phase detector's pins and the trim's step and Icp from bench trim's dc runs; "
           f"allowed, not measured: comparator decision time {T_CMP * 1e9:g} ns, win threshold {T_WIN * 1e9:g} ns, "
           f"pump headroom {HEADROOM} V, switching charge held flat beyond the measured points)")
     print(f"fit_r_kohm = {blocks['r_filter'] / 1e3:.3f}")
@@ -1416,6 +1587,9 @@ def main():
     print(f"fit_divider_first_cycles = {divider['div_first_cycles']}")
     print(f"fit_divider_delay_ns = {divider['div_delay'] * 1e9:.4f}")
     print(f"fit_cmp_offset_mv = {fit['cmp_offset'] * 1e3:.3f}")
+    print(f"fit_arb_offset_ps = {fit['trim']['arb_offset'] * 1e12:.3f}")
+    print(f"fit_trim_step_ps = {fit['trim']['step'] * 1e12:.4f}")
+    print(f"fit_trim_step_na = {fit['trim']['i_trim_step'] * 1e9:.3f}")
     print(f"source of the figures below: model (parameters {parameters.name}, RTL closed around it); cold starts "
           f"at {len(fit['targets'])} targets across one band step, each at {COUNTER_PHASES} phases of the "
           f"band counter's windows (the reference moved by k/{COUNTER_PHASES} of a div4_clk period before every "
@@ -1447,9 +1621,14 @@ def main():
         print(f"not within {LOCK_LIMIT * 1e12:.0f} ps: {len(unsettled)} relocks ({', '.join(unsettled)}), counted "
               f"as the case limit of {RELOCK_LIMIT * 1e6:g} us")
     print(f"model_settled_error_ps = {model_offset * 1e12:.3f}")
+    print(f"model_trim_code = {model_code}")
     print(f"offset_at_lock_v = {lock_volts:.4f}")
     print(f"offset_at_lock_ps = {transistor_offset * 1e12:.3f}")
-    print(f"offset_agreement_ps = {(model_offset - transistor_offset) * 1e12:.3f}")
+    print(f"offset_trimmed_ps = {trimmed_offset * 1e12:.3f}")
+    print(f"offset_agreement_ps = {(model_offset - trimmed_offset) * 1e12:.3f}")
+    print(f"trim_code_min = {min(settled_codes)}")
+    print(f"trim_code_max = {max(settled_codes)}")
+    print(f"relock_trim_code = {code_at(codes, min(start for start, _ in relocks))}")
     print(f"cold_lock_us = {max(result['time'] for result in everything) * 1e6:.3f}")
     print(f"cold_lock_sweep_us = {max(result['time'] for result in swept.values()) * 1e6:.3f}")
     print(f"lock_vctrl_min_v = {min(result['lock'][1] for result in everything):.4f}")
@@ -1458,6 +1637,18 @@ def main():
     print(f"relock_wake_us = {wake * 1e6:.3f}")
     print(f"relock_dropout_us = {dropout * 1e6:.3f}")
     print(f"relock_band_changes = {changes}")
+    for name, result in sorted(first.items()):
+        what = "a park" if result["how"] == "park" else "the reference stopping"
+        reversal = "no reversal" if result["reversal"] is None else f"its first reversal at {result['reversal'] * 1e6:.3f} us"
+        print(f"{name}: {what} {FIRST_LOCK_CYCLES} cycles after first lock, trim code {result['code']} kept; "
+              f"within {LOCK_LIMIT * 1e12:.0f} ps {result['time'] * 1e6:.3f} us after the "
+              f"{'wake' if result['how'] == 'park' else 'return'}, with a new search and settling, "
+              f"{reversal}, cal_done at {result['calibrated'] * 1e6:.3f} us")
+    for how in FIRST_LOCK:
+        cases = [result for result in first.values() if result["how"] == how]
+        print(f"first_lock_{how}_us = {max(result['time'] for result in cases) * 1e6:.3f}")
+        print(f"first_lock_{how}_cal_us = {max(result['calibrated'] for result in cases) * 1e6:.3f}")
+    print(f"first_lock_cal_early = {sum(result['early'] for result in first.values())}")
     print(f"bandwidth_mhz = {worst_bandwidth / 1e6:.3f}")
     print(f"bandwidth_min_mhz = {min(point[1] for point in points) / 1e6:.3f}")
     print(f"bandwidth_max_mhz = {max(point[1] for point in points) / 1e6:.3f}")

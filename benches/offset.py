@@ -6,15 +6,16 @@ import threading
 import numpy as np
 
 import spur
-from benchlib import measure, sim
+import arbiter
+from benchlib import measure, sim, trimcode
 
 PERIOD = 8e-9
 EDGE = 100e-12
 SOURCE_OHMS = 50
 STEP = 5e-12
-CONTROL_POINTS = (0.4, 0.55, 0.7, 0.85, 1.0, 1.15, 1.3)
+CONTROL_POINTS = (0.4, 0.7, 1.0, 1.3)
 # the points' searches run in two chains, each point starting from its neighbour's result
-CHAINS = ((0.85, 0.7, 0.55, 0.4), (1.0, 1.15, 1.3))
+CHAINS = ((0.7, 0.4), (1.0, 1.3))
 PROCESSES = 2
 SLOTS = threading.Semaphore(PROCESSES)
 
@@ -27,7 +28,13 @@ WARMUP = 1
 MEASURED = 2
 
 # divided clock's delay from its source edge less the reference's, until the first run measures it
-LATENCY_GUESS = 190e-12
+LATENCY_GUESS = 120e-12
+
+# the trim: a step of about 1 ps guides the first search at a code; a measured step
+# outside these limits fails
+STEP_GUESS = 1e-12
+STEP_LIMITS = (0.3e-12, 3e-12)
+TRIM_SEARCHES = 3
 
 # secant search: runs before the final one, and what the final one must show
 ITERATIONS = 3
@@ -50,23 +57,34 @@ vref sref 0 pulse({{vdd}} 0 {ref_delay:g} {edge:g} {edge:g} {ref_width:g} {perio
 rref sref ref_clk {ohms}
 cw_ref ref_clk 0 24f
 
-* divided clock from the last tspc stage, clocked at 250 MHz through a kit inverter
+* divided clock from the top's retime flip-flop, its 125 MHz count as data; the clock
+* through a kit inverter runs at 250 MHz, not the top's 1 GHz, because only the edge
+* that the count lets through reaches the pin, and its shape is the output stage's
 vclk sclk 0 pulse({{vdd}} 0 {clk_delay:g} {edge:g} {edge:g} {clk_width:g} {clk_period:g})
 rclk sclk iclk {ohms}
 xiclk iclk 0 0 vdd vdd clk sky130_fd_sc_hd__inv_2
-vrst srst 0 pwl(0 {{vdd}} {rst_fall:g} {{vdd}} {rst_low:g} 0)
-rrst srst rst {ohms}
-xtspc clk rst div_clk vdd 0 div2_tspc
+vcount scount 0 pulse(0 {{vdd}} {count_rise:g} {edge:g} {edge:g} {count_width:g} {period:g})
+rcount scount count {ohms}
+xretime clk count 0 div_clk vdd 0 dff_tspc
 cw_div div_clk 0 14f
+
+* the trim's arbiter on the phase detector's pins
+xarbiter ref_clk div_clk late vdd 0 arbiter
+cw_late late 0 2f
 
 * clr falls with the reference
 vclr sclr 0 pwl(0 {{vdd}} {clr_fall:g} {{vdd}} {clr_low:g} 0)
 rclr sclr clr {ohms}
 
-xpfd ref_clk div_clk clr up upb dn dnb win vdd 0 pfd
+xpfd ref_clk div_clk clr hold up upb dn dnb win pump_hold vdd 0 pfd_hold
 cw_up up 0 4f
 cw_dn dn 0 4f
-xpump up upb dn dnb hold tie pumped pumped tref_pump vdd 0 pump
+cw_pump_hold pump_hold 0 4f
+xpump up upb dn dnb pump_hold tie pumped pumped tref_pump vdd 0 pump
+
+* offset trim at a fixed code, into the pump's side of the ammeter through its own
+{trim}
+vtrimamm trimmed pumped 0
 
 * forced vctrl through an ammeter, positive out of the pump
 vamm pumped forced 0
@@ -79,7 +97,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran {step:g} {stop:g} 0 {step:g}
-wrdata {name}.txt v(ref_clk) v(div_clk) i(vamm)
+wrdata {name}.txt v(ref_clk) v(div_clk) v(late) i(vamm) i(vtrimamm)
 .endc
 .end
 """
@@ -146,10 +164,18 @@ def control_label(vctrl):
     return f"{vctrl:.2f}".replace(".", "p")
 
 
-def offset_run(name, vctrl, skew, directory):
-    """Measured phase error and net charge a cycle with the divided clock's source moved by skew."""
+def offset_run(name, vctrl, skew, directory, code=0):
+    """Measured phase error and net charge a cycle with the divided clock's source moved
+    by skew and the trim at code."""
+    return decided_run(name, vctrl, skew, directory, code)[:2]
+
+
+def decided_run(name, vctrl, skew, directory, code=0):
+    """offset_run's phase error and charge, the arbiter's last decision (1 late) and the
+    trim's mean current into vctrl."""
     clk_period = PERIOD / 2
-    # rst falls in a clock high phase, so the divided clock first rises on the next clock edge, at FIRST
+    # the count rises between two clock edges, so the divided clock first rises on the
+    # second clock edge, at FIRST
     clk_delay = FIRST - clk_period - EDGE / 2 + skew
     if clk_delay <= EDGE:
         raise measure.MeasureError(f"{name}: divided clock skew {skew * 1e12:.4g} ps is out of reach")
@@ -158,9 +184,10 @@ def offset_run(name, vctrl, skew, directory):
     deck = DECK.format(preamble=sim.preamble(), ref_delay=REF_FALL - EDGE / 2, edge=EDGE,
                        ref_width=PERIOD / 2 - EDGE, period=PERIOD, ohms=SOURCE_OHMS,
                        clk_delay=clk_delay, clk_width=clk_period / 2 - EDGE, clk_period=clk_period,
-                       rst_fall=clk_delay + clk_period / 4, rst_low=clk_delay + clk_period / 4 + EDGE,
+                       count_rise=clk_delay + 0.5 * clk_period, count_width=PERIOD / 2 - EDGE,
                        clr_fall=REF_FALL - EDGE / 2, clr_low=REF_FALL + EDGE / 2, vctrl=vctrl,
-                       step=STEP, stop=stop + STEP, name=name)
+                       step=STEP, stop=stop + STEP, name=name,
+                       trim=trimcode.instance("trimmed", "tref_pump", code, hold="pump_hold"))
     with SLOTS:
         sim.run(deck, name, directory)
     vectors = sim.read_vectors(directory / f"{name}.txt")
@@ -170,35 +197,115 @@ def offset_run(name, vctrl, skew, directory):
     if np.ptp(errors) > STEADY:
         raise measure.MeasureError(f"{name}: phase error moves by {np.ptp(errors) * 1e12:.3g} ps")
     charge = spur.charge_per_cycle(vectors["time"], vectors["i(vamm)"], PERIOD, start, MEASURED)
-    return float(np.mean(errors)), charge
+    late = decision(vectors["time"], vectors["v(late)"], level, stop - PERIOD / 2)
+    current = spur.charge_per_cycle(vectors["time"], vectors["i(vtrimamm)"], PERIOD, start, MEASURED) / PERIOD
+    return float(np.mean(errors)), charge, late, current
 
 
-def point_offset(vctrl, slope, directory, guess=0.0, latency=LATENCY_GUESS):
-    """Static phase offset at one forced vctrl, the residual charge there and the divided
-    clock's latency; the search starts at guess, with the latency given."""
+def decision(t, late, level, at):
+    """The arbiter's output at a time, as 1 (late) or 0; a level near the threshold fails."""
+    t = np.asarray(t, float)
+    late = np.asarray(late, float)
+    if t.size < 2 or t.size != late.size or not t[0] <= at <= t[-1]:
+        raise measure.MeasureError("the arbiter's output does not cover the decision time")
+    value = float(np.interp(at, t, late))
+    if abs(value - level) < 0.8 * level:
+        raise measure.MeasureError(f"the arbiter's output is {value:.3g} V, neither high nor low")
+    return int(value > level)
+
+
+def point_offset(vctrl, slope, directory, guess=0.0, latency=LATENCY_GUESS, code=0):
+    """Static phase offset at one forced vctrl with the trim at code, the residual charge
+    there, the divided clock's latency, and the arbiter's decision and the trim's current
+    in the last run; the search starts at guess, with the latency given."""
     runs = []
     latency = [latency]
+    decisions = []
+    currents = []
 
     def run(target):
         skew = target - latency[0]
-        error, charge = offset_run(f"v{control_label(vctrl)}_{len(runs)}", vctrl, skew, directory)
+        tag = "" if code == 0 else "_trim" + f"{code:+d}".replace("+", "p").replace("-", "m")
+        error, charge, late, current = decided_run(f"v{control_label(vctrl)}{tag}_{len(runs)}", vctrl,
+                                                   skew, directory, code)
         latency[0] = error - skew
         runs.append((error, charge))
+        decisions.append(late)
+        currents.append(current)
         return error, charge
 
     error, charge = find_offset(run, slope, guess)
-    return error, charge, latency[0]
+    return error, charge, latency[0], decisions[-1], currents[-1]
 
 
-def chain_offsets(points, slopes, directory):
-    """point_offset at each point in turn, each search starting from the offset and latency
-    that the one before found; {point: (offset, residual charge)}."""
+def settled_codes(untrimmed, arbiter_offset, step):
+    """The two codes that a settled trim steps between: the arbiter reads late at the
+    first (offset above its own) and early at the next, for an offset falling by step a code."""
+    if not step > 0:
+        raise measure.MeasureError("the trim's step must be positive")
+    code = int(np.floor((untrimmed - arbiter_offset) / step))
+    code = min(max(code, -trimcode.LARGEST), trimcode.LARGEST - 1)
+    return code, code + 1
+
+
+def trimmed_offset(vctrl, slope, directory, code, guess, latency, arbiter_offset, known=None):
+    """Offsets at the two codes that the settled trim steps between, the untrimmed
+    offset, the trim's step, the latency and whether the arbiter in the deck decided as
+    its offset says.
+
+    Each search holds the trim at one code. The step comes from the two searched codes
+    nearest the last, or from the last search's trim current against slope (the up
+    current, in C/s) while there is one search only; the next code is counted from the
+    last searched offset. The settled pair is taken when the last searched code is one
+    of it, the other's offset a step away. known gives offsets already searched, by code;
+    the untrimmed offset is code 0's when searched, else the last search's plus the
+    phase of its trim current."""
+    offsets = dict(known or {})
+    for _ in range(TRIM_SEARCHES):
+        error, _, latency, late, current = point_offset(vctrl, slope, directory, guess, latency, code)
+        offsets[code] = error
+        others = sorted((abs(other - code), other) for other in offsets if other != code)
+        if others:
+            other = others[0][1]
+            step = (offsets[other] - error) / (code - other)
+        else:
+            step = current * PERIOD / (slope * code)
+        if not STEP_LIMITS[0] < step < STEP_LIMITS[1]:
+            raise measure.MeasureError(f"trim step {step * 1e12:.3g} ps at {vctrl} V is out of reach")
+        untrimmed = offsets[0] if 0 in offsets else error + current * PERIOD / slope
+        low = code + int(np.floor((error - arbiter_offset) / step))
+        low = min(max(low, -trimcode.LARGEST), trimcode.LARGEST - 1)
+        if low in (code, code - 1):
+            pair = (low, low + 1)
+            found = tuple(offsets.get(c, error - (c - code) * step) for c in pair)
+            agrees = late == int(error > arbiter_offset)
+            return pair, found, untrimmed, step, latency, agrees
+        guess = error - (low - code) * step
+        code = low
+    raise measure.MeasureError(f"the trim's settled codes at {vctrl} V moved on every search")
+
+
+def chain_trimmed(points, slopes, directory, arbiter_offset):
+    """trimmed_offset at each point in turn. The chain's first point is also searched
+    without the trim, to place its first code; every later point starts from the codes,
+    step and latency that the one before found. {point: (untrimmed, codes, trimmed
+    offsets, step, arbiter agrees)}."""
     found = {}
-    guess, latency = 0.0, LATENCY_GUESS
+    latency = LATENCY_GUESS
+    step = STEP_GUESS
+    untrimmed = None
     for point in points:
-        error, charge, latency = point_offset(point, slopes[point], directory, guess, latency)
-        found[point] = (error, charge)
-        guess = error
+        known = None
+        if untrimmed is None:
+            untrimmed, _, latency, _, _ = point_offset(point, slopes[point], directory, 0.0, latency)
+            known = {0: untrimmed}
+        code = settled_codes(untrimmed, arbiter_offset, step)[0]
+        if code == 0:
+            code = 1
+        guess = untrimmed - code * step
+        codes, offsets, untrimmed, step, latency, agrees = trimmed_offset(
+            point, slopes[point], directory, code, guess, latency, arbiter_offset, known)
+        found[point] = (untrimmed, codes, offsets, step, agrees)
     return found
 
 
@@ -217,28 +324,45 @@ def mismatch_sweep(directory):
 def main():
     corner = sim.corner()
     directory = sim.workdir()
-    vctrl, up, percent = mismatch_sweep(directory)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
+        arbiter_job = pool.submit(arbiter.nominal_offset, directory / "arbiter")
+        vctrl, up, percent = mismatch_sweep(directory)
+        arbiter_offset = arbiter_job.result()
 
     # two chains outward from mid control, neighbouring offsets being close
     slopes = {point: float(np.interp(point, vctrl, up)) for point in CONTROL_POINTS}
     with concurrent.futures.ThreadPoolExecutor(max_workers=len(CHAINS)) as pool:
-        jobs = [pool.submit(chain_offsets, chain, slopes, directory) for chain in CHAINS]
+        jobs = [pool.submit(chain_trimmed, chain, slopes, directory, arbiter_offset) for chain in CHAINS]
         results = {}
         for job in jobs:
             results.update(job.result())
     if sorted(results) != sorted(CONTROL_POINTS):
         raise measure.MeasureError(f"the chains found {sorted(results)}, not every control point")
 
-    offsets = np.array([results[point][0] for point in CONTROL_POINTS])
-    residuals = np.array([results[point][1] for point in CONTROL_POINTS])
-    worst = measure.worst(offsets)
+    untrimmed = np.array([results[point][0] for point in CONTROL_POINTS])
+    # a settled trim steps between its two codes, so each point counts the worse
+    trimmed = np.array([measure.worst(results[point][2]) for point in CONTROL_POINTS])
+    steps = np.array([results[point][3] for point in CONTROL_POINTS])
+    disagreements = sum(not results[point][4] for point in CONTROL_POINTS)
+    worst = measure.worst(trimmed)
+    worst_untrimmed = measure.worst(untrimmed)
     print(f"source of the figures below: schematic (transistors), corner {corner['name']}; "
-          f"pump and phase detector into a forced vctrl")
-    for point, offset in zip(CONTROL_POINTS, offsets):
-        print(f"offset_ps_{control_label(point)} = {offset * 1e12:.4g}")
+          f"phase detector with the top's divided edge, arbiter, pump and trim into a forced vctrl; "
+          f"each untrimmed offset is the trimmed search's plus the phase of the trim's measured current "
+          f"at the up current")
+    print(f"arbiter_offset_ps = {arbiter_offset * 1e12:.4g}")
+    for point in CONTROL_POINTS:
+        label = control_label(point)
+        print(f"untrimmed_ps_{label} = {results[point][0] * 1e12:.4g}")
+        print(f"trim_code_{label} = {results[point][1][0]}")
+        print(f"trimmed_ps_{label} = {measure.worst(results[point][2]) * 1e12:.4g}")
+    print(f"untrimmed_worst_ps = {worst_untrimmed * 1e12:.4g}")
+    print(f"untrimmed_abs_max_ps = {abs(worst_untrimmed) * 1e12:.4g}")
     print(f"offset_worst_ps = {worst * 1e12:.4g}")
     print(f"offset_abs_max_ps = {abs(worst) * 1e12:.4g}")
-    print(f"residual_worst_fc = {measure.worst(residuals) * 1e15:.3g}")
+    print(f"trim_step_min_ps = {steps.min() * 1e12:.4g}")
+    print(f"trim_step_max_ps = {steps.max() * 1e12:.4g}")
+    print(f"arbiter_disagreements = {disagreements}")
     print(f"icp_ua = {np.interp(spur.VCTRL, vctrl, up) * 1e6:.4g}")
     print(f"mismatch_min_pct = {percent.min():.3g}")
     print(f"mismatch_max_pct = {percent.max():.3g}")

@@ -4,7 +4,7 @@ import sys
 
 import numpy as np
 
-from benchlib import measure, sim, vco
+from benchlib import measure, sim, trimcode, vco
 
 REFERENCE_HZ = 125e6
 PERIOD = 1 / REFERENCE_HZ
@@ -21,6 +21,8 @@ LOCKED_MEASURED = 6
 # against 5 ps steps, 10 ps raise the spur by 0.26 dB at tt and 0.12 dB at slow and
 # fast; 20 ps in the locked run move it by 2 dB
 STEP = 10e-12
+# untrimmed, and the trim's largest code, whose dc current the pump cancels at the edges
+TRIM_CODES = (0, 63)
 
 # varactor gates held at the tank common mode (about 1 V) stand in for the tanks
 TANK_COMMON_MODE = 1.0
@@ -55,6 +57,9 @@ xidiv idiv 0 0 vdd vdd div sky130_fd_sc_hd__inv_2
 xpfd ref div clr up upb dn dnb win vdd 0 pfd
 xpump up upb dn dnb hold tie pumped pumped tref_pump vdd 0 pump
 vpumped pumped vctrl 0
+
+* offset trim at a fixed code, its current counted with the pump's
+{trim}
 xfilter vctrl 0 filter
 
 * both tanks' varactor pairs on vctrl
@@ -195,15 +200,39 @@ def oscillator_gain(directory):
     return code, slope
 
 
-def lock_run(name, offset, directory, cycles=CYCLES):
-    """Vectors of one run of cycles with div offset (s, positive late) from ref."""
+def lock_run(name, offset, directory, cycles=CYCLES, code=0):
+    """Vectors of one run of cycles with div offset (s, positive late) from ref and the
+    offset trim at code."""
     width = PERIOD / 2 - EDGE
     deck = DECK.format(preamble=sim.preamble(), half=PERIOD / 2, delay=PERIOD / 2 + offset,
                        edge=EDGE, width=width, period=PERIOD, ohms=SOURCE_OHMS,
                        tank=TANK_COMMON_MODE, vctrl=VCTRL, step=STEP, stop=cycles * PERIOD,
-                       name=name)
+                       name=name, trim=trimcode.instance("pumped", "tref_pump", code, hold="hold"))
     sim.run(deck, name, directory)
     return sim.read_vectors(directory / f"{name}.txt")
+
+
+def trim_label(code):
+    return f"trim{code:+d}".replace("+", "p").replace("-", "m")
+
+
+def locked_tone(code, icp, directory):
+    """Static offset, residual charge a cycle, vctrl's tone at the reference and its
+    ripple, in lock with the offset trim at code."""
+    label = trim_label(code)
+
+    # aligned edges leave a net charge; the loop cancels it with a static phase offset
+    aligned = lock_run(f"aligned_{label}", 0.0, directory, code=code)
+    charge = charge_per_cycle(aligned["time"], aligned["i(vpumped)"], PERIOD,
+                              (CYCLES - MEASURED) * PERIOD, MEASURED)
+    offset = -charge / icp
+
+    start = (LOCKED_CYCLES - LOCKED_MEASURED) * PERIOD
+    locked = lock_run(f"locked_{label}", offset, directory, LOCKED_CYCLES, code=code)
+    residual = charge_per_cycle(locked["time"], locked["i(vpumped)"], PERIOD, start, LOCKED_MEASURED)
+    amplitude, ripple = fourier_amplitude(locked["time"], locked["v(vctrl)"], REFERENCE_HZ,
+                                          start, LOCKED_MEASURED)
+    return offset, residual, amplitude, ripple
 
 
 def main():
@@ -217,32 +246,27 @@ def main():
     vctrl, up, percent = mismatch(dc[sweep], dc["i(valone)"], dc["i(vboth)"])
     icp = np.interp(VCTRL, vctrl, up)
 
-    # the oscillator's gain runs beside the two lock runs, which it does not touch
-    with concurrent.futures.ThreadPoolExecutor(1) as pool:
+    # the oscillator's gain runs beside the lock runs, which it does not touch
+    with concurrent.futures.ThreadPoolExecutor(1 + len(TRIM_CODES)) as pool:
         gain = pool.submit(oscillator_gain, directory)
-
-        # aligned edges leave a net charge; the loop cancels it with a static phase offset
-        aligned = lock_run("aligned", 0.0, directory)
-        charge = charge_per_cycle(aligned["time"], aligned["i(vpumped)"], PERIOD,
-                                  (CYCLES - MEASURED) * PERIOD, MEASURED)
-        offset = -charge / icp
-
-        start = (LOCKED_CYCLES - LOCKED_MEASURED) * PERIOD
-        locked = lock_run("locked", offset, directory, LOCKED_CYCLES)
-        residual = charge_per_cycle(locked["time"], locked["i(vpumped)"], PERIOD, start, LOCKED_MEASURED)
-        amplitude, ripple = fourier_amplitude(locked["time"], locked["v(vctrl)"], REFERENCE_HZ,
-                                              start, LOCKED_MEASURED)
+        jobs = {code: pool.submit(locked_tone, code, icp, directory) for code in TRIM_CODES}
+        tones = {code: job.result() for code, job in jobs.items()}
         code, kvco = gain.result()
     print(f"source of the figures below: schematic (transistors), corner {corner['name']}; "
           f"kvco from the transistor oscillator at band code {code}")
     print(f"kvco_mhz_per_v = {kvco / 1e6:.4g}")
     print(f"icp_ua = {icp * 1e6:.4g}")
     print(f"mismatch_pct = {measure.worst(percent):.3g}")
-    print(f"static_offset_ps = {offset * 1e12:.4g}")
-    print(f"residual_charge_fc = {residual * 1e15:.3g}")
-    print(f"vctrl_ripple_mv = {ripple * 1e3:.4g}")
-    print(f"vctrl_tone_uv = {amplitude * 1e6:.4g}")
-    print(f"ref_spur_dbc = {spur_dbc(kvco, amplitude):.4g}")
+    spurs = {}
+    for trim_code, (offset, residual, amplitude, ripple) in tones.items():
+        label = trim_label(trim_code)
+        spurs[trim_code] = spur_dbc(kvco, amplitude)
+        print(f"static_offset_ps_{label} = {offset * 1e12:.4g}")
+        print(f"residual_charge_fc_{label} = {residual * 1e15:.3g}")
+        print(f"vctrl_ripple_mv_{label} = {ripple * 1e3:.4g}")
+        print(f"vctrl_tone_uv_{label} = {amplitude * 1e6:.4g}")
+        print(f"ref_spur_dbc_{label} = {spurs[trim_code]:.4g}")
+    print(f"ref_spur_dbc = {max(spurs.values()):.4g}")
 
 
 if __name__ == "__main__":

@@ -38,7 +38,19 @@ Blocks
        amplifier set the dn sources so that up and dn match at vctrl; ``hold``
        opens a gate at the output, ``tie`` joins vctrl to the store's ``vset``; the
        reference amplifier has a second tail from the reference and a start-up that
-       pulls the sources' gate down until the reference runs
+       pulls the sources' gate down until the reference runs; the reference's gate
+       comes out as ``gp`` for the trim
+   * - arbiter
+     - ip/arbiter.spice
+     - cross-coupled NAND latch on the phase detector's pins with low-Vt input nfets,
+       a metastability filter, and two kit flip-flops clocked from the grants through
+       three dlygate4sd3 that hold ``late`` for the logic
+   * - offset trim
+     - ip/trim.spice
+     - signed current into vctrl, 63 steps each way of about Icp/7800, from a 1 um
+       finger on the pump's reference gate into single-finger n and p units in groups
+       of 1, 2, 4 and 8 and three segments of 16; idle units run into dumps, and the
+       pump's hold steers both sums off vctrl
    * - vctrl store
      - ip/vstore.spice
      - 6-bit res_high_po string DAC from 0.35 to 1.35 V giving ``vset``, each unit in
@@ -138,6 +150,13 @@ power bench's total.
    * - vset
      - in
      - the store's output, which ``tie`` joins to vctrl through the pump's switch
+   * - trim_sign, trim_m0 to trim_m5
+     - in
+     - the offset trim's code, sign and magnitude (trim_m0 LSB); trim_sign set
+       sources current into vctrl
+   * - late
+     - out
+     - the arbiter's decision, 1 when the divided edge came after the reference edge
    * - en_bias
      - in
      - enables the bias, which stays on through a park (the sequencer's en_bias)
@@ -415,6 +434,16 @@ sources) at their operating point with vctrl at the preset, from an ngspice .op 
 the pump held as .ic. The closed-loop runs place the first reference edge from the
 first divided edge. The transistor decks use the KLU solver.
 
+The hold, settling and typical runs hold the offset trim at the code that it settles on
+at the bench's corner: the offset bench's searches at the fitted lock point find the two
+codes between which the arbiter's decision turns, and the runs take the one with the
+smaller offset (8, 3 and 0 at tt, slow and fast in run Y of README.md). The hold run
+places its first reference edge so that the divider's second and later edges come 8 ps
+late: the divider's first edge after the release comes earlier than its steady latency,
+by 2.1, 8.7 and -0.6 ps at tt, slow and fast (measured on the first open-loop pass).
+The model's run beside the typical run takes the same trim code from the same time
+before its first reference edge as the transistor run's hold release.
+
 The typical run starts about 50 ps late on the loop's fast mode: both filter nodes are
 moved from the preset by the amount that leaves the averaged linear loop's slowest
 mode unexcited (benches/loop_design.py with the tt filter, Icp and the fitted Kvco).
@@ -479,15 +508,73 @@ every corner.
 Static phase offset
 -------------------
 
+The loop trims its own static phase offset while locked. The arbiter (ip/arbiter.spice)
+sits on the phase detector's ref and div pins, a latch of two cross-coupled NAND gates
+whose low-Vt input nfets put each side's trip 55 to 100 mV below vdd/2, so that it
+decides at the two crossings of vdd/2 with the top's edges; its capture flip-flops are
+clocked from the latch's grants through three delay cells, so each pin carries 3.7 fF.
+Its output ``late`` holds each cycle's decision for the logic's next rising reference
+edge. The trim (ip/trim.spice) is a signed current into vctrl mirrored from the pump's
+reference, a step of about Icp/7800 (1.0 ps of offset at every corner) and 63 steps
+each way, from single-finger units in groups of 1, 2, 4 and 8 and three segments of 16.
+The pump's hold steers the trim's current off vctrl, so a held loop keeps its control
+voltage. The logic moves the code as described under Logic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure (run Y of README.md, schematic)
+     - tt
+     - slow
+     - fast
+   * - arbiter's offset with the top's edges, no mismatch (ps)
+     - +0.23
+     - -0.63
+     - +0.56
+   * - arbiter's offset over 10 mismatch samples (ps)
+     - -1.23 to +1.21 (sigma 0.71)
+     - -2.64 to +0.87
+     - -0.80 to +1.21
+   * - 30 to 70% rise of the reference and divided edges at the pins (ps)
+     - 40.1, 40.2
+     - 40.1, 46.3
+     - 40.1, 35.1
+   * - trim step, least to most over codes and 0.4, 0.85, 1.3 V (ps)
+     - 1.002 to 1.044
+     - 0.981 to 1.041
+     - 1.017 to 1.059
+   * - trim's charge into vctrl at a code change, worst (fC)
+     - 6.5
+     - 6.7
+     - 6.3
+   * - static phase offset, untrimmed, worst over 0.4 to 1.3 V (ps)
+     - 11.49
+     - 10.80
+     - 5.85
+   * - static phase offset, trim settled, worst (ps)
+     - 1.24
+     - 1.52
+     - 0.76
+
 Bench offset drives the phase detector as the top drives it: the reference through
-50 ohm with 100 ps edges and 24 fF of wire, and the divided clock from a div2_tspc
-stage into 14 fF. The pump's output goes into vctrl held by the bench. At each of
-seven control voltages from 0.4 to 1.3 V a secant search over the divided edge's
-delay finds the phase error at which the pump's net charge over whole reference
-cycles is zero, and a final run must leave less than 0.1 fC a cycle. The bench prints
-each offset and the worst. The project holds the worst within 3 ps at every corner
-with a row of its own (static_offset). That row is the plan's design target for the
-lock rows, not a limit of the specification.
+50 ohm with 100 ps edges and 24 fF of wire, and the divided clock from the retime
+flip-flop (dff_tspc) into 14 fF, with pfd_hold and the arbiter on the same pins. The
+pump and the trim feed a forced vctrl through ammeters. At 0.4, 0.7, 1.0 and 1.3 V a
+secant search over the divided edge's delay finds the phase error at which the net
+charge over whole reference cycles is zero, with the trim held at one code; the step
+comes from two searched codes, and the search goes on until it finds the two codes
+between which the arbiter's decision turns (its offset from bench arbiter's search at
+the same corner). A settled trim steps between those two codes, so the bench counts the
+worse of their offsets, and the project holds it within 3 ps at every corner
+(static_offset, the plan's target for the lock rows, not a limit of the
+specification). The untrimmed offset is the trimmed search's plus the phase of the
+trim's measured current at the pump's up current. The arbiter's own row holds its
+offset within 1 ps; over 10 mismatch samples at tt two samples miss it (signoff/pending).
+
+The divided clock used to come from the old last divide-by-2 stage in this bench, while
+the top's comes from the retime flip-flop, whose edge is steeper: the untrimmed offset
+at tt moved from -6.1 to -0.5 ps to +5.4 to +11.5 ps, which is where the whole loop had
+settled (doc/design_notes.rst, 'Offset bench without the top's divided edge').
 
 Crossings
 ---------
@@ -569,11 +656,38 @@ project's offset row.
      - 475
      - 383
 
-The tuning rows hold at every crossing. The static phase offset misses its 3 ps
-target at each of them, as at the corners, and worst at fast and hot with low supply
-(-28.1 ps at 0.4 V) and at slow and cold (+19.4 ps at 0.4 V; +33.3 ps on 2026-12-20
-with the mirror-loaded buffer at 4 and 8 uA). Each of these cases is listed in
-signoff/pending.
+The tuning rows hold at every crossing. With the trim settled the static phase offset
+holds its 3 ps target at every crossing (``signoff sim benches/crossings.toml offset``,
+run Y of README.md, schematic, with the top's divided edge and the arbiter):
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - untrimmed, worst over 0.4 to 1.3 V (ps)
+     - trimmed, worst (ps)
+     - arbiter's offset (ps)
+   * - ss, 1.71 V, -40 C, passives high
+     - +38.3 (at 1.3 V)
+     - -2.61
+     - -1.79
+   * - ff, 1.71 V, 125 C, passives low
+     - -13.8 (at 0.4 V)
+     - -0.95
+     - +0.13
+   * - ff, 1.89 V, -40 C, passives high
+     - +8.1
+     - +1.45
+     - +0.56
+   * - ss, 1.71 V, 125 C, passives low
+     - +12.2
+     - -1.65
+     - -0.63
+
+At slow and cold the untrimmed offset needs 37 codes of the 63, and the arbiter's own
+offset (-1.79 ps) takes most of the margin. The trim bench at the four crossings gave
+steps of 0.92 to 1.14 ps and a reach of 58.6 ps or more each way (2026-12-23, before
+the hold gate joined the cell, which leaves its DC figures as they were at tt).
 
 Two crossings broke blocks that the corners passed, and both are mended (2026-12-23,
 ``signoff sim benches/crossings.toml`` of bench vco and bench pump, schematic). With
@@ -629,6 +743,13 @@ drive its signals from sources, and it has not been through the OpenROAD flow.
    * - store_code[5:0], store_clk
      - out
      - store code and the comparator's clock
+   * - late
+     - in
+     - the arbiter's decision for the last compared pair, 1 when the divided edge came
+       after the reference edge
+   * - trim_sign, trim_mag[5:0]
+     - out
+     - offset trim code, sign and magnitude; trim_sign set sources current into vctrl
 
 .. list-table::
    :header-rows: 1
@@ -649,6 +770,9 @@ drive its signals from sources, and it has not been through the OpenROAD flow.
    * - 3
      - CODE
      - 3:0 band code in use
+   * - 4
+     - TRIM
+     - 5:0 trim magnitude, 6 trim sign (read only)
 
 After reset the sequencer enables the bias, waits 24 reference cycles, enables the
 oscillator, divider and buffers, waits 24 more, and runs the band search with vctrl tied
@@ -678,6 +802,16 @@ to 0.59 of a store step. After 7 div4_clk periods it flags loss of reference. Wh
 and at a wake, the loop relocks with the codes kept only if cal_done is set, which reset,
 recal and every search clear; otherwise the search runs again.
 
+While locked, the offset trim counts 16 of the arbiter's decisions and moves its code
+one step up when more than 8 say late, one step down when fewer than 8 do, and not at
+all on 8. A positive code sources current into vctrl, so the loop settles with the
+divided edge earlier by about 1 ps a step. The code stops at +-63, is kept through park,
+dropout and loss of lock with the band and store codes, and is cleared by reset, recal
+and disable. cal_done rises only when the store has converted and the trim's first
+settling has ended, at its first step against the step before (or at a step asked for
+past either end), so a park or dropout before then leads to a new search and a new
+first settling from the kept code.
+
 The logic bench (``benches/logic.py``) closes the RTL around the real-number model with
 the typical figures of model/nominal_tt.txt in Icarus, and runs 20 self-checking cases:
 register access, cold starts at the nominal reference and at -1.5% and +1.5%, no band
@@ -701,7 +835,8 @@ currents against vctrl, the net switching charge of a compared pair, ``hold`` an
 in each band's varactor shape, all 16 bands, stepped every 200 ps), the divider (divide
 by 32, div4_clk, and a release that waits for the next whole retime period and then a
 fixed number of cycles and a delay, so that its first edge lands on a sawtooth), the
-store (codes and comparator) and the
+store (codes and comparator), the arbiter (late when the phase error exceeds its
+offset), the trim (code times its step current, off while the pump is held) and the
 start-up times of bias and oscillator. Its figures come from a parameter file. The
 typical one, model/nominal_tt.txt, names the run behind each figure and serves the
 logic bench; its leakage (1 nA), comparator offset and tie resistance are estimates.
@@ -723,14 +858,18 @@ short schematic runs, so the model runs on what the blocks do there:
 - the start of the oscillator and divider from ``en`` with the bias running, to the
   first correctly divided div4_clk, with charge kicks of thermal-noise size (fixed
   seed) as the tanks' only disturbance;
-- short transients of the bias and the phase detector.
+- short transients of the bias and the phase detector;
+- the arbiter's offset (bench arbiter's search) and the trim's step current (bench
+  trim's DC runs) at the corner.
 
 It then closes the RTL around the model in Icarus (benches/logic/tb_model_figures.sv):
-cold starts at 16 target offsets across one band step at 8 counter phases, and
+cold starts, each to cal_done and so through the trim's first settling, at 16 target
+offsets across one band step at 8 counter phases, and
 at 4.0 GHz and +-1.5%; wakes after a park and dropouts with the reference stopping in
 lock, at park entry and during the store's conversion, each released at both ends of
 the measured landing and with the lock point at 0.05 and 0.95 of a store step; and a
-phase-modulation run at the worst lock point of the sweep. The cold-start figure is the
+phase-modulation run at the worst lock point of the sweep; and at every corner a park
+and a reference dropout 24 cycles after first lock, inside the trim's first settling. The cold-start figure is the
 worst of all cold starts, the relock figures the worst of their cases, and the
 bandwidth, phase-margin and loop-gain figures the worst over the lock points that the
 sweep reaches, with the smallest and largest bandwidth printed beside them. The loop
@@ -992,3 +1131,17 @@ and the 20 quad runs at tt 21 to 35 s each. Its verdict was SIGNOFF OPEN, 19 of 
 of the specification table and faults 3 of 3. Its jitter, power, quadrature figures at
 tt and the tanks' errors and Igc/Ign at every corner, compared one by one, were run S's
 to the printed digit.
+
+The offset trim adds bench arbiter (46.7, 45.6 and 61.4 s at tt, slow and fast in run Y
+of README.md, and about 60 s a mismatch sample, 10 samples at tt in sign-off) and bench
+trim (35.4, 36.7 and 33.0 s), and makes the benches that carry the arbiter and the trim
+dearer, because every deck with the phase detector now also runs the retime
+flip-flop's edge, the arbiter and the trim: one offset deck took 28 s of CPU against
+13 s without the arbiter and trim (ngspice alone, tt). In run Y, where every bench ran
+its three corners at once beside the others, the offset bench took 535, 534 and 397 s
+(four control points, each searched with the trim at its settled codes), the loop
+bench 2204, 1315 and 1486 s (its trim code search, the hold, settling and typical runs),
+the model bench 518, 499 and 503 s (490, 438 and 442 s in run Y2), the spur bench 196,
+193 and 226 s (two trim codes), and the power bench 378 s. These are well above the
+plan's run table (loop 36, model 22 with its fault, offset 11 CPU-minutes); the whole
+CI's CPU is printed by .ci/run.

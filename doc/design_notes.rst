@@ -305,6 +305,116 @@ Noise of the resistorless bias
    tail gate is the next step. Its power-down leakage is 231 nA at ff and 125 C (0.26 nA
    before), from the lvt pfets.
 
+Offset trim
+-----------
+
+The trim (ip/arbiter.spice, ip/trim.spice, rtl/caiq_trim.sv) cancels the static phase
+offset while locked. Figures are from benches arbiter, trim and offset (schematic,
+2026-12-23) unless stated otherwise.
+
+Offset bench without the top's divided edge
+   Since the retimed release, the whole transistor loop at tt settled about 12 ps late
+   (run W) while the offset bench gave -6.1 to -0.5 ps, so the model, fitted from the
+   offset bench, disagreed with the typical run by 39%. The offset bench still drove
+   the phase detector from the old last divide-by-2 stage, and the bare pfd without
+   the dropout hold's gates. At 0.77 V and tt, one search each (build runs of
+   2026-12-23): the old deck -3.67 ps; with pfd_hold -2.11 ps; with the retime
+   flip-flop's edge +10.29 ps; with both +11.94 ps, against the whole loop's 12.2 ps.
+   The retime flip-flop's wide pull-up gives 24.8 mV/ps at the pin against the
+   reference's 18.1, so the divided edge now trips the phase detector's flip-flop
+   earlier for the same crossing at vdd/2. The offset bench, the settling deck and the
+   arbiter's bench now take the divided clock from dff_tspc clocked at 1 GHz, and the
+   phase detector is pfd_hold, as in the top.
+
+Arbiter offset from the edge rates
+   The first arbiter, a symmetric latch of two cross-coupled NAND gates on the pins,
+   decided at -9.65, -14.5 and -6.37 ps (tt, slow, fast) with a divided edge twice as
+   slow as the reference, and at -2.30, -4.34 and -0.97 ps with the top's divided edge
+   from the retime flip-flop; with both pins given the reference's edge it decided at
+   +0.004 ps. The latch needs about 150 mV of overdrive past vdd/2 to decide, which the
+   steeper edge reaches first. Low-Vt input nfets put each side's trip 55 to 100 mV
+   below vdd/2, which cancels most of that overdrive, and a wider feedback nfet on the
+   divided side centres it over the corners: +0.23, -0.63 and +0.57 ps. The offset still
+   follows the edge rate at tt and slow: a divided edge slowed by two kit inverters (86
+   and 102 ps from 30 to 70%) moves it by -2.6 and -6.1 ps.
+
+Restoring inverters ahead of the arbiter
+   Two inverter stages on each pin were to restore both edges to one shape, but their
+   delay grows with their input's transition time: 47.6 to 68.5 ps for ramps of 25 to
+   90 ps at tt, a spread of 20.8 ps (28.1 at slow, 12.4 at fast), over six sizings. A
+   threshold stage must be overdriven, so it cannot hide the edge rate. Not used.
+
+Arbiter's capture on its pins
+   The first arbiter clocked its capture flip-flops through delay cells from the
+   reference pin and loaded the divided pin with a matching cell, 4.88 fF a pin. The
+   capture clock now starts from the latch's grants through a nor gate, so each pin
+   carries the latch alone, 3.72 fF. With one delay cell the capture came 0.6 ns after
+   the edge, before a near tie had resolved at ss and 125 C, and the offset at slow read
+   -7.8 ps against -14.5 ps settled; three cells put it 1.3 to 2 ns after the edge.
+
+Arbiter's first cycle in a run
+   At fast the first decision of each run read late at -1.36 ps while the later ones
+   switched at +0.56 ps, because the latch grants ref at time 0. Every arbiter run now
+   starts with a discarded cycle.
+
+Arbiter mismatch
+   Over 10 mismatch samples at tt the offset spreads from -1.23 to +1.21 ps (sigma
+   0.71 ps), against the plan's 1 ps, so two samples miss (row arbiter_offset_mismatch,
+   listed). A latch with wider devices (5.6 fF a pin) gave a sigma of 0.60 ps and less
+   edge-rate dependence, but could not be centred at slow (-1.45 and -1.99 ps with the
+   feedback nfet at 2.1 and 2.9 um). Doubling the feedback devices' area spread the
+   corners to 2.5 ps.
+
+Offset trim's settled codes by extrapolation
+   The offset bench first found the settled codes from the untrimmed offset and the
+   trim's current against the pump's up current. At 0.4 V and slow the searches see 1.2
+   ps a code while the current gives 1.0, so the codes moved on every search (+2, -2,
+   -3) and the bench stopped. The step now comes from the two searched codes nearest the
+   last search, and the next code is counted from the last searched offset.
+
+Hold run started off its intended error
+   The hold run at slow reached 15.05 ps with the trim settled (code 3, -0.56 ps of
+   offset at the lock point), where the settling run met its row. Its second divided
+   edge came 15.4 ps late after the first at 6.7 ps: the divider's first edge after the
+   release comes 8.7 ps earlier than its steady latency at slow (4.6 ps at tt, 2 ps at
+   fast), so the run started about 15 ps from lock, not 8. The bench now measures that
+   lag on the preset's first pass and places the reference so that the divider's
+   second and later edges come 8 ps late. The lag is small against the release's
+   0.25 ns landing budget; whether the model's divider carries it was not checked.
+
+Trim ratios from multi-finger devices
+   The first trim took its ratios from groups of 0.5 um fingers at l=8 (nf=1 to 16) and
+   an nf=80 diode. A carry's step came out 1.04 to 1.59 ps at slow and 0.68 to 1.46 ps
+   at fast, because the kit's models give each finger of a large nf device 12% more
+   current than a lone finger at slow and 18% less at fast, and l=8 is a model bin
+   edge. Every ratio is now a count of equal single-finger devices (mult) at l=12 (n)
+   and l=6 (p), and the steps are 0.98 to 1.06 ps at every corner and crossing.
+
+Trim's reference finger
+   A w=4 l=1 tap on the pump's reference gate carried Icp/84 rather than Icp/100, so the
+   step was 1.215 ps at tt: narrow fingers carry more than their width's share. A w=1
+   finger (Icp/198, within 1.5% over the corners) into a 40-unit diode gives 1.02 ps.
+
+Trim bench's DC sweep
+   A DC sweep over the 127 codes cost about 60 s of analysis a corner, because every DC
+   point of the pump needs dynamic gmin stepping. The bench steps the codes through a
+   slow transient instead, one code a microsecond, and checks seven codes against DC
+   (within 0.013 steps). Straight into the forced source the switches' edges left
+   trapezoidal ringing of +-100 nA, so each trim drives its source through 100 ohm and
+   100 pF.
+
+Carry mismatch on the sinking side
+   With 0.5/6 nfet units, near subthreshold at 40 nA, a carry's step had a sigma of up
+   to 0.43 units over 20 mismatch samples at tt. At 0.5/12 it is 0.15 to 0.25 units, as
+   on the sourcing side (a scratch DC bench around the carries; not run in sign-off).
+
+Trim current through a held loop
+   The first trim ran through the pump's hold. At code 63 its 2.6 uA moves vctrl by
+   about 0.11 mV/ns on the filter, a store step in 140 ns, so a lost reference would
+   drift the loop until the logic's own hold came. The pump's hold now steers both of
+   the trim's sums to their dumps: at code +-63 and tt the current into vctrl falls
+   from 2.6 uA to 0.1 pA with hold high (an operating point run, 2026-12-23).
+
 Store
 -----
 
@@ -884,6 +994,25 @@ Band at slow by the logic's rule
    row, met at 8.30 ps in band 5, misses at 13.77 ps, because the static phase offset
    near 0.7 V at slow is about -14.5 ps (bench offset). Both rows are listed with these
    figures (run N of README.md).
+
+Interruption after the trim's first settling
+   The first model cases of a park and a dropout at first lock interrupted the loop 40
+   reference cycles after lock. At slow, with the trim's step and the arbiter's offset
+   from their benches, the trim had already settled there (code 0, cal_done high), so
+   the dropout case was a plain relock (0.520 us) and tested nothing of R28. The
+   interruption now comes 24 cycles after lock, after the trim's first window and
+   before its second ends, and the bench fails if cal_done is already high there.
+
+Cold starts that ended before the trim settled
+   At tt the cold starts ended on 32 pairs within 10 ps with trim codes of -1 to 4,
+   while the trim later settled at 6. The cases now also wait for cal_done, so the
+   cold-start figure includes the trim's first settling; the codes became 0 to 8 and
+   the cold start at tt stayed 5.71 us (stand-in arbiter and trim, 2026-12-23).
+
+Icarus loop at one simulated time
+   A ``string`` declared in a for loop's body that ends with ``break`` in
+   tb_model_figures left vvp spinning at one simulated time. The declaration moved to
+   the head of the initial block.
 
 
 Cost of sign-off

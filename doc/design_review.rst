@@ -337,8 +337,8 @@ and the typical transistor run's waveforms, added R27 to R32. It also found that
 power bench preset band 8 at tt while the logic's search locks in band 7 (the bench now
 runs the search and measures in its band, 32.85 mW in run S of README.md), and that a
 unit test printed an argument parser's usage message into CI's log (the test now
-captures it and checks its text). R28, R29 and R31 wait for the offset trim, which is
-not built yet.
+captures it and checks its text). R28, R29 and R31 are covered by the offset trim and
+its runs (run Y of README.md).
 
 .. list-table::
    :header-rows: 1
@@ -362,18 +362,23 @@ not built yet.
      - A park or dropout before the trim's first settling would keep a part-walked
        trim code, and relock at slow would take up to 1.56 us.
      - high
-     - cal_done is set only at the trim's first reversal. Not built yet: the trim is
-       the next design change but one.
-     - Listed in signoff/pending with the trim; model cases at slow that park and drop
-       the reference at first lock are to come with it.
+     - cal_done rises only when the store has converted and the trim's first settling
+       has ended (its first step against the step before), so a park or dropout before
+       then leads to a new search and a new first settling from the kept code.
+     - Logic bench (24 of 24 cases, among them a park and a dropout at first lock and a
+       park after settling that keeps the code) and the model bench's rows
+       first_lock_park, first_lock_dropout and first_lock_calibration at every corner:
+       4.61 and 4.60 us at slow, 5.18 and 5.17 us at tt, none with cal_done early (run
+       Y2 of README.md).
    * - R29
      - Built last, the trim would change what the extracted loop, the noise budget and
        the flow had measured, and no lock row at slow can stand without it.
      - high
-     - The trim comes after the release, store, search, dropout and start-up repairs
-       and before the layout. Not built yet.
-     - The lock rows at slow, which stand in signoff/pending with the static offset as
-       their cause.
+     - The trim is built after the release, store, search, dropout and start-up repairs
+       and before the layout.
+     - The lock rows at slow with the trim settled (run Y and Y2 of README.md): hold
+       6.53 ps, settling 7.22 ps, cold start 5.79 us, relocks 0.540 and 0.516 us, all
+       met.
    * - R30
      - Drawing the core before the quadrature and noise figures were known could fix
        a core whose coupling or noise fails.
@@ -388,10 +393,13 @@ not built yet.
      - A delay on dn's turn-off moves the offset one way only, and its step follows gate
        delay.
      - medium
-     - The trim is a signed current into vctrl mirrored from the pump's reference, a step
-       of Icp/8000. Not built yet.
-     - To come: the offset bench with the trim settled, and the spur at the trim's
-       largest code.
+     - The trim is a signed current into vctrl mirrored from the pump's reference, 63
+       steps each way of about Icp/7800 (ip/trim.spice).
+     - Bench trim (step 0.98 to 1.06 ps, no step out of order, 62.6 ps or more each
+       way at every corner), bench offset with the trim settled (1.24, 1.52 and 0.76 ps
+       at tt, slow and fast) and the spur at the trim's largest code (-52.0, -54.8 and
+       -51.4 dBc), run Y of README.md; the crossings with the trim settled are in
+       doc/datasheet.rst.
    * - R32
      - The run table's budget did not hold against measured costs.
      - medium

@@ -3,7 +3,7 @@
 * 37.8 aF/um of fringe on each edge in the kit's magic extraction rules, 0.08 fF/um,
 * taken as 0.12 fF/um to allow for neighbours; lengths are from the floorplan sketch
 .subckt caiq_pll ref_clk div_clk div4_clk win clr hold tie vset div_rst en_bias en
-+ band0 band1 band2 band3 vctrl
++ band0 band1 band2 band3 trim_sign trim_m0 trim_m1 trim_m2 trim_m3 trim_m4 trim_m5 late vctrl
 + ck_e_i_p ck_e_i_n ck_e_q_p ck_e_q_n ck_w_i_p ck_w_i_n ck_w_q_p ck_w_q_n
 + vdd_vco vdd_pre vdd_cml vdd_buf vdd_cp vdd_bias vccd vdd_lane vss
 
@@ -12,8 +12,12 @@ xbias en_bias nb_vco nb_pre nb_div nb_buf vdd_bias vss bias
 
 * phase detector, pump, filter
 xpfd ref_clk div_clk clr hold up upb dn dnb win pump_hold vccd vss pfd_hold
-xpump up upb dn dnb pump_hold tie vset vctrl tref vdd_cp vss pump
+xpump up upb dn dnb pump_hold tie vset vctrl pump_gp vdd_cp vss pump
 xfilter vctrl vss filter
+
+* static phase offset trim: the arbiter on the phase detector's pins, a current into vctrl
+xarbiter ref_clk div_clk late vccd vss arbiter
+xtrim pump_gp trim_sign trim_m0 trim_m1 trim_m2 trim_m3 trim_m4 trim_m5 pump_hold vctrl vdd_cp vss trim
 
 * oscillator and coils
 xqvco ip in qp qn vctrl band0 band1 band2 band3 en nb_vco vdd_vco vss qvco

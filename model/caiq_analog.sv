@@ -11,10 +11,13 @@ module caiq_analog (
   input  logic       div_rst,
   input  logic [3:0] band,
   input  logic [5:0] store_code,
+  input  logic       trim_sign,
+  input  logic [5:0] trim_mag,
   output logic       div_clk,
   output logic       div4_clk,
   output logic       win,
-  output logic       cmp
+  output logic       cmp,
+  output logic       late
 );
 
   // observation for testbenches
@@ -24,7 +27,7 @@ module caiq_analog (
   integer pfd_pairs;
 
   logic bias_ok, osc_ok, up, dn, fast_hold;
-  real vc1, vset, pump_current, tie_conductance, tie_source, phase, phase_time, first_rise;
+  real vc1, vset, pump_current, trim_current, loop_current, tie_conductance, tie_source, phase, phase_time, first_rise;
   integer tick;
 
   caiq_bias u_bias (.en_bias, .en_vco, .bias_ok, .osc_ok);
@@ -34,7 +37,14 @@ module caiq_analog (
   caiq_pump u_pump (.up, .dn, .hold(hold || fast_hold), .tie, .bias_ok, .vctrl, .vset,
                     .current(pump_current), .conductance(tie_conductance), .source(tie_source));
 
-  caiq_filter u_filter (.current(pump_current), .conductance(tie_conductance), .source(tie_source),
+  caiq_arbiter u_arbiter (.ref_clk, .div_clk, .late);
+
+  caiq_trim_current u_trim (.sign(trim_sign), .magnitude(trim_mag), .bias_ok, .held(hold || fast_hold),
+                            .current(trim_current));
+
+  always @(pump_current or trim_current) loop_current = pump_current + trim_current;
+
+  caiq_filter u_filter (.current(loop_current), .conductance(tie_conductance), .source(tie_source),
                         .vctrl, .vc1);
 
   caiq_oscillator u_oscillator (.run(osc_ok), .band, .vctrl, .frequency(f_vco), .phase, .phase_time, .tick);

@@ -24,7 +24,8 @@ package caiq_model_pkg;
     string names[$];
     names = '{"t_bias", "t_osc", "t_reset", "t_win", "r_tie", "i_leak", "vdd", "pump_headroom",
               "r_filter", "c1", "c2_mim", "c_var", "osc_step", "div_retime_cycles",
-              "div_first_cycles", "div_delay", "store_zero", "store_step", "cmp_offset", "t_cmp"};
+              "div_first_cycles", "div_delay", "store_zero", "store_step", "cmp_offset", "t_cmp",
+              "arb_offset", "i_trim_step"};
     foreach (names[i])
       if (names[i] == name) return 1;
     return 0;

@@ -21,7 +21,9 @@ module tb_model;
   logic ref_clk = 0, en_bias = 0, en_vco = 0, hold = 1, clr = 1, tie = 1, store_clk = 0, div_rst = 1;
   logic [3:0] band = 8;
   logic [5:0] store_code = 35;
-  logic div_clk, div4_clk, win, cmp;
+  logic trim_sign = 0;
+  logic [5:0] trim_mag = 0;
+  logic div_clk, div4_clk, win, cmp, late;
 
   caiq_analog dut (.*);
 

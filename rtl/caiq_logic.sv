@@ -27,7 +27,10 @@ module caiq_logic #(
     output logic       tie,
     output logic [5:0] store_code,
     output logic       store_clk,
-    output logic       div_rst
+    output logic       div_rst,
+    input  logic       late,
+    output logic       trim_sign,
+    output logic [5:0] trim_mag
 );
     logic ref_rst_n, reset_meta;
     logic park_pin;
@@ -47,6 +50,7 @@ module caiq_logic #(
     logic count_done, count_done_sync, watch_hold_sync;
     logic miss_sync, lor_sync, miss_last, lor_last, miss_seen, lor_seen;
     logic closed_settled;
+    logic trim_settled, trim_restart;
 
     // reset release in the reference domain
     always_ff @(posedge ref_clk or negedge rst_n)
@@ -64,7 +68,7 @@ module caiq_logic #(
         .clk(ref_clk), .rst_n(ref_rst_n),
         .reg_addr, .reg_wdata, .reg_we, .reg_rdata,
         .lock, .lol_set(lol_event), .lor_set(lor_seen), .cal_done, .cal_fail,
-        .band_in_use(band),
+        .band_in_use(band), .trim_sign, .trim_mag,
         .enable, .park(park_bit), .recal, .band_override, .band_code,
         .lol_sticky, .lor_sticky
     );
@@ -75,11 +79,11 @@ module caiq_logic #(
         .clk(ref_clk), .rst_n(ref_rst_n),
         .enable, .park(park_pin || park_bit), .recal, .band_override, .band_code,
         .search_found, .search_failed, .search_band,
-        .lock(locked), .converted,
+        .lock(locked), .converted, .trim_settled,
         .miss_event(miss_seen), .lor_event(lor_seen), .watch_hold(watch_hold_sync),
         .en_bias, .en_vco, .div_rst, .closed, .watch_on, .searching,
         .search_start, .store_preset, .store_run, .convert,
-        .band(seq_band), .cal_done, .cal_fail
+        .band(seq_band), .cal_done, .cal_fail, .trim_restart
     );
 
     caiq_band_search #(.SEARCH_CODE(SEARCH_CODE), .HIGH_CODE(6'd60), .LOW_CODE(6'd3)) search (
@@ -112,6 +116,12 @@ module caiq_logic #(
     caiq_lock_detect lock_detect (
         .clk(ref_clk), .rst_n(ref_rst_n), .enable(detect_enable), .win,
         .lock(locked), .lol_event
+    );
+
+    // late is held from a few ns after each reference edge, so it is read directly
+    caiq_trim trim (
+        .clk(ref_clk), .rst_n(ref_rst_n), .clear(recal || !enable), .restart(trim_restart),
+        .run(lock), .late, .trim_sign, .trim_mag, .settled(trim_settled)
     );
 
     // the loop opens on a rising edge and closes on the falling edge after the

@@ -12,6 +12,8 @@ module caiq_regs (
     input  logic       cal_done,
     input  logic       cal_fail,
     input  logic [3:0] band_in_use,
+    input  logic       trim_sign,
+    input  logic [5:0] trim_mag,
 
     output logic       enable,
     output logic       park,
@@ -21,7 +23,7 @@ module caiq_regs (
     output logic       lol_sticky,
     output logic       lor_sticky
 );
-    localparam logic [3:0] CTRL = 4'd0, BAND = 4'd1, STATUS = 4'd2, CODE = 4'd3;
+    localparam logic [3:0] CTRL = 4'd0, BAND = 4'd1, STATUS = 4'd2, CODE = 4'd3, TRIM = 4'd4;
 
     wire write_ctrl = reg_we && reg_addr == CTRL;
     wire write_status = reg_we && reg_addr == STATUS;
@@ -62,6 +64,7 @@ module caiq_regs (
             BAND: reg_rdata = {4'd0, band_code};
             STATUS: reg_rdata = {3'd0, cal_fail, cal_done, lor_sticky, lol_sticky, lock};
             CODE: reg_rdata = {4'd0, band_in_use};
+            TRIM: reg_rdata = {1'b0, trim_sign, trim_mag};
             default: reg_rdata = 8'd0;
         endcase
 endmodule

@@ -24,6 +24,7 @@ module caiq_sequencer #(
     input  logic [3:0] search_band,
     input  logic       lock,
     input  logic       converted,
+    input  logic       trim_settled,
     input  logic       miss_event,
     input  logic       lor_event,
     input  logic       watch_hold,
@@ -40,7 +41,8 @@ module caiq_sequencer #(
     output logic       convert,
     output logic [3:0] band,
     output logic       cal_done,
-    output logic       cal_fail
+    output logic       cal_fail,
+    output logic       trim_restart
 );
     typedef enum logic [3:0] {
         OFF, BIAS, VCO, SEARCH, ALIGN, CLOSED, FAIL, PARKING, PARKED, WAKE, RETURN
@@ -48,7 +50,7 @@ module caiq_sequencer #(
 
     state_t state, next;
     logic [5:0] timer;
-    logic timer_reset, locked_before;
+    logic timer_reset, locked_before, stored;
 
     wire elapsed_bias = timer == BIAS_CYCLES - 1;
     wire elapsed_vco = timer == VCO_CYCLES - 1;
@@ -125,6 +127,8 @@ module caiq_sequencer #(
             cal_done <= 1'b0;
             cal_fail <= 1'b0;
             locked_before <= 1'b0;
+            stored <= 1'b0;
+            trim_restart <= 1'b1;
         end else begin
             state <= next;
             timer <= timer_reset ? '0 : timer + 1'b1;
@@ -151,10 +155,18 @@ module caiq_sequencer #(
             if (next == ALIGN && band_override && !relock)
                 band <= band_code;
 
-            if (!enable || recal || next == SEARCH)
+            // calibrated once the store has converted and the trim's first settling has
+            // ended, so that a park or dropout before then calibrates again
+            trim_restart <= !enable || recal || next == SEARCH;
+            if (!enable || recal || next == SEARCH) begin
                 cal_done <= 1'b0;
-            else if (converted && state == CLOSED)
-                cal_done <= 1'b1;
+                stored <= 1'b0;
+            end else if (state == CLOSED) begin
+                if (converted)
+                    stored <= 1'b1;
+                if ((stored || converted) && trim_settled)
+                    cal_done <= 1'b1;
+            end
 
             if (!enable || recal || next == SEARCH)
                 cal_fail <= 1'b0;

@@ -58,6 +58,21 @@ class ParseLogic(unittest.TestCase):
             logic.parse_logic("")
 
 
+class CaseCounts(unittest.TestCase):
+    def test_known_log(self):
+        self.assertEqual(logic.case_counts(LOG), (2, 3))
+
+    def test_case_without_verdict_fails(self):
+        with self.assertRaises(logic.LogicError):
+            logic.case_counts(LOG + "case trim kept through park\n")
+        with self.assertRaises(logic.LogicError):
+            logic.case_counts(LOG.replace("case recal: pass at 20.1 us\n", ""))
+
+    def test_empty_log_fails(self):
+        with self.assertRaises(logic.LogicError):
+            logic.case_counts("failures = 0\n")
+
+
 class ParseReset(unittest.TestCase):
     def test_known_count(self):
         self.assertEqual(logic.parse_reset("reset_unknown_outputs = 2\n"), 2)

@@ -490,7 +490,7 @@ class RunningValues(unittest.TestCase):
             phase = 2 * np.pi * top.F_TARGET * t
             return {"time": t, "v(vctrl)": np.full_like(t, 0.7), "v(xpll.xfilter.n1)": np.full_like(t, 0.7),
                     "v(xpll.ip)": 0.9 + 0.5 * np.sin(phase), "v(xpll.in)": 0.9 - 0.5 * np.sin(phase),
-                    "v(div_clk)": np.where(t > 11e-9, VDD, 0.0)}
+                    "v(div_clk)": np.where((t > 11e-9) & ((t - 11e-9) % 8e-9 < 4e-9), VDD, 0.0)}
 
         pump = {"xpll.xpump.rm": 0.7}
         with mock.patch.dict(os.environ, DECK_FILES), mock.patch.object(top.sim, "run", side_effect=run), \
@@ -502,6 +502,7 @@ class RunningValues(unittest.TestCase):
         self.assertIn("tran 2p 4.500000e-09 ", decks[0][1])
         self.assertIn("v(xpll.xqvco.taili)=0.20250", decks[1][1])
         self.assertEqual(preset["start"], {**top.in_top(self.RUNNING), **pump})
+        self.assertAlmostEqual(preset["lag"], 0.0, delta=0.5e-12)
 
 
 class Solver(unittest.TestCase):
@@ -536,6 +537,14 @@ class Hold(unittest.TestCase):
         errors = [-8e-12] + [-4e-12] * 10
         figures = loop.hold_figures(waves(errors, vctrl_step=-0.01), VDD, FIRST, 1.3e8)
         self.assertEqual(figures["correction_sign"], 1)
+
+    def test_sign_from_the_first_steady_pair(self):
+        # a steady start: the first pair lands early by the divider's first-edge lag
+        errors = [-0.7e-12, 8e-12] + [5e-12] * 9
+        figures = loop.hold_figures(waves(errors, vctrl_step=0.01), VDD, FIRST, 1.3e8)
+        self.assertEqual(figures["correction_sign"], 1)
+        figures = loop.hold_figures(waves(errors, vctrl_step=-0.01), VDD, FIRST, 1.3e8)
+        self.assertEqual(figures["correction_sign"], -1)
 
     def test_off_frequency_count(self):
         errors = [0.0] * 11
@@ -616,3 +625,26 @@ class FirstDivided(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class EdgeLag(unittest.TestCase):
+    def divided(self, edges):
+        t = np.linspace(0, 60e-9, 60001)
+        v = np.zeros_like(t)
+        for edge in edges:
+            v += VDD * np.clip((t - edge) / 50e-12 + 0.5, 0, 1) * (t < edge + 4e-9)
+        return {"time": t, "v(div_clk)": v}
+
+    def test_known_lag(self):
+        edges = [18.76e-9, 26.7687e-9, 34.7687e-9]
+        lag = top.first_edge_lag(self.divided(edges), VDD, 4.0e9)
+        self.assertAlmostEqual(lag * 1e12, 8.7, delta=0.2)
+        # an oscillator 0.1% fast moves the expected interval by 8 ps
+        lag = top.first_edge_lag(self.divided(edges), VDD, 4.004e9)
+        self.assertAlmostEqual(lag * 1e12, 16.69, delta=0.2)
+
+    def test_one_edge_or_bad_frequency_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            top.first_edge_lag(self.divided([18.76e-9]), VDD, 4e9)
+        with self.assertRaises(measure.MeasureError):
+            top.first_edge_lag(self.divided([18.76e-9, 26.77e-9]), VDD, 0.0)

@@ -1,6 +1,7 @@
 import math
 import pathlib
 import sys
+import tempfile
 import unittest
 from unittest import mock
 
@@ -682,7 +683,8 @@ class StartStop(unittest.TestCase):
 class StepParameters(unittest.TestCase):
     values = {"corner": "tt", "t_bias": 20e-9, "t_osc": None, "t_reset": 0.4e-9, "vdd": 1.8, "r_tie": 9e3,
               "i_leak": 1e-12, "r_filter": 12.7e3, "c1": 19.5e-12, "c2_mim": 0.7e-12, "c_var": 0.6e-12,
-              "store_zero": 0.35, "store_step": 0.016, "cmp_offset": None, "t_cmp": 1e-9}
+              "store_zero": 0.35, "store_step": 0.016, "cmp_offset": None, "t_cmp": 1e-9,
+              "arb_offset": None, "i_trim_step": 40.5e-9}
     table = np.full((16, len(POINTS)), 4e9)
     pump = (np.full(len(POINTS), 325e-6), np.full(len(POINTS), 324e-6))
     qnet = {0.55: 1e-15, 0.70: 0.5e-15}
@@ -691,19 +693,28 @@ class StepParameters(unittest.TestCase):
         text = model.parameter_text(self.values, self.table, self.pump, self.qnet, None)
         head = [line for line in text.splitlines() if line.startswith("# not measured")]
         self.assertEqual(len(head), 1)
-        for name in ("t_osc", "cmp_offset", "div_first_cycles", "div_delay"):
+        for name in ("t_osc", "cmp_offset", "arb_offset", "div_first_cycles", "div_delay"):
             self.assertIn(name, head[0])
+        # the step run holds the trim at a code, so its step is measured, not a stand-in
+        self.assertNotIn("i_trim_step", head[0])
         self.assertIn("div_first_cycles 32\n", text)
         self.assertIn("t_osc 0.000000e+00\n", text)
+        self.assertIn("i_trim_step 4.050000e-08\n", text)
+
+    def test_missing_trim_step_fails(self):
+        with self.assertRaises(model.ModelError):
+            model.parameter_text(dict(self.values, i_trim_step=None), self.table, self.pump, self.qnet, None)
 
     def test_measured_file_names_none(self):
-        values = dict(self.values, t_osc=30e-9, cmp_offset=0.3e-3)
+        values = dict(self.values, t_osc=30e-9, cmp_offset=0.3e-3, arb_offset=-0.4e-12, i_trim_step=40.5e-9)
         divider = {"div_retime_cycles": 4, "div_first_cycles": 34, "div_delay": 29e-12}
         text = model.parameter_text(values, self.table, self.pump, self.qnet, divider)
         self.assertNotIn("not measured", text)
         self.assertIn("t_osc 3.000000e-08\n", text)
         self.assertIn("div_first_cycles 34\n", text)
         self.assertIn(f"osc_step {model.OSC_STEP:g}\n", text)
+        self.assertIn("arb_offset -4.000000e-13\n", text)
+        self.assertIn("i_trim_step 4.050000e-08\n", text)
 
 
 class StartFallback(unittest.TestCase):
@@ -775,3 +786,139 @@ class PassivesDeck(unittest.TestCase):
         self.assertEqual(len(echoed), 16 + len(model.GATE_BIAS))
         self.assertFalse(any(line.startswith("echo c") for line in lines[:last]))
         self.assertIn("echo chalf56 = $chalf56", echoed)
+
+
+class TrimParameters(unittest.TestCase):
+    def test_step_current_from_the_step_and_icp(self):
+        offset, current = model.trim_parameters(-0.6e-12, (1.0e-12, 324e-6))
+        self.assertAlmostEqual(offset, -0.6e-12, delta=1e-18)
+        self.assertAlmostEqual(current / 40.5e-9, 1, places=9)
+        _, doubled = model.trim_parameters(0.0, (2.0e-12, 324e-6))
+        self.assertAlmostEqual(doubled / current, 2, places=9)
+
+    def test_garbled_or_implausible_fails(self):
+        for offset, step in ((0.0, 1e-12), (0.0, (1e-12,)), (0.0, (1e-12, 324e-6, 1.0)), ("x", (1e-12, 324e-6)),
+                             (math.nan, (1e-12, 324e-6)), (0.0, (-1e-12, 324e-6)), (0.0, (1e-12, -324e-6)),
+                             (0.0, (1e-12, 324.0)), (60e-12, (1e-12, 324e-6)), (0.0, (1e-9, 324e-6))):
+            with self.assertRaises(measure.MeasureError, msg=f"{offset!r} {step!r}"):
+                model.trim_parameters(offset, step)
+
+    def test_failing_bench_fails(self):
+        def broken(directory):
+            raise measure.MeasureError("no decision")
+
+        arbiter = mock.MagicMock(nominal_offset=broken)
+        trim = mock.MagicMock(step_seconds=lambda directory: (1e-12, 324e-6))
+        with mock.patch.dict(sys.modules, {"arbiter": arbiter, "trim": trim}):
+            with tempfile.TemporaryDirectory() as directory:
+                with self.assertRaises(measure.MeasureError):
+                    model.trim_blocks(directory)
+
+    def test_blocks_at_the_corner(self):
+        seen = []
+        arbiter = mock.MagicMock(nominal_offset=lambda directory: seen.append(directory.name) or 0.5e-12)
+        trim = mock.MagicMock(step_seconds=lambda directory: seen.append(directory.name) or (1.1e-12, 258e-6))
+        with mock.patch.dict(sys.modules, {"arbiter": arbiter, "trim": trim}):
+            with tempfile.TemporaryDirectory() as directory:
+                found = model.trim_blocks(directory)
+        self.assertEqual(sorted(seen), ["arbiter", "trim"])
+        self.assertAlmostEqual(found["i_trim_step"], 1.1e-12 * 258e-6 / model.T_REF, delta=1e-15)
+        self.assertAlmostEqual(found["arb_offset"], 0.5e-12, delta=1e-18)
+
+
+FIRST_LOG = """trim 0.0 0
+cal 0.0 0
+interrupt first_park_0 5.0e-6 0 -2
+case first_park_0 9.0e-6
+{pairs}end first_park_0 1.4e-5 settled
+lock first_park_0 7 0.7 1.3e8
+trim 1.0e-5 -3
+trim 1.02e-5 -4
+trim 1.04e-5 -5
+trim 1.06e-5 -4
+cal 1.061e-5 1
+cal 1.9e-5 0
+interrupt first_dropout_1 2.0e-5 0 -4
+case first_dropout_1 2.1e-5
+{late}end first_dropout_1 2.2e-5 settled
+lock first_dropout_1 7 0.7 1.3e8
+trim 2.21e-5 -3
+trim 2.22e-5 -4
+cal 2.221e-5 1
+"""
+
+
+def pair_lines(start, count, error):
+    return "".join(f"pair {start + k * model.T_REF:.15e} {start + k * model.T_REF + error:.15e}\n"
+                   for k in range(count))
+
+
+class Trim(unittest.TestCase):
+    codes = [(0.0, 0), (1e-6, 1), (2e-6, 2), (3e-6, 3), (4e-6, 2), (5e-6, 3)]
+
+    def test_read(self):
+        codes, cals, interrupts = model.parse_trim("trim 1e-6 -12\ncal 2e-6 1\ninterrupt first_park_0 3e-6 0 -5\n")
+        self.assertEqual(codes, [(1e-6, -12)])
+        self.assertEqual(cals, [(2e-6, True)])
+        self.assertEqual(interrupts, {"first_park_0": (3e-6, False, -5)})
+
+    def test_garbled_fails(self):
+        for line in ("trim 1e-6 x", "trim 1e-6 64", "cal 1e-6 2", "interrupt first_park_0 3e-6 0", "trim 1e-6"):
+            with self.assertRaises(measure.MeasureError, msg=line):
+                model.parse_trim(line)
+
+    def test_code_at(self):
+        self.assertEqual(model.code_at(self.codes, 3.5e-6), 3)
+        self.assertEqual(model.code_at(self.codes, 4e-6), 2)
+        with self.assertRaises(measure.MeasureError):
+            model.code_at(self.codes[1:], 0.5e-6)
+
+    def test_first_reversal_either_way(self):
+        self.assertEqual(model.first_reversal(self.codes, 0.5e-6), 4e-6)
+        falling = [(at, -code) for at, code in self.codes]
+        self.assertEqual(model.first_reversal(falling, 0.5e-6), 4e-6)
+        # the steps before start do not count
+        self.assertEqual(model.first_reversal(self.codes, 3.5e-6), 5e-6)
+        self.assertEqual(model.first_reversal(self.codes, 4.5e-6), None)
+        self.assertEqual(model.first_reversal(self.codes[:4], 0.5e-6), None)
+
+    def test_calibrated_at(self):
+        cals = [(1e-6, True), (2e-6, False), (6e-6, True)]
+        self.assertEqual(model.calibrated_at(cals, 1.5e-6), 6e-6)
+        self.assertEqual(model.calibrated_at(cals, 7e-6), None)
+
+
+class FirstLock(unittest.TestCase):
+    def text(self, cal_at="1.061e-5"):
+        pairs = pair_lines(9.0e-6, 100, 30e-12) + pair_lines(9.8e-6, 400, 2e-12)
+        late = pair_lines(2.1e-5, 120, 1e-12)
+        return FIRST_LOG.format(pairs=pairs, late=late).replace("cal 1.061e-5 1", f"cal {cal_at} 1")
+
+    def test_known_cases(self):
+        results = model.first_lock_results(self.text())
+        park, dropout = results["first_park_0"], results["first_dropout_1"]
+        self.assertEqual((park["how"], park["code"]), ("park", -2))
+        self.assertAlmostEqual(park["time"], 9.8e-6 + 2e-12 - 9.0e-6, delta=1e-13)
+        self.assertAlmostEqual(park["calibrated"], 1.061e-5 - 9.0e-6, delta=1e-12)
+        self.assertAlmostEqual(park["reversal"], 1.06e-5 - 9.0e-6, delta=1e-12)
+        self.assertFalse(park["early"])
+        self.assertEqual((dropout["how"], dropout["code"]), ("dropout", -4))
+        self.assertAlmostEqual(dropout["calibrated"], 2.221e-5 - 2.1e-5, delta=1e-12)
+        self.assertFalse(dropout["early"])
+
+    def test_cal_done_before_the_reversal_is_early(self):
+        results = model.first_lock_results(self.text(cal_at="1.03e-5"))
+        self.assertTrue(results["first_park_0"]["early"])
+
+    def test_missing_case_or_interruption_fails(self):
+        text = self.text()
+        with self.assertRaises(measure.MeasureError):
+            model.first_lock_results(text.replace("interrupt first_park_0 5.0e-6 0 -2\n", ""))
+        with self.assertRaises(measure.MeasureError):
+            model.first_lock_results(text, kinds=("park", "dropout", "park"))
+        with self.assertRaises(measure.MeasureError):
+            model.first_lock_results(text.replace("cal 2.221e-5 1\n", ""))
+
+    def test_interruption_after_the_settling_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            model.first_lock_results(self.text().replace("interrupt first_dropout_1 2.0e-5 0", "interrupt first_dropout_1 2.0e-5 1"))

@@ -176,32 +176,50 @@ class Figures(unittest.TestCase):
 
     def test_labels(self):
         self.assertEqual([offset.control_label(v) for v in offset.CONTROL_POINTS],
-                         ["0p40", "0p55", "0p70", "0p85", "1p00", "1p15", "1p30"])
+                         ["0p40", "0p70", "1p00", "1p30"])
+        self.assertEqual([offset.control_label(v) for v in (0.55, 0.85, 1.15)], ["0p55", "0p85", "1p15"])
 
 
 
 class ChainOffsets(unittest.TestCase):
-    """Each point's search starts from the offset and latency its neighbour found."""
+    """The chain's first point places the first code; later points start from the one before."""
 
     def test_neighbour_starts_the_next_search(self):
-        calls = []
-        found = {0.85: (-15e-12, 0.01e-15, 201e-12), 0.7: (-12e-12, -0.01e-15, 205e-12), 0.55: (-9e-12, 0.0, 199e-12)}
+        untrimmed_calls = []
+        trimmed_calls = []
+        knowns = []
 
-        def fake(point, slope, directory, guess, latency):
-            calls.append((point, slope, guess, latency))
-            return found[point]
+        def fake(point, slope, directory, guess=0.0, latency=offset.LATENCY_GUESS, code=0):
+            untrimmed_calls.append((point, guess, latency, code))
+            return 5.4e-12, 0.0, 201e-12, 1, 0.0
+
+        found = {0.85: 5.4e-12, 0.7: 7.2e-12, 0.55: -3.5e-12}
+
+        def trimmed(point, slope, directory, code, guess, latency, arbiter_offset, known=None):
+            knowns.append(known)
+            trimmed_calls.append((point, code, round(guess * 1e12, 6), latency))
+            untrimmed = found[point]
+            codes = offset.settled_codes(untrimmed, arbiter_offset, 1.1e-12)
+            return codes, (0.3e-12, -0.8e-12), untrimmed, 1.1e-12, latency + 1e-12, True
 
         slopes = {0.85: 3e-4, 0.7: 2e-4, 0.55: 1e-4}
-        original = offset.point_offset
-        offset.point_offset = fake
+        originals = offset.point_offset, offset.trimmed_offset
+        offset.point_offset, offset.trimmed_offset = fake, trimmed
         try:
-            results = offset.chain_offsets((0.85, 0.7, 0.55), slopes, None)
+            results = offset.chain_trimmed((0.85, 0.7, 0.55), slopes, None, 0.0)
         finally:
-            offset.point_offset = original
-        self.assertEqual(calls[0], (0.85, 3e-4, 0.0, offset.LATENCY_GUESS))
-        self.assertEqual(calls[1], (0.7, 2e-4, -15e-12, 201e-12))
-        self.assertEqual(calls[2], (0.55, 1e-4, -12e-12, 205e-12))
-        self.assertEqual(results, {0.85: (-15e-12, 0.01e-15), 0.7: (-12e-12, -0.01e-15), 0.55: (-9e-12, 0.0)})
+            offset.point_offset, offset.trimmed_offset = originals
+        # one untrimmed search, at the first point only
+        self.assertEqual(untrimmed_calls, [(0.85, 0.0, offset.LATENCY_GUESS, 0)])
+        self.assertEqual(trimmed_calls[0], (0.85, 5, round(5.4 - 5 * 1.0, 6), 201e-12))
+        # the next point starts from the first's untrimmed offset, step and latency
+        self.assertEqual(trimmed_calls[1][:3], (0.7, 4, round(5.4 - 4 * 1.1, 6)))
+        self.assertAlmostEqual(trimmed_calls[1][3], 202e-12, delta=1e-18)
+        self.assertEqual(trimmed_calls[2][:2], (0.55, 6))
+        self.assertEqual(results[0.55][1], (-4, -3))
+        self.assertEqual(results[0.7][0], 7.2e-12)
+        # the first point's untrimmed search is handed on as code 0's offset
+        self.assertEqual(knowns, [{0: 5.4e-12}, None, None])
 
     def test_chains_cover_every_point_once(self):
         points = [point for chain in offset.CHAINS for point in chain]
@@ -210,3 +228,116 @@ class ChainOffsets(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class SettledCodes(unittest.TestCase):
+    def test_codes_either_side_of_the_arbiter(self):
+        self.assertEqual(offset.settled_codes(10.4e-12, 0.3e-12, 1e-12), (10, 11))
+        self.assertEqual(offset.settled_codes(-15.2e-12, 0.0, 1e-12), (-16, -15))
+        # a step twice as large halves the codes
+        self.assertEqual(offset.settled_codes(10.4e-12, 0.3e-12, 2e-12), (5, 6))
+        # the arbiter's own offset moves the settled point, not the sign
+        self.assertEqual(offset.settled_codes(0.5e-12, 0.8e-12, 1e-12), (-1, 0))
+
+    def test_range_ends(self):
+        self.assertEqual(offset.settled_codes(100e-12, 0.0, 1e-12), (62, 63))
+        self.assertEqual(offset.settled_codes(-100e-12, 0.0, 1e-12), (-63, -62))
+
+    def test_bad_step_fails(self):
+        for step in (0.0, -1e-12, np.nan):
+            with self.assertRaises(measure.MeasureError):
+                offset.settled_codes(1e-12, 0.0, step)
+
+
+class Decision(unittest.TestCase):
+    def test_levels(self):
+        t = np.array([0.0, 1e-9, 2e-9, 3e-9])
+        late = np.array([0.0, 1.8, 1.8, 0.0])
+        self.assertEqual(offset.decision(t, late, 0.9, 1.5e-9), 1)
+        self.assertEqual(offset.decision(t, late, 0.9, 3e-9), 0)
+
+    def test_unsettled_or_missing_fails(self):
+        t = np.array([0.0, 1e-9, 2e-9])
+        late = np.array([0.0, 1.8, 1.8])
+        with self.assertRaises(measure.MeasureError):
+            offset.decision(t, late, 0.9, 0.5e-9)
+        with self.assertRaises(measure.MeasureError):
+            offset.decision(t, late, 0.9, 5e-9)
+        with self.assertRaises(measure.MeasureError):
+            offset.decision(t, late[:-1], 0.9, 1e-9)
+
+
+class TrimmedOffset(unittest.TestCase):
+    """The settled codes from a trim with a fake search at the pump's slope."""
+
+    SLOPE = 3e-4
+
+    def run_with(self, untrimmed, step, arbiter_offset, code, late=None, known=None, current_step=None):
+        """current_step: the step that the trim's current gives against SLOPE, when it is
+        not the step that the searches see."""
+        searched = []
+
+        def fake(vctrl, slope, directory, guess, latency, code):
+            searched.append(code)
+            error = untrimmed - code * step
+            current = code * (current_step or step) * self.SLOPE / offset.PERIOD
+            decision = int(error > arbiter_offset) if late is None else late
+            return error, 0.0, latency, decision, current
+
+        original = offset.point_offset
+        offset.point_offset = fake
+        try:
+            return offset.trimmed_offset(0.7, self.SLOPE, None, code, 0.0, 1e-10, arbiter_offset,
+                                         known), searched
+        finally:
+            offset.point_offset = original
+
+    def test_first_code_right(self):
+        (codes, offsets, untrimmed, step, _, agrees), searched = self.run_with(
+            10.4e-12, 1e-12, 0.0, 10, known={0: 10.4e-12})
+        self.assertEqual(codes, (10, 11))
+        self.assertEqual(searched, [10])
+        self.assertAlmostEqual(untrimmed, 10.4e-12, delta=1e-18)
+        self.assertAlmostEqual(offsets[0], 0.4e-12, delta=1e-18)
+        self.assertAlmostEqual(offsets[1], -0.6e-12, delta=1e-18)
+        self.assertAlmostEqual(step, 1e-12, delta=1e-18)
+        self.assertTrue(agrees)
+
+    def test_searched_step_moves_the_codes(self):
+        # a step of 1.3 ps against the first guess of 1 ps: the second search lands
+        (codes, offsets, untrimmed, step, _, _), searched = self.run_with(
+            -15.2e-12, 1.3e-12, 0.0, -16, known={0: -15.2e-12})
+        self.assertEqual(searched, [-16, -12])
+        self.assertEqual(codes, (-12, -11))
+        self.assertAlmostEqual(offsets[0], 0.4e-12, delta=1e-18)
+        self.assertAlmostEqual(offsets[1], -0.9e-12, delta=1e-18)
+        self.assertAlmostEqual(step, 1.3e-12, delta=1e-18)
+
+    def test_current_overstating_the_step(self):
+        # the searches see 1.2 ps a code while the current says 1.0: the second search's
+        # step comes from the two searched codes, and the pair is found
+        (codes, offsets, untrimmed, step, _, _), searched = self.run_with(
+            -3.1e-12, 1.2e-12, -0.6e-12, 2, current_step=1.0e-12)
+        self.assertEqual(codes, (-3, -2))
+        self.assertAlmostEqual(offsets[0], 0.5e-12, delta=1e-18)
+        self.assertAlmostEqual(offsets[1], -0.7e-12, delta=1e-18)
+        self.assertAlmostEqual(step, 1.2e-12, delta=1e-18)
+        self.assertLessEqual(len(searched), 3)
+
+    def test_pair_below_the_searched_code(self):
+        # the searched code reads early, so the pair is the code below and it
+        (codes, offsets, _, _, _, _), searched = self.run_with(0.6e-12, 1e-12, 0.0, 1, known={0: 0.6e-12})
+        self.assertEqual(codes, (0, 1))
+        self.assertEqual(searched, [1])
+        self.assertAlmostEqual(offsets[0], 0.6e-12, delta=1e-18)
+        self.assertAlmostEqual(offsets[1], -0.4e-12, delta=1e-18)
+
+    def test_arbiter_disagreement_is_reported(self):
+        (_, _, _, _, _, agrees), _ = self.run_with(10.4e-12, 1e-12, 0.0, 10, late=0, known={0: 10.4e-12})
+        self.assertFalse(agrees)
+
+    def test_step_out_of_reach_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            self.run_with(20e-12, 5e-12, 0.0, 4)
+        with self.assertRaises(measure.MeasureError):
+            self.run_with(20e-12, -1e-12, 0.0, 20)

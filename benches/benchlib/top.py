@@ -6,7 +6,7 @@ import threading
 
 import numpy as np
 
-from benchlib import measure, sim
+from benchlib import measure, sim, trimcode
 
 F_TARGET = 4.0e9
 T_REF = 8e-9
@@ -29,6 +29,7 @@ STORE_UNITS = 113
 STORE_CODES = 64
 STORE_OHMS = 8.3e3
 FREQUENCY_TOLERANCE = 2e5
+DIVIDE = 32
 
 # nodes that settle over tens of ns once the oscillator runs; the warm-up pass gives
 # their running averages to every later run as initial conditions
@@ -63,6 +64,14 @@ def band_sources(code, vdd):
         level = vdd if (code >> bit) & 1 else 0.0
         lines.append(f"vband{bit} band{bit}_src 0 {level}\nrband{bit} band{bit}_src band{bit} 1k")
     return "\n".join(lines)
+
+
+def trim_sources(code, vdd):
+    """The offset trim's sign and magnitude pins at code, through a driver's impedance."""
+    sign, magnitude = trimcode.bits(code)
+    pins = ["trim_sign"] + [f"trim_m{bit}" for bit in range(trimcode.BITS)]
+    return "\n".join(f"v{pin} {pin}_src 0 {vdd if level else 0.0}\nr{pin} {pin}_src {pin} 1k"
+                     for pin, level in zip(pins, [sign] + magnitude))
 
 
 def store_code(vctrl, vdd):
@@ -104,7 +113,7 @@ def wave_vectors(extra=()):
                      *extra))
 
 
-def transistor_deck(vdd, band, vctrl, jump, stop, first_ref=None, extra=(), start=None, paused=False):
+def transistor_deck(vdd, band, vctrl, jump, stop, first_ref=None, extra=(), start=None, paused=False, trim=0):
     """vctrl presets the filter; jump is the step that the varactors' charge gives vctrl at start-up.
     A paused deck leaves the transient to commands sent through ngspice's pipe.
 
@@ -119,6 +128,7 @@ def transistor_deck(vdd, band, vctrl, jump, stop, first_ref=None, extra=(), star
 {supplies(vdd)}
 {reference(first_ref, vdd)}
 {band_sources(band, vdd)}
+{trim_sources(trim, vdd)}
 {control("div_rst", RELEASE, vdd)}
 {control("clr", close, vdd)}
 {control("hold", HOLD_RELEASE, vdd)}
@@ -126,7 +136,8 @@ ven_bias en_bias 0 {vdd}
 ven en 0 {vdd}
 vtie tie 0 0
 {store_source(vctrl, vdd)}
-xpll ref_clk div_clk div4_clk win clr hold tie vset div_rst en_bias en band0 band1 band2 band3 vctrl
+xpll ref_clk div_clk div4_clk win clr hold tie vset div_rst en_bias en band0 band1 band2 band3
++ trim_sign trim_m0 trim_m1 trim_m2 trim_m3 trim_m4 trim_m5 late vctrl
 + ck_e_i_p ck_e_i_n ck_e_q_p ck_e_q_n ck_w_i_p ck_w_i_n ck_w_q_p ck_w_q_n
 + vdd_vco vdd_pre vdd_cml vdd_buf vdd_cp vdd_bias vccd vdd_lane 0 caiq_pll
 .ic v(vctrl)={vctrl - jump:.6f} v(xpll.xfilter.n1)={vctrl:.6f} v(xpll.ip)={common + 0.15:.4f} v(xpll.in)={common - 0.15:.4f}
@@ -175,6 +186,18 @@ def first_divided_edge(waves, vdd):
     if edges.size == 0:
         raise measure.MeasureError("the divider gave no edge after its release")
     return edges[0]
+
+
+def first_edge_lag(waves, vdd, frequency):
+    """How much later than its first the divider's second edge after the release comes,
+    beyond 32 cycles at frequency: the first edge's latency less the steady one."""
+    edges = measure.crossings(waves["time"], waves["v(div_clk)"], vdd / 2)
+    edges = edges[edges > RELEASE]
+    if edges.size < 2:
+        raise measure.MeasureError("the divider gave fewer than two edges after its release")
+    if not frequency > 0:
+        raise measure.MeasureError("the oscillator's frequency must be positive")
+    return float(edges[1] - edges[0] - DIVIDE / frequency)
 
 
 def warm_up(directory, vdd, band, vctrl, tag):
@@ -318,9 +341,11 @@ def preset_passes(directory, vdd, band, vctrl, kvco, tag, running=None):
         pinned = {**start, **pump_running(directory, vdd, vctrl, f"{name}_pump")}
         sim.run(transistor_deck(vdd, band, vctrl, jump, stop, start=pinned), name, directory / name)
         waves = sim.read_vectors(directory / name / "waves.txt")
+        frequency = oscillator(waves, *window)
         if drift is None:
             drift = settling_drift(waves, kvco, window, (WARM_UP - DRIFT_WINDOW, WARM_UP))
-        frequency = oscillator(waves, *window)
+            # the first pass runs past the second divided edge
+            lag = first_edge_lag(waves, vdd, frequency + drift)
         edge = first_divided_edge(waves, vdd)
         first_edge = edge if first_edge is None else first_edge
         inside = (waves["time"] >= window[0]) & (waves["time"] <= window[1])
@@ -333,7 +358,7 @@ def preset_passes(directory, vdd, band, vctrl, kvco, tag, running=None):
         if abs(frequency + drift - F_TARGET) < FREQUENCY_TOLERANCE and abs(offset) < 1e-3:
             vlock = float(np.mean(waves["v(vctrl)"][inside])) + (F_TARGET - frequency - drift) / kvco
             return {"vctrl": vctrl, "jump": jump, "edge": edge, "start": pinned, "vlock": vlock,
-                    "drift": drift, "kvco": kvco}
+                    "drift": drift, "kvco": kvco, "lag": lag}
         if len(points) >= 2 and abs(points[-1][0] - points[-2][0]) > 1e-4:
             kvco = (points[-1][1] - points[-2][1]) / (points[-1][0] - points[-2][0])
         # part of the step relaxes into C1 within the window, so the offset falls by
@@ -348,10 +373,13 @@ def preset_passes(directory, vdd, band, vctrl, kvco, tag, running=None):
 
 
 def transistor_run(directory, vdd, band, preset, start_error, cycles, tag, extra=(), filter_offset=0.0,
-                   pause=None):
+                   pause=None, trim=0, steady=False):
     """A closed-loop run from a preset, with the first reference edge start_error before
     the first divided edge; filter_offset moves both filter nodes from the preset, and
     the first divided edge then comes later by the phase that the lower frequency loses.
+
+    steady places the reference so that the divider's second and later edges come
+    start_error late, its first edge earlier by the first edge's lag.
 
     Without pause the run lasts cycles. With pause it lasts at most cycles, and ngspice
     waits at each time that pause(first_ref, waves) returns, waves holding the reference
@@ -362,9 +390,11 @@ def transistor_run(directory, vdd, band, preset, start_error, cycles, tag, extra
     if filter_offset:
         start = {**start, **pump_running(directory, vdd, vctrl, f"{tag}_pump")}
         edge -= edge * preset["kvco"] * filter_offset / F_TARGET
-    first_ref = edge - start_error
+    # a steady start puts the divider's later edges, not its first, start_error late
+    first_ref = edge - start_error + (preset["lag"] if steady else 0.0)
     stop = first_ref + cycles * T_REF + 1e-9
-    deck = transistor_deck(vdd, band, vctrl, preset["jump"], stop, first_ref, extra, start, paused=pause is not None)
+    deck = transistor_deck(vdd, band, vctrl, preset["jump"], stop, first_ref, extra, start,
+                           paused=pause is not None, trim=trim)
     if pause is None:
         sim.run(deck, tag, directory / tag, timeout=RUN_SECONDS)
     else:

@@ -32,7 +32,7 @@ SUPPLY_CURRENT = "i(vdd)"
 VECTORS = ("time", "v(ip)", "v(in)", "v(qp)", "v(qn)", SUPPLY_CURRENT, "i(vctrl)")
 
 # blocks of the top that hang on vctrl or the phase detector and do not load the tanks
-LOOP_ONLY = ("xpfd", "xpump", "xfilter", "cw_ref", "cw_up", "cw_dn", "cw_pump_hold")
+LOOP_ONLY = ("xpfd", "xpump", "xfilter", "xarbiter", "xtrim", "cw_ref", "cw_up", "cw_dn", "cw_pump_hold")
 
 # divider release; the chain runs during every oscillator run, as in the loop
 DIVIDER_RELEASE = 1e-9

@@ -20,12 +20,14 @@ module tb_logic;
     logic en_bias, en_vco, hold, clr, tie, store_clk, div_rst;
     logic [3:0] band;
     logic [5:0] store_code;
+    logic late, trim_sign;
+    logic [5:0] trim_mag;
 
     caiq_logic dut (.*);
 
     caiq_analog analog (
         .ref_clk, .en_bias, .en_vco, .hold, .clr, .tie, .store_clk, .div_rst,
-        .band, .store_code, .div_clk, .div4_clk, .win, .cmp
+        .band, .store_code, .trim_sign, .trim_mag, .div_clk, .div4_clk, .win, .cmp, .late
     );
 
     // reference with dropped edges
@@ -86,10 +88,41 @@ module tb_logic;
     task automatic end_case;
         check(holds_allowed || case_holds() == 0,
               $sformatf("%0d fast holds with the reference running", case_holds()));
-        $display("widest net dn pulse %0.0f ps, %0d fast holds", widest_dn * 1e12, case_holds());
+        $display("widest net dn pulse %0.0f ps, %0d fast holds, trim code %0d", widest_dn * 1e12, case_holds(),
+                 trim_code());
         $display("case %s: %s at %0.1f us", case_name, case_failures == 0 ? "pass" : "FAIL",
                  $realtime / 1e6);
         $fflush();
+    endtask
+
+    // trim code and its reversals since the last restart of the watch
+    function automatic int trim_code;
+        return trim_sign ? int'(trim_mag) : -int'(trim_mag);
+    endfunction
+
+    int last_code = 0;
+    int last_direction = 0;
+    int code_steps = 0;
+    real first_reversal = -1.0;
+
+    always @(trim_sign or trim_mag) begin : trim_watch
+        int code, direction;
+        code = trim_code();
+        if (code != last_code) begin
+            direction = code > last_code ? 1 : -1;
+            if (last_direction != 0 && direction != last_direction && first_reversal < 0.0)
+                first_reversal = $realtime;
+            last_direction = direction;
+            last_code = code;
+            code_steps++;
+        end
+    end
+
+    task automatic watch_trim;
+        last_code = trim_code();
+        last_direction = 0;
+        code_steps = 0;
+        first_reversal = -1.0;
     endtask
 
     // protocol monitors, active in every case
@@ -200,6 +233,7 @@ module tb_logic;
         lol_seen = 1'b0;
         search_starts = 0;
         windows = 0;
+        watch_trim();
     endtask
 
     // polls every nanosecond, so that it also runs out while the reference is stopped
@@ -579,6 +613,7 @@ module tb_logic;
         starts = search_starts;
         reg_write(4'd0, 8'h05);
         cycles(2);
+        check(trim_mag == 6'd0, $sformatf("trim code %0d kept through recal", trim_code()));
         reg_read(4'd2, status);
         check(!status[3] && !status[0], $sformatf("STATUS %02h after recal", status));
         reg_read(4'd0, status);
@@ -642,6 +677,145 @@ module tb_logic;
         end_case();
     endtask
 
+    // the trim's own cases: the arbiter's offset moved so that the settled code lies
+    // near a chosen one, which places it anywhere in the range without another block
+    localparam real TRIM_WALK_NS = 16.0 * 8.0 * 64.0;
+    real arb_nominal;
+
+    function automatic real trim_step_s;
+        real icp;
+        icp = (analog.u_pump.up_current(analog.vctrl) + analog.u_pump.dn_current(analog.vctrl)) / 2.0;
+        return analog.u_trim.step * period_ps() * 1e-12 / icp;
+    endfunction
+
+    // arbiter offset that settles the trim near code at the present lock point, from the
+    // model's own untrimmed offset there
+    function automatic real offset_for(input int code);
+        real untrimmed;
+        untrimmed = analog.u_pump.static_offset(analog.vctrl, analog.u_filter.leakage, period_ps() * 1e-12);
+        return untrimmed - code * trim_step_s();
+    endfunction
+
+    task automatic settled_checks(input int want, input real arb_offset);
+        real sum;
+        int count;
+        check(trim_code() >= want - 2 && trim_code() <= want + 2,
+              $sformatf("trim settled at code %0d, expected %0d", trim_code(), want));
+        check(first_reversal >= 0.0 && first_reversal <= $realtime,
+              "cal_done set before the trim's first reversal");
+        sum = 0.0;
+        count = 0;
+        repeat (64) begin
+            @(analog.pfd_pairs);
+            sum += analog.phase_error;
+            count++;
+        end
+        check(sum / count - arb_offset < 1.5 * trim_step_s() && sum / count - arb_offset > -1.5 * trim_step_s(),
+              $sformatf("settled phase error %0.2f ps with the arbiter's offset at %0.2f ps",
+                        sum / count * 1e12, arb_offset * 1e12));
+        $display("trim code %0d, settled phase error %0.2f ps, arbiter offset %0.2f ps, step %0.3f ps",
+                 trim_code(), sum / count * 1e12, arb_offset * 1e12, trim_step_s() * 1e12);
+    endtask
+
+    // a cold start in which the trim walks to near code, then settles
+    task automatic trim_range(input int code, input string name);
+        bit reached;
+        real arb_offset, locked_at;
+        logic [7:0] trim_reg;
+        begin_case(name);
+        set_target(NOMINAL_HZ);
+        reset_logic();
+        wait_for(LOCK, 12000.0, reached);
+        check(reached, "no lock");
+        locked_at = $realtime;
+        arb_offset = offset_for(code);
+        analog.u_arbiter.offset = arb_offset;
+        check(trim_code() == 0, $sformatf("trim code %0d at first lock after reset", trim_code()));
+        wait_for(CAL_DONE, TRIM_WALK_NS * 1.3, reached);
+        check(reached, "no end of the trim's first settling");
+        if (reached) begin
+            check(code_steps >= (code > 0 ? code : -code),
+                  $sformatf("cal_done after %0d trim steps", code_steps));
+            $display("cal_done %0.2f us after lock", ($realtime - locked_at) / 1e6);
+            settled_checks(code, arb_offset);
+            reg_read(4'd4, trim_reg);
+            check(trim_reg == {1'b0, trim_sign, trim_mag}, $sformatf("TRIM reads %02h", trim_reg));
+        end
+        analog.u_arbiter.offset = arb_nominal;
+        end_case();
+    endtask
+
+    // park or dropout at first lock, before the trim's first settling ends
+    task automatic trim_first_lock(input bit dropout, input string name);
+        bit reached;
+        int starts, code, kept;
+        real arb_offset;
+        begin_case(name);
+        set_target(NOMINAL_HZ);
+        reset_logic();
+        wait_for(LOCK, 12000.0, reached);
+        check(reached, "no lock");
+        code = 24;
+        arb_offset = offset_for(code);
+        analog.u_arbiter.offset = arb_offset;
+        cycles(16 * 8);
+        kept = trim_code();
+        check(dut.cal_done === 1'b0 && kept > 3 && kept < code - 3,
+              $sformatf("trim code %0d, cal_done %b before the interruption", kept, dut.cal_done));
+        starts = search_starts;
+        if (dropout) begin
+            holds_allowed = 1'b1;
+            drop = 40;
+            cycles(45);
+        end else begin
+            park = 1'b1;
+            cycles(50);
+            check(trim_code() == kept, $sformatf("trim code %0d in park, %0d before", trim_code(), kept));
+            park = 1'b0;
+        end
+        wait_for(LOCK, 12000.0, reached);
+        check(reached, "no lock after the interruption");
+        check(search_starts == starts + 1, "the next closing did not calibrate again");
+        check(trim_code() == kept, $sformatf("trim code %0d at the new lock, %0d kept", trim_code(), kept));
+        check(dut.cal_done === 1'b0, "cal_done set at the new lock");
+        watch_trim();
+        wait_for(CAL_DONE, TRIM_WALK_NS, reached);
+        check(reached, "no end of the new first settling");
+        if (reached)
+            settled_checks(code, arb_offset);
+        analog.u_arbiter.offset = arb_nominal;
+        end_case();
+    endtask
+
+    // park after the first settling: the code and cal_done are kept and no search runs
+    task automatic trim_kept;
+        bit reached;
+        int starts, code;
+        real arb_offset;
+        begin_case("trim code kept through park after settling");
+        settle_in_lock();
+        arb_offset = offset_for(-12);
+        analog.u_arbiter.offset = arb_offset;
+        // the code walks on while locked
+        for (int window = 0; window < 64 && (trim_code() < -14 || trim_code() > -10); window++)
+            cycles(16);
+        cycles(16 * 4);
+        code = trim_code();
+        check(code >= -14 && code <= -10, $sformatf("trim code %0d while tracking, expected -12", code));
+        starts = search_starts;
+        park = 1'b1;
+        cycles(50);
+        check(trim_code() == code, $sformatf("trim code %0d in park, %0d before", trim_code(), code));
+        park = 1'b0;
+        wait_for(LOCK, 3000.0, reached);
+        check(reached, "no relock after the wake");
+        check(trim_code() == code, $sformatf("trim code %0d at the relock, %0d before", trim_code(), code));
+        check(dut.cal_done === 1'b1, "cal_done lost through park");
+        check(search_starts == starts, "a search ran at the wake");
+        analog.u_arbiter.offset = arb_nominal;
+        end_case();
+    endtask
+
     initial begin
         bit above, below;
         real top_hz;
@@ -650,6 +824,7 @@ module tb_logic;
         if (!$value$plusargs("params=%s", parameters))
             $fatal(1, "tb_logic: no +params=FILE");
         cycles(2);
+        arb_nominal = analog.u_arbiter.offset;
 
         register_case();
         cold_start(NOMINAL_HZ, "cold start at 4.0 GHz");
@@ -675,6 +850,12 @@ module tb_logic;
         override_case();
         recal_case();
         disable_case();
+
+        trim_range(58, "trim's first settling to the top of its range");
+        trim_range(-58, "trim's first settling to the bottom of its range");
+        trim_first_lock(1'b0, "park at first lock, before the trim settles");
+        trim_first_lock(1'b1, "reference dropout at first lock, before the trim settles");
+        trim_kept();
 
         $display("failures = %0d", failures);
         $display("no_band_case = %0d", no_band_case);

@@ -15,8 +15,12 @@ module tb_model_figures;
     localparam real LOCK_LIMIT = 10e-12;
     localparam int QUIET_PAIRS = 32;
     // a case that has held lock this long without its pairs staying within the limit
-    // has settled outside it, so it ends there
-    localparam real UNSETTLED_US = 1.5;
+    // has settled outside it, so it ends there; the trim's walk of 31 steps from lock
+    // fits inside it
+    localparam real UNSETTLED_US = 4.5;
+    // a park or dropout at first lock comes after the trim's first window and before the
+    // end of its second, the earliest that its first settling can end
+    localparam int FIRST_LOCK_CYCLES = 24;
     localparam real COLD_LIMIT_US = 20.0;
     localparam real RELOCK_LIMIT_US = 3.0;
     // the loop's settling, the store's conversion and tracking after the lock point moves
@@ -37,12 +41,14 @@ module tb_model_figures;
     logic en_bias, en_vco, hold, clr, tie, store_clk, div_rst;
     logic [3:0] band;
     logic [5:0] store_code;
+    logic late, trim_sign;
+    logic [5:0] trim_mag;
 
     caiq_logic dut (.*);
 
     caiq_analog analog (
         .ref_clk, .en_bias, .en_vco, .hold, .clr, .tie, .store_clk, .div_rst,
-        .band, .store_code, .div_clk, .div4_clk, .win, .cmp
+        .band, .store_code, .trim_sign, .trim_mag, .div_clk, .div4_clk, .win, .cmp, .late
     );
 
     function automatic real now();
@@ -103,6 +109,16 @@ module tb_model_figures;
     always @(band)
         if (!$isunknown(band)) $display("band %.6e %0d", now(), band);
 
+    function automatic int trim_code;
+        return trim_sign ? int'(trim_mag) : -int'(trim_mag);
+    endfunction
+
+    always @(trim_sign or trim_mag)
+        if (!$isunknown({trim_sign, trim_mag})) $display("trim %.6e %0d", now(), trim_code());
+
+    always @(dut.cal_done)
+        if (!$isunknown(dut.cal_done)) $display("cal %.6e %0d", now(), dut.cal_done);
+
     string open_case;
 
     task automatic begin_case(string name, real start);
@@ -120,8 +136,9 @@ module tb_model_figures;
         return (analog.u_oscillator.tuning(code, volts + 1e-3) - analog.u_oscillator.tuning(code, volts - 1e-3)) / 2e-3;
     endfunction
 
-    // lock and then enough pairs within the limit for the settled figure; a case that
-    // does not settle ends as unsettled
+    // lock and then enough pairs within the limit for the settled figure, and the trim's
+    // first settling over, so that its walk counts too; a case that does not settle ends
+    // as unsettled
     task automatic end_case(real limit_us);
         real start, locked_since;
         bit settled;
@@ -129,13 +146,11 @@ module tb_model_figures;
         locked_since = -1.0;
         settled = 0;
         while ($realtime - start < limit_us * 1e6) begin
-            if (lock === 1'b1 && quiet >= QUIET_PAIRS) begin
-                settled = 1;
-                break;
-            end
+            settled = lock === 1'b1 && quiet >= QUIET_PAIRS;
+            if (settled && dut.cal_done === 1'b1) break;
             if (lock !== 1'b1) locked_since = -1.0;
             else if (locked_since < 0.0) locked_since = $realtime;
-            else if ($realtime - locked_since > UNSETTLED_US * 1e6) break;
+            else if (!settled && $realtime - locked_since > UNSETTLED_US * 1e6) break;
             #1000;
         end
         $display("end %s %.15e %s", open_case, now(), settled ? "settled" : "unsettled");
@@ -222,6 +237,40 @@ module tb_model_figures;
                  (analog.vctrl - zero - dut.held_code * step) / step);
     endtask
 
+    // a cold start interrupted at first lock, before the trim's first settling ends, by a
+    // park or by the reference stopping; the case runs from the wake or the reference's return
+    task automatic first_lock(string how, string name);
+        real start;
+        rst_n = 1'b0;
+        park = 1'b0;
+        set_period(PERIOD);
+        cycles(4);
+        @(negedge ref_clk);
+        rst_n = 1'b1;
+        start = $realtime;
+        while (lock !== 1'b1 && $realtime - start < COLD_LIMIT_US * 1e6) #1000;
+        if (lock !== 1'b1) $fatal(1, "tb_model_figures: no first lock before %s", name);
+        cycles(FIRST_LOCK_CYCLES);
+        @(negedge ref_clk);
+        $display("interrupt %s %.15e %0d %0d", name, now(), dut.cal_done, trim_code());
+        release_at = RELEASE_INSIDE;
+        if (how == "park") begin
+            park = 1'b1;
+            cycles(500);
+            @(negedge ref_clk);
+            park = 1'b0;
+            begin_case(name, now());
+        end else begin
+            drop = 40;
+            wait (drop == 0);
+            @(posedge ref_clk);
+            begin_case(name, returned);
+        end
+        end_case(COLD_LIMIT_US);
+        while (dut.cal_done !== 1'b1 && $realtime - start < 2.0 * COLD_LIMIT_US * 1e6) cycles(1);
+        release_at = -1.0;
+    endtask
+
     task automatic relocks(string suffix);
         // wakes after a long park
         for (int k = 0; k < PHASES; k++) begin
@@ -291,11 +340,12 @@ module tb_model_figures;
 
     initial begin
         real pm_hz, target, fraction, counter;
-        string parameters;
+        string parameters, how;
 
         if (!$value$plusargs("params=%s", parameters))
             $fatal(1, "tb_model_figures: no +params=FILE");
         cycles(2);
+        $display("trim %.6e %0d", now(), trim_code());
 
         // cold starts, each given as +coldK=HZ and +phaseK=FRACTION
         for (int k = 0; ; k++) begin
@@ -303,6 +353,13 @@ module tb_model_figures;
             if (!$value$plusargs($sformatf("phase%0d=%%f", k), fraction)) fraction = 0.0;
             if (!$value$plusargs($sformatf("counter%0d=%%f", k), counter)) counter = 0.0;
             cold_start(target, fraction, counter, $sformatf("cold_%0d", k));
+        end
+
+        // parks and dropouts at first lock, each given as +first_lockK=park|dropout
+        for (int k = 0; ; k++) begin
+            if (!$value$plusargs($sformatf("first_lock%0d=%%s", k), how)) break;
+            if (how != "park" && how != "dropout") $fatal(1, "tb_model_figures: +first_lock%0d=%s", k, how);
+            first_lock(how, $sformatf("first_%s_%0d", how, k));
         end
 
         // relocks with the lock point at each +fractionK of a store step

@@ -22,11 +22,13 @@ module tb_model_step;
     logic div_rst = 1'b1;
     logic [3:0] band = 4'd0;
     logic [5:0] store_code = 6'd0;
+    logic trim_sign = 1'b0;
+    logic [5:0] trim_mag = 6'd0;
     logic div_clk, div4_clk, win, cmp;
 
     caiq_analog analog (
         .ref_clk, .en_bias, .en_vco, .hold, .clr, .tie, .store_clk, .div_rst,
-        .band, .store_code, .div_clk, .div4_clk, .win, .cmp
+        .band, .store_code, .trim_sign, .trim_mag, .div_clk, .div4_clk, .win, .cmp, .late()
     );
 
     function automatic real now();
@@ -62,8 +64,8 @@ module tb_model_step;
     endfunction
 
     initial begin
-        int code, pairs;
-        real offset, start_error, vlock, first_ref;
+        int code, pairs, trim;
+        real offset, start_error, vlock, first_ref, trim_lead;
         string parameters;
 
         if (!$value$plusargs("params=%s", parameters)) $fatal(1, "tb_model_step: no +params=FILE");
@@ -71,6 +73,9 @@ module tb_model_step;
         if (!$value$plusargs("offset=%f", offset)) $fatal(1, "tb_model_step: no +offset=VOLTS");
         if (!$value$plusargs("start=%f", start_error)) $fatal(1, "tb_model_step: no +start=SECONDS");
         if (!$value$plusargs("pairs=%d", pairs) || pairs < 2) $fatal(1, "tb_model_step: no +pairs=N");
+        if (!$value$plusargs("trim=%d", trim) || trim < -63 || trim > 63) $fatal(1, "tb_model_step: no +trim=-63..63");
+        if (!$value$plusargs("trim_lead=%f", trim_lead) || trim_lead < 0.0)
+            $fatal(1, "tb_model_step: no +trim_lead=SECONDS");
         band = code;
 
         wait (analog.u_bias.osc_ok === 1'b1);
@@ -98,6 +103,13 @@ module tb_model_step;
             $fatal(1, "tb_model_step: the first divided edge comes too soon after the release");
         $display("preset %.9e %.9e %.15e", vlock, vlock + offset, first_ref);
         $display("case step %.15e", first_ref);
+
+        // the trim's current starts as long before the first reference edge as the
+        // transistor run's hold release, or at once when that is already past
+        if (delay(first_ref - trim_lead) > $realtime)
+            #(delay(first_ref - trim_lead) - $realtime);
+        trim_sign = trim > 0;
+        trim_mag = trim < 0 ? -trim : trim;
         #(delay(first_ref - CLEAR_LEAD) - $realtime);
         clr = 1'b0;
 

@@ -10,17 +10,20 @@ module tb_reset;
     logic div4_clk = 1'b0;
     logic win = 1'b0;
     logic cmp = 1'b0;
+    logic late = 1'b0;
     logic [7:0] reg_rdata;
     logic lock, lol, lor, cal_fail;
     logic en_bias, en_vco, hold, clr, tie, store_clk, div_rst;
     logic [3:0] band;
     logic [5:0] store_code;
+    logic trim_sign;
+    logic [5:0] trim_mag;
 
     caiq_logic dut (.*);
 
     always #4 ref_clk = !ref_clk;
 
-    localparam int OUTPUTS = 14;
+    localparam int OUTPUTS = 16;
     bit unknown [OUTPUTS];
 
     function automatic bit bad(input logic [7:0] value, input int width);
@@ -45,6 +48,8 @@ module tb_reset;
         unknown[11] |= bad(store_code, 6);
         unknown[12] |= bad(store_clk, 1);
         unknown[13] |= bad(div_rst, 1);
+        unknown[14] |= bad(trim_sign, 1);
+        unknown[15] |= bad(trim_mag, 6);
     endtask
 
     initial begin

@@ -7,6 +7,7 @@ phase interpolators of eight 8 Gb/s lanes. The supply is 1.8 V +-5% over -40 to 
 
 ```
 ref_clk ──► pfd_hold ──up/dn, hold──► pump ──► filter ─────── vctrl ───────────┐
+   │   ├──► arbiter (late) ──► logic ──► trim code ──► trim ──────────────────┤ (offset trim)
    │         ▲  win, clr                ▲ hold, tie ◄── vstore (vset, cmp)     ▼
    │ div_clk ┘                                            qvco (I tank, Q tank) ◄── band[3:0]
    │    ▲                                                  │ coils outside
@@ -22,6 +23,8 @@ the estimated wire loads, and takes `en_bias` (bias) and `en` (oscillator, divid
 buffers) apart, as the logic drives them. The store (`ip/vstore.spice`) stands beside it, because inside
 the top's transistor deck it doubled the CPU of every run while doing nothing with the
 loop closed; the benches drive the top's `vset` through the store's resistance.
+An arbiter on the phase detector's pins and a signed current into vctrl, mirrored from
+the pump's reference, let the logic trim the loop's static phase offset while locked.
 The logic is synthesisable SystemVerilog under `rtl/`, and `model/` holds a real-number
 model of every analog block in SystemVerilog; the logic bench and the model bench close
 one around the other in Icarus, the second with the model fitted at each corner. The
@@ -35,19 +38,18 @@ Each figure names the run that made it. "schematic" is the hand-written netlist 
 kit's transistors with estimated wire loads; "model" is a run with behavioural parts.
 No figure here comes from an extraction, because no block is drawn yet.
 
-Run W is the clean-clone CI run of d5ba08c (`bash .ci/run` with an empty HOME and
-../shared beside it, 2026-12-23), the revision with the retimed release, the nearest
-store code, the search at code 22 on the changed bank, the dropout hold, the pump's
-start-up and the resistorless bias. Its sign-off took 1876 s and ended SIGNOFF FAIL,
-25 of 40 items passed: three rows at tt that it missed (lock_typical, lock_hold_sign
-and model_agreement) were not yet listed in signoff/pending, and the quadrature benches
-at slow stopped on their stale 4 GHz point. Both are mended in the next revision, whose
-clean-clone CI is not recorded here; run W's wall time and CPU were not recorded,
-because its log was removed before its faults had run. Run V is `signoff sim` of the model, loop, logic,
-power, spur, divider and quad_formula (slow, tank mismatch -0.005) benches during the
-integration of these circuits (2026-12-23), where named. The runs of earlier revisions (O to U) are in
-doc/datasheet.rst. The limit column is the specification's, except the rows marked as
-the project's own design targets.
+Run Y is `signoff sim` of the arbiter, trim, offset, loop, model, spur, power and logic
+benches on this revision's circuits, with the static phase offset trim (2026-12-23,
+every corner of each bench run at once beside the others on the design machine); run
+Y2 is the loop bench at tt and the model bench again after the model's trim current was
+held with the pump and the model's step run took the trim code. Run X is the
+clean-clone CI of d8ef5bf (2026-12-23), of which only the sign-off phase was seen
+(SIGNOFF OPEN, 25 of 40 items, 2158 s); its figures stand where this revision left
+their circuits alone. Run W is the clean-clone CI of d5ba08c, with the retimed release,
+the nearest store code, the search at code 22, the dropout hold, the pump's start-up
+and the resistorless bias; the clean-clone CI that landed 3ce7849 passed in 2515 s.
+The runs of earlier revisions (O to V) are in doc/datasheet.rst. The limit column is
+the specification's, except the rows marked as the project's own design targets.
 
 | figure | tt | slow | fast | limit | run, source |
 |---|---|---|---|---|---|
@@ -57,45 +59,53 @@ the project's own design targets.
 | smallest bank step between adjacent codes, fraction of the nominal step | 0.867 | 0.766 | 0.975 | at least 0.5 (own) | W, schematic |
 | band by the logic's search at store code 22, its Kvco (MHz/V) | 7, 139.2 | 3, 145.0 | 10, 98.0 | | W, schematic oscillator with the top's loads |
 | fitted and transistor 4 GHz points apart (mV) | 0.03 | 0.42 | 1.41 | at most 5 (own) | W, schematic |
-| reference spur (dBc) | -82.6 | -82.25 | -83.07 | at most -45 | W, schematic pfd, pump and filter with the measured Kvco |
+| reference spur, worse of the trim at code 0 and at +63 (dBc) | -52.0 | -54.82 | -51.44 | at most -45 | Y, schematic pfd, pump, trim and filter with the measured Kvco; -82.6, -82.3 and -83.1 at code 0 |
 | pump current times the filter's R over the supply | 2.286 | 2.285 | 2.291 | 2.17 to 2.40 (own) | W, schematic pump and filter |
 | pump start from a supply ramp (ns) | 389 | 586 | 268 | at most 1000 (own) | W, schematic pump |
-| worst static phase offset, 0.4 to 1.3 V (ps) | 7.55, unmet | 19.9, unmet | 9.91, unmet | at most 3 (own) | W, schematic pfd and pump |
+| worst static phase offset, 0.4 to 1.3 V, trim settled (ps) | 1.24 | 1.52 | 0.76 | at most 3 (own) | Y, schematic pfd_hold, arbiter, pump and trim with the top's divided edge |
+| the same without the trim (ps) | 11.49 | 10.80 | 5.85 | | Y, schematic, from the trimmed searches and the trim's current |
+| arbiter's offset with the top's edges, without mismatch; worst of 10 mismatch samples at tt (ps) | 0.23; 1.23, unmet | 0.63 | 0.56 | at most 1 (own) | Y, schematic arbiter on pfd_hold's pins |
+| trim step, least and most over codes and vctrl (ps); reach each way (ps) | 1.002, 1.044; 63.3 | 0.981, 1.041; 62.6 | 1.017, 1.059; 64.1 | 0.8 to 1.25, at least 31 (own) | Y, schematic trim on the pump's reference |
 | divider's first compared edge after a release, worst of 16 phases (ns) | 0.140 | 0.218 | 0.222 | at most 0.25 (own) | W, schematic release and divider |
 | store: distance from vctrl to the held code, worst (steps) | 0.47 | 0.53 | 0.47 | at most 0.55 (own) | W, schematic store |
 | store kickback onto vctrl a decision (fC) | 0.0039 | 0.0041 | 0.0115 | at most 0.1 (own) | W, schematic |
 | dropout: vctrl step before the fast hold (store steps), hold after the divided edge (ns) | 0.578, 1.24 | 0.429, 1.48 | 0.588, 0.95 | at most 0.75 (own) | W, schematic pfd_hold, pump and filter |
-| power of the IP in lock (mW) | 36.57 (band 7 by the search) | | | at most 45 | W, schematic, logic not simulated |
-| I-to-Q error at the buffer outputs, worst of 10 samples at each tank mismatch of +-0.5% (deg) | 4.58, unmet | not measured (stale 4 GHz point, now re-found) | -3.91, unmet | at most 3 | W, schematic core (not yet extracted) |
+| power of the IP in lock (mW) | 36.61 (band 7 by the search) | | | at most 45 | Y, schematic, logic not simulated |
+| I-to-Q error at the buffer outputs, worst of 10 samples at each tank mismatch of +-0.5% (deg) | 4.57, unmet | 4.42, unmet | -3.93, unmet | at most 3 | X, schematic core (not yet extracted) |
 | integrated jitter, 10 kHz to 62.5 MHz (ps rms), estimate | | 0.520 | | at most 1.5 (1.2 stretch) | W, schematic core, estimate from .noise and the impulse sensitivity |
 | free-running oscillator phase noise at 1 MHz (dBc/Hz), estimate and Leeson's | | -105.6, -120.6 | | | W, schematic core, estimate |
-| typical loop, largest error over its last 8 cycles (ps) | 12.24, unmet | | | at most 10 | W, schematic whole loop |
-| model against the typical loop, largest difference (% of the start error) | 38.95, unmet | | | at most 20 | W, model fitted at tt against schematic |
-| largest phase error over ten cycles started in lock (ps), correction sign | 12.18, unmet, -1, unmet | 14.95, unmet, 1 | 8.24, 1 | at most 10, 1 | W, schematic whole loop |
-| settling run, largest error over its last 8 of 120 cycles (ps) | 4.44 | 16.09, unmet | 9.23 | at most 10 | W, model oscillator and first divide-by-16, schematic pfd, pump, filter and last divide-by-2 |
-| logic bench: failed checks, no-band case, unknown outputs after reset | 0, 1, 0 | | | 0, 1, 0 | W, RTL around the model on typical figures |
+| typical loop with the trim at code 8, largest error over its last 8 cycles (ps) | 8.98 | | | at most 10 | Y, schematic whole loop |
+| model against the typical loop, largest difference (% of the start error) | 33.61, unmet | | | at most 20 | Y, model fitted at tt against schematic; the model's run there had no trim current (since mended, not yet rerun) |
+| largest phase error over ten cycles started 8 ps from lock with the trim settled (ps), correction sign | 7.70, -1, unmet | 6.53, 1 | 8.66, 1 | at most 10, 1 | Y, schematic whole loop |
+| settling run with the trim at its settled code, largest error over its last 8 of 120 cycles (ps) | 7.26 | 7.22 | 4.14 | at most 10 | Y, model oscillator and first divide-by-16, schematic pfd_hold, arbiter, pump, trim, filter, last divide-by-2 and retime flip-flop |
+| logic bench (24 cases): failed checks, no-band case, unknown outputs after reset | 0, 1, 0 | | | 0, 1, 0 | Y2, RTL around the model on typical figures |
 | divider landing in bench model, least and worst (ns) | -0.157, 0.062 | -0.056, 0.163 | -0.227, -0.008 | | W, schematic, in bench model |
 | oscillator and divider start from `en` (ns) | 39.7 | 55.2 | 31.9 | | W, schematic, in bench model |
-| cold start, band search included, to within 10 ps, worst of the sweep (us) | 5.53 | never within 10 ps, unmet | 5.32 | at most 8 (6 stretch) | W, model on blocks measured at the corner |
-| relock after a wake and after a dropout (us), band changes | 0.556, 0.524, 0 | never within 10 ps, unmet, 0 | 0.532, 0.540, 0 | at most 1, 1, 0 | W, model on blocks measured at the corner |
-| closed-loop bandwidth, worst of the sweep (MHz), phase margin (deg) | 4.33, 61.4 | 4.93, 60.6 | 3.20, 57.6 | 2.5 to 5.5, at least 55 | W, model on blocks measured at the corner |
-| loop gain Icp R Kvco over the design centre's, least and most over the sweep | 1.04, 1.15 | 0.88, 1.32 | 0.81, 1.03 | 0.67 to 1.45 (own) | W, model on blocks measured at the corner |
+| cold start, band search and the trim's first settling included, to within 10 ps, worst of the sweep (us) | 5.78 | 5.79 | 5.37 | at most 8 (6 stretch) | Y2, model on blocks measured at the corner |
+| park and dropout 24 cycles after first lock, to within 10 ps after the new calibration (us) | 5.18, 5.17 | 4.61, 4.60 | 5.00, 4.91 | at most 8 (own) | Y2, model on blocks measured at the corner |
+| relock after a wake and after a dropout, trim code kept (us), band changes | 0.548, 0.584, 0 | 0.540, 0.516, 0 | 0.596, 0.588, 0 | at most 1, 1, 0 | Y2, model on blocks measured at the corner |
+| closed-loop bandwidth, worst of the sweep (MHz), phase margin (deg) | 4.33, 61.4 | 4.93, 60.6 | 3.20, 57.6 | 2.5 to 5.5, at least 55 | Y2, model on blocks measured at the corner |
+| loop gain Icp R Kvco over the design centre's, least and most over the sweep | 1.04, 1.15 | 0.89, 1.32 | 0.81, 1.03 | 0.67 to 1.45 (own) | Y2, model on blocks measured at the corner |
 
-The relock rows are met at tt and fast: the retimed release lands the first compared
-edge within 0.25 ns, so a wake relocks in 0.53 to 0.56 us where it took 1.08 us. At
-slow every lock row misses for one cause, the static phase offset of the phase
-detector and pump, which holds the loop about -15 ps from the reference edge (model
-bench, -15.2 ps at its lock point) and which the trim of the plan is to remove. At tt
-the whole transistor loop now settles about 12 ps from the reference edge, where its
-hold run stayed within 9.02 ps before (run P), so the typical, hold and sign rows there
-miss by about 2 ps
-and the model, fitted with the offset bench's switching charge, differs from it by
-more than 20% (signoff/pending, caiq:spec:model_agreement); the move has not been isolated between the retimed divided
-edge (its flip-flop's edge and the release's loads) and the dropout hold's gates on the
-phase detector's outputs, and the offset bench does not yet run either. The search
-places every end band within 0.81 to 1.32 of the design loop gain in the model; on
-transistors the search's band at fast gives 0.70 (98.0 MHz/V at 0.623 V), so fast has
-the least margin.
+The loop now trims its own static phase offset. An arbiter on the phase detector's pins
+says each cycle which edge came first, the logic moves a signed current into vctrl one
+step (about 1 ps of offset) after a majority of 16 decisions, and the trimmed offset is
+within 1.52 ps at every corner where the untrimmed one reaches 11.5 ps. With the trim
+every lock row at slow is met: hold 6.53 ps, settling 7.22 ps, cold start 5.79 us with
+the trim's first settling inside it (so the 6 us stretch is met too), and relocks in
+0.540 and 0.516 us. The offset bench and the settling deck now drive the phase detector
+from the top's retime flip-flop, whose steeper edge had put the whole loop at tt about
+12 ps late while the offset bench said -6 to -0.5 ps (doc/design_notes.rst). At tt the
+typical transistor run, with the trim at code 8, settles within 8.98 ps over its last 8
+cycles and ends near -1 ps, and the hold run meets its 10 ps; its correction sign reads
+wrong because the trim's current charges C2 for the 17 ns between the hold's release and
+the first compared edge (signoff/pending). The model's run beside the typical run
+disagreed by 33.6% because its step run had been fitted without the trim's current; that
+is mended and its next figure comes from CI.
+The arbiter's offset is within 1 ps at every corner without mismatch, but over 10
+mismatch samples at tt it spreads to -1.23 and +1.21 ps (signoff/pending). At the
+trim's largest code the reference spur rises from about -83 to -51.4 dBc at worst,
+inside the -45 dBc limit.
 
 The quadrature row misses at every corner. The tanks alone, with 0.5% of tank mismatch,
 are 1.9 to 2.5 degrees from quadrature (run W at tt and fast, run V at slow), because the series coupling gives an
