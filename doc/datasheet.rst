@@ -813,13 +813,18 @@ past either end), so a park or dropout before then leads to a new search and a n
 first settling from the kept code.
 
 The logic bench (``benches/logic.py``) closes the RTL around the real-number model with
-the typical figures of model/nominal_tt.txt in Icarus, and runs 20 self-checking cases:
+the typical figures of model/nominal_tt.txt in Icarus, and runs 24 self-checking cases:
 register access, cold starts at the nominal reference and at -1.5% and +1.5%, no band
 above the top and below the bottom, a target 0.05% short of the top, park and reference
 loss at every search step, a ten-cycle dropout in step 2 and a missed edge in step 4,
 the reference stopping in lock and in a conversion, lock through park and wake with LOL
 low, loss of lock, the divided edge over its landing range at release, band override,
-recal, and disable. All 20 pass (run W of README.md, model); with the fast hold the case
+recal (which must also clear the trim's code), disable, and the trim's cases: a first
+settling to each end of its range (with a case-local arbiter offset of -60.75 and
++55.2 ps, codes 58 and -57), a park and a dropout at first lock before the first
+settling ends (a new search and a new first settling follow, cal_done low until then),
+and a park after settling that keeps the code. All 24 pass (run Y2 of README.md, model,
+70 s of CPU); with the fast hold the case
 of the reference stopping in lock ends 1.7 mV under the tracked code, against 11 mV
 before it. The reset test finds no output unknown after reset. The search reference is
 store code 22, and the model's oscillator table is the vco bench's at tt with the

@@ -38,7 +38,12 @@ Each figure names the run that made it. "schematic" is the hand-written netlist 
 kit's transistors with estimated wire loads; "model" is a run with behavioural parts.
 No figure here comes from an extraction, because no block is drawn yet.
 
-Run Y is `signoff sim` of the arbiter, trim, offset, loop, model, spur, power and logic
+Run Z is the clean-clone CI of 559b640 (`bash .ci/run` with an empty HOME and ../shared
+beside it, 2026-12-23): its sign-off took 2002 s of wall time and 208.7 minutes of CPU in
+the bench runs, 44 of 53 items of the specification table and faults 3 of 3, and ended
+SIGNOFF FAIL only because model_agreement, met there, still stood in signoff/pending;
+the row is gone from the list in the next revision, which changes nothing else that
+sign-off runs. Run Y is `signoff sim` of the arbiter, trim, offset, loop, model, spur, power and logic
 benches on this revision's circuits, with the static phase offset trim (2026-12-23,
 every corner of each bench run at once beside the others on the design machine); run
 Y2 is the loop bench at tt and the model bench again after the model's trim current was
@@ -75,7 +80,7 @@ the specification's, except the rows marked as the project's own design targets.
 | integrated jitter, 10 kHz to 62.5 MHz (ps rms), estimate | | 0.520 | | at most 1.5 (1.2 stretch) | W, schematic core, estimate from .noise and the impulse sensitivity |
 | free-running oscillator phase noise at 1 MHz (dBc/Hz), estimate and Leeson's | | -105.6, -120.6 | | | W, schematic core, estimate |
 | typical loop with the trim at code 8, largest error over its last 8 cycles (ps) | 8.98 | | | at most 10 | Y, schematic whole loop |
-| model against the typical loop, largest difference (% of the start error) | 33.61, unmet | | | at most 20 | Y, model fitted at tt against schematic; the model's run there had no trim current (since mended, not yet rerun) |
+| model against the typical loop, largest difference (% of the start error) | 14.85 | | | at most 20 | Z, model fitted at tt against schematic; 33.61 in run Y, whose model run had no trim current |
 | largest phase error over ten cycles started 8 ps from lock with the trim settled (ps), correction sign | 7.70, -1, unmet | 6.53, 1 | 8.66, 1 | at most 10, 1 | Y, schematic whole loop |
 | settling run with the trim at its settled code, largest error over its last 8 of 120 cycles (ps) | 7.26 | 7.22 | 4.14 | at most 10 | Y, model oscillator and first divide-by-16, schematic pfd_hold, arbiter, pump, trim, filter, last divide-by-2 and retime flip-flop |
 | logic bench (24 cases): failed checks, no-band case, unknown outputs after reset | 0, 1, 0 | | | 0, 1, 0 | Y2, RTL around the model on typical figures |
@@ -100,8 +105,8 @@ typical transistor run, with the trim at code 8, settles within 8.98 ps over its
 cycles and ends near -1 ps, and the hold run meets its 10 ps; its correction sign reads
 wrong because the trim's current charges C2 for the 17 ns between the hold's release and
 the first compared edge (signoff/pending). The model's run beside the typical run
-disagreed by 33.6% because its step run had been fitted without the trim's current; that
-is mended and its next figure comes from CI.
+agrees within 14.85% (run Z); in run Y it disagreed by 33.6%, because its step run had
+been fitted without the trim's current.
 The arbiter's offset is within 1 ps at every corner without mismatch, but over 10
 mismatch samples at tt it spreads to -1.23 and +1.21 ps (signoff/pending). At the
 trim's largest code the reference spur rises from about -83 to -51.4 dBc at worst,
