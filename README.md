@@ -43,7 +43,9 @@ beside it, 2026-12-23): its sign-off took 2002 s of wall time and 208.7 minutes 
 the bench runs, 44 of 53 items of the specification table and faults 3 of 3, and ended
 SIGNOFF FAIL only because model_agreement, met there, still stood in signoff/pending;
 the row is gone from the list in the next revision, which changes nothing else that
-sign-off runs. Run Y is `signoff sim` of the arbiter, trim, offset, loop, model, spur, power and logic
+sign-off runs. Its clean-clone CI (1f829c3, 2026-12-23) ended SIGNOFF OPEN, 44 of 52 items
+of the specification table and faults 3 of 3, in 2081 s of wall time and 234.6 minutes
+of CPU (210.1 in the bench runs, loop at tt the costliest). Run Y is `signoff sim` of the arbiter, trim, offset, loop, model, spur, power and logic
 benches on this revision's circuits, with the static phase offset trim (2026-12-23,
 every corner of each bench run at once beside the others on the design machine); run
 Y2 is the loop bench at tt and the model bench again after the model's trim current was
