@@ -3,7 +3,9 @@ mismatch sample and one tank mismatch a run, measured at the four buffer outputs
 import argparse
 import os
 import pathlib
+import re
 import sys
+import tomllib
 
 import numpy as np
 
@@ -12,31 +14,9 @@ sys.path.insert(0, str(ROOT))
 from benchlib import measure, sim, vco  # noqa: E402
 from budget import quadrature  # noqa: E402
 
-# the loop's band and 4 GHz point at each corner, from the loop bench's search and
-# transistor 4 GHz point on 2026-12-23 (bank of step 0.8, search code 22). The starting
-# values of the slow nodes, the bias nets and the tanks' common modes (i, q), and the
-# tanks' amplitude, are the last 4 ns of 40 ns runs of this bench's deck on 2026-12-22,
-# with the bias and bank of then, at tank mismatch -0.005, 0 and 0.005 where they move
-# with it (split); they only set where each run starts. A run whose
-# frequency lies more than 0.5% from 4 GHz fails, so that a change to the oscillator's
-# curve or to the search's band cannot pass with a stale row here
-LOCK = {
-    "tt": {"band": 7, "vctrl": 0.7671, "amplitude": 1.072,
-           "running": {"xqvco.gate": 0.8427, "nb_vco": 0.8427, "nb_buf": 0.8427, "nb_pre": 0.8427, "nb_div": 0.8428},
-           "split": {"xqvco.taili": (0.3079, 0.3004, 0.2918), "xqvco.tailq": (0.2917, 0.3004, 0.3078),
-                     "i": (1.0515, 1.0406, 1.0289), "q": (1.0288, 1.0406, 1.0515)}},
-    "slow": {"band": 3, "vctrl": 0.7454, "amplitude": 0.774,
-             "running": {"xqvco.gate": 0.8338, "nb_vco": 0.8337, "nb_buf": 0.8338, "nb_pre": 0.8338, "nb_div": 0.8338},
-             "split": {"xqvco.taili": (0.2060, 0.2037, 0.2013), "xqvco.tailq": (0.2012, 0.2036, 0.2060),
-                       "i": (0.9663, 0.9663, 0.9662), "q": (0.9662, 0.9663, 0.9664)}},
-    "fast": {"band": 10, "vctrl": 0.6227, "amplitude": 1.187,
-             "running": {"xqvco.gate": 0.8433, "nb_vco": 0.8433, "nb_buf": 0.8433, "nb_pre": 0.8433, "nb_div": 0.8433},
-             "split": {"xqvco.taili": (0.4393, 0.4324, 0.4247), "xqvco.tailq": (0.4246, 0.4323, 0.4392),
-                       "i": (1.1674, 1.1589, 1.1497), "q": (1.1497, 1.1589, 1.1673)}},
-}
-# the tank mismatch moves the tails and the tanks' common modes apart, and they settle
-# over tens of ns, so a run starts from their values interpolated at its own mismatch
-SPLIT_MISMATCHES = (-0.005, 0.0, 0.005)
+# band, 4 GHz point and start values at each corner
+LOCK_FILE = pathlib.Path(__file__).resolve().parent / "quad_lock.toml"
+
 # device mismatch alone moves a sample's frequency by up to 0.33% (fast, 10 samples), which
 # the loop would take up in vctrl, so the check allows 0.5%
 FREQUENCY_TOLERANCE = 0.005
@@ -55,6 +35,11 @@ STOP = 24e-9
 WINDOW = 3e-9
 SETTLED = STOP - WINDOW
 MIN_CYCLES = 8
+# a run whose worst error moves by more than this between its last two windows has not
+# settled, and fails rather than read a settling common mode or servo as quadrature error
+SETTLING_LIMIT_DEG = 0.05
+# s divides by the tank error, which must stand well above the phasors' resolution
+MIN_TANK_ERROR_DEG = 0.1
 
 OUTPUTS = {
     ("east", "i"): ("ck_e_i_p", "ck_e_i_n"),
@@ -87,14 +72,57 @@ def coil_values(tank):
             f"@r.{coil}.r1[resistance]", f"@r.{coil}.r2[resistance]"]
 
 
+def load_lock(path=LOCK_FILE):
+    """{corner: start} from the lock table, each start with its band, vctrl, amplitude,
+    running values and split values, and the tank mismatches of the split values."""
+    try:
+        table = tomllib.loads(pathlib.Path(path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise measure.MeasureError(f"lock table {path}: {error}") from error
+    mismatches = table.pop("mismatches", None)
+    if not (isinstance(mismatches, list) and len(mismatches) >= 2 and all(is_number(value) for value in mismatches)
+            and all(low < high for low, high in zip(mismatches, mismatches[1:]))):
+        raise measure.MeasureError(f"lock table {path}: mismatches must be rising numbers, not {mismatches}")
+    if not table:
+        raise measure.MeasureError(f"lock table {path} has no corner")
+    lock = {}
+    for corner, entry in table.items():
+        where = f"lock table {path}, corner {corner}"
+        if not isinstance(entry, dict) or set(entry) != {"band", "vctrl", "amplitude", "running", "split"}:
+            raise measure.MeasureError(f"{where}: needs exactly band, vctrl, amplitude, running and split")
+        if not (isinstance(entry["band"], int) and 0 <= entry["band"] <= 15):
+            raise measure.MeasureError(f"{where}: band {entry['band']!r} is not a band code")
+        for key in ("vctrl", "amplitude"):
+            if not (is_number(entry[key]) and entry[key] > 0):
+                raise measure.MeasureError(f"{where}: {key} {entry[key]!r} is not a positive number")
+        running, split = entry["running"], entry["split"]
+        if not (isinstance(running, dict) and all(is_number(value) for value in running.values())):
+            raise measure.MeasureError(f"{where}: every running value must be a number")
+        if not isinstance(split, dict) or not set(TANKS) <= set(split):
+            raise measure.MeasureError(f"{where}: split needs the common modes of both tanks")
+        for node, values in split.items():
+            if not (isinstance(values, list) and len(values) == len(mismatches)
+                    and all(is_number(value) for value in values)):
+                raise measure.MeasureError(f"{where}: {node} needs a number at each of {mismatches}")
+        if set(running) & set(split):
+            raise measure.MeasureError(f"{where}: {sorted(set(running) & set(split))} both running and split")
+        lock[corner] = {**entry, "mismatches": tuple(mismatches)}
+    return lock
+
+
+def is_number(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and np.isfinite(value)
+
+
 def start_values(lock, mismatch):
     """Initial conditions of the slow nodes and bias nets, and each tank's common mode."""
     running = dict(lock["running"])
     common = {}
+    mismatches = lock["mismatches"]
     for node, values in lock["split"].items():
-        if len(values) != len(SPLIT_MISMATCHES):
-            raise measure.MeasureError(f"{node} needs a running value at each of {SPLIT_MISMATCHES}")
-        value = float(np.interp(mismatch, SPLIT_MISMATCHES, values))
+        if len(values) != len(mismatches):
+            raise measure.MeasureError(f"{node} needs a running value at each of {mismatches}")
+        value = float(np.interp(mismatch, mismatches, values))
         if node in TANKS:
             common[node] = value
         else:
@@ -144,13 +172,15 @@ def differential(vectors, plus, minus):
     return vectors[names[0]] - vectors[names[1]]
 
 
-def edge_error(t, vi, vq, start, edge):
-    """Mean delay from each i crossing to the next q crossing, as a phase, minus 90
-    degrees; positive when i leads q by more than 90."""
+def edge_error(t, vi, vq, start, edge, stop=None):
+    """Mean delay from each i crossing between start and stop to the next q crossing, as
+    a phase, minus 90 degrees; positive when i leads q by more than 90."""
     crossings_i = measure.crossings(t, vi, 0.0, edge)
     crossings_q = measure.crossings(t, vq, 0.0, edge)
     crossings_i = crossings_i[crossings_i >= start]
     crossings_q = crossings_q[crossings_q >= start]
+    if stop is not None:
+        crossings_i = crossings_i[crossings_i < stop]
     if crossings_i.size < MIN_CYCLES + 1 or crossings_q.size < MIN_CYCLES:
         raise measure.MeasureError(f"only {crossings_i.size} i and {crossings_q.size} q {edge} crossings "
                                    f"after {start:g} s")
@@ -166,7 +196,7 @@ def edge_error(t, vi, vq, start, edge):
     return float((error + 180.0) % 360.0 - 180.0)
 
 
-def output_errors(vectors, start=SETTLED):
+def output_errors(vectors, start=SETTLED, stop=None):
     """{(side, edge): error in degrees} at the buffer outputs."""
     t = vectors["time"]
     errors = {}
@@ -174,8 +204,27 @@ def output_errors(vectors, start=SETTLED):
         vi = differential(vectors, *OUTPUTS[side, "i"])
         vq = differential(vectors, *OUTPUTS[side, "q"])
         for edge in EDGES:
-            errors[side, edge] = edge_error(t, vi, vq, start, edge)
+            errors[side, edge] = edge_error(t, vi, vq, start, edge, stop)
     return errors
+
+
+def edge_worst(errors):
+    """{edge: (error, side)}, the worst of the sides for rising and for falling crossings."""
+    result = {}
+    for edge in EDGES:
+        value, key = worst({side: value for (side, each), value in errors.items() if each == edge})
+        result[edge] = (value, key)
+    return result
+
+
+def settling(vectors, stop=STOP, window=WINDOW, limit=SETTLING_LIMIT_DEG):
+    """The worst output error over each of the run's last two windows, and whether it
+    moved by more than limit between them."""
+    if vectors["time"][-1] < stop - 1e-12:
+        raise measure.MeasureError(f"the run ends at {vectors['time'][-1]:g} s, before {stop:g} s")
+    earlier, _ = worst(output_errors(vectors, stop - 2 * window, stop - window))
+    last, _ = worst(output_errors(vectors, stop - window))
+    return {"earlier": earlier, "last": last, "move": last - earlier, "settled": abs(last - earlier) <= limit}
 
 
 def tank_errors(vectors, start=SETTLED):
@@ -209,7 +258,7 @@ def check_frequency(f_hz, target=vco.TARGET_HZ, tolerance=FREQUENCY_TOLERANCE):
     if not np.isfinite(f_hz) or abs(f_hz / target - 1) > tolerance:
         raise measure.MeasureError(
             f"the oscillator runs at {f_hz / 1e9:.4f} GHz, more than {tolerance * 100:.1f}% from "
-            f"{target / 1e9:.1f} GHz: the band and vctrl in quad.py's LOCK no longer give the loop's "
+            f"{target / 1e9:.1f} GHz: the band and vctrl in {LOCK_FILE.name} no longer give the loop's "
             f"4 GHz point, so find them again with loop.band_search and loop.fit_oscillator")
 
 
@@ -271,11 +320,12 @@ def tank_model(voltage, current, omega, inductance, resistance):
     if ign <= 0:
         raise measure.MeasureError(f"the devices deliver {ign * 1e3:.3f} mA in phase with the tank, "
                                    "not a positive current")
+    psi = float(np.degrees(np.arctan2(igc, ign)))
     parallel = inductance * (1 + (resistance / (omega * inductance)) ** 2)
     capacitance = (igc / amplitude + 1 / (omega * parallel)) / omega
     if capacitance <= 0:
         raise measure.MeasureError(f"the reactive balance gives C = {capacitance:g} F")
-    return {"ign": ign, "igc": igc, "amplitude": amplitude, "r": amplitude / ign, "c": capacitance,
+    return {"ign": ign, "igc": igc, "psi": psi, "amplitude": amplitude, "r": amplitude / ign, "c": capacitance,
             "l": parallel, "omega0": 1 / np.sqrt(parallel * capacitance)}
 
 
@@ -298,6 +348,39 @@ def formula_figures(vectors, log_text, start=SETTLED):
     return {"tanks": tanks, "mean": mean, "omega": omega, "delta_omega": delta_omega, "formula_deg": theta}
 
 
+def series_figures(formula, tank_error, threshold=MIN_TANK_ERROR_DEG):
+    """Each tank's psi, their mean psi0, s and the series core's estimate of the tank error.
+
+    psi is the phase of a tank's active current ahead of its voltage, atan2(Igc, Ign).
+    Each tank runs where tan(psi_k) = 2 Q (omega - omega_k) / omega_k, so to first order
+    psi_i - psi_q = 2 Q cos^2(psi0) (omega_q - omega_i) / omega. If the error theta moves
+    the tanks' phases by s theta in opposite directions, s = (psi_q - psi_i) / (2 theta),
+    positive when an error with I leading Q by more than 90 degrees lowers the I tank's
+    phase and raises the Q tank's, and then theta = Q (delta-omega/omega) cos^2(psi0) / s
+    with delta-omega the I tank's natural frequency less the Q tank's, so the estimate has
+    the sign of formula_deg. s is taken from this run's own tank error, so the estimate's
+    ratio to that error tests the first-order tank relation with the measured Q and
+    delta-omega; an s from other runs makes it a prediction."""
+    if not (np.isfinite(tank_error) and abs(tank_error) >= threshold):
+        raise measure.MeasureError(f"a tank error of {tank_error} deg is too small to give s "
+                                   f"(at least {threshold} deg is needed)")
+    psi = {tank: formula["tanks"][tank]["psi"] for tank in TANKS}
+    psi0 = (psi["i"] + psi["q"]) / 2
+    s = (psi["q"] - psi["i"]) / (2 * tank_error)
+    q = formula["mean"]["r"] * formula["mean"]["c"] * formula["omega"]
+    fractional = formula["delta_omega"] / formula["omega"]
+    estimate = quadrature.series_error_deg(float(q), float(fractional), float(psi0), float(s))
+    return {"psi": psi, "psi0": psi0, "s": s, "q": q, "series_deg": estimate}
+
+
+def check_start_nodes(log_text):
+    """ngspice only warns of an initial condition on a node that the core lacks."""
+    missing = re.findall(r"ic on non-existent node - (\S+)", log_text, re.IGNORECASE)
+    if missing:
+        raise measure.MeasureError(f"start values for nodes the core lacks: {', '.join(missing)}; "
+                                   f"update {LOCK_FILE.name}")
+
+
 def main(argv):
     parser = argparse.ArgumentParser(description="quadrature error at the buffer outputs")
     parser.add_argument("--formula", action="store_true",
@@ -305,7 +388,7 @@ def main(argv):
     args = parser.parse_args(argv)
 
     corner = sim.corner()
-    lock = LOCK.get(corner["name"])
+    lock = load_lock().get(corner["name"])
     if lock is None:
         raise measure.MeasureError(f"no band and vctrl for corner {corner['name']}")
     mismatch = float(os.environ.get("SIGNOFF_TANK_MISMATCH") or 0)
@@ -319,12 +402,15 @@ def main(argv):
 
     name = "quad"
     log_text = sim.run(deck(lock, mismatch, name, cells, args.formula), name, workdir)
+    check_start_nodes(log_text)
     vectors = sim.read_vectors(workdir / f"{name}.txt")
     _, _, f_hz = window(vectors)
     check_frequency(f_hz)
     errors = output_errors(vectors)
     error, (side, edge) = worst(errors)
+    by_edge = edge_worst(errors)
     tank_error, tank_edge = worst(tank_errors(vectors))
+    settled = settling(vectors)
 
     if outside:
         print(f"note: {', '.join(outside)} taken from their ip/ schematics, outside this bench's netlist")
@@ -341,8 +427,16 @@ def main(argv):
     print(f"f_ghz = {f_hz / 1e9:.5f}")
     print(f"tank_error_deg = {tank_error:.4f}")
     print(f"buffer_error_deg = {error - tank_error:.4f}")
+    for each_edge, (value, each_side) in by_edge.items():
+        print(f"error_{each_edge}_deg = {value:.4f}")
     print(f"error_deg = {error:.4f}")
-    print(f"worst at the {side} outputs, {edge} crossings; tank error worst on {tank_edge} crossings")
+    print(f"worst at the {side} outputs, {edge} crossings; rising worst at the {by_edge['rise'][1]} outputs, "
+          f"falling at the {by_edge['fall'][1]}; tank error worst on {tank_edge} crossings")
+    print(f"settling: worst error over {(STOP - 2 * WINDOW) * 1e9:g} to {SETTLED * 1e9:g} ns and over "
+          f"{SETTLED * 1e9:g} to {STOP * 1e9:g} ns, which may differ by {SETTLING_LIMIT_DEG} deg at most")
+    print(f"error_earlier_window_deg = {settled['earlier']:.4f}")
+    print(f"error_last_window_deg = {settled['last']:.4f}")
+    print(f"error_move_deg = {settled['move']:.4f}")
     if args.formula:
         formula = formula_figures(vectors, log_text)
         tanks, mean = formula["tanks"], formula["mean"]
@@ -370,6 +464,21 @@ def main(argv):
         print(f"delta_omega_pct = {formula['delta_omega'] / formula['omega'] * 100:.4f}")
         print(f"formula_deg = {formula['formula_deg']:.4f}")
         print(f"ratio = {tank_error / formula['formula_deg']:.4f}")
+        series = series_figures(formula, tank_error)
+        print("source of the figures below: psi is each tank's active current's phase ahead of its voltage, "
+              "s = (psi_q - psi_i) / (2 tank_error_deg), positive when the I tank's phase falls as I leads "
+              "by more than 90 degrees, and the series core's estimate Q (delta-omega/omega) cos^2(psi0) / s "
+              "with Q = R C omega")
+        for tank, value in series["psi"].items():
+            print(f"psi_{tank}_deg = {value:.4f}")
+        print(f"psi0_deg = {series['psi0']:.4f}")
+        print(f"s = {series['s']:.4f}")
+        print(f"series_estimate_deg = {series['series_deg']:.4f}")
+        print(f"series_ratio = {tank_error / series['series_deg']:.4f}")
+    if not settled["settled"]:
+        raise measure.MeasureError(f"the worst error moved by {settled['move']:+.4f} deg between the last two "
+                                   f"{WINDOW * 1e9:g} ns windows, more than {SETTLING_LIMIT_DEG} deg, so the "
+                                   "run had not settled")
 
 
 if __name__ == "__main__":

@@ -33,5 +33,27 @@ class Formula(unittest.TestCase):
                 quadrature.error_deg(*arguments)
 
 
+class SeriesEstimate(unittest.TestCase):
+    def test_known_answer(self):
+        # 10 x 0.005 x cos(53 deg)^2 / 0.6 rad
+        self.assertAlmostEqual(quadrature.series_error_deg(10, 0.005, 53, 0.6), 1.7293, places=3)
+        self.assertAlmostEqual(quadrature.series_error_rad(10, 0.005, 53, 0.6), 0.030182, places=5)
+
+    def test_sign_follows_delta_omega_and_s(self):
+        self.assertAlmostEqual(quadrature.series_error_deg(10, -0.005, 53, 0.6), -1.7293, places=3)
+        self.assertAlmostEqual(quadrature.series_error_deg(10, 0.005, 53, -0.6), -1.7293, places=3)
+
+    def test_psi0_in_degrees(self):
+        self.assertAlmostEqual(quadrature.series_error_deg(10, 0.005, 20, 0.6), 4.2161, places=3)
+        self.assertAlmostEqual(quadrature.series_error_deg(10, 0.005, 0, 0.6), 4.7746, places=3)
+
+    def test_bad_inputs_fail(self):
+        for arguments in ((10, 0.005, 53, 0), (10, 0.005, 53, 0.0), (10, float("nan"), 53, 0.6),
+                          (10, 0.005, float("inf"), 0.6), (float("inf"), 0.005, 53, 0.6), (0, 0.005, 53, 0.6),
+                          (10, 0.005, 90, 0.6), (10, 0.005, 53, None), ("10", 0.005, 53, 0.6)):
+            with self.assertRaises(ValueError):
+                quadrature.series_error_deg(*arguments)
+
+
 if __name__ == "__main__":
     unittest.main()
