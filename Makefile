@@ -4,7 +4,7 @@ PYTHON := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOOP_TT := build/signoff/caiq.sim.loop/spec/loop/tt
 
-.PHONY: all loop test unit signoff tuning noise qstart blocks crossings clean
+.PHONY: all loop lock-plot test unit signoff tuning noise qstart blocks crossings clean
 
 all: loop
 
@@ -25,7 +25,11 @@ loop: $(VENV)/ready
 	@echo "rows missed at tt: $$(sed -n 's/^row \([a-z_]*\), missed.*/\1/p' build/loop_tt.log | tr '\n' ' ')"
 	@echo "rows not measured at tt: $$(grep '^row ' build/loop_tt.log | grep -v ', met\|, missed' | sed 's/^row \([a-z_]*\).*/\1/' | tr '\n' ' ')"
 	@echo "every simulation of the loop bench finished (signoff sim status $$(cat build/loop_tt.status), 1 where a row above is missed or not measured)"
-	$(PYTHON) benches/plot_lock.py $(LOOP_TT) doc/lock_transient.png
+	$(PYTHON) benches/plot_lock.py $(LOOP_TT) build/lock_transient.png
+
+# the committed plot changes only on purpose, from a fresh loop run
+lock-plot: loop
+	cp build/lock_transient.png doc/lock_transient.png
 
 tuning: $(VENV)/ready
 	signoff sim signoff/caiq.toml vco --corner tt

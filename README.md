@@ -141,7 +141,8 @@ matplotlib, which `make` installs into `.venv` from `requirements.txt`.
 
 | command | what it does |
 |---|---|
-| `make` | runs the loop bench at tt (the band search, the typical loop on transistors and the model from the same start, about 20 minutes), prints which rows are met, missed or not measured, and writes `doc/lock_transient.png`; a missed row does not stop it, a failed simulation does |
+| `make` | runs the loop bench at tt (the band search, the typical loop on transistors and the model from the same start, about 20 minutes), prints which rows are met, missed or not measured, and draws the lock transient in `build/lock_transient.png`; a missed row does not stop it, a failed simulation does |
+| `make lock-plot` | runs `make` and copies its plot over the committed `doc/lock_transient.png` |
 | `make test` | unit tests of the bench measurements and the model's own testbench, then `signoff run` on each configuration in `signoff/`, with the pending list and the wall and CPU time of each bench run and of the whole sign-off |
 | `make blocks` | the block benches that no limit row uses (pfd, pump, divider, qbuf) at every corner through `signoff sim`, outside CI, recorded in this table |
 | `make qstart` | the oscillator's start-up sequence sweep at every corner, recorded in the datasheet |
