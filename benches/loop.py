@@ -49,6 +49,9 @@ PAUSE_AFTER = T_REF / 4
 # the model runs a little longer than the longest transistor run
 STEP_PAIRS = FULL_CYCLES_MAX + 3
 
+# the trim's current a code, Icp/8000 at tt (about 1 ps of offset)
+TRIM_AMPS = FILTER_TT["icp"] / 8000
+
 # every ngspice and vvp run of this bench takes one of three slots
 SLOTS = threading.BoundedSemaphore(3)
 # the settling run's linear residual is far below 0.1 ps after 120 cycles
@@ -118,16 +121,23 @@ def hold_figures(waves, vdd, first_ref, kvco):
     cycles = np.interp(ref[HOLD_CYCLES], t, index) - np.interp(ref[0], t, index)
     before_first = ref[0] - 0.5e-9
     before_last = ref[HOLD_CYCLES] - 0.5e-9
-    delta = np.interp(before_last, t, waves["v(vctrl)"]) - np.interp(before_first, t, waves["v(vctrl)"])
+    nodes = ("vctrl", "xpll.xfilter.n1")
+    missing = [node for node in nodes if f"v({node})" not in waves]
+    if missing:
+        raise measure.MeasureError(f"the hold run has no waves of {missing}")
+    steps = {node: np.interp(before_last, t, waves[f"v({node})"]) - np.interp(before_first, t, waves[f"v({node})"])
+             for node in nodes}
+    # the sign is read on C1, because vctrl also carries the trim's sawtooth across R;
     # the second pair is the first with the divider's steady latency
     needed = np.sign(errors[1]) * np.sign(kvco)
-    sign = 1 if np.sign(delta) == needed and needed != 0 else -1
+    sign = 1 if np.sign(steps["xpll.xfilter.n1"]) == needed and needed != 0 else -1
     return {
         "hold_error_ps": np.max(np.abs(errors)) * 1e12,
         "hold_vco_cycles": int(round(cycles)),
         "hold_vco_cycles_exact": cycles,
         "correction_sign": sign,
-        "hold_vctrl_step_mv": delta * 1e3,
+        "hold_vctrl_step_mv": steps["vctrl"] * 1e3,
+        "hold_c1_step_mv": steps["xpll.xfilter.n1"] * 1e3,
     }
 
 
@@ -523,8 +533,10 @@ def main(arguments=()):
                                FULL_CYCLES_MAX + 1, "full", filter_offset=filter_offset, pause=counter,
                                trim=trim)
             step = pool.submit(model_step, directory / "model", fitted, band, filter_offset, counter, full, trim)
+        in_lock = functools.partial(loop_design.trim_start, trim * TRIM_AMPS, r=FILTER_TT["r"], c1=FILTER_TT["c1"],
+                                    c2=FILTER_TT["c2_fixed"] + fit["cvar"])
         hold = pool.submit(transistor_run, directory, vdd, band, start, HOLD_START_ERROR, HOLD_CYCLES, "hold",
-                           trim=trim, steady=True)
+                           trim=trim, steady=True, trim_start=in_lock)
         offset = fit["vlock"] - start["vlock"]
         settle_error, settle_errors, settle_latency = settle_run(directory, vdd, shifted(fit, start["vlock"]),
                                                                  trim=trim)
@@ -576,6 +588,7 @@ def main(arguments=()):
     print(f"hold_vco_cycles_exact = {figures['hold_vco_cycles_exact']:.4f}")
     print(f"correction_sign = {figures['correction_sign']}")
     print(f"hold_vctrl_step_mv = {figures['hold_vctrl_step_mv']:.4f}")
+    print(f"hold_c1_step_mv = {figures['hold_c1_step_mv']:.4f}")
     if full is not None:
         print(f"settled_error_ps = {full_error:.3f}")
         print(f"settled_cycle = {settled_cycle(full_errors)}")

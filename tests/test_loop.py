@@ -18,8 +18,9 @@ FIRST = 11e-9
 DECK_FILES = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice"}
 
 
-def waves(errors, vctrl_step=0.0, vco_hz=4.0e9, stop=None):
-    """Reference edges every 8 ns from FIRST; divider edges later by errors[k]."""
+def waves(errors, vctrl_step=0.0, vco_hz=4.0e9, stop=None, c1_step=None):
+    """Reference edges every 8 ns from FIRST; divider edges later by errors[k]; C1 moves
+    with vctrl unless given its own step."""
     stop = stop or FIRST + len(errors) * 8e-9
     t = np.arange(0.0, stop, 1e-12)
     ref_edges = FIRST + 8e-9 * np.arange(len(errors))
@@ -32,9 +33,11 @@ def waves(errors, vctrl_step=0.0, vco_hz=4.0e9, stop=None):
         return v
 
     phase = 2 * np.pi * vco_hz * t
-    vctrl = 0.8 + vctrl_step * np.clip((t - FIRST) / (stop - FIRST), 0, 1)
+    ramp = np.clip((t - FIRST) / (stop - FIRST), 0, 1)
+    c1_step = vctrl_step if c1_step is None else c1_step
     return {"time": t, "v(ref_clk)": square(ref_edges), "v(div_clk)": square(div_edges),
-            "v(vctrl)": vctrl, "v(xpll.ip)": 0.9 + 0.5 * np.sin(phase), "v(xpll.in)": 0.9 - 0.5 * np.sin(phase)}
+            "v(vctrl)": 0.8 + vctrl_step * ramp, "v(xpll.xfilter.n1)": 0.8 + c1_step * ramp,
+            "v(xpll.ip)": 0.9 + 0.5 * np.sin(phase), "v(xpll.in)": 0.9 - 0.5 * np.sin(phase)}
 
 
 class PhaseErrors(unittest.TestCase):
@@ -505,6 +508,31 @@ class RunningValues(unittest.TestCase):
         self.assertAlmostEqual(preset["lag"], 0.0, delta=0.5e-12)
 
 
+class TrimStart(unittest.TestCase):
+    PRESET = {"vctrl": 0.75, "start": {}, "edge": 20e-9, "kvco": 1.3e8, "lag": 0.0, "jump": 0.002}
+
+    def test_filter_moves_in_the_deck(self):
+        with mock.patch.dict(os.environ, DECK_FILES):
+            deck = top.transistor_deck(VDD, 7, 0.7, 0.02, 20e-9, filter_start=(-0.004, 0.0001))
+        self.assertIn(".ic v(vctrl)=0.676000 v(xpll.xfilter.n1)=0.700100 ", deck)
+
+    def test_held_from_the_release_to_the_first_reference_edge(self):
+        held = []
+
+        def start(seconds):
+            held.append(seconds)
+            return -0.004, 0.0001
+
+        with tempfile.TemporaryDirectory() as folder, mock.patch.dict(os.environ, DECK_FILES), \
+                mock.patch.object(sim, "run") as run, mock.patch.object(sim, "read_vectors", return_value={}):
+            first_ref, _ = top.transistor_run(pathlib.Path(folder), VDD, 7, self.PRESET, 8e-12, 10, "hold",
+                                              trim=8, steady=True, trim_start=start)
+        self.assertAlmostEqual(first_ref, 20e-9 - 8e-12)
+        self.assertEqual(len(held), 1)
+        self.assertAlmostEqual(held[0], first_ref - top.HOLD_RELEASE)
+        self.assertIn(".ic v(vctrl)=0.744000 v(xpll.xfilter.n1)=0.750100 ", run.call_args[0][0])
+
+
 class Solver(unittest.TestCase):
     def test_top_solves_with_klu(self):
         with mock.patch.dict(os.environ, DECK_FILES):
@@ -545,6 +573,22 @@ class Hold(unittest.TestCase):
         self.assertEqual(figures["correction_sign"], 1)
         figures = loop.hold_figures(waves(errors, vctrl_step=-0.01), VDD, FIRST, 1.3e8)
         self.assertEqual(figures["correction_sign"], -1)
+
+    def test_sign_read_on_c1(self):
+        # vctrl falls back onto C1 across R while C1 rises with the correction
+        errors = [-0.7e-12, 8e-12] + [5e-12] * 9
+        figures = loop.hold_figures(waves(errors, vctrl_step=-1.05e-3, c1_step=0.83e-3), VDD, FIRST, 1.3e8)
+        self.assertEqual(figures["correction_sign"], 1)
+        self.assertAlmostEqual(figures["hold_c1_step_mv"], 0.83 * 0.9, delta=0.01)
+        self.assertAlmostEqual(figures["hold_vctrl_step_mv"], -1.05 * 0.9, delta=0.01)
+        figures = loop.hold_figures(waves(errors, vctrl_step=1.05e-3, c1_step=-0.83e-3), VDD, FIRST, 1.3e8)
+        self.assertEqual(figures["correction_sign"], -1)
+
+    def test_missing_c1_fails(self):
+        run = waves([8e-12] + [4e-12] * 10)
+        del run["v(xpll.xfilter.n1)"]
+        with self.assertRaises(measure.MeasureError):
+            loop.hold_figures(run, VDD, FIRST, 1.3e8)
 
     def test_off_frequency_count(self):
         errors = [0.0] * 11

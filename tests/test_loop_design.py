@@ -108,5 +108,65 @@ class FastModePreset(unittest.TestCase):
             loop_design.fast_mode_preset(133.4e6, 323.6e-6, float("nan"), 19.48e-12, 1.235e-12, 50e-12)
 
 
+
+class TrimStart(unittest.TestCase):
+    # the tt filter with the trim at code 8 (Icp/8000 a code), held 17 ns before the first edge
+    CURRENT = 8 * 323.6e-6 / 8000
+    FILTER = (12.70e3, 19.48e-12, 1.5e-12)
+    HELD = 17e-9
+
+    def filter_run(self, vctrl, c1, duration, current, steps=4000):
+        """Exact steps of the R, C1, C2 filter under a constant current into vctrl."""
+        r, cap1, cap2 = self.FILTER
+        step = duration / steps
+        for _ in range(steps):
+            through = (vctrl - c1) / r
+            vctrl += (current - through) / cap2 * step
+            c1 += through / cap1 * step
+        return vctrl, c1
+
+    def locked_cycle(self, cycles=60):
+        """x just before an edge and its mean over the cycle, after many cycles in which
+        the pump takes the trim's charge at each edge."""
+        r, cap1, cap2 = self.FILTER
+        vctrl = c1 = 0.0
+        for _ in range(cycles):
+            vctrl -= self.CURRENT * 8e-9 / cap2
+            samples = []
+            for _ in range(20):
+                vctrl, c1 = self.filter_run(vctrl, c1, 0.4e-9, self.CURRENT, 100)
+                samples.append(vctrl - c1)
+        return vctrl - c1, float(np.mean(samples))
+
+    def test_known_start(self):
+        # vctrl about I R below C1, and C1 almost where it was
+        vctrl, c1 = loop_design.trim_start(self.CURRENT, self.HELD, *self.FILTER)
+        self.assertAlmostEqual(vctrl, -3.99e-3, delta=0.02e-3)
+        self.assertAlmostEqual(c1, 0.09e-3, delta=0.02e-3)
+
+    def test_lands_in_lock(self):
+        vctrl, c1 = loop_design.trim_start(self.CURRENT, self.HELD, *self.FILTER)
+        end_vctrl, end_c1 = self.filter_run(vctrl, c1, self.HELD, self.CURRENT)
+        before_edge, mean = self.locked_cycle()
+        self.assertAlmostEqual(end_vctrl - end_c1, before_edge, delta=0.01e-3)
+        self.assertAlmostEqual(end_c1, 0.0, delta=0.005e-3)
+        self.assertGreater(before_edge, 0.5e-3)
+        self.assertLess(abs(mean), 0.1e-3)
+
+    def test_sign_and_scale_follow_the_current(self):
+        vctrl, c1 = loop_design.trim_start(self.CURRENT, self.HELD, *self.FILTER)
+        back = loop_design.trim_start(-self.CURRENT / 2, self.HELD, *self.FILTER)
+        self.assertAlmostEqual(back[0], -vctrl / 2, places=12)
+        self.assertAlmostEqual(back[1], -c1 / 2, places=12)
+        self.assertEqual(loop_design.trim_start(0.0, self.HELD, *self.FILTER), (0.0, 0.0))
+
+    def test_bad_values_fail(self):
+        for arguments in ((self.CURRENT, -1e-9, *self.FILTER), (float("nan"), self.HELD, *self.FILTER),
+                          (self.CURRENT, self.HELD, 0.0, 19.48e-12, 1.5e-12),
+                          (self.CURRENT, self.HELD, 12.7e3, 19.48e-12, float("inf"))):
+            with self.assertRaises(loop_design.DesignError):
+                loop_design.trim_start(*arguments)
+
+
 if __name__ == "__main__":
     unittest.main()
