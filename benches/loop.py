@@ -49,9 +49,6 @@ PAUSE_AFTER = T_REF / 4
 # the model runs a little longer than the longest transistor run
 STEP_PAIRS = FULL_CYCLES_MAX + 3
 
-# the trim's current a code, Icp/8000 at tt (about 1 ps of offset)
-TRIM_AMPS = FILTER_TT["icp"] / 8000
-
 # every ngspice and vvp run of this bench takes one of three slots
 SLOTS = threading.BoundedSemaphore(3)
 # the settling run's linear residual is far below 0.1 ps after 120 cycles
@@ -533,10 +530,8 @@ def main(arguments=()):
                                FULL_CYCLES_MAX + 1, "full", filter_offset=filter_offset, pause=counter,
                                trim=trim)
             step = pool.submit(model_step, directory / "model", fitted, band, filter_offset, counter, full, trim)
-        in_lock = functools.partial(loop_design.trim_start, trim * TRIM_AMPS, r=FILTER_TT["r"], c1=FILTER_TT["c1"],
-                                    c2=FILTER_TT["c2_fixed"] + fit["cvar"])
         hold = pool.submit(transistor_run, directory, vdd, band, start, HOLD_START_ERROR, HOLD_CYCLES, "hold",
-                           trim=trim, steady=True, trim_start=in_lock)
+                           trim=trim, steady=True)
         offset = fit["vlock"] - start["vlock"]
         settle_error, settle_errors, settle_latency = settle_run(directory, vdd, shifted(fit, start["vlock"]),
                                                                  trim=trim)

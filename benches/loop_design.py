@@ -117,35 +117,6 @@ def fast_mode_preset(kvco, icp, r, c1, c2, start_error, t_ref=8e-9, f_out=4e9):
     return float(-w[0] * start_error / (w[1] + w[2]))
 
 
-def trim_start(current, held, r, c1, c2, t_ref=8e-9):
-    """Volts to move vctrl and C1 from the preset, so that a trim current held against
-    no pump for held seconds leaves the filter where the trimmed loop stands just before
-    a compared edge.
-
-    Let x = v(vctrl) - v(C1). Between edges x relaxes towards x_inf = I R C1 / (C1 + C2)
-    with tau = R C1 C2 / (C1 + C2), and in lock the pump takes the trim's charge I T at
-    each edge, a step of -I T / C2 in x. The periodic x just before an edge is then
-    x_lock = x_inf - (I T / C2) e^(-T/tau) / (1 - e^(-T/tau)), and x averages zero over
-    the cycle because C1 carries no mean current. With the trim alone for held seconds,
-    x rises by x_inf (1 - e^(-held/tau)) and the filter gains a charge I held, so the start
-    needs x0 = (x_lock - x_inf (1 - e^(-held/tau))) e^(held/tau) and a common charge of
-    x_lock C2 - I held, which leaves C1 at its preset when the edge comes."""
-    for name, value in (("r", r), ("c1", c1), ("c2", c2), ("t_ref", t_ref)):
-        if not value > 0 or not math.isfinite(value):
-            raise DesignError(f"{name} must be positive, not {value}")
-    if not (math.isfinite(current) and math.isfinite(held) and held >= 0):
-        raise DesignError(f"the trim current {current} A and its time {held} s must be finite, the time not negative")
-    total = c1 + c2
-    tau = r * c1 * c2 / total
-    x_inf = current * r * c1 / total
-    ripple = math.exp(-t_ref / tau)
-    x_lock = x_inf - current * t_ref / c2 * ripple / (1 - ripple)
-    decay = math.exp(-held / tau)
-    x0 = (x_lock - x_inf * (1 - decay)) / decay
-    common = (x_lock * c2 - current * held) / total
-    return common + x0 * c1 / total, common - x0 * c2 / total
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--kvco-mhz", type=float, required=True, help="oscillator gain at lock, MHz/V")

@@ -104,7 +104,8 @@ Blocks
      - TSPC flip-flop with set on the 1 GHz clock; gives div_clk, high in reset
    * - buffer
      - ip/qbuf.spice
-     - two CML stages, low-Vt 8 um2 input pair, 2.1 mA
+     - two CML stages, low-Vt 8 um2 input pair, continuous offset servo on the
+       output's mean, 2.36 mA
    * - lane load
      - ip/pi_load.spice
      - transistor copy of an interpolator input stage, on the lane supply
@@ -341,11 +342,90 @@ mismatch compensator", section II).
      - 6.75, 0.27
      - 8.13, 0.28
 
-The row misses at every corner (doc/design_notes.rst, 'Quadrature error, four
+The row missed at every corner in run S (doc/design_notes.rst, 'Quadrature error, four
 attempts'). The formula's sign agrees with the simulation at every point, but it
 overstates this series-coupled core's error about 3.5 times, and the simulated error
 hardly follows the coupling devices' width as the formula would. These figures are from
 the schematic core; the extracted core is not built.
+
+The formula mode also prints each tank's psi (the phase of its devices' current ahead of
+its voltage), psi0 (their mean), s (how far the tanks' phases move apart per degree of
+quadrature error, (psi_q - psi_i) / (2 theta)) and the series-core estimate
+Q (delta-omega/omega) cos^2(psi0) / s from budget/quadrature.py. At tt (2026-12-23,
+schematic) psi0 is 21.4 degrees and s 0.58 at both tank mismatches, and the estimate is
+-1.96 and +1.89 degrees against -2.51 and +2.45 simulated; s is taken from the same run,
+so the estimate tests the tanks' first-order relation and is not an independent
+prediction.
+
+Each buffer holds its own output's mean differential at zero with a continuous servo
+(ip/qbuf.spice): the output, filtered near 14 MHz, drives a 200 um2 sensing pair whose
+output a small cascoded pair returns as current into the first stage's loads. It holds
+no code, never compares I with Q and runs in every deck and mismatch sample. Bench qbuf
+starts the buffers from en low and reads the duty 40 ns later:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure (bench qbuf, 10 mismatch samples, 2026-12-23, schematic)
+     - tt
+     - slow
+     - fast
+   * - worst duty error (ps), without the servo
+     - 4.38
+     - 5.97
+     - 3.63
+   * - worst duty error (ps), with the servo
+     - 0.33
+     - 0.37
+     - 0.38
+   * - duty sigma of the I and Q buffers (ps), with the servo
+     - 0.17, 0.23
+     - 0.20, 0.23
+     - 0.18, 0.25
+   * - duty settled, from en (ns)
+     - 23 to 28
+     - 25 to 31
+     - 22 to 25
+
+The servo adds about 0.47 mW a buffer at tt and costs 5 to 12% of the far-end swing
+(12% at slow and cold, 287 against 325 mV). The input capacitance is 53.2 fF against
+53.5 fF before.
+
+Bench quad prints the rising and falling errors apart, and fails a run whose worst
+error moves by more than 0.05 degree between its last two 3 ns windows (over the 60
+runs of run AA the largest move was 0.037 degree). With the servo (run AA of
+README.md, ``signoff sim`` of bench quad at every corner with 10 samples at each tank
+mismatch):
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure (run AA, schematic core)
+     - tt
+     - slow
+     - fast
+   * - worst error at the buffer outputs, 20 runs (deg)
+     - 4.09
+     - 2.58
+     - 3.51
+   * - the same before the servo, run X (deg)
+     - 4.57
+     - 4.42
+     - -3.93
+   * - error at the tanks over the 20 samples (deg)
+     - 2.09 to 3.18
+     - 1.75 to 2.09
+     - 1.86 to 2.77
+   * - buffers' part over the 20 samples (deg)
+     - 0.22 to 0.96
+     - 0.08 to 0.54
+     - 0.03 to 0.94
+
+The row is now met at slow and still missed at tt and fast. The tanks' own term, with
+the core's device mismatch in it, reaches 3.18 degrees at tt by itself, so the core must
+change before the row can be met (doc/design_notes.rst, 'Switched-tail core, four
+attempts'). The buffers' remaining part is mostly a delay difference between the I and Q
+buffers, which a servo on each buffer's own mean does not see.
 
 Noise budget
 ------------

@@ -27,6 +27,33 @@ Skew from the loads
    0p69 and 2p85 loads set most of the skew (0.23 ps a buffer). Widening them to 2p85
    and 5p73 gave 0.09 ps a buffer for 10 mV less swing.
 
+Offset servo gain
+   A single large pair injecting straight into the first stage's loads reached a loop
+   gain of only about 1, because its own current pulled the first stage's common mode
+   down. The servo now senses the output's filtered mean with a 200 um2 pair on 4.5
+   kohm loads (gain about 9.6) and injects through a small cascoded pair, a loop gain
+   of about 14 (bench qbuf, 2026-12-23).
+
+Servo filter held at vdd
+   With the filter's MIM from each side to vss, the filter's common mode stood at vdd
+   when en rose, the sensing pair sat in triode and the duty rang by 3.5 ps for about
+   25 ns. The MIM now sits across the pair, so its common mode follows the output.
+
+Servo ringing
+   An 11 kohm sensing load put its pole near 70 MHz, below the loop's crossover, so
+   the duty rang and one mismatch sample still moved at 40 ns. The loads are 4.5 kohm
+   with twice the current.
+
+Servo and the quadrature row
+   With the servo every buffer's duty stays within 0.38 ps over 10 mismatch samples at
+   every corner (4.38 ps at tt before it), but the quadrature bench's buffer term
+   still reaches 0.96 degree at tt (run AA of README.md). Where a sample's rising and
+   falling errors agree (-3.03 degrees on both at tt, tank mismatch +0.005, sample 2,
+   with the tanks at -2.41), the buffers' part is a delay difference between the I
+   and Q buffers, which a servo on each buffer's own mean does not see. The servo costs
+   about 0.47 mW a buffer and 5 to 12% of the far-end swing, the larger loss at slow
+   and cold, where the injection pair's current lowers the second stage's source node.
+
 Divider
 -------
 
@@ -556,6 +583,67 @@ Quadrature error, four attempts
    offset cannot move (a faster first stage or an offset trim). The core should change
    before it is drawn.
 
+Switched-tail core, four attempts
+   The core of the plan's 'Quadrature core' was tried on a copy of ip/qvco.spice in
+   bench quad_formula's deck (the top's loads, band 7 and vctrl 0.7671 V at tt, band 3
+   and 0.7454 V at slow, band 10 and 0.6227 V at fast, tank mismatch of +0.005 and
+   -0.005, runs of 24 and 40 ns measured over their last 3 ns; 2026-12-23, schematic).
+   Each nmos coupling device became a switched tail with its source at ground, its gate
+   driven from the other tank through cap_mim_m3_1 and biased through res_high_po. The
+   copy and its decks are not part of the repository, and each trial's bias came from
+   an ideal source or an ideal integrator standing in for the loop that the plan asks
+   for, so none of these figures is a design figure. Today's core gives a tanks' error
+   of -2.51 degrees at tt with psi0 of 21.4 degrees (bench quad_formula, run of
+   2026-12-23). None of the four attempts is kept, and ip/qvco.spice is unchanged.
+
+   1. Nmos tails AC-coupled through 1 pF and 50 kohm from a fixed bias, pmos side as
+      today (its coupling devices' gates straight from the other tank). At 0.45 V of
+      bias the tanks' error is -1.54 degrees with psi0 of 31.1 degrees and 6.2 mA, at
+      0.6 V it is -2.24 degrees with psi0 of 23.5 degrees and 7.5 mA, and at 0.3 V the
+      core does not oscillate. Splitting the devices' current by kind shows why psi0
+      stops near 31 degrees: the nmos side's current leads the tank voltage by 55.7
+      degrees, but the pmos side's by only 2.6 degrees, and the pmos side carries 45%
+      of the fundamental current.
+   2. Pmos coupling devices AC-coupled as well, their bias from a common-mode loop on
+      the tanks' mean (an ideal integrator in the trial). The common-mode loop drove
+      the pmos bias down to 0.47 to 0.62 V, where the pmos devices conduct over the
+      whole cycle, so the pmos side's phase fell to -3 to -6 degrees and the tanks'
+      error grew to -2.39 and -3.25 degrees. With less nmos bias, so that both sides
+      could run in class C, every run stopped oscillating within 12 ns.
+   3. The nmos tails' bias held by a current loop, with a sense device of 1/90 of each
+      tail on the tail's own AC-coupled gate, its drain on a held bias node fed by a
+      reference current (45 uA, ideal in the trial), pmos side as today. With 4 pF of
+      coupling, about 10 kohm of bias resistance and 5 pF on the held node, the tanks'
+      error is -1.50 and +1.47 degrees at tt (psi0 35.8 degrees, nmos side 61.4, pmos
+      side 5.7) at 5.0 mA, and -1.45 degrees at fast, where the loop did not hold the
+      current (8.4 mA). At slow the core stopped oscillating, and so it did at tt with
+      35 uA of reference or with three other choices of coupling and bias resistance.
+      With the pmos coupling devices at a quarter of the pmos pair's width, so that
+      they and not the pair would set the pmos side's window, the core did not
+      sustain oscillation at tt (two sizings).
+   4. No pmos pair: a pmos current source into each tank node (six 10 um units at
+      L = 0.5 um from a mirror), so that the pmos side carries DC alone and the nmos
+      side sets the whole negative resistance, with the nmos tails' bias held by a
+      common-mode loop on the tanks' mean (an ideal integrator in the trial). The
+      tanks' common mode swung between 0.6 and 1.7 V with a period of about 25 ns and
+      the amplitude with it, because the tanks' mean is a high-impedance node between
+      the sources and the tails that the coupling capacitors feed straight back onto
+      the tails' gates; two other common-mode targets and currents failed the same way.
+
+   Two causes remain. The pmos side, DC-coupled or pushed fully on by its loop, adds
+   current almost in phase with its tank, so psi0 stays between 31 and 36 degrees
+   however far the nmos side reaches (56 to 61 degrees), against the plan's 53, and
+   without a pmos pair the tanks' mean has nothing to hold it. And an
+   AC-coupled tail in class C squegs: as the swing grows, the mean of the tail's gate
+   falls (its gate capacitance is far larger in inversion than below threshold, so
+   the same charge swings it further down than up), the current drops and the
+   oscillation dies before the bias resistance can restore the gate. A core that
+   reaches psi0 of 53 degrees must run the pmos side in class C too, with its own
+   bias loop, and both loops must start the core in class A and pass to class C slower
+   than the envelope grows, at every corner. That is a larger change than these
+   trials, so the core stays as it is and is reviewed again before it is drawn, and
+   the quadrature rows stay listed with their figures.
+
 Oscillator noise from the bias
    The noise budget (bench noise, run S of README.md, slow) puts the free-running
    oscillator at -105.8 dBc/Hz at 1 MHz, 14 dB above Leeson's estimate from its loaded
@@ -833,6 +921,20 @@ Loop's slow and fast chains waiting for a slot
    began 18 minutes in, the benches ended after 63 minutes, and CI took 5146 s
    against 5725 s before.
 
+
+Hold run's correction sign
+   The ten-cycle hold at tt read its correction's sign on vctrl, which also carries the
+   trim's current across R: with the trim at code 8, vctrl fell 1.02 mV over the ten
+   cycles while C1 rose 0.83 mV and the phase error fell from 7.7 ps (bench loop at tt,
+   run AA of README.md), so the sign read wrong although the loop corrected. The sign
+   is now read on C1, which carries only the net charge of the pump and the trim, and
+   is right at every corner (C1 +0.83, +0.31 and +1.09 mV at tt, slow and fast). A start
+   that also preset the trim's part of the filter (vctrl about I R below C1, so that the
+   trim's current from the hold's release to the first compared edge would leave the
+   filter in its locked state) was tried and not kept: the preset passes place the first
+   divided edge with the trim at code 0, so vctrl's lower start made the oscillator lose
+   about 2.5 ps before the first edge, and the hold's largest error at tt rose from 7.70
+   to 10.66 ps, above the row's 10 ps.
 
 Logic and model
 ---------------

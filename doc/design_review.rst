@@ -406,3 +406,93 @@ its runs (run Y of README.md).
      - The run table is rebased on measured CPU; each new bench states its own.
      - CI prints the CPU of every bench run and of the whole; doc/datasheet.rst 'Sign-off
        cost' gives the quad, quad_formula, noise and fault reruns' CPU from run S.
+
+A review of the quadrature figures, which read the per-tank current phases of bench
+quad_formula and ran diagnostic copies of the core, added R33 to R41 on the quadrature
+core's plan, and a second reading of the landed trim, release, bias and benches added
+R42 to R46. R33, R34 and R37 to R39 belong to the switched-tail core, which four trials
+did not bring to the plan's target (doc/design_notes.rst, 'Switched-tail core, four
+attempts'); the core is unchanged and goes back to review before it is drawn, so their
+fixes are not built. R42 to R46 are taken after the core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R33
+     - In the series core the pair's switch sets most of each conduction window, so
+       the tanks' current leads their voltage by only 17 to 24 degrees (psi0), and the
+       tanks' error follows Q (delta-omega/omega) cos^2(psi0) / s, which the
+       specification's formula over-predicts about fourfold.
+     - high
+     - Switched tails with AC-coupled gates, for psi0 of 53 degrees or more. Not
+       built: the trials reached psi0 of 31 to 36 degrees (nmos side 56 to 61, pmos
+       side 0 to 6) and tank errors of 1.45 to 1.54 degrees, and none oscillated at
+       every corner.
+     - Bench quad_formula prints each tank's psi, psi0, s and the series-core estimate
+       beside the formula (tt, +-0.005: psi0 21.4 degrees, s 0.58, estimate -1.96 and
+       +1.89 against -2.51 and +2.45 simulated). The trials are in
+       doc/design_notes.rst.
+   * - R34
+     - The bias block's noise reaches the tails' gate unfiltered, 88% of the
+       oscillator's white term at slow.
+     - medium
+     - An RC on the tails' bias, with the switched-tail core. Not built.
+     - Bench noise at slow; listed as case_bias_noise in signoff/pending.
+   * - R35
+     - The buffers' input offsets move rising and falling crossings apart, with a
+       sigma of 0.6 to 1.3 degrees.
+     - high
+     - Each qbuf has a continuous offset servo on its output's filtered mean, inside
+       the subcircuit, so every deck and mismatch sample has it (ip/qbuf.spice).
+     - Bench qbuf over 10 mismatch samples: worst duty 0.33, 0.37 and 0.38 ps at tt,
+       slow and fast against 4.38, 5.97 and 3.63 ps before. Bench quad prints the
+       rising and falling errors apart (run AA of README.md): the buffers' part is 0.22
+       to 0.96 degree at tt, mostly I-to-Q skew that a servo on each buffer's mean
+       does not see.
+   * - R36
+     - Sign-off's CPU grew past the run table.
+     - medium
+     - Measured and stated; the levers on the loop bench, the faults and the offset
+       bench are not taken yet.
+     - .ci/run prints the CPU of every bench run and of the whole (run AB of
+       README.md).
+   * - R37
+     - Without a DC tail nothing sets a switched-tail core's current.
+     - high
+     - A slow loop on the tails' bias. Not built with the core; trial 3 held the
+       current at tt (5.0 mA) but not at fast (8.4 mA).
+     - Bench vco at the crossings holds today's DC-tail core at 3.96 to 5.09 mA
+       (R26).
+   * - R38
+     - At wake the tanks' common mode couples onto AC-coupled tail gates and recovers
+       only through R.
+     - high
+     - A switch across each bias resistor while en is low and for about 20 ns after.
+       Not built with the core.
+     - None yet; today's core has no AC-coupled gate.
+   * - R39
+     - Raising psi0 lifts the tuning curve and makes it more sensitive to psi0's
+       spread.
+     - medium
+     - Recentre with the coil's L and hold psi0 within about 1.5 degrees. Not built
+       with the core; the trials ran at 3.98 to 4.22 GHz at the loop's 4 GHz points.
+     - Bench vco's tuning rows, unchanged on today's core.
+   * - R40
+     - A settling common mode or servo could be read as quadrature error.
+     - medium
+     - Bench quad fails a run whose worst error moves by more than 0.05 degree between
+       its last two 3 ns windows, and prints both windows.
+     - Bench quad (run AA of README.md): the largest move over 60 runs is 0.037
+       degree.
+   * - R41
+     - A servo that zeroes the mean differential reads unequal output levels as duty.
+     - low
+     - The buffer line of the quadrature budget carries it.
+     - Bench qbuf prints the duty over 10 mismatch samples at every corner (0.33 to
+       0.38 ps worst, 0.17 to 0.25 ps sigma), above the plan's 0.15 ps a buffer.

@@ -508,31 +508,6 @@ class RunningValues(unittest.TestCase):
         self.assertAlmostEqual(preset["lag"], 0.0, delta=0.5e-12)
 
 
-class TrimStart(unittest.TestCase):
-    PRESET = {"vctrl": 0.75, "start": {}, "edge": 20e-9, "kvco": 1.3e8, "lag": 0.0, "jump": 0.002}
-
-    def test_filter_moves_in_the_deck(self):
-        with mock.patch.dict(os.environ, DECK_FILES):
-            deck = top.transistor_deck(VDD, 7, 0.7, 0.02, 20e-9, filter_start=(-0.004, 0.0001))
-        self.assertIn(".ic v(vctrl)=0.676000 v(xpll.xfilter.n1)=0.700100 ", deck)
-
-    def test_held_from_the_release_to_the_first_reference_edge(self):
-        held = []
-
-        def start(seconds):
-            held.append(seconds)
-            return -0.004, 0.0001
-
-        with tempfile.TemporaryDirectory() as folder, mock.patch.dict(os.environ, DECK_FILES), \
-                mock.patch.object(sim, "run") as run, mock.patch.object(sim, "read_vectors", return_value={}):
-            first_ref, _ = top.transistor_run(pathlib.Path(folder), VDD, 7, self.PRESET, 8e-12, 10, "hold",
-                                              trim=8, steady=True, trim_start=start)
-        self.assertAlmostEqual(first_ref, 20e-9 - 8e-12)
-        self.assertEqual(len(held), 1)
-        self.assertAlmostEqual(held[0], first_ref - top.HOLD_RELEASE)
-        self.assertIn(".ic v(vctrl)=0.744000 v(xpll.xfilter.n1)=0.750100 ", run.call_args[0][0])
-
-
 class Solver(unittest.TestCase):
     def test_top_solves_with_klu(self):
         with mock.patch.dict(os.environ, DECK_FILES):

@@ -113,11 +113,9 @@ def wave_vectors(extra=()):
                      *extra))
 
 
-def transistor_deck(vdd, band, vctrl, jump, stop, first_ref=None, extra=(), start=None, paused=False, trim=0,
-                    filter_start=(0.0, 0.0)):
-    """vctrl presets the filter; jump is the step that the varactors' charge gives vctrl at start-up,
-    and filter_start moves vctrl and C1 apart from the preset. A paused deck leaves the
-    transient to commands sent through ngspice's pipe.
+def transistor_deck(vdd, band, vctrl, jump, stop, first_ref=None, extra=(), start=None, paused=False, trim=0):
+    """vctrl presets the filter; jump is the step that the varactors' charge gives vctrl at start-up.
+    A paused deck leaves the transient to commands sent through ngspice's pipe.
 
     KLU solves the top about a fifth faster than the default solver, with the same time
     steps and phase errors to a few fs."""
@@ -142,7 +140,7 @@ xpll ref_clk div_clk div4_clk win clr hold tie vset div_rst en_bias en band0 ban
 + trim_sign trim_m0 trim_m1 trim_m2 trim_m3 trim_m4 trim_m5 late vctrl
 + ck_e_i_p ck_e_i_n ck_e_q_p ck_e_q_n ck_w_i_p ck_w_i_n ck_w_q_p ck_w_q_n
 + vdd_vco vdd_pre vdd_cml vdd_buf vdd_cp vdd_bias vccd vdd_lane 0 caiq_pll
-.ic v(vctrl)={vctrl - jump + filter_start[0]:.6f} v(xpll.xfilter.n1)={vctrl + filter_start[1]:.6f} v(xpll.ip)={common + 0.15:.4f} v(xpll.in)={common - 0.15:.4f}
+.ic v(vctrl)={vctrl - jump:.6f} v(xpll.xfilter.n1)={vctrl:.6f} v(xpll.ip)={common + 0.15:.4f} v(xpll.in)={common - 0.15:.4f}
 .ic v(div_rst)={vdd}{start}
 .options method=trap reltol=1e-4 klu
 .control
@@ -375,15 +373,13 @@ def preset_passes(directory, vdd, band, vctrl, kvco, tag, running=None):
 
 
 def transistor_run(directory, vdd, band, preset, start_error, cycles, tag, extra=(), filter_offset=0.0,
-                   pause=None, trim=0, steady=False, trim_start=None):
+                   pause=None, trim=0, steady=False):
     """A closed-loop run from a preset, with the first reference edge start_error before
     the first divided edge; filter_offset moves both filter nodes from the preset, and
     the first divided edge then comes later by the phase that the lower frequency loses.
 
     steady places the reference so that the divider's second and later edges come
-    start_error late, its first edge earlier by the first edge's lag. trim_start(held)
-    gives the moves of vctrl and C1 that leave the filter in lock after the trim's current
-    has run for held seconds, from the hold's release to the first reference edge.
+    start_error late, its first edge earlier by the first edge's lag.
 
     Without pause the run lasts cycles. With pause it lasts at most cycles, and ngspice
     waits at each time that pause(first_ref, waves) returns, waves holding the reference
@@ -397,9 +393,8 @@ def transistor_run(directory, vdd, band, preset, start_error, cycles, tag, extra
     # a steady start puts the divider's later edges, not its first, start_error late
     first_ref = edge - start_error + (preset["lag"] if steady else 0.0)
     stop = first_ref + cycles * T_REF + 1e-9
-    moved = (0.0, 0.0) if trim_start is None else trim_start(first_ref - HOLD_RELEASE)
     deck = transistor_deck(vdd, band, vctrl, preset["jump"], stop, first_ref, extra, start,
-                           paused=pause is not None, trim=trim, filter_start=moved)
+                           paused=pause is not None, trim=trim)
     if pause is None:
         sim.run(deck, tag, directory / tag, timeout=RUN_SECONDS)
     else:

@@ -38,7 +38,12 @@ Each figure names the run that made it. "schematic" is the hand-written netlist 
 kit's transistors with estimated wire loads; "model" is a run with behavioural parts.
 No figure here comes from an extraction, because no block is drawn yet.
 
-Run Z is the clean-clone CI of 559b640 (`bash .ci/run` with an empty HOME and ../shared
+Run AA is `signoff sim` on this revision's circuits (2026-12-23, on the design machine,
+several benches at once): bench quad at every corner with 10 mismatch samples at each
+tank mismatch, bench qbuf at every corner with 10 samples, bench model at the four
+crossings of benches/crossings.toml, and bench loop at every corner (at tt and slow a
+second time after the hold run's start was put back as it was, at fast once, where the
+trim's code 0 leaves that change out). Run Z is the clean-clone CI of 559b640 (`bash .ci/run` with an empty HOME and ../shared
 beside it, 2026-12-23): its sign-off took 2002 s of wall time and 208.7 minutes of CPU in
 the bench runs, 44 of 53 items of the specification table and faults 3 of 3, and ended
 SIGNOFF FAIL only because model_agreement, met there, still stood in signoff/pending;
@@ -78,13 +83,14 @@ the specification's, except the rows marked as the project's own design targets.
 | store kickback onto vctrl a decision (fC) | 0.0039 | 0.0041 | 0.0115 | at most 0.1 (own) | W, schematic |
 | dropout: vctrl step before the fast hold (store steps), hold after the divided edge (ns) | 0.578, 1.24 | 0.429, 1.48 | 0.588, 0.95 | at most 0.75 (own) | W, schematic pfd_hold, pump and filter |
 | power of the IP in lock (mW) | 36.61 (band 7 by the search) | | | at most 45 | Y, schematic, logic not simulated |
-| I-to-Q error at the buffer outputs, worst of 10 samples at each tank mismatch of +-0.5% (deg) | 4.57, unmet | 4.42, unmet | -3.93, unmet | at most 3 | X, schematic core (not yet extracted) |
+| I-to-Q error at the buffer outputs, worst of 10 samples at each tank mismatch of +-0.5% (deg) | 4.09, unmet | 2.58 | 3.51, unmet | at most 3 | AA, schematic core (not yet extracted), buffers with their offset servo; 4.57, 4.42 and -3.93 before the servo (X) |
+| buffer duty error, worst of 10 mismatch samples (ps) | 0.33 | 0.37 | 0.38 | | AA, schematic qbuf with its servo (bench qbuf); 4.38, 5.97 and 3.63 without it |
 | integrated jitter, 10 kHz to 62.5 MHz (ps rms), estimate | | 0.520 | | at most 1.5 (1.2 stretch) | W, schematic core, estimate from .noise and the impulse sensitivity |
 | free-running oscillator phase noise at 1 MHz (dBc/Hz), estimate and Leeson's | | -105.6, -120.6 | | | W, schematic core, estimate |
-| typical loop with the trim at code 8, largest error over its last 8 cycles (ps) | 8.98 | | | at most 10 | Y, schematic whole loop |
-| model against the typical loop, largest difference (% of the start error) | 14.85 | | | at most 20 | Z, model fitted at tt against schematic; 33.61 in run Y, whose model run had no trim current |
-| largest phase error over ten cycles started 8 ps from lock with the trim settled (ps), correction sign | 7.70, -1, unmet | 6.53, 1 | 8.66, 1 | at most 10, 1 | Y, schematic whole loop |
-| settling run with the trim at its settled code, largest error over its last 8 of 120 cycles (ps) | 7.26 | 7.22 | 4.14 | at most 10 | Y, model oscillator and first divide-by-16, schematic pfd_hold, arbiter, pump, trim, filter, last divide-by-2 and retime flip-flop |
+| typical loop with the trim at code 8, largest error over its last 8 cycles (ps) | 9.07 | | | at most 10 | AA, schematic whole loop |
+| model against the typical loop, largest difference (% of the start error) | 14.69 | | | at most 20 | AA, model fitted at tt against schematic |
+| largest phase error over ten cycles started 8 ps from lock with the trim settled (ps), correction sign read on C1 | 7.70, 1 | 6.52, 1 | 8.66, 1 | at most 10, 1 | AA, schematic whole loop |
+| settling run with the trim at its settled code, largest error over its last 8 of 120 cycles (ps) | 6.27 | 4.04 | 4.34 | at most 10 | AA, model oscillator and first divide-by-16, schematic pfd_hold, arbiter, pump, trim, filter, last divide-by-2 and retime flip-flop |
 | logic bench (24 cases): failed checks, no-band case, unknown outputs after reset | 0, 1, 0 | | | 0, 1, 0 | Y2, RTL around the model on typical figures |
 | divider landing in bench model, least and worst (ns) | -0.157, 0.062 | -0.056, 0.163 | -0.227, -0.008 | | W, schematic, in bench model |
 | oscillator and divider start from `en` (ns) | 39.7 | 55.2 | 31.9 | | W, schematic, in bench model |
@@ -103,23 +109,24 @@ the trim's first settling inside it (so the 6 us stretch is met too), and relock
 0.540 and 0.516 us. The offset bench and the settling deck now drive the phase detector
 from the top's retime flip-flop, whose steeper edge had put the whole loop at tt about
 12 ps late while the offset bench said -6 to -0.5 ps (doc/design_notes.rst). At tt the
-typical transistor run, with the trim at code 8, settles within 8.98 ps over its last 8
-cycles and ends near -1 ps, and the hold run meets its 10 ps; its correction sign reads
-wrong because the trim's current charges C2 for the 17 ns between the hold's release and
-the first compared edge (signoff/pending). The model's run beside the typical run
-agrees within 14.85% (run Z); in run Y it disagreed by 33.6%, because its step run had
-been fitted without the trim's current.
+typical transistor run, with the trim at code 8, settles within 9.07 ps over its last 8
+cycles and ends near -1 ps, and the hold run meets its 10 ps with the right correction
+sign at every corner, now read on C1, because vctrl also carries the trim's current
+across R (run AA). The model's run beside the typical run agrees within 14.69% (run AA).
 The arbiter's offset is within 1 ps at every corner without mismatch, but over 10
 mismatch samples at tt it spreads to -1.23 and +1.21 ps (signoff/pending). At the
 trim's largest code the reference spur rises from about -83 to -51.4 dBc at worst,
 inside the -45 dBc limit.
 
-The quadrature row misses at every corner. The tanks alone, with 0.5% of tank mismatch,
-are 1.9 to 2.5 degrees from quadrature (run W at tt and fast, run V at slow), because the series coupling gives an
-effective Igc/Ign of only 0.34 to 0.42, and the buffers' offsets move each output's
-rising and falling crossings apart by a further 0.9 to 1.9 degrees sigma. Four recorded
-attempts did not close it (doc/design_notes.rst), so the core must change before it is
-drawn. The integrated jitter at slow is an estimate of 0.520 ps, 73% of it from the
+The quadrature row is met at slow (2.58 degrees) and missed at tt (4.09) and fast (3.51),
+run AA. Each buffer now holds its output's mean differential at zero with a continuous
+servo, which cut the buffers' duty error over 10 mismatch samples from 4.38 to 0.33 ps
+at tt, but the tanks' own term, with the core's device mismatch in it, reaches 3.18
+degrees at tt by itself. In this series core each tank's current leads its voltage by
+only 21 degrees (psi0). Four trials of the plan's switched-tail core reached psi0 of 31
+to 36 degrees, not the 53 it needs, and none of them oscillated at every corner
+(doc/design_notes.rst, 'Switched-tail core, four attempts'), so the core is unchanged
+and goes back to review before it is drawn. The integrated jitter at slow is an estimate of 0.520 ps, 73% of it from the
 pump's in-lock noise and 18% from the oscillator, whose phase noise is set by the bias
 block's noise through the tails (doc/phase_noise.png, drawn from bench noise at slow on
 this revision's circuits with `benches/plot_noise.py`). The power row counts the IP's
