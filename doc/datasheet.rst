@@ -251,7 +251,8 @@ first guess of its lock point, logic not simulated; README.md names the runs). T
 bench took 195.5 s of CPU. With the retimed release, the search at code 22 and the
 resistorless bias (run V, 2026-12-23) the total is 36.57 mW: vdd_cml draws 5.06 mA,
 about 2.1 mA more for the release's latches and reset pairs, the oscillator 4.58 mA,
-the buffers 8.44 mA and the bias 0.25 mA.
+the buffers 8.44 mA and the bias 0.25 mA. With the buffers' offset servos (run AB of
+README.md) the total is 38.56 mW, the four buffers drawing 9.52 mA.
 
 .. list-table::
    :header-rows: 1
@@ -1230,3 +1231,19 @@ the model bench 518, 499 and 503 s (490, 438 and 442 s in run Y2), the spur benc
 193 and 226 s (two trim codes), and the power bench 378 s. These are well above the
 plan's run table (loop 36, model 22 with its fault, offset 11 CPU-minutes); the whole
 CI's CPU is printed by .ci/run.
+
+Run AB, the clean-clone CI of fdb678a with the buffers' servo (README.md), took 2851 s
+of wall time and 324.8 minutes of CPU, against 234.6 minutes for the clean-clone CI of
+1f829c3 on the same machine and 224.0 on the review machine, so sign-off now costs more,
+not less. Two causes were measured. The servo adds 32 transistors and 20 passive devices
+to every deck that carries the four buffers: ten quadrature samples at tt took 33.1 s of
+CPU a run with it and 30.0 s without it, run one set after the other on the idle
+machine, about 10% more for an oscillator deck. The rest is the host: benches with no
+buffer in their decks cost 10 to 20% more than in run Y (arbiter 51 to 70 s against 46
+to 61, trim 40 to 41 s against 33 to 37), which the notes on the host's own speed
+('Cost of sign-off, third pass' in doc/design_notes.rst) put within one hour's spread.
+The bench CPU of run AB (s, tt, slow and fast): loop 2948, 1609 and 1827, vco 575, 544
+and 542, model 445, 450 and 466, offset 566, 601 and 403, spur 223, 250 and 244, power
+512, noise 485 at slow, the 60 quadrature samples 24 to 38 each, quad_formula 48 to 58 a
+run, and the faults 572 s of wall time. None of the plan's levers on the loop bench, the
+faults or the offset bench is taken yet.

@@ -460,8 +460,10 @@ fixes are not built. R42 to R46 are taken after the core.
      - medium
      - Measured and stated; the levers on the loop bench, the faults and the offset
        bench are not taken yet.
-     - .ci/run prints the CPU of every bench run and of the whole (run AB of
-       README.md).
+     - .ci/run prints the CPU of every bench run and of the whole: 324.8 minutes in
+       run AB of README.md against 234.6 before, about 10% of an oscillator deck from
+       the buffers' servo and the rest from the host (doc/datasheet.rst, 'Sign-off
+       cost').
    * - R37
      - Without a DC tail nothing sets a switched-tail core's current.
      - high

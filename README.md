@@ -38,7 +38,11 @@ Each figure names the run that made it. "schematic" is the hand-written netlist 
 kit's transistors with estimated wire loads; "model" is a run with behavioural parts.
 No figure here comes from an extraction, because no block is drawn yet.
 
-Run AA is `signoff sim` on this revision's circuits (2026-12-23, on the design machine,
+Run AB is the clean-clone CI of fdb678a (`bash .ci/run` with an empty HOME and ../shared
+beside it, 2026-12-23, nothing else running): SIGNOFF OPEN, 45 of 52 items of the
+specification table and faults 3 of 3, in 2851 s of wall time and 324.8 minutes of CPU
+(293.8 in the bench runs, loop at tt the costliest at 2948 s); its quadrature, loop and
+hold figures are run AA's to the printed digit. Run AA is `signoff sim` on this revision's circuits (2026-12-23, on the design machine,
 several benches at once): bench quad at every corner with 10 mismatch samples at each
 tank mismatch, bench qbuf at every corner with 10 samples, bench model at the four
 crossings of benches/crossings.toml, and bench loop at every corner (at tt and slow a
@@ -65,12 +69,12 @@ the specification's, except the rows marked as the project's own design targets.
 
 | figure | tt | slow | fast | limit | run, source |
 |---|---|---|---|---|---|
-| lowest frequency, every band (GHz) | 3.7590 | 3.6162 | 3.8667 | at most 3.9 | W, schematic |
-| highest frequency, every band (GHz) | 4.2846 | 4.1362 | 4.3590 | at least 4.1 | W, schematic |
-| smallest band overlap (% of 4 GHz) | 1.785 | 1.140 | 1.691 | at least 0.8 | W, schematic |
+| lowest frequency, every band (GHz) | 3.7590 | 3.6163 | 3.8667 | at most 3.9 | AB, schematic |
+| highest frequency, every band (GHz) | 4.2844 | 4.1361 | 4.3587 | at least 4.1 | AB, schematic |
+| smallest band overlap (% of 4 GHz) | 1.784 | 1.138 | 1.689 | at least 0.8 | AB, schematic |
 | smallest bank step between adjacent codes, fraction of the nominal step | 0.867 | 0.766 | 0.975 | at least 0.5 (own) | W, schematic |
 | band by the logic's search at store code 22, its Kvco (MHz/V) | 7, 139.2 | 3, 145.0 | 10, 98.0 | | W, schematic oscillator with the top's loads |
-| fitted and transistor 4 GHz points apart (mV) | 0.03 | 0.42 | 1.41 | at most 5 (own) | W, schematic |
+| fitted and transistor 4 GHz points apart (mV) | 0.02 | 0.41 | 1.36 | at most 5 (own) | AB, schematic |
 | reference spur, worse of the trim at code 0 and at +63 (dBc) | -52.0 | -54.82 | -51.44 | at most -45 | Y, schematic pfd, pump, trim and filter with the measured Kvco; -82.6, -82.3 and -83.1 at code 0 |
 | pump current times the filter's R over the supply | 2.286 | 2.285 | 2.291 | 2.17 to 2.40 (own) | W, schematic pump and filter |
 | pump start from a supply ramp (ns) | 389 | 586 | 268 | at most 1000 (own) | W, schematic pump |
@@ -82,10 +86,10 @@ the specification's, except the rows marked as the project's own design targets.
 | store: distance from vctrl to the held code, worst (steps) | 0.47 | 0.53 | 0.47 | at most 0.55 (own) | W, schematic store |
 | store kickback onto vctrl a decision (fC) | 0.0039 | 0.0041 | 0.0115 | at most 0.1 (own) | W, schematic |
 | dropout: vctrl step before the fast hold (store steps), hold after the divided edge (ns) | 0.578, 1.24 | 0.429, 1.48 | 0.588, 0.95 | at most 0.75 (own) | W, schematic pfd_hold, pump and filter |
-| power of the IP in lock (mW) | 36.61 (band 7 by the search) | | | at most 45 | Y, schematic, logic not simulated |
+| power of the IP in lock (mW) | 38.56 (band 7 by the search) | | | at most 45 | AB, schematic, logic not simulated; 36.61 before the buffers' servo (Y) |
 | I-to-Q error at the buffer outputs, worst of 10 samples at each tank mismatch of +-0.5% (deg) | 4.09, unmet | 2.58 | 3.51, unmet | at most 3 | AA, schematic core (not yet extracted), buffers with their offset servo; 4.57, 4.42 and -3.93 before the servo (X) |
 | buffer duty error, worst of 10 mismatch samples (ps) | 0.33 | 0.37 | 0.38 | | AA, schematic qbuf with its servo (bench qbuf); 4.38, 5.97 and 3.63 without it |
-| integrated jitter, 10 kHz to 62.5 MHz (ps rms), estimate | | 0.520 | | at most 1.5 (1.2 stretch) | W, schematic core, estimate from .noise and the impulse sensitivity |
+| integrated jitter, 10 kHz to 62.5 MHz (ps rms), estimate | | 0.518 | | at most 1.5 (1.2 stretch) | AB, schematic core, estimate from .noise and the impulse sensitivity |
 | free-running oscillator phase noise at 1 MHz (dBc/Hz), estimate and Leeson's | | -105.6, -120.6 | | | W, schematic core, estimate |
 | typical loop with the trim at code 8, largest error over its last 8 cycles (ps) | 9.07 | | | at most 10 | AA, schematic whole loop |
 | model against the typical loop, largest difference (% of the start error) | 14.69 | | | at most 20 | AA, model fitted at tt against schematic |
@@ -93,12 +97,12 @@ the specification's, except the rows marked as the project's own design targets.
 | settling run with the trim at its settled code, largest error over its last 8 of 120 cycles (ps) | 6.27 | 4.04 | 4.34 | at most 10 | AA, model oscillator and first divide-by-16, schematic pfd_hold, arbiter, pump, trim, filter, last divide-by-2 and retime flip-flop |
 | logic bench (24 cases): failed checks, no-band case, unknown outputs after reset | 0, 1, 0 | | | 0, 1, 0 | Y2, RTL around the model on typical figures |
 | divider landing in bench model, least and worst (ns) | -0.157, 0.062 | -0.056, 0.163 | -0.227, -0.008 | | W, schematic, in bench model |
-| oscillator and divider start from `en` (ns) | 39.7 | 55.2 | 31.9 | | W, schematic, in bench model |
-| cold start, band search and the trim's first settling included, to within 10 ps, worst of the sweep (us) | 5.78 | 5.79 | 5.37 | at most 8 (6 stretch) | Y2, model on blocks measured at the corner |
-| park and dropout 24 cycles after first lock, to within 10 ps after the new calibration (us) | 5.18, 5.17 | 4.61, 4.60 | 5.00, 4.91 | at most 8 (own) | Y2, model on blocks measured at the corner |
-| relock after a wake and after a dropout, trim code kept (us), band changes | 0.548, 0.584, 0 | 0.540, 0.516, 0 | 0.596, 0.588, 0 | at most 1, 1, 0 | Y2, model on blocks measured at the corner |
-| closed-loop bandwidth, worst of the sweep (MHz), phase margin (deg) | 4.33, 61.4 | 4.93, 60.6 | 3.20, 57.6 | 2.5 to 5.5, at least 55 | Y2, model on blocks measured at the corner |
-| loop gain Icp R Kvco over the design centre's, least and most over the sweep | 1.04, 1.15 | 0.89, 1.32 | 0.81, 1.03 | 0.67 to 1.45 (own) | Y2, model on blocks measured at the corner |
+| oscillator and divider start from `en` (ns) | 36.4 | 56.2 | 32.2 | | AB, schematic, in bench model |
+| cold start, band search and the trim's first settling included, to within 10 ps, worst of the sweep (us) | 5.77 | 5.80 | 5.37 | at most 8 (6 stretch) | AB, model on blocks measured at the corner |
+| park and dropout 24 cycles after first lock, to within 10 ps after the new calibration (us) | 5.18, 5.16 | 4.61, 4.60 | 5.00, 4.91 | at most 8 (own) | AB, model on blocks measured at the corner |
+| relock after a wake and after a dropout, trim code kept (us), band changes | 0.548, 0.584, 0 | 0.540, 0.524, 0 | 0.604, 0.588, 0 | at most 1, 1, 0 | AB, model on blocks measured at the corner |
+| closed-loop bandwidth, worst of the sweep (MHz), phase margin (deg) | 4.33, 61.4 | 3.05, 60.6 | 3.20, 57.6 | 2.5 to 5.5, at least 55 | AB, model on blocks measured at the corner |
+| loop gain Icp R Kvco over the design centre's, least and most over the sweep | 1.04, 1.15 | 0.82, 1.32 | 0.81, 1.03 | 0.67 to 1.45 (own) | AB, model on blocks measured at the corner |
 
 The loop now trims its own static phase offset. An arbiter on the phase detector's pins
 says each cycle which edge came first, the logic moves a signed current into vctrl one
@@ -131,7 +135,7 @@ pump's in-lock noise and 18% from the oscillator, whose phase noise is set by th
 block's noise through the tails (doc/phase_noise.png, drawn from bench noise at slow on
 this revision's circuits with `benches/plot_noise.py`). The power row counts the IP's
 supplies, not the lane loads (5.5 mW) or the logic; the release adds about 3.8 mW on
-vdd_cml. The crossings are in doc/datasheet.rst.
+vdd_cml, and the four buffers' servos about 1.9 mW. The crossings are in doc/datasheet.rst.
 
 ## Sign-off
 
