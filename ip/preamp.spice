@@ -3,6 +3,9 @@
 xpe enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xne enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xsw nbias en tail_gate vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* the nfet alone stalls near 0.76 V at ss and -40 C, short of the bias, so a low-vt
+* pfet beside it passes the rest (about 7 kohm at 0.9 V there)
+xswp nbias enb tail_gate vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xoff tail_gate enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * local filter, so tail kickback at twice the clock stays off the shared nbias line
 xcf tail_gate vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
