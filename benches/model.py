@@ -73,6 +73,8 @@ START_AFTER = 75e-9
 START_PERIODS = 2
 # the deck pauses on the first div4_clk rise after en and runs on for the checked periods and this
 START_MARGIN = 1e-9
+# the corner whose start is also run at a crossing's temperature, the worse start kept
+START_CROSSINGS = {"slow": -40}
 # about kT/C of a tank (50 uV on 1.6 pF); the spacing is not a whole number of cycles
 KICK_CHARGE = 0.1e-15
 KICK_WIDTH = 10e-12
@@ -715,15 +717,28 @@ def trim_blocks(directory):
     return {"arb_offset": arb_offset, "i_trim_step": i_trim_step, "step": float(step[0]), "icp": float(step[1])}
 
 
-def oscillator_start(directory, vdd, band, vctrl, cells, nb_vco):
-    """Time from en to a correctly divided div4_clk with the bias running."""
+def at_temperature(deck, temperature=None):
+    """The deck with a .temp line after its includes, which overrides the header's."""
+    if temperature is None:
+        return deck
+    lines = deck.splitlines()
+    last = max((k for k, line in enumerate(lines) if line.lower().startswith(".include")), default=None)
+    if last is None:
+        raise ModelError("the deck has no header to follow")
+    return "\n".join(lines[:last + 1] + [f".temp {temperature:g}"] + lines[last + 1:]) + "\n"
+
+
+def start_run(directory, vdd, band, vctrl, cells, nb_vco, temperature=None):
+    """Time from en to a correctly divided div4_clk with the bias running, and the run's waves."""
     def run(early, name):
-        limited(sim.run, start_deck(vdd, band, vctrl, cells, name, early), name, directory)
+        deck = at_temperature(start_deck(vdd, band, vctrl, cells, name, early), temperature)
+        limited(sim.run, deck, name, directory)
         waves = sim.read_vectors(directory / f"{name}.txt")
         if abs(waves["v(nb_vco)"][0] / nb_vco - 1) > 0.02:
             raise ModelError(f"the start deck's bias begins at {waves['v(nb_vco)'][0]:.4f} V, not at the bias "
                              f"run's {nb_vco:.4f} V")
-        return start_time(waves["time"], waves["v(ip)"], waves["v(in)"], waves["v(div4_clk)"], START_ENABLE, vdd)
+        time = start_time(waves["time"], waves["v(ip)"], waves["v(in)"], waves["v(div4_clk)"], START_ENABLE, vdd)
+        return time, waves
 
     try:
         return run(True, "start")
@@ -731,6 +746,41 @@ def oscillator_start(directory, vdd, band, vctrl, cells, nb_vco):
         # a first rise that the divider does not keep ends the short run too soon, so the
         # start is run again to its full length
         return run(False, "start_full")
+
+
+def oscillator_start(directory, vdd, band, vctrl, cells, nb_vco):
+    """Time from en to a correctly divided div4_clk with the bias running."""
+    return start_run(directory, vdd, band, vctrl, cells, nb_vco)[0]
+
+
+def bias_at(directory, vdd, temperature):
+    """nb_vco at the end of the bias run at temperature."""
+    directory = pathlib.Path(directory)
+    limited(sim.run, at_temperature(bias_deck(vdd), temperature), "bias", directory)
+    return float(sim.read_vectors(directory / "bias.txt")["v(nb_vco)"][-1])
+
+
+def corner_start(directory, corner, band, vctrl, cells, nb_vco):
+    """The corner's own start, or where START_CROSSINGS names the corner, the worse of it
+    and the start at the crossing's temperature."""
+    vdd = corner["vdd"]
+    temperature = START_CROSSINGS.get(corner["name"])
+    if temperature is None:
+        return oscillator_start(directory, vdd, band, vctrl, cells, nb_vco)
+
+    def crossing():
+        folder = pathlib.Path(directory) / "start_crossing"
+        folder.mkdir(parents=True, exist_ok=True)
+        bias = bias_at(folder, vdd, temperature)
+        return start_run(folder, vdd, band, vctrl, cells, bias, temperature)[0]
+
+    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+        own = pool.submit(oscillator_start, directory, vdd, band, vctrl, cells, nb_vco)
+        cold = pool.submit(crossing)
+        own, cold = own.result(), cold.result()
+    print(f"oscillator and divider start from en at {corner['name']}: {own * 1e9:.2f} ns at {corner['temp']:g} C, "
+          f"{cold * 1e9:.2f} ns at {temperature:g} C; the model takes the worse", flush=True)
+    return max(own, cold)
 
 
 # model log
@@ -1318,7 +1368,7 @@ def fit_parameters(directory, corner, for_step=False):
             trim = trimmed.result()
     else:
         with concurrent.futures.ThreadPoolExecutor(3) as pool:
-            start = pool.submit(oscillator_start, directory, vdd, band, vlock, blocks["cells"], blocks["nb_vco"])
+            start = pool.submit(corner_start, directory, corner, band, vlock, blocks["cells"], blocks["nb_vco"])
             comparator = pool.submit(comparator_offset, directory, vdd, code, blocks["taps"])
             trimmed = pool.submit(trim_blocks, directory)
             offsets = static_offsets(directory, points, up, dn)
