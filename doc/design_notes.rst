@@ -1294,3 +1294,85 @@ side by side. Inside run R the VCO bench still cost 598 to 619 s a corner, again
 decks together cost 1106 to 1214 s at four, six or eight at once, so fewer simulator
 slots would not help. The same test's eight offset decks ended within about 2 s each
 and are not counted.
+
+Enable switches
+---------------
+
+Every CML block on a bias line (both pre-amplifiers, the release, both CML dividers and
+the converter) takes its tail gate from the shared bias line through a switch on ``en``,
+and xoff holds the tail gate at ground while ``en`` is low. The switch is a transmission
+gate of the minimum nfet on ``en`` and a low-vt pfet (w=4, l=0.35) on ``enb``. The
+oscillator and the quadrature buffers already had transmission gates.
+
+Lone nfet enable switch
+   At ss, 1.71 V and -40 C the bias line stands at 0.874 V, and the nfet switch, whose
+   source rises with the tail gate, all but turns off about 0.1 V below it. In a DC
+   deck of the kit's devices at that corner, with 20 mV across the switch at 0.9 V, the
+   w=0.42 nfet passed 3.9 nA, a standard pfet of w=0.84 beside it 11 nA and a low-vt pfet
+   of w=0.84 and l=0.35 565 nA. The divider's tails therefore charged for hundreds of
+   nanoseconds, and bench start at that crossing saw no div4_clk rise within 75 ns of
+   ``en`` in its short run or its full one. A standard pfet would not have helped, so
+   the pfet beside each nfet is low-vt, and at w=4 it passes about 7 kohm there. The
+   off state is unchanged.
+
+Bench start runs the model bench's start deck alone at its corner, in band 7 at the
+store's search code (0.666 V at 1.71 V). Its figures with the transmission gates, at
+each crossing of benches/crossings.toml (schematic, 2026-12-23), are below. The
+oscillator's start is the first period in which the tanks' differential peak reaches
+90% of its running value. At the cold crossing the first div4_clk rise was not kept,
+so the run was repeated to its full length.
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - oscillator start (ns)
+     - first correctly divided div4_clk rise (ns)
+     - CPU (s)
+   * - ss, 1.71 V, -40 C, passives high
+     - 55.50
+     - 64.03
+     - 253.2
+   * - ss, 1.71 V, 125 C, passives low
+     - 31.75
+     - 37.31
+     - 83.7
+   * - ff, 1.71 V, 125 C, passives low
+     - 27.50
+     - 33.22
+     - 69.8
+   * - ff, 1.89 V, -40 C, passives high
+     - 21.75
+     - 33.13
+     - 87.5
+
+Row divider_start holds the first of these under 75 ns, because the logic releases the
+divider 12 reference cycles (96 ns) after ``en`` on a wake that keeps its codes. At slow
+the model bench runs its start deck a second time at -40 C, after a .temp line that
+overrides the header's, and fits the worse of the two starts. In bench model at slow
+(schematic blocks, 2026-12-23) the start in band 3 at 0.678 V took 41.86 ns at 125 C and
+64.26 ns at -40 C, where the bias run gave nb_vco of 0.8442 and 0.8744 V. With the
+64.26 ns start the relocks after a wake and a dropout took 0.596 and 0.524 us. Bench
+model at the cold crossing itself started in 64.02 ns (band 7 at 0.669 V) and relocked in
+0.724 and 0.668 us.
+
+The transmission gates leave bench divider almost unchanged (schematic, 2026-12-23).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - worst landing (ns)
+     - current (mA)
+   * - tt, lone nfet
+     - 0.1396
+     - 4.429
+   * - tt
+     - 0.1395
+     - 4.420
+   * - slow
+     - 0.2186
+     - 4.374
+   * - fast
+     - 0.2218
+     - 4.434
