@@ -1354,7 +1354,9 @@ overrides the header's, and fits the worse of the two starts. In bench model at 
 64.26 ns at -40 C, where the bias run gave nb_vco of 0.8442 and 0.8744 V. With the
 64.26 ns start the relocks after a wake and a dropout took 0.596 and 0.524 us. Bench
 model at the cold crossing itself started in 64.02 ns (band 7 at 0.669 V) and relocked in
-0.724 and 0.668 us.
+0.724 and 0.668 us, and at ss, 1.71 V, 125 C with passives low, where the lone nfet had
+given only two div4_clk rises, in 41.78 ns (band 10 at 0.591 V), relocking in 0.556 and
+0.516 us.
 
 The transmission gates leave bench divider almost unchanged (schematic, 2026-12-23).
 
