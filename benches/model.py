@@ -762,11 +762,11 @@ def bias_at(directory, vdd, temperature):
 
 def corner_start(directory, corner, band, vctrl, cells, nb_vco):
     """The corner's own start, or where START_CROSSINGS names the corner, the worse of it
-    and the start at the crossing's temperature."""
+    and the start at the crossing's temperature; with the crossing's start, or None."""
     vdd = corner["vdd"]
     temperature = START_CROSSINGS.get(corner["name"])
     if temperature is None:
-        return oscillator_start(directory, vdd, band, vctrl, cells, nb_vco)
+        return oscillator_start(directory, vdd, band, vctrl, cells, nb_vco), None
 
     def crossing():
         folder = pathlib.Path(directory) / "start_crossing"
@@ -780,7 +780,7 @@ def corner_start(directory, corner, band, vctrl, cells, nb_vco):
         own, cold = own.result(), cold.result()
     print(f"oscillator and divider start from en at {corner['name']}: {own * 1e9:.2f} ns at {corner['temp']:g} C, "
           f"{cold * 1e9:.2f} ns at {temperature:g} C; the model takes the worse", flush=True)
-    return max(own, cold)
+    return max(own, cold), cold
 
 
 # model log
@@ -1359,7 +1359,7 @@ def fit_parameters(directory, corner, for_step=False):
     code = int(np.floor((vlock - blocks["store_zero"]) / blocks["store_step"]))
     if not 0 <= code < top.STORE_CODES:
         raise ModelError(f"the lock point {vlock:.3f} V lies outside the store's codes")
-    t_osc = cmp_offset = divider = None
+    t_osc = t_osc_crossing = cmp_offset = divider = None
     trim = {"arb_offset": None, "i_trim_step": None}
     if for_step:
         with concurrent.futures.ThreadPoolExecutor(1) as pool:
@@ -1372,7 +1372,7 @@ def fit_parameters(directory, corner, for_step=False):
             comparator = pool.submit(comparator_offset, directory, vdd, code, blocks["taps"])
             trimmed = pool.submit(trim_blocks, directory)
             offsets = static_offsets(directory, points, up, dn)
-            t_osc = start.result()
+            t_osc, t_osc_crossing = start.result()
             cmp_offset = comparator.result()
             trim = trimmed.result()
         divider = divider_release(blocks["landings"])
@@ -1388,7 +1388,8 @@ def fit_parameters(directory, corner, for_step=False):
     fit = {"band": band, "table": table, "search_volts": search_volts, "vlock": vlock, "kvco": kvco, "icp": icp,
            "r_filter": blocks["r_filter"], "c1": blocks["c1"], "c2": c2, "c_var": c_var, "i_leak": i_leak,
            "bandwidth": formula, "phase_margin": margin, "values": values, "blocks": blocks, "targets": targets,
-           "offsets": offsets, "qnet": qnet, "divider": divider, "t_osc": t_osc, "cmp_offset": cmp_offset,
+           "offsets": offsets, "qnet": qnet, "divider": divider, "t_osc": t_osc, "t_osc_crossing": t_osc_crossing,
+           "cmp_offset": cmp_offset,
            "code": code, "trim": trim}
     return parameters, fit
 
@@ -1623,6 +1624,8 @@ def main():
     print(f"fit_reset_ns = {blocks['t_reset'] * 1e9:.3f}")
     print(f"fit_bias_start_us = {blocks['t_bias'] * 1e6:.3f}")
     print(f"fit_osc_start_ns = {fit['t_osc'] * 1e9:.2f}")
+    if fit["t_osc_crossing"] is not None:
+        print(f"divider_start_crossing_ns = {fit['t_osc_crossing'] * 1e9:.2f}")
     print(f"fit_tank_fixed_pf = {blocks['fixed'] * 1e12:.3f}")
     print(f"fit_varactor_scale = {blocks['scale']:.3f}")
     print(f"fit_band = {band}")

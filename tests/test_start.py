@@ -133,16 +133,19 @@ class CornerStart(unittest.TestCase):
         return time, calls
 
     def test_slow_takes_the_worse_either_way(self):
-        time, calls = self.starts("slow", 56 * NS, 70 * NS)
+        (time, crossing), calls = self.starts("slow", 56 * NS, 70 * NS)
         self.assertEqual(time, 70 * NS)
         self.assertIn(("crossing", -40, 0.91), calls)
-        time, _ = self.starts("slow", 70 * NS, 56 * NS)
+        self.assertEqual(crossing, 70 * NS)
+        (time, crossing), _ = self.starts("slow", 70 * NS, 56 * NS)
         self.assertEqual(time, 70 * NS)
+        self.assertEqual(crossing, 56 * NS)
 
     def test_other_corners_keep_their_own(self):
         for corner in ("tt", "fast", "slow_cold"):
-            time, calls = self.starts(corner, 36 * NS, 90 * NS)
+            (time, crossing), calls = self.starts(corner, 36 * NS, 90 * NS)
             self.assertEqual(time, 36 * NS)
+            self.assertIsNone(crossing)
             self.assertEqual(calls, [("own", 0.85)])
 
 
