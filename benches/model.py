@@ -112,6 +112,16 @@ STORE_FRACTIONS = (0.05, 0.95)
 # FIRST_LOCK_CYCLES after lock)
 FIRST_LOCK = ("park", "dropout")
 FIRST_LOCK_CYCLES = 24
+# parks on the cycle that cal_done rises, released at each end of the landing sawtooth
+PARK_AT_CAL_PHASES = 2
+# the trim's wander: the phase error after the last cold start's cal_done, one pair a
+# reference period, and the band of its tones
+WANDER_SPAN = 4e-6
+TONE_BAND = (10e3, 62.5e6)
+TONE_MIN_SAMPLES = 64
+TONE_PADDING = 8
+# flat-top window, so that a tone between bins reads its amplitude within 0.01 dB
+FLAT_TOP = (0.21557895, 0.41663158, 0.277263158, 0.083578947, 0.006947368)
 # plausible ends of the arbiter's offset and the trim's step, beyond which a measurement is
 # taken as broken
 ARBITER_OFFSET_LIMIT = 50e-12
@@ -855,6 +865,73 @@ def parse_trim(text):
     return codes, cals, interrupts
 
 
+WANDER_LINE = re.compile(r"^wander (\S+) (\S+)$", re.MULTILINE)
+
+
+def parse_wander(text):
+    """(cal_done's rise, end of the hold in lock) from the testbench's 'wander T0 T1' line."""
+    found = WANDER_LINE.findall(text)
+    if len(found) != 1:
+        raise ModelError(f"the model log has {len(found)} wander lines, one expected")
+    try:
+        start, stop = (float(value) for value in found[0])
+    except ValueError as error:
+        raise ModelError(f"garbled wander line: {found[0]}") from error
+    if not 0 <= start < stop:
+        raise ModelError(f"wander line from {start:g} to {stop:g} s")
+    return start, stop
+
+
+def wander_record(pairs, start, span=WANDER_SPAN, period=T_REF):
+    """Phase error of every compared pair whose divided edge falls in span after start; a
+    record with a pair missing fails."""
+    pairs = np.asarray(pairs, float).reshape(-1, 2)
+    inside = pairs[(pairs[:, 1] >= start) & (pairs[:, 1] <= start + span)]
+    expected = int(round(span / period))
+    if inside.shape[0] < expected - 1:
+        raise ModelError(f"{inside.shape[0]} compared pairs in {span * 1e6:g} us after {start:g} s, "
+                         f"{expected} expected")
+    return inside[:, 1] - inside[:, 0]
+
+
+def checked_record(errors):
+    errors = np.asarray(errors, float)
+    if errors.ndim != 1 or errors.size < TONE_MIN_SAMPLES:
+        raise ModelError(f"a phase error record needs {TONE_MIN_SAMPLES} or more samples, not {errors.size}")
+    if not np.all(np.isfinite(errors)):
+        raise ModelError("the phase error record is not finite")
+    return errors
+
+
+def phase_tone(errors, period=T_REF, band=TONE_BAND, carrier=F_TARGET, padding=TONE_PADDING):
+    """Largest tone of a phase error record (s, one sample a reference period) in band, as
+    (dBc, Hz): the sideband of the carrier phase-modulated by it, 20 log10(pi carrier A)
+    for a tone of A seconds peak. A record with no variation gives (-inf, None)."""
+    errors = checked_record(errors)
+    if not period > 0 or not carrier > 0:
+        raise ModelError(f"period {period} s and carrier {carrier} Hz must be positive")
+    if np.ptp(errors) == 0:
+        return -math.inf, None
+    angle = 2 * math.pi * np.arange(errors.size) / (errors.size - 1)
+    window = sum((-1) ** k * a * np.cos(k * angle) for k, a in enumerate(FLAT_TOP))
+    centred = errors - np.sum(window * errors) / np.sum(window)
+    count = errors.size * padding
+    amplitude = 2 * np.abs(np.fft.rfft(window * centred, count)) / np.sum(window)
+    frequency = np.fft.rfftfreq(count, period)
+    inside = np.nonzero((frequency >= band[0]) & (frequency <= band[1]))[0]
+    if inside.size == 0:
+        raise ModelError(f"no frequency of the record lies in {band[0]:g} to {band[1]:g} Hz")
+    peak = inside[np.argmax(amplitude[inside])]
+    if amplitude[peak] == 0:
+        return -math.inf, None
+    return 20 * math.log10(math.pi * carrier * amplitude[peak]), float(frequency[peak])
+
+
+def phase_wander(errors):
+    """Rms of a phase error record about its mean."""
+    return float(np.std(checked_record(errors)))
+
+
 def code_at(codes, time):
     """Trim code in use at time."""
     earlier = [code for at, code in codes if at <= time]
@@ -1470,9 +1547,10 @@ def main():
     parts = [sweep[k::SWEEP_RUNS] for k in range(SWEEP_RUNS)]
     fractions = [f"+fraction{k}={fraction}" for k, fraction in enumerate(STORE_FRACTIONS)]
     interruptions = [f"+first_lock{k}={how}" for k, how in enumerate(FIRST_LOCK)]
+    interruptions.append(f"+park_at_cal={PARK_AT_CAL_PHASES}")
     with concurrent.futures.ThreadPoolExecutor(SIMULATORS) as pool:
         main_run = pool.submit(run_model, directory, parameters, "tb_model_figures",
-                               cold_arguments(nominal) + fractions)
+                               cold_arguments(nominal) + [f"+wander_us={WANDER_SPAN * 1e6:g}"] + fractions)
         first_run = pool.submit(run_model, directory, parameters, "tb_model_first_lock", interruptions)
         part_runs = [pool.submit(run_model, directory, parameters, f"tb_model_sweep{k}", cold_arguments(part))
                      for k, part in enumerate(parts)]
@@ -1504,14 +1582,43 @@ def main():
     everything = list(cold.values()) + list(swept.values())
     first = first_lock_results(first_text)
 
-    wake = worst_relock_time(text, "wake")
+    # the parks at cal_done count among the wakes
+    at_cal = worst_relock_time(first_text, "wake_cal")
+    wake = max(worst_relock_time(text, "wake"), at_cal)
     dropout = worst_relock_time(text, "dropout")
     flags, _, _ = parse_results(text)
+    first_flags, _, _ = parse_results(first_text)
     unsettled = sorted(name for name in flags if name.startswith(("wake", "dropout")) and not flags[name])
+    unsettled += sorted(name for name in first_flags if name.startswith("wake_cal") and not first_flags[name])
+    first_cases, first_pairs, first_bands, _ = parse_log(first_text)
+    _, _, first_interrupts = parse_trim(first_text)
+    parked = {}
+    for name in sorted(name for name in first_cases if name.startswith("wake_cal")):
+        if name not in first_interrupts:
+            raise ModelError(f"case {name} has no interruption line")
+        at, done, code = first_interrupts[name]
+        if not done:
+            raise ModelError(f"{name} parked before cal_done rose")
+        start, stop = first_cases[name]
+        parked[name] = {"code": code, "changes": band_changes(first_bands, at, stop),
+                        "time": settle_time(first_pairs, start, stop) if first_flags[name] else RELOCK_LIMIT}
+    if len(parked) != PARK_AT_CAL_PHASES:
+        raise ModelError(f"{len(parked)} parks at cal_done for {PARK_AT_CAL_PHASES}")
     named, _, _, _ = parse_log(text)
     relocks = [named[name] for name in named if name.startswith(("wake", "dropout"))]
     # the parks between the relocks count too
     changes = band_changes(bands, min(start for start, _ in relocks), max(stop for _, stop in relocks))
+    changes += sum(result["changes"] for result in parked.values())
+
+    # the trim's wander in lock after the last cold start's cal_done
+    wander_start, wander_stop = parse_wander(text)
+    if not cold[nominal_name]["start"] < wander_start < wander_stop - WANDER_SPAN:
+        raise ModelError(f"the hold in lock from {wander_start:g} to {wander_stop:g} s does not follow "
+                         f"{nominal_name}'s cal_done by {WANDER_SPAN * 1e6:g} us")
+    wander_errors = wander_record(pairs, wander_start)
+    tone, tone_hz = phase_tone(wander_errors)
+    wander = phase_wander(wander_errors)
+    wander_codes = {code for at, code in codes if wander_start <= at <= wander_start + WANDER_SPAN}
 
     # the loop at every lock point that the cold starts reach
     points, loop_gains = [], []
@@ -1637,6 +1744,10 @@ def main():
     print(f"relock_wake_us = {wake * 1e6:.3f}")
     print(f"relock_dropout_us = {dropout * 1e6:.3f}")
     print(f"relock_band_changes = {changes}")
+    for name, result in sorted(parked.items()):
+        print(f"{name}: a park on the cycle that cal_done rose, trim code {result['code']} kept; within "
+              f"{LOCK_LIMIT * 1e12:.0f} ps {result['time'] * 1e6:.3f} us after the wake, counted among the wakes")
+    print(f"relock_park_at_cal_us = {at_cal * 1e6:.3f}")
     for name, result in sorted(first.items()):
         what = "a park" if result["how"] == "park" else "the reference stopping"
         reversal = "no reversal" if result["reversal"] is None else f"its first reversal at {result['reversal'] * 1e6:.3f} us"
@@ -1649,6 +1760,14 @@ def main():
         print(f"first_lock_{how}_us = {max(result['time'] for result in cases) * 1e6:.3f}")
         print(f"first_lock_{how}_cal_us = {max(result['calibrated'] for result in cases) * 1e6:.3f}")
     print(f"first_lock_cal_early = {sum(result['early'] for result in first.values())}")
+    print(f"trim wander: the phase error of the {wander_errors.size} compared pairs in {WANDER_SPAN * 1e6:g} us from "
+          f"the cal_done of the cold start at {F_TARGET / 1e9:g} GHz, trim code "
+          f"{', '.join(str(code) for code in sorted(wander_codes)) or code_at(codes, wander_start)}; its largest "
+          f"tone from {TONE_BAND[0] / 1e3:g} kHz to {TONE_BAND[1] / 1e6:g} MHz through a flat-top window "
+          f"({1 / WANDER_SPAN / 1e3:g} kHz bins) as phase modulation of the {F_TARGET / 1e9:g} GHz output"
+          + ("" if tone_hz is None else f", at {tone_hz / 1e6:.3f} MHz"))
+    print(f"trim_tone_dbc = {tone:.2f}")
+    print(f"trim_wander_ps = {wander * 1e12:.3f}")
     print(f"bandwidth_mhz = {worst_bandwidth / 1e6:.3f}")
     print(f"bandwidth_min_mhz = {min(point[1] for point in points) / 1e6:.3f}")
     print(f"bandwidth_max_mhz = {max(point[1] for point in points) / 1e6:.3f}")

@@ -922,3 +922,65 @@ class FirstLock(unittest.TestCase):
     def test_interruption_after_the_settling_fails(self):
         with self.assertRaises(measure.MeasureError):
             model.first_lock_results(self.text().replace("interrupt first_dropout_1 2.0e-5 0", "interrupt first_dropout_1 2.0e-5 1"))
+
+
+class TrimWander(unittest.TestCase):
+    def tone(self, amplitude, hz=1.953e6, count=500, offset=0.3e-12):
+        k = np.arange(count)
+        return offset + amplitude * np.sin(2 * math.pi * hz * k * model.T_REF + 0.4)
+
+    def test_known_tone_between_bins(self):
+        dbc, hz = model.phase_tone(self.tone(1e-12))
+        self.assertAlmostEqual(dbc, -37.9, delta=0.5)
+        self.assertLess(abs(hz - 1.953e6), 1 / (500 * model.T_REF))
+
+    def test_doubled_tone_reads_6_db_higher(self):
+        one, _ = model.phase_tone(self.tone(1e-12))
+        two, _ = model.phase_tone(self.tone(2e-12))
+        self.assertAlmostEqual(two - one, 20 * math.log10(2), delta=0.05)
+
+    def test_largest_of_two_tones_in_either_order(self):
+        k = np.arange(500)
+        for big, small in ((3.1e6, 11.7e6), (11.7e6, 3.1e6)):
+            errors = 1e-12 * np.sin(2 * math.pi * big * k * model.T_REF) \
+                + 0.3e-12 * np.sin(2 * math.pi * small * k * model.T_REF)
+            dbc, hz = model.phase_tone(errors)
+            self.assertLess(abs(hz - big), 1 / (500 * model.T_REF))
+            self.assertAlmostEqual(dbc, 20 * math.log10(math.pi * 4e9 * 1e-12), delta=0.2)
+
+    def test_constant_error_has_no_tone(self):
+        dbc, hz = model.phase_tone(np.full(500, -2.5e-12))
+        self.assertEqual(dbc, -math.inf)
+        self.assertIsNone(hz)
+        self.assertLess(model.phase_wander(np.full(500, -2.5e-12)), 1e-18)
+
+    def test_wander_of_a_square_wave(self):
+        errors = np.where(np.arange(512) % 64 < 32, 1.5e-12, 0.5e-12)
+        self.assertAlmostEqual(model.phase_wander(errors) / 0.5e-12, 1, places=6)
+        self.assertAlmostEqual(model.phase_wander(-errors) / 0.5e-12, 1, places=6)
+
+    def test_short_or_non_finite_record_fails(self):
+        for errors in (self.tone(1e-12, count=20), np.append(self.tone(1e-12), math.nan),
+                       np.append(self.tone(1e-12), math.inf), []):
+            with self.assertRaises(model.ModelError):
+                model.phase_tone(errors)
+            with self.assertRaises(model.ModelError):
+                model.phase_wander(errors)
+
+    def test_record_from_pairs(self):
+        t = np.arange(1000) * model.T_REF
+        pairs = np.column_stack([t, t + 1e-12])
+        errors = model.wander_record(pairs, 100 * model.T_REF)
+        self.assertIn(errors.size, (500, 501))
+        self.assertAlmostEqual(errors[0] / 1e-12, 1, places=3)
+        with self.assertRaises(model.ModelError):
+            model.wander_record(np.delete(pairs, [300, 301], axis=0), 100 * model.T_REF)
+        with self.assertRaises(model.ModelError):
+            model.wander_record(pairs, 800 * model.T_REF)
+
+    def test_wander_line(self):
+        self.assertEqual(model.parse_wander("case cold_2 1e-6\nwander 5.0e-06 9.5e-06\n"), (5e-6, 9.5e-6))
+        for text in ("", "wander 5e-6\n", "wander 5e-6 4e-6\n", "wander 1e-6 2e-6\nwander 3e-6 4e-6\n",
+                     "wander x 4e-6\n"):
+            with self.assertRaises(model.ModelError):
+                model.parse_wander(text)

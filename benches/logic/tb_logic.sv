@@ -257,6 +257,12 @@ module tb_logic;
         end
     endtask
 
+    // cal_done waits for the trim's first settling: its hold after lock, a short walk, a
+    // hold and a few tracked steps, each a hold and a window
+    function automatic real cal_limit_ns;
+        return 2000.0 + 6.0 * (dut.trim.HOLD_CYCLES + 16.0) * period_ps() / 1000.0;
+    endfunction
+
     task automatic lock_checks(input real target_hz, input int want_band);
         bit done;
         check(band == want_band, $sformatf("band %0d, expected %0d", band, want_band));
@@ -264,7 +270,7 @@ module tb_logic;
               $sformatf("phase error %0.3f ns at lock", analog.phase_error * 1e9));
         check(analog.f_vco > target_hz * 0.999 && analog.f_vco < target_hz * 1.001,
               $sformatf("oscillator at %0.4f GHz for %0.4f GHz", analog.f_vco / 1e9, target_hz / 1e9));
-        wait_for(CAL_DONE, 2000.0, done);
+        wait_for(CAL_DONE, cal_limit_ns(), done);
         check(done, "no conversion after lock");
         // vctrl still settles when the conversion ends, and tracking follows it
         if (done)
@@ -324,7 +330,7 @@ module tb_logic;
             reset_logic();
             wait_for(LOCK, 12000.0, reached);
             check(reached, "no lock before the case");
-            wait_for(CAL_DONE, 2000.0, reached);
+            wait_for(CAL_DONE, cal_limit_ns(), reached);
             check(reached, "no conversion before the case");
         end
     endtask
@@ -680,6 +686,12 @@ module tb_logic;
     // the trim's own cases: the arbiter's offset moved so that the settled code lies
     // near a chosen one, which places it anywhere in the range without another block
     localparam real TRIM_WALK_NS = 16.0 * 8.0 * 64.0;
+    localparam int WINDOW = 16;
+
+    // the walk and the tracking back after it: two holds and up to three tracked steps
+    function automatic real trim_walk_limit_ns;
+        return TRIM_WALK_NS * 1.3 + 5.0 * (dut.trim.HOLD_CYCLES + WINDOW) * period_ps() / 1000.0;
+    endfunction
     real arb_nominal;
 
     function automatic real trim_step_s;
@@ -731,7 +743,7 @@ module tb_logic;
         arb_offset = offset_for(code);
         analog.u_arbiter.offset = arb_offset;
         check(trim_code() == 0, $sformatf("trim code %0d at first lock after reset", trim_code()));
-        wait_for(CAL_DONE, TRIM_WALK_NS * 1.3, reached);
+        wait_for(CAL_DONE, trim_walk_limit_ns(), reached);
         check(reached, "no end of the trim's first settling");
         if (reached) begin
             check(code_steps >= (code > 0 ? code : -code),
@@ -758,7 +770,7 @@ module tb_logic;
         code = 24;
         arb_offset = offset_for(code);
         analog.u_arbiter.offset = arb_offset;
-        cycles(16 * 8);
+        cycles(dut.trim.HOLD_CYCLES + WINDOW * 8);
         kept = trim_code();
         check(dut.cal_done === 1'b0 && kept > 3 && kept < code - 3,
               $sformatf("trim code %0d, cal_done %b before the interruption", kept, dut.cal_done));
@@ -779,7 +791,7 @@ module tb_logic;
         check(trim_code() == kept, $sformatf("trim code %0d at the new lock, %0d kept", trim_code(), kept));
         check(dut.cal_done === 1'b0, "cal_done set at the new lock");
         watch_trim();
-        wait_for(CAL_DONE, TRIM_WALK_NS, reached);
+        wait_for(CAL_DONE, trim_walk_limit_ns(), reached);
         check(reached, "no end of the new first settling");
         if (reached)
             settled_checks(code, arb_offset);
@@ -793,15 +805,16 @@ module tb_logic;
         int starts, code;
         real arb_offset;
         begin_case("trim code kept through park after settling");
-        settle_in_lock();
+        set_target(NOMINAL_HZ);
+        reset_logic();
+        wait_for(LOCK, 12000.0, reached);
+        check(reached, "no lock");
         arb_offset = offset_for(-12);
         analog.u_arbiter.offset = arb_offset;
-        // the code walks on while locked
-        for (int window = 0; window < 64 && (trim_code() < -14 || trim_code() > -10); window++)
-            cycles(16);
-        cycles(16 * 4);
+        wait_for(CAL_DONE, trim_walk_limit_ns(), reached);
+        check(reached, "no end of the trim's first settling");
         code = trim_code();
-        check(code >= -14 && code <= -10, $sformatf("trim code %0d while tracking, expected -12", code));
+        check(code >= -14 && code <= -10, $sformatf("trim code %0d settled, expected -12", code));
         starts = search_starts;
         park = 1'b1;
         cycles(50);
@@ -813,6 +826,114 @@ module tb_logic;
         check(dut.cal_done === 1'b1, "cal_done lost through park");
         check(search_starts == starts, "a search ran at the wake");
         analog.u_arbiter.offset = arb_nominal;
+        end_case();
+    endtask
+
+    // time of each trim step since the list was last cleared
+    real step_times[$];
+    // decisions driven in place of the arbiter's
+    logic late_driven = 1'b0;
+
+    always @(trim_sign or trim_mag)
+        if (rst_n === 1'b1) step_times.push_back($realtime);
+
+    function automatic real cycles_between(input real from, input real to);
+        return (to - from) / period_ps();
+    endfunction
+
+    // the arbiter's decisions are ignored for the hold after lock, even when unanimous
+    task automatic trim_hold_after_lock;
+        bit reached;
+        real locked_at;
+        begin_case("trim holds off after lock");
+        set_target(NOMINAL_HZ);
+        reset_logic();
+        wait_for(LOCK, 12000.0, reached);
+        check(reached, "no lock");
+        locked_at = $realtime;
+        step_times.delete();
+        late_driven = 1'b1;
+        force dut.late = late_driven;
+        cycles(dut.trim.HOLD_CYCLES + 3 * WINDOW + 2);
+        check(step_times.size() >= 2, $sformatf("%0d trim steps after the hold", step_times.size()));
+        if (step_times.size() >= 2) begin
+            check(cycles_between(locked_at, step_times[0]) > dut.trim.HOLD_CYCLES,
+                  $sformatf("first trim step %0.1f cycles after lock", cycles_between(locked_at, step_times[0])));
+            check(cycles_between(step_times[0], step_times[1]) < WINDOW + 0.5,
+                  $sformatf("walking steps %0.1f cycles apart", cycles_between(step_times[0], step_times[1])));
+        end
+        $display("first trim step %0.1f cycles after lock",
+                 step_times.size() > 0 ? cycles_between(locked_at, step_times[0]) : -1.0);
+        release dut.late;
+        end_case();
+    endtask
+
+    // a walk stopped by a disagreeing window, then tracked steps each after a hold, and the
+    // reversal that ends the first settling with no step after it
+    task automatic trim_hold_after_step;
+        bit reached;
+        int code, tracked;
+        real walked_at;
+        begin_case("trim holds off after each tracked step");
+        set_target(NOMINAL_HZ);
+        reset_logic();
+        wait_for(LOCK, 12000.0, reached);
+        check(reached, "no lock");
+        late_driven = 1'b1;
+        force dut.late = late_driven;
+        cycles(dut.trim.HOLD_CYCLES + 4 * WINDOW + 2);
+        code = trim_code();
+        check(code >= 3, $sformatf("trim code %0d after four walking windows", code));
+        step_times.delete();
+        walked_at = $realtime;
+        late_driven = 1'b0;
+        cycles(3 * (dut.trim.HOLD_CYCLES + WINDOW) + WINDOW);
+        tracked = step_times.size();
+        check(tracked == 2 || tracked == 3, $sformatf("%0d tracked steps", tracked));
+        if (tracked >= 2) begin
+            check(cycles_between(walked_at, step_times[0]) > dut.trim.HOLD_CYCLES + WINDOW,
+                  $sformatf("first tracked step %0.1f cycles after the walk",
+                            cycles_between(walked_at, step_times[0])));
+            check(cycles_between(step_times[0], step_times[1]) > dut.trim.HOLD_CYCLES + WINDOW - 0.5,
+                  $sformatf("tracked steps %0.1f cycles apart", cycles_between(step_times[0], step_times[1])));
+        end
+        check(dut.cal_done === 1'b0, "cal_done set before a reversal");
+        code = trim_code();
+        step_times.delete();
+        late_driven = 1'b1;
+        wait_for(CAL_DONE, 2.0 * (dut.trim.HOLD_CYCLES + WINDOW) * period_ps() / 1000.0, reached);
+        check(reached, "no end of the first settling at the reversal");
+        check(step_times.size() == 1 && trim_code() == code + 1,
+              $sformatf("%0d steps to code %0d at the reversal from %0d", step_times.size(), trim_code(), code));
+        cycles(4 * WINDOW);
+        check(step_times.size() == 1, "the trim stepped after its first settling");
+        release dut.late;
+        end_case();
+    endtask
+
+    // once settled the code stays put in lock, on the model's decisions and on windows
+    // that dither about the settled point
+    task automatic trim_stays_put;
+        bit reached;
+        int code;
+        begin_case("settled trim code stays put in lock");
+        settle_in_lock();
+        code = trim_code();
+        step_times.delete();
+        cycles(500);
+        force dut.late = late_driven;
+        for (int window = 0; window < 500 / WINDOW; window++) begin
+            late_driven = window % 2 == 0;
+            cycles(WINDOW);
+        end
+        for (int cycle = 0; cycle < 500; cycle++) begin
+            late_driven = cycle % 3 == 0;
+            cycles(1);
+        end
+        release dut.late;
+        check(step_times.size() == 0 && trim_code() == code,
+              $sformatf("%0d trim steps over 12 us in lock, code %0d from %0d", step_times.size(), trim_code(), code));
+        check(lock === 1'b1 && dut.cal_done === 1'b1, "lock or cal_done lost");
         end_case();
     endtask
 
@@ -856,6 +977,9 @@ module tb_logic;
         trim_first_lock(1'b0, "park at first lock, before the trim settles");
         trim_first_lock(1'b1, "reference dropout at first lock, before the trim settles");
         trim_kept();
+        trim_hold_after_lock();
+        trim_hold_after_step();
+        trim_stays_put();
 
         $display("failures = %0d", failures);
         $display("no_band_case = %0d", no_band_case);

@@ -18,8 +18,7 @@ module tb_model_figures;
     // has settled outside it, so it ends there; the trim's walk of 31 steps from lock
     // fits inside it
     localparam real UNSETTLED_US = 4.5;
-    // a park or dropout at first lock comes after the trim's first window and before the
-    // end of its second, the earliest that its first settling can end
+    // a park or dropout at first lock comes inside the trim's hold after lock
     localparam int FIRST_LOCK_CYCLES = 24;
     localparam real COLD_LIMIT_US = 20.0;
     localparam real RELOCK_LIMIT_US = 3.0;
@@ -116,8 +115,13 @@ module tb_model_figures;
     always @(trim_sign or trim_mag)
         if (!$isunknown({trim_sign, trim_mag})) $display("trim %.6e %0d", now(), trim_code());
 
+    real cal_rose = -1.0;
+
     always @(dut.cal_done)
-        if (!$isunknown(dut.cal_done)) $display("cal %.6e %0d", now(), dut.cal_done);
+        if (!$isunknown(dut.cal_done)) begin
+            $display("cal %.6e %0d", now(), dut.cal_done);
+            if (dut.cal_done) cal_rose = now();
+        end
 
     string open_case;
 
@@ -271,6 +275,31 @@ module tb_model_figures;
         release_at = -1.0;
     endtask
 
+    // a cold start parked on the cycle that cal_done rises, and its wake timed as the
+    // relocks' are
+    task automatic park_at_cal(int phase, string name);
+        real start;
+        rst_n = 1'b0;
+        park = 1'b0;
+        set_period(PERIOD);
+        cycles(4);
+        @(negedge ref_clk);
+        rst_n = 1'b1;
+        start = $realtime;
+        while (dut.cal_done !== 1'b1 && $realtime - start < COLD_LIMIT_US * 1e6) @(posedge ref_clk);
+        if (dut.cal_done !== 1'b1) $fatal(1, "tb_model_figures: no cal_done before %s", name);
+        @(negedge ref_clk);
+        park = 1'b1;
+        $display("interrupt %s %.15e %0d %0d", name, now(), dut.cal_done, trim_code());
+        release_at = phase == 0 ? RELEASE_INSIDE : 1.0 - RELEASE_INSIDE;
+        cycles(500);
+        @(negedge ref_clk);
+        park = 1'b0;
+        begin_case(name, now());
+        end_case(RELOCK_LIMIT_US);
+        release_at = -1.0;
+    endtask
+
     task automatic relocks(string suffix);
         // wakes after a long park
         for (int k = 0; k < PHASES; k++) begin
@@ -339,7 +368,8 @@ module tb_model_figures;
     end
 
     initial begin
-        real pm_hz, target, fraction, counter;
+        real pm_hz, target, fraction, counter, wander_us;
+        int count;
         string parameters, how;
 
         if (!$value$plusargs("params=%s", parameters))
@@ -355,12 +385,24 @@ module tb_model_figures;
             cold_start(target, fraction, counter, $sformatf("cold_%0d", k));
         end
 
+        // in lock after the last cold start, for the trim's wander from its cal_done
+        if ($value$plusargs("wander_us=%f", wander_us)) begin
+            while (dut.cal_done !== 1'b1) cycles(1);
+            while (now() < cal_rose + wander_us * 1e-6 + 2.0 * period) cycles(1);
+            $display("wander %.15e %.15e", cal_rose, now());
+        end
+
         // parks and dropouts at first lock, each given as +first_lockK=park|dropout
         for (int k = 0; ; k++) begin
             if (!$value$plusargs($sformatf("first_lock%0d=%%s", k), how)) break;
             if (how != "park" && how != "dropout") $fatal(1, "tb_model_figures: +first_lock%0d=%s", k, how);
             first_lock(how, $sformatf("first_%s_%0d", how, k));
         end
+
+        // parks on the cycle that cal_done rises, one at each end of the landing sawtooth
+        if ($value$plusargs("park_at_cal=%d", count))
+            for (int k = 0; k < count; k++)
+                park_at_cal(k, $sformatf("wake_cal_%0d", k));
 
         // relocks with the lock point at each +fractionK of a store step
         for (int k = 0; ; k++) begin
