@@ -442,6 +442,49 @@ Trim current through a held loop
    the trim's sums to their dumps: at code +-63 and tt the current into vctrl falls
    from 2.6 uA to 0.1 pA with hold high (an operating point run, 2026-12-23).
 
+Offset trim's settling
+----------------------
+
+The trim ignores the arbiter for 125 reference cycles (1 us, three times R C1 at slow
+with 15.23 kohm and 21.81 pF) after lock, so that the acquisition's tail is not read
+as offset. It then walks one code a 16-decision window while every window is
+unanimous in one direction. The first other window ends the walk, and from then on
+every judgement follows a hold of 125 cycles and needs 12 or more of the 16 decisions
+one way. The first tracked step against the one before it is taken, sets the trim's
+settled flag (cal_done) and freezes the code until recal, a disable or a new search.
+Figures are from the logic bench's testbench and the model bench's testbench on the
+typical figures of model/nominal_tt.txt (model, 2026-12-23).
+
+Hold after every step
+   With the hold after each step of the walk as well, the code moved once every 141
+   cycles (1.13 us). The range case, which walks to code 58, stood at code 14 after
+   16 us, a walk that would take 65 us, and both first-lock cases found the code still
+   at 0 when interrupted. The walk now takes a code a window while windows agree, and
+   the hold applies from the first disagreeing window on. The range case reaches
+   cal_done 10.8 us after lock (7.6 us before the hold).
+
+Tracking after the first settling
+   The model's arbiter has no noise, so it reads every window unanimously on either
+   side of the zero, and any rule that keeps tracking hunts between the two codes
+   around it. A two-code hunt is a square wave of one step (1.02 ps) peak to peak,
+   whose fundamental of 0.65 ps gives about -42 dBc at 4 GHz with any hold, against
+   the row's -45 dBc. The code is therefore frozen. From the cold start at 4 GHz, over
+   4 us after cal_done, the previous revision's trim hunted over codes -4 to -2 with a tone
+   of -37.9 dBc at 1.94 MHz and 1.00 ps rms, and the frozen trim gives -89.2 dBc and
+   0.10 ps rms, most of it the loop settling from the reversal's step. A freeze leaves
+   a drift of the static offset after calibration to the next recal.
+
+Hold after lock and the cold start
+   The hold after lock starts the walk 1 us later. At tt the untrimmed offset at the
+   lock point is 7.7 ps, so the sweep's worst cold start now ends with the walk's
+   first steps, at 6.47 us against 5.77 us in run AB, and the 6 us stretch row is
+   missed there (5.87 us at slow, 5.36 us at fast). A park or dropout 24 cycles after
+   first lock now falls inside the hold and keeps code 0, and the logic bench's
+   first-lock cases interrupt the walk 8 windows after the hold instead. With the hold
+   the cold starts at slow settle on codes 0 to 3, and a park on the cycle that cal_done
+   rises relocks in 0.51, 0.61 and 0.58 us at tt, slow and fast with the code kept
+   (bench model, 2026-12-23).
+
 Store
 -----
 
