@@ -113,7 +113,7 @@ STORE_FRACTIONS = (0.05, 0.95)
 # interruptions at first lock, inside the trim's first settling (the testbench's
 # FIRST_LOCK_CYCLES after lock)
 FIRST_LOCK = ("park", "dropout")
-FIRST_LOCK_CYCLES = 24
+FIRST_LOCK_CYCLES = 157
 # parks on the cycle that cal_done rises, released at each end of the landing sawtooth
 PARK_AT_CAL_PHASES = 2
 # the trim's wander: the phase error after the last cold start's cal_done, one pair a
@@ -1276,8 +1276,10 @@ def start_deck(vdd, band, vctrl, cells, name, early=True):
     lines, _ = vco.top_loads()
     parents = ("qvco",) + tuple(vco.outside_netlist(cells))
     stop = START_ENABLE + START_AFTER
+    # one period more than the check reads, because the divider's first rise is often one
+    # it does not keep, and a short run that ends too soon is run again to its full length
     pause, resume = early_stop(vdd, START_ENABLE + top.EDGE, stop,
-                               START_PERIODS * DIV4_RATIO / F_TARGET + START_MARGIN) if early else ("", "")
+                               (START_PERIODS + 1) * DIV4_RATIO / F_TARGET + START_MARGIN) if early else ("", "")
     return START_DECK.format(
         preamble=sim.preamble(parents=parents), supplies=top.supplies(vdd), bands=top.band_sources(band, vdd),
         vdd=vdd, enable=START_ENABLE, enable_end=START_ENABLE + top.EDGE, control_ohms=SOURCE_OHMS, vctrl=vctrl,

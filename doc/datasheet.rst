@@ -785,6 +785,44 @@ sources are within 2% of their current 268 to 586 ns after the supply ramp start
 every corner and crossing. The row pump_start holds it at 1 us at the three corners in
 sign-off. The other rows of this table were not run again.
 
+A third crossing stopped the divider. At ss, 1.71 V and -40 C a lone nfet enable switch
+brought the tail gates of the pre-amplifiers, release, CML dividers and converter only
+to 0.76 V in 120 ns, and no div4_clk edge came within 75 ns of ``en``. Each of those
+switches is now a transmission gate with a low-vt pfet (w=4, l=0.35) on enb. Bench
+start, which runs the model bench's start deck alone in band 7 at the store's search
+code, gives these times from ``en`` (schematic, 2026-12-23, ``signoff sim
+benches/crossings.toml start --corner`` each crossing with ``--at temp`` set to the
+crossing's own):
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - oscillator start (ns)
+     - first correctly divided div4_clk (ns)
+   * - ss, 1.71 V, -40 C, passives high
+     - 55.50
+     - 64.03
+   * - ff, 1.71 V, 125 C, passives low
+     - 27.50
+     - 33.22
+   * - ff, 1.89 V, -40 C, passives high
+     - 21.75
+     - 33.13
+   * - ss, 1.71 V, 125 C, passives low
+     - 31.75
+     - 37.31
+
+The model bench at slow runs its start deck a second time at -40 C and takes the worse
+start (64.26 ns, against 41.86 ns at 125 C), and row divider_start holds that start at
+75 ns, which leaves more than two reference cycles before the wake releases the divider
+96 ns after ``en``. A wake that goes into a search releases the divider after 64 ns,
+within a fraction of a nanosecond of that start, so the search's first window may miss
+a count or two at that crossing (not simulated at transistor level). The model bench at
+ss, 1.71 V, -40 C gave a cold start of 7.73 us and relocks of 0.724 and 0.668 us, and at
+ss, 1.71 V, 125 C with passives low relocks of 0.556 and 0.516 us, both before the
+trim's waits (2026-12-23).
+
 Logic
 -----
 
@@ -883,18 +921,23 @@ to 0.59 of a store step. After 7 div4_clk periods it flags loss of reference. Wh
 and at a wake, the loop relocks with the codes kept only if cal_done is set, which reset,
 recal and every search clear; otherwise the search runs again.
 
-While locked, the offset trim counts 16 of the arbiter's decisions and moves its code
-one step up when more than 8 say late, one step down when fewer than 8 do, and not at
-all on 8. A positive code sources current into vctrl, so the loop settles with the
-divided edge earlier by about 1 ps a step. The code stops at +-63, is kept through park,
-dropout and loss of lock with the band and store codes, and is cleared by reset, recal
-and disable. cal_done rises only when the store has converted and the trim's first
-settling has ended, at its first step against the step before (or at a step asked for
-past either end), so a park or dropout before then leads to a new search and a new
-first settling from the kept code.
+After lock the offset trim waits 125 reference cycles (1 us, three times R C1 at slow),
+so that the acquisition's tail is not read as offset. It then walks one code a window
+of 16 arbiter decisions while every window says late (code up) or every window says
+early (code down). The first window that is not unanimous ends the walk, and from then
+on each judgement follows another wait of 125 cycles and needs 12 or more of the 16
+decisions one way. The first of these steps against the step before is taken, raises
+cal_done and freezes the code until recal, disable or a new search, because a trim that
+kept tracking would hunt between the two codes about its zero (a 1 ps square wave, about
+-42 dBc at 4 GHz). A positive code sources current into vctrl, so the loop settles with
+the divided edge earlier by about 1 ps a step. The code stops at +-63, is kept through
+park, dropout and loss of lock with the band and store codes, and is cleared by reset,
+recal and disable. A park or dropout before cal_done leads to a new search and a new
+first settling from the kept code. A drift of the static offset after calibration waits
+for the next recal.
 
 The logic bench (``benches/logic.py``) closes the RTL around the real-number model with
-the typical figures of model/nominal_tt.txt in Icarus, and runs 24 self-checking cases:
+the typical figures of model/nominal_tt.txt in Icarus, and runs 27 self-checking cases:
 register access, cold starts at the nominal reference and at -1.5% and +1.5%, no band
 above the top and below the bottom, a target 0.05% short of the top, park and reference
 loss at every search step, a ten-cycle dropout in step 2 and a missed edge in step 4,
@@ -904,8 +947,10 @@ recal (which must also clear the trim's code), disable, and the trim's cases: a 
 settling to each end of its range (with a case-local arbiter offset of -60.75 and
 +55.2 ps, codes 58 and -57), a park and a dropout at first lock before the first
 settling ends (a new search and a new first settling follow, cal_done low until then),
-and a park after settling that keeps the code. All 24 pass (run Y2 of README.md, model,
-70 s of CPU); with the fast hold the case
+a park after settling that keeps the code, the wait after lock (the first step comes
+141 cycles after lock), the wait before each tracked step, and a settled code that
+stays put over 12 us in lock. All 27 pass (bench logic, 2026-12-23, model, 128.8 s of
+CPU); with the fast hold the case
 of the reference stopping in lock ends 1.7 mV under the tracked code, against 11 mV
 before it. The reset test finds no output unknown after reset. The search reference is
 store code 22, and the model's oscillator table is the vco bench's at tt with the

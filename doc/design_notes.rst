@@ -1147,6 +1147,8 @@ Interruption after the trim's first settling
    the dropout case was a plain relock (0.520 us) and tested nothing of R28. The
    interruption now comes 24 cycles after lock, after the trim's first window and
    before its second ends, and the bench fails if cal_done is already high there.
+   Since the trim waits 125 cycles after lock ('Offset trim's settling'), the same
+   interruption falls inside that wait and keeps code 0.
 
 Cold starts that ended before the trim settled
    At tt the cold starts ended on 32 pairs within 10 ps with trim codes of -1 to 4,

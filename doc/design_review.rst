@@ -413,7 +413,7 @@ core's plan, and a second reading of the landed trim, release, bias and benches 
 R42 to R46. R33, R34 and R37 to R39 belong to the switched-tail core, which four trials
 did not bring to the plan's target (doc/design_notes.rst, 'Switched-tail core, four
 attempts'); the core is unchanged and goes back to review before it is drawn, so their
-fixes are not built. R42 to R46 are taken after the core.
+fixes are not built. R42 to R46 are built on today's core.
 
 .. list-table::
    :header-rows: 1
@@ -498,3 +498,48 @@ fixes are not built. R42 to R46 are taken after the core.
      - The buffer line of the quadrature budget carries it.
      - Bench qbuf prints the duty over 10 mismatch samples at every corner (0.33 to
        0.38 ps worst, 0.17 to 0.25 ps sigma), above the plan's 0.15 ps a buffer.
+   * - R42
+     - The offset trim never stops stepping in lock and hunts over three codes, a
+       1 ps tone at 1.95 MHz, about -38 dBc at 4 GHz, which no row saw.
+     - high
+     - The trim waits 125 reference cycles after lock and before every tracked step,
+       walks only while its windows agree, and freezes its code at its first settling
+       (rtl/caiq_trim.sv; doc/design_notes.rst, 'Offset trim's settling').
+     - Rows trim_tone (at most -45 dBc) and trim_wander (at most 0.5 ps) of the model
+       bench at every corner, over 4 us after cal_done: -90.4, -89.2 and -94.2 dBc,
+       0.096, 0.082 and 0.090 ps at tt, slow and fast (bench model, 2026-12-23); the
+       logic bench's cases for both waits and a settled code that stays put.
+   * - R43
+     - At ss, 1.71 V and -40 C the lone nfet enable switches leave the divider stuck
+       for about 0.95 us after en.
+     - high
+     - Every enable switch on a bias line is a transmission gate, with a low-vt pfet
+       beside the nfet (ip/preamp.spice, div_release, div2_cml_rst, div2_cml_srst,
+       cml2cmos_dc).
+     - Row divider_start of the model bench at slow, which runs its start deck again
+       at -40 C and takes the worse start into the model: 64.26 ns against 75 (bench
+       model at slow, 2026-12-23). Bench start at the four crossings: 64.03, 33.22,
+       33.13 and 37.31 ns (doc/datasheet.rst).
+   * - R44
+     - The trim's first reversal marked the acquisition's overshoot, so a park at
+       cal_done kept a code up to 3 steps off.
+     - medium
+     - The same wait after lock as R42.
+     - A model case parks on the cycle that cal_done rises and counts among the wake
+       relocks: 0.51, 0.61 and 0.58 us at tt, slow and fast; the cold starts at slow
+       settle on codes 0 to 3 (bench model, 2026-12-23).
+   * - R45
+     - The hold run's correction sign was judged from a start that was not in lock,
+       and the pending reason's arithmetic was wrong.
+     - low
+     - The sign is read on C1 (benches/loop.py); a start that preset the trim's part of
+       the filter was tried and not kept (doc/design_notes.rst, "Hold run's correction
+       sign").
+     - Row lock_hold_sign, met at every corner (run AB of README.md: C1 +0.83, +0.31
+       and +1.09 mV).
+   * - R46
+     - The reason of case_search_first_window said that the slow cold starts do not
+       settle.
+     - low
+     - Rewritten from the model bench's output.
+     - signoff/pending against the model bench's sweep (every cold start settles).

@@ -18,8 +18,9 @@ module tb_model_figures;
     // has settled outside it, so it ends there; the trim's walk of 31 steps from lock
     // fits inside it
     localparam real UNSETTLED_US = 4.5;
-    // a park or dropout at first lock comes inside the trim's hold after lock
-    localparam int FIRST_LOCK_CYCLES = 24;
+    // a park or dropout at first lock comes two windows into the trim's walk, after its
+    // hold of 125 cycles, so that a part-walked code is what the interruption keeps
+    localparam int FIRST_LOCK_CYCLES = 157;
     localparam real COLD_LIMIT_US = 20.0;
     localparam real RELOCK_LIMIT_US = 3.0;
     // the loop's settling, the store's conversion and tracking after the lock point moves

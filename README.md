@@ -105,8 +105,10 @@ the specification's, except the rows marked as the project's own design targets.
 | loop gain Icp R Kvco over the design centre's, least and most over the sweep | 1.04, 1.15 | 0.82, 1.32 | 0.81, 1.03 | 0.67 to 1.45 (own) | AB, model on blocks measured at the corner |
 
 The loop now trims its own static phase offset. An arbiter on the phase detector's pins
-says each cycle which edge came first, the logic moves a signed current into vctrl one
-step (about 1 ps of offset) after a majority of 16 decisions, and the trimmed offset is
+says each cycle which edge came first, and the logic moves a signed current into vctrl
+one step (about 1 ps of offset) at a time. It waits 1 us after lock and before every
+tracked step, walks while its 16-decision windows agree, and freezes its code at its
+first settling, so that it never hunts in lock. The trimmed offset is
 within 1.52 ps at every corner where the untrimmed one reaches 11.5 ps. With the trim
 every lock row at slow is met: hold 6.53 ps, settling 7.22 ps, cold start 5.79 us with
 the trim's first settling inside it (so the 6 us stretch is met too), and relocks in
