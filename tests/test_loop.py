@@ -525,6 +525,35 @@ class Solver(unittest.TestCase):
         self.assertIn(".options method=trap reltol=1e-4\n", plain)
 
 
+class SourceStepping(unittest.TestCase):
+    FAILED = ("Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
+              "Note: Starting true gmin stepping\nWarning: True gmin stepping failed\n"
+              "Note: Starting source stepping\nNote: Source stepping completed\n")
+    FOUND = "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
+
+    def test_reads_the_log(self):
+        self.assertTrue(top.gmin_failed(self.FAILED))
+        self.assertFalse(top.gmin_failed(self.FOUND))
+        self.assertFalse(top.gmin_failed(self.FAILED.replace("Source stepping completed", "")))
+        self.assertFalse(top.gmin_failed(""))
+        self.assertFalse(top.gmin_failed(None))
+
+    def test_later_decks_skip_gmin_stepping(self):
+        with mock.patch.dict(os.environ, DECK_FILES), mock.patch.object(top, "source_stepping", False):
+            with mock.patch.object(top.sim, "run", return_value=self.FOUND):
+                top.run_top("deck", "first", "here")
+            kept = top.transistor_deck(VDD, 7, 0.7, 0.02, 20e-9)
+            with mock.patch.object(top.sim, "run", return_value=self.FAILED):
+                top.run_top("deck", "second", "here")
+            skipped = top.transistor_deck(VDD, 7, 0.7, 0.02, 20e-9)
+            with mock.patch.object(top.sim, "run", return_value=self.FOUND):
+                top.run_top("deck", "third", "here")
+            still = top.transistor_deck(VDD, 7, 0.7, 0.02, 20e-9)
+        self.assertIn(".options method=trap reltol=1e-4 klu\n", kept)
+        self.assertIn(".options method=trap reltol=1e-4 klu gminsteps=0\n", skipped)
+        self.assertIn(".options method=trap reltol=1e-4 klu gminsteps=0\n", still)
+
+
 class Hold(unittest.TestCase):
     def test_count_error_and_sign(self):
         errors = [8e-12] + [4e-12] * 10

@@ -51,6 +51,13 @@ EDGE_AFTER = 1e-9
 # longest transient the loop bench allows, inside its sign-off time limit
 RUN_SECONDS = 5400
 
+# At tt ngspice's dynamic and true gmin stepping both fail on the top before source
+# stepping finds its operating point, which costs about 45 s of CPU a deck. Once a run's
+# first top deck shows that, its later decks go straight to source stepping, which starts
+# afresh and gives the same operating point and waves to the last digit.
+GMIN_FAILED = ("true gmin stepping failed", "source stepping completed")
+source_stepping = False
+
 SUPPLIES = ["vdd_vco", "vdd_pre", "vdd_cml", "vdd_buf", "vdd_cp", "vdd_bias", "vccd", "vdd_lane"]
 
 
@@ -123,6 +130,7 @@ def transistor_deck(vdd, band, vctrl, jump, stop, first_ref=None, extra=(), star
     common = vdd / 2
     start = "".join(f" v({node})={value:.5f}" for node, value in (start or {}).items())
     analysis = "" if paused else f"{transient(stop)}\nrusage time\nwrdata waves.txt {wave_vectors(extra)}\n"
+    stepping = " gminsteps=0" if source_stepping else ""
     return f"""caiq loop on transistors
 {sim.preamble(parents=["qvco", "caiq_pll"])}
 {supplies(vdd)}
@@ -142,7 +150,7 @@ xpll ref_clk div_clk div4_clk win clr hold tie vset div_rst en_bias en band0 ban
 + vdd_vco vdd_pre vdd_cml vdd_buf vdd_cp vdd_bias vccd vdd_lane 0 caiq_pll
 .ic v(vctrl)={vctrl - jump:.6f} v(xpll.xfilter.n1)={vctrl:.6f} v(xpll.ip)={common + 0.15:.4f} v(xpll.in)={common - 0.15:.4f}
 .ic v(div_rst)={vdd}{start}
-.options method=trap reltol=1e-4 klu
+.options method=trap reltol=1e-4 klu{stepping}
 .control
 set num_threads=1
 set wr_singlescale
@@ -150,6 +158,25 @@ set wr_vecnames
 {analysis}.endc
 .end
 """
+
+
+def run_top(deck, name, directory, **options):
+    """sim.run for a top deck; a log in which gmin stepping failed sends later decks
+    straight to source stepping."""
+    global source_stepping
+    text = sim.run(deck, name, directory, **options)
+    if gmin_failed(text):
+        source_stepping = True
+    return text
+
+
+def gmin_failed(log_text):
+    """Whether ngspice's log shows gmin stepping failing and source stepping finding the
+    operating point."""
+    if not isinstance(log_text, str):
+        return False
+    lowered = log_text.lower()
+    return all(note in lowered for note in GMIN_FAILED)
 
 
 def phase_errors(waves, vdd, start):
@@ -204,7 +231,7 @@ def warm_up(directory, vdd, band, vctrl, tag):
     """A longer open-loop run whose last cycles give the slow nodes' running averages."""
     probes = [f"v({node})" for node in SLOW_NODES]
     name = f"{tag}_warm"
-    sim.run(transistor_deck(vdd, band, vctrl, 0.0, WARM_UP, extra=probes), name, directory / name)
+    run_top(transistor_deck(vdd, band, vctrl, 0.0, WARM_UP, extra=probes), name, directory / name)
     waves = sim.read_vectors(directory / name / "waves.txt")
     late = waves["time"] >= WARM_UP - 4e-9
     start = {node: float(np.mean(waves[f"v({node})"][late])) for node in SLOW_NODES}
@@ -243,7 +270,7 @@ def start_up(directory, vdd, band, vctrl, tag):
 
     The run matches the warm-up's time steps up to then, so the step is the warm-up's."""
     name = f"{tag}_start"
-    sim.run(transistor_deck(vdd, band, vctrl, 0.0, STEP_WINDOW[1] + 0.5e-9), name, directory / name)
+    run_top(transistor_deck(vdd, band, vctrl, 0.0, STEP_WINDOW[1] + 0.5e-9), name, directory / name)
     jump = start_step(sim.read_vectors(directory / name / "waves.txt"), vctrl)
     print(f"# start-up {name}: vctrl step {jump * 1e3:.2f} mV")
     return jump
@@ -339,7 +366,7 @@ def preset_passes(directory, vdd, band, vctrl, kvco, tag, running=None):
         name = f"{tag}_preset{attempt}"
         stop = WARM_UP if drift is None else max(window[1], first_edge + EDGE_AFTER)
         pinned = {**start, **pump_running(directory, vdd, vctrl, f"{name}_pump")}
-        sim.run(transistor_deck(vdd, band, vctrl, jump, stop, start=pinned), name, directory / name)
+        run_top(transistor_deck(vdd, band, vctrl, jump, stop, start=pinned), name, directory / name)
         waves = sim.read_vectors(directory / name / "waves.txt")
         frequency = oscillator(waves, *window)
         if drift is None:
@@ -396,7 +423,7 @@ def transistor_run(directory, vdd, band, preset, start_error, cycles, tag, extra
     deck = transistor_deck(vdd, band, vctrl, preset["jump"], stop, first_ref, extra, start,
                            paused=pause is not None, trim=trim)
     if pause is None:
-        sim.run(deck, tag, directory / tag, timeout=RUN_SECONDS)
+        run_top(deck, tag, directory / tag, timeout=RUN_SECONDS)
     else:
         paused_run(deck, tag, directory / tag, stop, lambda waves: pause(first_ref, waves), wave_vectors(extra))
     return first_ref, sim.read_vectors(directory / tag / "waves.txt")
