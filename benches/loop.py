@@ -507,8 +507,10 @@ def main(arguments=()):
     # the oscillator decks use KLU (benchlib.vco.OPTIONS); the behavioural settling deck
     # keeps the default solver, because its divided edges move by up to 2 ps with the
     # solver's rounding
-    # the model's block runs and the fit share the three slots with the transistor runs
+    # the model's block runs, the fit and the trim's searches share the three slots with the
+    # transistor runs
     sim.run = slotted(sim.run)
+    sim.analyse = slotted(sim.analyse)
     with concurrent.futures.ThreadPoolExecutor(4) as pool:
         fitted = pool.submit(model.fit_parameters, directory / "model", corner, for_step=True) if typical else None
         search = band_search(directory, vdd, forced)

@@ -1,5 +1,7 @@
 """Static phase offset bench: phase detector and pump into a forced vctrl, edges shaped as in the top."""
+import atexit
 import concurrent.futures
+import pathlib
 import sys
 import threading
 
@@ -96,11 +98,16 @@ vforce forced 0 {vctrl}
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran {step:g} {stop:g} 0 {step:g}
-wrdata {name}.txt v(ref_clk) v(div_clk) v(late) i(vamm) i(vtrimamm)
 .endc
 .end
 """
+ANALYSIS = ("tran {step:g} {stop:g} 0 {step:g}", "wrdata {name}.txt v(ref_clk) v(div_clk) v(late) i(vamm) i(vtrimamm)")
+
+# each thread keeps the deck loaded in its own ngspice for every later run in the same
+# folder, and alters the sources that a run changes; every run's waves are the same to
+# the last digit as from a deck of its own
+SESSIONS = {}
+SESSIONS_LOCK = threading.Lock()
 
 
 def phase_errors(t, ref, div, level, start, stop, period=PERIOD):
@@ -181,15 +188,18 @@ def decided_run(name, vctrl, skew, directory, code=0):
         raise measure.MeasureError(f"{name}: divided clock skew {skew * 1e12:.4g} ps is out of reach")
     start = FIRST + (WARMUP - 0.5) * PERIOD
     stop = start + MEASURED * PERIOD
-    deck = DECK.format(preamble=sim.preamble(), ref_delay=REF_FALL - EDGE / 2, edge=EDGE,
-                       ref_width=PERIOD / 2 - EDGE, period=PERIOD, ohms=SOURCE_OHMS,
-                       clk_delay=clk_delay, clk_width=clk_period / 2 - EDGE, clk_period=clk_period,
-                       count_rise=clk_delay + 0.5 * clk_period, count_width=PERIOD / 2 - EDGE,
-                       clr_fall=REF_FALL - EDGE / 2, clr_low=REF_FALL + EDGE / 2, vctrl=vctrl,
-                       step=STEP, stop=stop + STEP, name=name,
-                       trim=trimcode.instance("trimmed", "tref_pump", code, hold="pump_hold"))
+    values = dict(ref_delay=REF_FALL - EDGE / 2, edge=EDGE, ref_width=PERIOD / 2 - EDGE, period=PERIOD,
+                  ohms=SOURCE_OHMS, clk_delay=clk_delay, clk_width=clk_period / 2 - EDGE, clk_period=clk_period,
+                  count_rise=clk_delay + 0.5 * clk_period, count_width=PERIOD / 2 - EDGE,
+                  clr_fall=REF_FALL - EDGE / 2, clr_low=REF_FALL + EDGE / 2, vctrl=vctrl, step=STEP,
+                  stop=stop + STEP, name=name)
+    session = session_for(directory, values, code)
+    commands = [line.format(**values) for line in ANALYSIS]
+    if session.process is not None:
+        commands = altered(values, code, sim.env("SIGNOFF_VDD")) + commands
+    (pathlib.Path(directory) / f"{name}.txt").unlink(missing_ok=True)
     with SLOTS:
-        sim.run(deck, name, directory)
+        sim.analyse(session, commands)
     vectors = sim.read_vectors(directory / f"{name}.txt")
     level = sim.corner()["vdd"] / 2
     errors = phase_errors(vectors["time"], vectors["v(ref_clk)"], vectors["v(div_clk)"], level,
@@ -200,6 +210,42 @@ def decided_run(name, vctrl, skew, directory, code=0):
     late = decision(vectors["time"], vectors["v(late)"], level, stop - PERIOD / 2)
     current = spur.charge_per_cycle(vectors["time"], vectors["i(vtrimamm)"], PERIOD, start, MEASURED) / PERIOD
     return float(np.mean(errors)), charge, late, current
+
+
+def session_for(directory, values, code):
+    """This thread's session for the folder, whose deck holds the first run's values."""
+    key = (threading.get_ident(), str(pathlib.Path(directory).resolve()))
+    with SESSIONS_LOCK:
+        if key not in SESSIONS:
+            deck = DECK.format(preamble=sim.preamble(), **values,
+                               trim=trimcode.instance("trimmed", "tref_pump", code, hold="pump_hold"))
+            SESSIONS[key] = sim.Session(deck, f"offset_{len(SESSIONS)}", directory)
+        return SESSIONS[key]
+
+
+def altered(values, code, vdd):
+    """ngspice commands that give the deck's sources a run's values, formatted as the
+    deck formats them; vdd as the corner gives it."""
+    sign, magnitude = trimcode.bits(code)
+    pins = ["sign"] + [f"m{bit}" for bit in range(trimcode.BITS)]
+    return [
+        f"alter @vclk[pulse] = [ {vdd} 0 {values['clk_delay']:g} {values['edge']:g} {values['edge']:g} "
+        f"{values['clk_width']:g} {values['clk_period']:g} ]",
+        f"alter @vcount[pulse] = [ 0 {vdd} {values['count_rise']:g} {values['edge']:g} {values['edge']:g} "
+        f"{values['count_width']:g} {values['period']:g} ]",
+        f"alter vforce dc = {values['vctrl']}",
+    ] + [f"alter vtrim_{pin} dc = {vdd if level else 0}" for pin, level in zip(pins, [sign] + magnitude)]
+
+
+def close_sessions():
+    with SESSIONS_LOCK:
+        sessions = list(SESSIONS.values())
+        SESSIONS.clear()
+    for session in sessions:
+        session.close()
+
+
+atexit.register(close_sessions)
 
 
 def decision(t, late, level, at):

@@ -341,3 +341,36 @@ class TrimmedOffset(unittest.TestCase):
             self.run_with(20e-12, 5e-12, 0.0, 4)
         with self.assertRaises(measure.MeasureError):
             self.run_with(20e-12, -1e-12, 0.0, 20)
+
+
+class Altered(unittest.TestCase):
+    VALUES = dict(ref_delay=0.95e-9, edge=100e-12, ref_width=3.9e-9, period=8e-9, ohms=50,
+                  clk_delay=8.16398e-10, clk_width=1.9e-9, clk_period=4e-9, count_rise=2.8164e-09,
+                  count_width=3.9e-9, clr_fall=0.95e-9, clr_low=1.05e-9, vctrl=0.7, step=5e-12,
+                  stop=2.5005e-08, name="v0p70_1")
+
+    def deck_line(self, source, code=0):
+        deck = offset.DECK.format(preamble="", trim=offset.trimcode.instance(
+            "trimmed", "tref_pump", code, hold="pump_hold"), **self.VALUES)
+        return next(line for line in deck.splitlines() if line.startswith(source + " "))
+
+    def test_sources_as_the_deck_writes_them(self):
+        commands = offset.altered(self.VALUES, 0, "1.8")
+        clock = self.deck_line("vclk").split("pulse(")[1].rstrip(")").replace("{vdd}", "1.8").split()
+        count = self.deck_line("vcount").split("pulse(")[1].rstrip(")").replace("{vdd}", "1.8").split()
+        self.assertEqual(commands[0], f"alter @vclk[pulse] = [ {' '.join(clock)} ]")
+        self.assertEqual(commands[1], f"alter @vcount[pulse] = [ {' '.join(count)} ]")
+        self.assertEqual(commands[2], f"alter vforce dc = {self.deck_line('vforce').split()[-1]}")
+
+    def test_trim_code(self):
+        commands = offset.altered(self.VALUES, 6, "1.71")
+        self.assertIn("alter vtrim_sign dc = 1.71", commands)
+        self.assertEqual([command.split()[-1] for command in commands[3:]], ["1.71", "0", "1.71", "1.71", "0", "0", "0"])
+        negative = offset.altered(self.VALUES, -1, "1.71")
+        self.assertEqual([command.split()[-1] for command in negative[3:]], ["0", "1.71", "0", "0", "0", "0", "0"])
+        for pin in ["sign"] + [f"m{bit}" for bit in range(6)]:
+            self.assertTrue(self.deck_line(f"vtrim_{pin}", 6))
+
+    def test_bad_code_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            offset.altered(self.VALUES, 64, "1.8")

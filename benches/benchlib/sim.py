@@ -6,6 +6,7 @@ import os
 import pathlib
 import resource
 import subprocess
+import threading
 import time
 
 import numpy as np
@@ -143,6 +144,97 @@ def run(deck, name, directory=None, timeout=3600):
         tail = "\n".join(text.splitlines()[-15:])
         raise SimError(f"{name}: ngspice exit {result.returncode}, {bad}\n{tail}")
     return text
+
+
+class Session:
+    """ngspice in pipe mode with one deck, started by its first analysis. A search that
+    changes only sources alters them and runs again, so the kit's models are expanded
+    once and not at every run."""
+
+    def __init__(self, deck, name, directory, timeout=3600):
+        self.deck = deck
+        self.name = name
+        self.directory = pathlib.Path(directory)
+        self.timeout = timeout
+        self.process = None
+        self.log = None
+        self.count = 0
+
+    def start(self):
+        self.directory.mkdir(parents=True, exist_ok=True)
+        (self.directory / f"{self.name}.sp").write_text(self.deck)
+        self.log = open(self.directory / f"{self.name}.log", "w")
+        command = ["ngspice", "-p", f"{self.name}.sp"]
+        if not critical:
+            command = ["nice", "-n", str(YIELDING_NICE)] + command
+        self.process = subprocess.Popen(command, cwd=self.directory, stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                        stderr=subprocess.STDOUT, text=True,
+                                        env={**os.environ, "OMP_NUM_THREADS": "1"})
+        self.send("set noaskquit")
+
+    def send(self, command):
+        """ngspice's answer to one command; a closed pipe, a time-out or a sign of a
+        failed run raises SimError."""
+        self.count += 1
+        mark = f"{ANSWERED} {self.count}"
+        timer = threading.Timer(self.timeout, self.process.kill)
+        timer.start()
+        try:
+            try:
+                self.process.stdin.write(f"{command}\necho {mark}\n")
+                self.process.stdin.flush()
+            except OSError as error:
+                raise SimError(f"{self.name}: ngspice no longer reads commands ({command})") from error
+            lines = []
+            while True:
+                line = self.process.stdout.readline()
+                if not line:
+                    self.log.write("".join(lines))
+                    late = "" if timer.is_alive() else f" (stopped after {self.timeout} s)"
+                    raise SimError(f"{self.name}: ngspice ended during '{command}'{late}\n" + "".join(lines[-15:]))
+                if line.strip() == mark:
+                    break
+                lines.append(line)
+        finally:
+            timer.cancel()
+        answer = "".join(lines)
+        self.log.write(answer)
+        self.log.flush()
+        bad = failure_words(answer)
+        if bad:
+            raise SimError(f"{self.name}: {bad} after '{command}'\n" + "".join(lines[-15:]))
+        return answer
+
+    def close(self):
+        if self.process is None:
+            return 0
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.close()
+                self.process.wait(timeout=60)
+            except (OSError, subprocess.TimeoutExpired):
+                self.process.kill()
+                self.process.wait()
+        self.log.write(self.process.stdout.read() or "")
+        self.process.stdout.close()
+        self.log.close()
+        code = self.process.returncode
+        self.process = None
+        return code
+
+
+# ends ngspice's answer to each command sent to a session
+ANSWERED = "caiq-answered"
+
+
+def analyse(session, commands):
+    """Commands of one analysis in a session, holding a simulator slot; the session's
+    deck is loaded in the same slot before its first analysis."""
+    with simulator_slot():
+        if session.process is None:
+            session.start()
+        return "".join(session.send(command) for command in commands)
 
 
 def read_vectors(path):
