@@ -60,7 +60,7 @@ blocks:
 # CI; neither a missed row nor a failed run stops the sweep, every log is printed, and
 # the figures are recorded in doc/datasheet.rst
 CROSSINGS := slow_cold fast_hot_low fast_passives_high slow_passives_low
-CROSSING_BENCHES := pfd pump offset divider qbuf vco
+CROSSING_BENCHES := pfd pump offset divider qbuf vco start
 crossings:
 	mkdir -p build
 	for corner in $(CROSSINGS); do \

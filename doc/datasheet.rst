@@ -481,6 +481,13 @@ loaded Q of 8.3 and noise factor of 3.1: 88% of its white term and nearly all of
 flicker term come from the bias block's noise, which the tails copy 50 to 1 with no
 filter on their gate (doc/phase_noise.png). The bench took 413.7 s of CPU.
 
+The offset trim adds a deterministic term that the bench's figure leaves out. Over 4 us
+after cal_done the model's phase error wanders by 0.081 ps rms at slow (0.097 at tt,
+0.090 at fast) with no tone above -89 dBc, once the trim holds its code (bench model,
+2026-12-23, model). Added as a root sum of squares to the random estimate of 0.518 ps
+(run AB), it gives 0.524 ps at slow. The random part is an estimate from device noise,
+and the wander is a model figure.
+
 Start-up sequence
 -----------------
 

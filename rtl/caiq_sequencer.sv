@@ -2,9 +2,11 @@ module caiq_sequencer #(
     parameter int BIAS_CYCLES = 24,
     parameter int VCO_CYCLES = 24,
     // en_vco rises as the wake begins. The oscillator's and divider's start from en with
-    // the bias running is 55.2 ns at slow (bench model, fit_osc_start_ns); the divider is
-    // released after WAKE_CYCLES and ALIGN_CYCLES, 96 ns, 1.74 times over (the wait alone
-    // is 1.16 times over)
+    // the bias running is 64.3 ns at ss, 1.71 V, -40 C (bench model at slow,
+    // divider_start_crossing_ns); a wake with its codes kept releases the divider after
+    // WAKE_CYCLES and ALIGN_CYCLES, 96 ns, 1.49 times over, while a wake into a search
+    // releases it after WAKE_CYCLES alone, 64 ns, which at that crossing may cost the
+    // search's first window a count or two
     parameter int WAKE_CYCLES = 8,
     parameter int ALIGN_CYCLES = 4,
     parameter int PARK_CYCLES = 4,
