@@ -483,9 +483,9 @@ filter on their gate (doc/phase_noise.png). The bench took 413.7 s of CPU.
 
 The offset trim adds a deterministic term that the bench's figure leaves out. Over 4 us
 after cal_done the model's phase error wanders by 0.081 ps rms at slow (0.097 at tt,
-0.090 at fast) with no tone above -89 dBc, once the trim holds its code (bench model,
-2026-12-23, model). Added as a root sum of squares to the random estimate of 0.518 ps
-(run AB), it gives 0.524 ps at slow. The random part is an estimate from device noise,
+0.089 at fast) with no tone above -89.8 dBc, once the trim holds its code (run AC of
+README.md, model). Added as a root sum of squares to the random estimate of 0.518 ps
+(run AC), it gives 0.524 ps at slow. The random part is an estimate from device noise,
 and the wander is a model figure.
 
 Start-up sequence
@@ -1299,3 +1299,27 @@ and 542, model 445, 450 and 466, offset 566, 601 and 403, spur 223, 250 and 244,
 512, noise 485 at slow, the 60 quadrature samples 24 to 38 each, quad_formula 48 to 58 a
 run, and the faults 572 s of wall time. None of the plan's levers on the loop bench, the
 faults or the offset bench is taken yet.
+
+Run AC, the clean-clone CI of d47815c (README.md), took 2673 s of wall time and 310.3
+minutes of CPU, 278.1 of them in the bench runs. Two levers that leave every figure to
+the printed digit were taken. The whole-top transistor decks at tt spent about 45 s
+each in an operating point whose two gmin stepping methods fail before source stepping
+finds it, so a run's later top decks go straight to source stepping once its first deck
+shows that (the power bench at tt, 517.1 s of CPU before and 508.2 s after, its lock
+deck 172.8 and 140.9 s, the same figures and waves). The offset searches keep one
+ngspice session a search and alter its sources between runs instead of loading the
+kit's models for every run (the offset bench at tt, 668.7 s before and 564.8 s after,
+28 identical vector files); the loop bench's search of the trim's code and the model
+bench's charge runs use the same sessions. Against these, the trim's waits lengthen
+every model case (each cold start runs on until cal_done), and the model bench at slow
+runs its start deck a second time at -40 C for row divider_start. Its start deck's short
+run now runs one divided period longer, because the transmission gates made the
+divider's first rise one that it does not keep, and the full rerun that followed cost
+about 100 s a start (the model bench at slow took 1061 s with the reruns and 704 s
+without, the same figures). The bench CPU of run AC (s, tt, slow and fast): loop 2313,
+1372 and 1564, vco 686, 709 and 657, model 659, 712 and 693, offset 530, 571 and 383,
+spur 219, 228 and 245, power 392, noise 579 at slow, quad 710, 586 and 741 over its 20
+samples a corner, quad_formula 56, 57 and 68, and the faults 513 s of wall time. The
+levers not taken are the fault on the model (pump_reference_half reruns the whole model
+bench at every corner, about 34 CPU-minutes, as much as the model bench itself; the specification asks that one
+circuit fault move a row of the model) and a cheaper model bench.

@@ -458,12 +458,15 @@ fixes are not built. R42 to R46 are built on today's core.
    * - R36
      - Sign-off's CPU grew past the run table.
      - medium
-     - Measured and stated; the levers on the loop bench, the faults and the offset
-       bench are not taken yet.
+     - Measured and stated. Two levers that leave every figure unchanged are taken:
+       the top's later decks skip the failing gmin stepping, and each offset search
+       keeps one ngspice session. The fault on the model and a cheaper model bench are
+       not taken.
      - .ci/run prints the CPU of every bench run and of the whole: 324.8 minutes in
        run AB of README.md against 234.6 before, about 10% of an oscillator deck from
-       the buffers' servo and the rest from the host (doc/datasheet.rst, 'Sign-off
-       cost').
+       the buffers' servo and the rest from the host; 310.3 minutes in run AC with the
+       two levers, the trim's waits and the second start deck (doc/datasheet.rst,
+       'Sign-off cost').
    * - R37
      - Without a DC tail nothing sets a switched-tail core's current.
      - high
@@ -506,8 +509,8 @@ fixes are not built. R42 to R46 are built on today's core.
        walks only while its windows agree, and freezes its code at its first settling
        (rtl/caiq_trim.sv; doc/design_notes.rst, 'Offset trim's settling').
      - Rows trim_tone (at most -45 dBc) and trim_wander (at most 0.5 ps) of the model
-       bench at every corner, over 4 us after cal_done: -90.4, -89.2 and -94.2 dBc,
-       0.096, 0.082 and 0.090 ps at tt, slow and fast (bench model, 2026-12-23); the
+       bench at every corner, over 4 us after cal_done: -90.1, -89.8 and -94.3 dBc,
+       0.097, 0.081 and 0.089 ps at tt, slow and fast (run AC of README.md); the
        logic bench's cases for both waits and a settled code that stays put.
    * - R43
      - At ss, 1.71 V and -40 C the lone nfet enable switches leave the divider stuck
@@ -517,17 +520,17 @@ fixes are not built. R42 to R46 are built on today's core.
        beside the nfet (ip/preamp.spice, div_release, div2_cml_rst, div2_cml_srst,
        cml2cmos_dc).
      - Row divider_start of the model bench at slow, which runs its start deck again
-       at -40 C and takes the worse start into the model: 64.26 ns against 75 (bench
-       model at slow, 2026-12-23). Bench start at the four crossings: 64.03, 33.22,
-       33.13 and 37.31 ns (doc/datasheet.rst).
+       at -40 C and takes the worse start into the model: 64.26 ns against 75 (run AC
+       of README.md). Bench start at the four crossings: 64.03, 33.22, 33.13 and
+       37.31 ns (doc/datasheet.rst).
    * - R44
      - The trim's first reversal marked the acquisition's overshoot, so a park at
        cal_done kept a code up to 3 steps off.
      - medium
      - The same wait after lock as R42.
      - A model case parks on the cycle that cal_done rises and counts among the wake
-       relocks: 0.51, 0.61 and 0.58 us at tt, slow and fast; the cold starts at slow
-       settle on codes 0 to 3 (bench model, 2026-12-23).
+       relocks: 0.51, 0.62 and 0.58 us at tt, slow and fast; the cold starts at slow
+       settle on codes 0 to 3 (run AC of README.md).
    * - R45
      - The hold run's correction sign was judged from a start that was not in lock,
        and the pending reason's arithmetic was wrong.

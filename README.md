@@ -38,11 +38,17 @@ Each figure names the run that made it. "schematic" is the hand-written netlist 
 kit's transistors with estimated wire loads; "model" is a run with behavioural parts.
 No figure here comes from an extraction, because no block is drawn yet.
 
+Run AC is the clean-clone CI of d47815c (`bash .ci/run` with an empty HOME and ../shared
+beside it, 2026-12-23, nothing else running), with the trim's waits and freeze, the
+enable switches as transmission gates, the first-lock cases two windows into the trim's
+walk and the two CPU levers of doc/datasheet.rst ('Sign-off cost'): SIGNOFF OPEN, 48 of
+55 items of the specification table and faults 3 of 3, in 2673 s of wall time and 310.3
+minutes of CPU.
 Run AB is the clean-clone CI of fdb678a (`bash .ci/run` with an empty HOME and ../shared
 beside it, 2026-12-23, nothing else running): SIGNOFF OPEN, 45 of 52 items of the
 specification table and faults 3 of 3, in 2851 s of wall time and 324.8 minutes of CPU
 (293.8 in the bench runs, loop at tt the costliest at 2948 s); its quadrature, loop and
-hold figures are run AA's to the printed digit. Run AA is `signoff sim` on this revision's circuits (2026-12-23, on the design machine,
+hold figures are run AA's to the printed digit. Run AA is `signoff sim` on fdb678a's circuits (2026-12-23, on the design machine,
 several benches at once): bench quad at every corner with 10 mismatch samples at each
 tank mismatch, bench qbuf at every corner with 10 samples, bench model at the four
 crossings of benches/crossings.toml, and bench loop at every corner (at tt and slow a
@@ -69,12 +75,12 @@ the specification's, except the rows marked as the project's own design targets.
 
 | figure | tt | slow | fast | limit | run, source |
 |---|---|---|---|---|---|
-| lowest frequency, every band (GHz) | 3.7590 | 3.6163 | 3.8667 | at most 3.9 | AB, schematic |
-| highest frequency, every band (GHz) | 4.2844 | 4.1361 | 4.3587 | at least 4.1 | AB, schematic |
-| smallest band overlap (% of 4 GHz) | 1.784 | 1.138 | 1.689 | at least 0.8 | AB, schematic |
+| lowest frequency, every band (GHz) | 3.7590 | 3.6164 | 3.8667 | at most 3.9 | AC, schematic |
+| highest frequency, every band (GHz) | 4.2844 | 4.1361 | 4.3587 | at least 4.1 | AC, schematic |
+| smallest band overlap (% of 4 GHz) | 1.784 | 1.138 | 1.689 | at least 0.8 | AC, schematic |
 | smallest bank step between adjacent codes, fraction of the nominal step | 0.867 | 0.766 | 0.975 | at least 0.5 (own) | W, schematic |
 | band by the logic's search at store code 22, its Kvco (MHz/V) | 7, 139.2 | 3, 145.0 | 10, 98.0 | | W, schematic oscillator with the top's loads |
-| fitted and transistor 4 GHz points apart (mV) | 0.02 | 0.41 | 1.36 | at most 5 (own) | AB, schematic |
+| fitted and transistor 4 GHz points apart (mV) | 0.02 | 0.41 | 1.36 | at most 5 (own) | AC, schematic |
 | reference spur, worse of the trim at code 0 and at +63 (dBc) | -52.0 | -54.82 | -51.44 | at most -45 | Y, schematic pfd, pump, trim and filter with the measured Kvco; -82.6, -82.3 and -83.1 at code 0 |
 | pump current times the filter's R over the supply | 2.286 | 2.285 | 2.291 | 2.17 to 2.40 (own) | W, schematic pump and filter |
 | pump start from a supply ramp (ns) | 389 | 586 | 268 | at most 1000 (own) | W, schematic pump |
@@ -86,46 +92,53 @@ the specification's, except the rows marked as the project's own design targets.
 | store: distance from vctrl to the held code, worst (steps) | 0.47 | 0.53 | 0.47 | at most 0.55 (own) | W, schematic store |
 | store kickback onto vctrl a decision (fC) | 0.0039 | 0.0041 | 0.0115 | at most 0.1 (own) | W, schematic |
 | dropout: vctrl step before the fast hold (store steps), hold after the divided edge (ns) | 0.578, 1.24 | 0.429, 1.48 | 0.588, 0.95 | at most 0.75 (own) | W, schematic pfd_hold, pump and filter |
-| power of the IP in lock (mW) | 38.56 (band 7 by the search) | | | at most 45 | AB, schematic, logic not simulated; 36.61 before the buffers' servo (Y) |
-| I-to-Q error at the buffer outputs, worst of 10 samples at each tank mismatch of +-0.5% (deg) | 4.09, unmet | 2.58 | 3.51, unmet | at most 3 | AA, schematic core (not yet extracted), buffers with their offset servo; 4.57, 4.42 and -3.93 before the servo (X) |
+| power of the IP in lock (mW) | 38.45 (band 7 by the search) | | | at most 45 | AC, schematic, logic not simulated; 36.61 before the buffers' servo (Y) |
+| I-to-Q error at the buffer outputs, worst of 10 samples at each tank mismatch of +-0.5% (deg) | 4.01, unmet | 2.67 | 3.30, unmet | at most 3 | AC, schematic core (not yet extracted), buffers with their offset servo; 4.09, 2.58 and 3.51 before the enable switches' pfets (AA), 4.57, 4.42 and -3.93 before the servo (X) |
 | buffer duty error, worst of 10 mismatch samples (ps) | 0.33 | 0.37 | 0.38 | | AA, schematic qbuf with its servo (bench qbuf); 4.38, 5.97 and 3.63 without it |
-| integrated jitter, 10 kHz to 62.5 MHz (ps rms), estimate | | 0.518 | | at most 1.5 (1.2 stretch) | AB, schematic core, estimate from .noise and the impulse sensitivity |
+| integrated jitter, 10 kHz to 62.5 MHz (ps rms), estimate | | 0.518 | | at most 1.5 (1.2 stretch) | AC, schematic core, estimate from .noise and the impulse sensitivity; 0.524 with the trim's wander added (doc/datasheet.rst) |
 | free-running oscillator phase noise at 1 MHz (dBc/Hz), estimate and Leeson's | | -105.6, -120.6 | | | W, schematic core, estimate |
-| typical loop with the trim at code 8, largest error over its last 8 cycles (ps) | 9.07 | | | at most 10 | AA, schematic whole loop |
-| model against the typical loop, largest difference (% of the start error) | 14.69 | | | at most 20 | AA, model fitted at tt against schematic |
-| largest phase error over ten cycles started 8 ps from lock with the trim settled (ps), correction sign read on C1 | 7.70, 1 | 6.52, 1 | 8.66, 1 | at most 10, 1 | AA, schematic whole loop |
-| settling run with the trim at its settled code, largest error over its last 8 of 120 cycles (ps) | 6.27 | 4.04 | 4.34 | at most 10 | AA, model oscillator and first divide-by-16, schematic pfd_hold, arbiter, pump, trim, filter, last divide-by-2 and retime flip-flop |
-| logic bench (24 cases): failed checks, no-band case, unknown outputs after reset | 0, 1, 0 | | | 0, 1, 0 | Y2, RTL around the model on typical figures |
+| typical loop with the trim at code 8, largest error over its last 8 cycles (ps) | 8.56 | | | at most 10 | AC, schematic whole loop |
+| model against the typical loop, largest difference (% of the start error) | 14.85 | | | at most 20 | AC, model fitted at tt against schematic |
+| largest phase error over ten cycles started 8 ps from lock with the trim settled (ps), correction sign read on C1 | 7.64, 1 | 6.74, 1 | 8.66, 1 | at most 10, 1 | AC, schematic whole loop |
+| settling run with the trim at its settled code, largest error over its last 8 of 120 cycles (ps) | 7.98 | 6.31 | 3.20 | at most 10 | AC, model oscillator and first divide-by-16, schematic pfd_hold, arbiter, pump, trim, filter, last divide-by-2 and retime flip-flop |
+| logic bench (27 cases): failed checks, no-band case, unknown outputs after reset | 0, 1, 0 | | | 0, 1, 0 | AC, RTL around the model on typical figures |
 | divider landing in bench model, least and worst (ns) | -0.157, 0.062 | -0.056, 0.163 | -0.227, -0.008 | | W, schematic, in bench model |
-| oscillator and divider start from `en` (ns) | 36.4 | 56.2 | 32.2 | | AB, schematic, in bench model |
-| cold start, band search and the trim's first settling included, to within 10 ps, worst of the sweep (us) | 5.77 | 5.80 | 5.37 | at most 8 (6 stretch) | AB, model on blocks measured at the corner |
-| park and dropout 24 cycles after first lock, to within 10 ps after the new calibration (us) | 5.18, 5.16 | 4.61, 4.60 | 5.00, 4.91 | at most 8 (own) | AB, model on blocks measured at the corner |
-| relock after a wake and after a dropout, trim code kept (us), band changes | 0.548, 0.584, 0 | 0.540, 0.524, 0 | 0.604, 0.588, 0 | at most 1, 1, 0 | AB, model on blocks measured at the corner |
-| closed-loop bandwidth, worst of the sweep (MHz), phase margin (deg) | 4.33, 61.4 | 3.05, 60.6 | 3.20, 57.6 | 2.5 to 5.5, at least 55 | AB, model on blocks measured at the corner |
-| loop gain Icp R Kvco over the design centre's, least and most over the sweep | 1.04, 1.15 | 0.82, 1.32 | 0.81, 1.03 | 0.67 to 1.45 (own) | AB, model on blocks measured at the corner |
+| oscillator and divider start from `en` (ns); at slow the worse of 125 C and -40 C | 35.4 | 64.3 | 31.4 | at most 75 at ss, 1.71 V, -40 C (own) | AC, schematic, in bench model |
+| cold start, band search and the trim's first settling included, to within 10 ps, worst of the sweep (us) | 6.48 | 5.88 | 5.37 | at most 8 (6 stretch, missed at tt) | AC, model on blocks measured at the corner |
+| park and dropout 157 cycles after first lock, two windows into the trim's walk, to within 10 ps after the new calibration (us) | 5.16, 5.14 | 4.60, 4.59 | 4.93, 4.92 | at most 8 (own) | AC, model on blocks measured at the corner |
+| relock after a wake (a park on the cycle that cal_done rises among them) and after a dropout, trim code kept (us), band changes | 0.548, 0.564, 0 | 0.620, 0.516, 0 | 0.588, 0.588, 0 | at most 1, 1, 0 | AC, model on blocks measured at the corner |
+| the trim's largest tone (dBc at 4 GHz) and rms wander (ps) over 4 us after cal_done | -90.1, 0.097 | -89.8, 0.081 | -94.3, 0.089 | at most -45, 0.5 (own) | AC, model on blocks measured at the corner |
+| closed-loop bandwidth, worst of the sweep (MHz), phase margin (deg) | 4.33, 61.4 | 4.93, 60.6 | 3.20, 57.5 | 2.5 to 5.5, at least 55 | AC, model on blocks measured at the corner |
+| loop gain Icp R Kvco over the design centre's, least and most over the sweep | 1.04, 1.15 | 0.88, 1.32 | 0.81, 1.03 | 0.67 to 1.45 (own) | AC, model on blocks measured at the corner |
 
 The loop now trims its own static phase offset. An arbiter on the phase detector's pins
 says each cycle which edge came first, and the logic moves a signed current into vctrl
 one step (about 1 ps of offset) at a time. It waits 1 us after lock and before every
 tracked step, walks while its 16-decision windows agree, and freezes its code at its
-first settling, so that it never hunts in lock. The trimmed offset is
-within 1.52 ps at every corner where the untrimmed one reaches 11.5 ps. With the trim
-every lock row at slow is met: hold 6.53 ps, settling 7.22 ps, cold start 5.79 us with
-the trim's first settling inside it (so the 6 us stretch is met too), and relocks in
-0.540 and 0.516 us. The offset bench and the settling deck now drive the phase detector
-from the top's retime flip-flop, whose steeper edge had put the whole loop at tt about
-12 ps late while the offset bench said -6 to -0.5 ps (doc/design_notes.rst). At tt the
-typical transistor run, with the trim at code 8, settles within 9.07 ps over its last 8
-cycles and ends near -1 ps, and the hold run meets its 10 ps with the right correction
-sign at every corner, now read on C1, because vctrl also carries the trim's current
-across R (run AA). The model's run beside the typical run agrees within 14.69% (run AA).
+first settling, so that it never hunts in lock: over 4 us after cal_done the model's
+phase error has no tone above -89.8 dBc and wanders by 0.097 ps rms at most, against a
+1 ps tone of -37.9 dBc before the waits (run AC). The trimmed offset is within 1.52 ps
+at every corner where the untrimmed one reaches 11.5 ps. Every lock row is met at every
+corner: hold 6.74 ps at slow, settling 7.98 ps at tt, cold start 6.48 us at tt with the
+trim's first settling inside it (the wait after lock costs the 6 us stretch there), and
+relocks within 0.62 us, a park on the cycle that cal_done rises among them. The offset
+bench and the settling deck drive the phase detector from the top's retime flip-flop,
+whose steeper edge had put the whole loop at tt about 12 ps late while the offset bench
+said -6 to -0.5 ps (doc/design_notes.rst). At tt the typical transistor run, with the
+trim at code 8, settles within 8.56 ps over its last 8 cycles, and the hold run meets
+its 10 ps with the right correction sign at every corner, read on C1, because vctrl
+also carries the trim's current across R. The model's run beside the typical run agrees
+within 14.85% (run AC).
+Every enable switch on a bias line is a transmission gate, so at ss, 1.71 V and -40 C
+the divider starts 64.3 ns after `en` (row divider_start, 75 ns) where the lone nfet
+switches had left it stuck for about 0.95 us.
 The arbiter's offset is within 1 ps at every corner without mismatch, but over 10
 mismatch samples at tt it spreads to -1.23 and +1.21 ps (signoff/pending). At the
 trim's largest code the reference spur rises from about -83 to -51.4 dBc at worst,
 inside the -45 dBc limit.
 
-The quadrature row is met at slow (2.58 degrees) and missed at tt (4.09) and fast (3.51),
-run AA. Each buffer now holds its output's mean differential at zero with a continuous
+The quadrature row is met at slow (2.67 degrees) and missed at tt (4.01) and fast (3.30),
+run AC. Each buffer now holds its output's mean differential at zero with a continuous
 servo, which cut the buffers' duty error over 10 mismatch samples from 4.38 to 0.33 ps
 at tt, but the tanks' own term, with the core's device mismatch in it, reaches 3.18
 degrees at tt by itself. In this series core each tank's current leads its voltage by
