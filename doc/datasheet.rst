@@ -1007,7 +1007,10 @@ at 4.0 GHz and +-1.5%; wakes after a park and dropouts with the reference stoppi
 lock, at park entry and during the store's conversion, each released at both ends of
 the measured landing and with the lock point at 0.05 and 0.95 of a store step; and a
 phase-modulation run at the worst lock point of the sweep; and at every corner a park
-and a reference dropout 24 cycles after first lock, inside the trim's first settling. The cold-start figure is the
+and a reference dropout 157 cycles after first lock, two windows into the trim's walk
+after its wait of 125 cycles; a park on the cycle that cal_done rises, released at both
+ends of the landing, among the wakes; and 4 us in lock after the cold start's cal_done,
+for the trim's tone and wander. The cold-start figure is the
 worst of all cold starts, the relock figures the worst of their cases, and the
 bandwidth, phase-margin and loop-gain figures the worst over the lock points that the
 sweep reaches, with the smallest and largest bandwidth printed beside them. The loop

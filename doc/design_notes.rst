@@ -479,8 +479,10 @@ Hold after lock and the cold start
    lock point is 7.7 ps, so the sweep's worst cold start now ends with the walk's
    first steps, at 6.47 us against 5.77 us in run AB, and the 6 us stretch row is
    missed there (5.87 us at slow, 5.36 us at fast). A park or dropout 24 cycles after
-   first lock now falls inside the hold and keeps code 0, and the logic bench's
-   first-lock cases interrupt the walk 8 windows after the hold instead. With the hold
+   first lock would fall inside the hold and keep code 0, so the model's first-lock
+   cases now come 157 cycles after lock, two windows into the walk (code 2 kept at
+   every corner in run AC), and the logic bench's first-lock cases interrupt the walk 8
+   windows after the hold. With the hold
    the cold starts at slow settle on codes 0 to 3, and a park on the cycle that cal_done
    rises relocks in 0.51, 0.61 and 0.58 us at tt, slow and fast with the code kept
    (bench model, 2026-12-23).
