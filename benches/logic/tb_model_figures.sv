@@ -242,10 +242,8 @@ module tb_model_figures;
                  (analog.vctrl - zero - dut.held_code * step) / step);
     endtask
 
-    // a cold start interrupted at first lock, before the trim's first settling ends, by a
-    // park or by the reference stopping; the case runs from the wake or the reference's return
-    task automatic first_lock(string how, string name);
-        real start;
+    // reset at the nominal reference, released on a falling edge; start is the release
+    task automatic cold_reset(output real start);
         rst_n = 1'b0;
         park = 1'b0;
         set_period(PERIOD);
@@ -253,6 +251,13 @@ module tb_model_figures;
         @(negedge ref_clk);
         rst_n = 1'b1;
         start = $realtime;
+    endtask
+
+    // a cold start interrupted at first lock, before the trim's first settling ends, by a
+    // park or by the reference stopping; the case runs from the wake or the reference's return
+    task automatic first_lock(string how, string name);
+        real start;
+        cold_reset(start);
         while (lock !== 1'b1 && $realtime - start < COLD_LIMIT_US * 1e6) #1000;
         if (lock !== 1'b1) $fatal(1, "tb_model_figures: no first lock before %s", name);
         cycles(FIRST_LOCK_CYCLES);
@@ -280,13 +285,7 @@ module tb_model_figures;
     // relocks' are
     task automatic park_at_cal(int phase, string name);
         real start;
-        rst_n = 1'b0;
-        park = 1'b0;
-        set_period(PERIOD);
-        cycles(4);
-        @(negedge ref_clk);
-        rst_n = 1'b1;
-        start = $realtime;
+        cold_reset(start);
         while (dut.cal_done !== 1'b1 && $realtime - start < COLD_LIMIT_US * 1e6) @(posedge ref_clk);
         if (dut.cal_done !== 1'b1) $fatal(1, "tb_model_figures: no cal_done before %s", name);
         @(negedge ref_clk);
