@@ -1588,6 +1588,28 @@ def first_lock_results(text, kinds=FIRST_LOCK):
     return results
 
 
+def park_at_cal_results(text, phases=PARK_AT_CAL_PHASES):
+    """Each park on the cycle that cal_done rose, from its run's log: the trim code kept,
+    the band changes from the park to the case's end, whether it settled, and its settling
+    time from the wake (the relock limit if it never settles)."""
+    named, pairs, bands, _ = parse_log(text)
+    flags, _, _ = parse_results(text)
+    _, _, interrupts = parse_trim(text)
+    results = {}
+    for name in sorted(name for name in named if name.startswith("wake_cal")):
+        if name not in interrupts or name not in flags:
+            raise ModelError(f"case {name} has no interruption or end flag")
+        at, done, code = interrupts[name]
+        if not done:
+            raise ModelError(f"{name} parked before cal_done rose")
+        start, stop = named[name]
+        results[name] = {"code": code, "changes": band_changes(bands, at, stop), "settled": flags[name],
+                         "time": settle_time(pairs, start, stop) if flags[name] else RELOCK_LIMIT}
+    if len(results) != phases:
+        raise ModelError(f"{len(results)} parks at cal_done for {phases}")
+    return results
+
+
 def main():
     corner = sim.corner()
     directory = sim.workdir()
@@ -1636,27 +1658,13 @@ def main():
     first = first_lock_results(first_text)
 
     # the parks at cal_done count among the wakes
-    at_cal = worst_relock_time(first_text, "wake_cal")
+    parked = park_at_cal_results(first_text)
+    at_cal = max(result["time"] for result in parked.values())
     wake = max(worst_relock_time(text, "wake"), at_cal)
     dropout = worst_relock_time(text, "dropout")
     flags, _, _ = parse_results(text)
-    first_flags, _, _ = parse_results(first_text)
     unsettled = sorted(name for name in flags if name.startswith(("wake", "dropout")) and not flags[name])
-    unsettled += sorted(name for name in first_flags if name.startswith("wake_cal") and not first_flags[name])
-    first_cases, first_pairs, first_bands, _ = parse_log(first_text)
-    _, _, first_interrupts = parse_trim(first_text)
-    parked = {}
-    for name in sorted(name for name in first_cases if name.startswith("wake_cal")):
-        if name not in first_interrupts:
-            raise ModelError(f"case {name} has no interruption line")
-        at, done, code = first_interrupts[name]
-        if not done:
-            raise ModelError(f"{name} parked before cal_done rose")
-        start, stop = first_cases[name]
-        parked[name] = {"code": code, "changes": band_changes(first_bands, at, stop),
-                        "time": settle_time(first_pairs, start, stop) if first_flags[name] else RELOCK_LIMIT}
-    if len(parked) != PARK_AT_CAL_PHASES:
-        raise ModelError(f"{len(parked)} parks at cal_done for {PARK_AT_CAL_PHASES}")
+    unsettled += sorted(name for name, result in parked.items() if not result["settled"])
     named, _, _, _ = parse_log(text)
     relocks = [named[name] for name in named if name.startswith(("wake", "dropout"))]
     # the parks between the relocks count too

@@ -924,6 +924,53 @@ class FirstLock(unittest.TestCase):
             model.first_lock_results(self.text().replace("interrupt first_dropout_1 2.0e-5 0", "interrupt first_dropout_1 2.0e-5 1"))
 
 
+PARK_LOG = """cal 1.0e-6 1
+interrupt wake_cal_0 2.0e-6 1 3
+case wake_cal_0 6.0e-6
+{first}end wake_cal_0 1.0e-5 settled
+lock wake_cal_0 7 0.7 1.3e8
+interrupt wake_cal_1 1.2e-5 1 -1
+case wake_cal_1 1.6e-5
+{second}end wake_cal_1 2.0e-5 settled
+lock wake_cal_1 7 0.7 1.3e8
+"""
+
+
+class ParkAtCal(unittest.TestCase):
+    def text(self, first_settles=20, second_settles=60):
+        first = pair_lines(6.0e-6, first_settles, 30e-12) + pair_lines(6.0e-6 + first_settles * model.T_REF, 60, 2e-12)
+        second = pair_lines(1.6e-5, second_settles, -30e-12) + pair_lines(1.6e-5 + second_settles * model.T_REF, 60,
+                                                                             -2e-12)
+        return PARK_LOG.format(first=first, second=second)
+
+    def test_known_cases(self):
+        results = model.park_at_cal_results(self.text())
+        self.assertEqual([results[name]["code"] for name in sorted(results)], [3, -1])
+        self.assertAlmostEqual(results["wake_cal_0"]["time"], 20 * model.T_REF + 2e-12, delta=1e-13)
+        self.assertAlmostEqual(results["wake_cal_1"]["time"], 60 * model.T_REF - 2e-12, delta=1e-13)
+        self.assertTrue(all(result["settled"] for result in results.values()))
+
+    def test_worst_either_order(self):
+        for first, second in ((20, 60), (60, 20)):
+            results = model.park_at_cal_results(self.text(first, second))
+            self.assertAlmostEqual(max(result["time"] for result in results.values()), 60 * model.T_REF, delta=3e-12)
+
+    def test_unsettled_case_counts_as_the_limit(self):
+        text = self.text().replace("end wake_cal_1 2.0e-5 settled", "end wake_cal_1 2.0e-5 unsettled")
+        results = model.park_at_cal_results(text)
+        self.assertFalse(results["wake_cal_1"]["settled"])
+        self.assertEqual(results["wake_cal_1"]["time"], model.RELOCK_LIMIT)
+
+    def test_missing_or_early_park_fails(self):
+        text = self.text()
+        with self.assertRaises(measure.MeasureError):
+            model.park_at_cal_results(text.replace("interrupt wake_cal_1 1.2e-5 1 -1\n", ""))
+        with self.assertRaises(measure.MeasureError):
+            model.park_at_cal_results(text.replace("interrupt wake_cal_0 2.0e-6 1 3", "interrupt wake_cal_0 2.0e-6 0 3"))
+        with self.assertRaises(measure.MeasureError):
+            model.park_at_cal_results(text, phases=3)
+
+
 class TrimWander(unittest.TestCase):
     def tone(self, amplitude, hz=1.953e6, count=500, offset=0.3e-12):
         k = np.arange(count)
