@@ -161,6 +161,10 @@ class Session:
         self.count = 0
 
     def start(self):
+        self.launch()
+        self.send("set noaskquit")
+
+    def launch(self):
         self.directory.mkdir(parents=True, exist_ok=True)
         (self.directory / f"{self.name}.sp").write_text(self.deck)
         self.log = open(self.directory / f"{self.name}.log", "w")
@@ -170,33 +174,36 @@ class Session:
         self.process = subprocess.Popen(command, cwd=self.directory, stdin=subprocess.PIPE, stdout=subprocess.PIPE,
                                         stderr=subprocess.STDOUT, text=True,
                                         env={**os.environ, "OMP_NUM_THREADS": "1"})
-        self.send("set noaskquit")
 
     def send(self, command):
-        """ngspice's answer to one command; a closed pipe, a time-out or a sign of a
-        failed run raises SimError."""
-        self.count += 1
-        mark = f"{ANSWERED} {self.count}"
+        """ngspice's answer to one command, each command under its own time-out."""
         timer = threading.Timer(self.timeout, self.process.kill)
         timer.start()
         try:
-            try:
-                self.process.stdin.write(f"{command}\necho {mark}\n")
-                self.process.stdin.flush()
-            except OSError as error:
-                raise SimError(f"{self.name}: ngspice no longer reads commands ({command})") from error
-            lines = []
-            while True:
-                line = self.process.stdout.readline()
-                if not line:
-                    self.log.write("".join(lines))
-                    late = "" if timer.is_alive() else f" (stopped after {self.timeout} s)"
-                    raise SimError(f"{self.name}: ngspice ended during '{command}'{late}\n" + "".join(lines[-15:]))
-                if line.strip() == mark:
-                    break
-                lines.append(line)
+            return self.exchange(command, timer)
         finally:
             timer.cancel()
+
+    def exchange(self, command, timer):
+        """The answer to one command; a closed pipe, a kill by the timer or a sign of a
+        failed run raises SimError."""
+        self.count += 1
+        mark = f"{ANSWERED} {self.count}"
+        try:
+            self.process.stdin.write(f"{command}\necho {mark}\n")
+            self.process.stdin.flush()
+        except OSError as error:
+            raise SimError(f"{self.name}: ngspice no longer reads commands ({command})") from error
+        lines = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                self.log.write("".join(lines))
+                late = "" if timer.is_alive() else f" (stopped after {self.timeout} s)"
+                raise SimError(f"{self.name}: ngspice ended during '{command}'{late}\n" + "".join(lines[-15:]))
+            if line.strip() == mark:
+                break
+            lines.append(line)
         answer = "".join(lines)
         self.log.write(answer)
         self.log.flush()

@@ -1,7 +1,5 @@
 """The whole caiq_pll on transistors: supplies, controls, presets and the open-loop passes."""
-import os
 import re
-import subprocess
 import threading
 
 import numpy as np
@@ -429,79 +427,33 @@ def transistor_run(directory, vdd, band, preset, start_error, cycles, tag, extra
     return first_ref, sim.read_vectors(directory / tag / "waves.txt")
 
 
-# ends the answer to each command sent through ngspice's pipe
-ANSWERED = "caiq-answered"
 SEGMENT = "segment.txt"
 
 
-class Pipe:
-    """ngspice in pipe mode, one command at a time, its whole output kept in a log."""
+class Pipe(sim.Session):
+    """A session started at once that holds its simulator slot, and one time-out, for as
+    long as it lives."""
 
     def __init__(self, deck, name, directory, timeout):
-        self.name = name
-        self.count = 0
-        directory.mkdir(parents=True, exist_ok=True)
-        (directory / f"{name}.sp").write_text(deck)
-        self.log = open(directory / f"{name}.log", "w")
-        command = ["ngspice", "-p", f"{name}.sp"]
-        if not sim.critical:
-            command = ["nice", "-n", str(sim.YIELDING_NICE)] + command
-        # the simulator holds one of the build's slots for as long as it lives
+        super().__init__(deck, name, directory, timeout)
         self.slot = sim.simulator_slot()
         self.slot.__enter__()
         try:
-            self.process = subprocess.Popen(command, cwd=directory, stdin=subprocess.PIPE, stdout=subprocess.PIPE,
-                                            stderr=subprocess.STDOUT, text=True,
-                                            env={**os.environ, "OMP_NUM_THREADS": "1"})
+            self.launch()
         except OSError:
             self.slot.__exit__(None, None, None)
             raise
-        self.timeout = timeout
         self.timer = threading.Timer(timeout, self.process.kill)
         self.timer.start()
 
     def send(self, command):
-        """The answer to one command; a closed pipe or a sign of a failed run raises SimError."""
-        self.count += 1
-        mark = f"{ANSWERED} {self.count}"
-        try:
-            self.process.stdin.write(f"{command}\necho {mark}\n")
-            self.process.stdin.flush()
-        except OSError as error:
-            raise sim.SimError(f"{self.name}: ngspice no longer reads commands ({command})") from error
-        lines = []
-        while True:
-            line = self.process.stdout.readline()
-            if not line:
-                self.log.write("".join(lines))
-                late = f" (stopped after {self.timeout} s)" if not self.timer.is_alive() else ""
-                raise sim.SimError(f"{self.name}: ngspice ended during '{command}'{late}\n" + "".join(lines[-15:]))
-            if line.strip() == mark:
-                break
-            lines.append(line)
-        answer = "".join(lines)
-        self.log.write(answer)
-        self.log.flush()
-        bad = sim.failure_words(answer)
-        if bad:
-            raise sim.SimError(f"{self.name}: {bad} after '{command}'\n" + "".join(lines[-15:]))
-        return answer
+        return self.exchange(command, self.timer)
 
     def close(self):
         self.timer.cancel()
-        if self.process.poll() is None:
-            try:
-                self.process.stdin.write("quit\n")
-                self.process.stdin.close()
-                self.process.wait(timeout=60)
-            except (OSError, subprocess.TimeoutExpired):
-                self.process.kill()
-                self.process.wait()
-        self.log.write(self.process.stdout.read() or "")
-        self.process.stdout.close()
-        self.log.close()
+        code = super().close()
         self.slot.__exit__(None, None, None)
-        return self.process.returncode
+        return code
 
 
 def paused_run(deck, name, directory, stop, pause, vectors, timeout=RUN_SECONDS):
