@@ -1325,4 +1325,6 @@ spur 219, 228 and 245, power 392, noise 579 at slow, quad 710, 586 and 741 over 
 samples a corner, quad_formula 56, 57 and 68, and the faults 513 s of wall time. The
 levers not taken are the fault on the model (pump_reference_half reruns the whole model
 bench at every corner, about 34 CPU-minutes, as much as the model bench itself; the specification asks that one
-circuit fault move a row of the model) and a cheaper model bench.
+circuit fault move a row of the model) and a cheaper model bench. Run AD, the clean-clone CI of 80922a9 with the same circuits and
+figures, took 2833 s and 331.7 minutes, while benches whose code did not change took 5
+to 30% more CPU than in run AC, so one run's CPU is known only to about that spread.

@@ -43,7 +43,11 @@ beside it, 2026-12-23, nothing else running), with the trim's waits and freeze, 
 enable switches as transmission gates, the first-lock cases two windows into the trim's
 walk and the two CPU levers of doc/datasheet.rst ('Sign-off cost'): SIGNOFF OPEN, 48 of
 55 items of the specification table and faults 3 of 3, in 2673 s of wall time and 310.3
-minutes of CPU.
+minutes of CPU. Run AD, the clean-clone CI of 80922a9, whose bench code differs only in how the
+paused run's pipe, the parks at cal_done and the testbench's reset are written, gave the
+same figures in 2833 s and 331.7 minutes of CPU; benches whose code did not change ran 5
+to 30% slower than in run AC (the arbiter's samples at tt 610 against 467 s), the host's
+own spread.
 Run AB is the clean-clone CI of fdb678a (`bash .ci/run` with an empty HOME and ../shared
 beside it, 2026-12-23, nothing else running): SIGNOFF OPEN, 45 of 52 items of the
 specification table and faults 3 of 3, in 2851 s of wall time and 324.8 minutes of CPU
