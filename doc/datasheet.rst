@@ -137,7 +137,10 @@ power bench's total.
      - use
    * - ref_clk
      - in
-     - 125 MHz reference, CMOS
+     - 125 MHz CMOS reference, rising from 30 to 70% in about 40 ps at the phase
+       detector's pins (40.1 ps in every bench: 100 ps edges through 50 ohm into the
+       pin's wire); a slower reference edge raises the untrimmed static offset and
+       makes the cold start miss its 8 us
    * - div_clk, div4_clk
      - out
      - divided clock to the phase detector (125 MHz), and its 250 MHz tap for the
@@ -643,6 +646,9 @@ voltage. The logic moves the code as described under Logic.
      - 1.24
      - 1.52
      - 0.76
+
+The untrimmed offset grows with the reference's edge time at the pins, and these
+figures are for the 40.1 ps edge of the ports table.
 
 Bench offset drives the phase detector as the top drives it: the reference through
 50 ohm with 100 ps edges and 24 fF of wire, and the divided clock from the retime

@@ -108,7 +108,7 @@ the specification's, except the rows marked as the project's own design targets.
 | logic bench (27 cases): failed checks, no-band case, unknown outputs after reset | 0, 1, 0 | | | 0, 1, 0 | AC, RTL around the model on typical figures |
 | divider landing in bench model, least and worst (ns) | -0.157, 0.062 | -0.056, 0.163 | -0.227, -0.008 | | W, schematic, in bench model |
 | oscillator and divider start from `en` (ns); at slow the worse of 125 C and -40 C | 35.4 | 64.3 | 31.4 | at most 75 at ss, 1.71 V, -40 C (own) | AC, schematic, in bench model |
-| cold start, band search and the trim's first settling included, to within 10 ps, worst of the sweep (us) | 6.48 | 5.88 | 5.37 | at most 8 (6 stretch, missed at tt) | AC, model on blocks measured at the corner |
+| cold start, band search and the trim's first settling included, to within 10 ps, worst of the sweep (us) | 6.48 | 5.88 | 5.37 | at most 8 (6 stretch, missed at tt) | AC, model on blocks measured at the corner, with the reference edge of the datasheet's ports table |
 | park and dropout 157 cycles after first lock, two windows into the trim's walk, to within 10 ps after the new calibration (us) | 5.16, 5.14 | 4.60, 4.59 | 4.93, 4.92 | at most 8 (own) | AC, model on blocks measured at the corner |
 | relock after a wake (a park on the cycle that cal_done rises among them) and after a dropout, trim code kept (us), band changes | 0.548, 0.564, 0 | 0.620, 0.516, 0 | 0.588, 0.588, 0 | at most 1, 1, 0 | AC, model on blocks measured at the corner |
 | the trim's largest tone (dBc at 4 GHz) and rms wander (ps) over 4 us after cal_done | -90.1, 0.097 | -89.8, 0.081 | -94.3, 0.089 | at most -45, 0.5 (own) | AC, model on blocks measured at the corner |
